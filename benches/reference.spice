@@ -1,0 +1,35 @@
+TOWBA against the conventional six-cell reference, S21 at 3 GHz
+
+* both amplifiers as schematics, with identical cells, bias, decoupling, wire loads and inductor Q
+.include towba_amp.spice
+.include conv_amp.spice
+.param vdd=1.8
+
+VDD vdd 0 {vdd}
+IREFT vdd ireft dc 200u
+IREFC vdd irefc dc 200u
+
+XTOWBA int outt ireft vdd 0 towba_amp
+XCONV inc outc irefc vdd 0 conv_amp
+
+VST srct 0 dc 0 ac 1
+RST srct int 50
+RLT outt 0 50
+VSC srcc 0 dc 0 ac 1
+RSC srcc inc 50
+RLC outc 0 50
+
+.control
+op
+let op_towba_vb = v(xtowba.xcore.vb)
+let op_conv_vb = v(xconv.xcore.vb)
+print op_towba_vb op_conv_vb
+
+ac lin 30 0.1g 3g
+let s21_towba = db(2*v(outt)/v(srct))
+let s21_conv = db(2*v(outc)/v(srcc))
+meas ac s21_3g_towba_db find s21_towba at=3g
+meas ac s21_3g_conv_db find s21_conv at=3g
+let s21_3g_gain_db = s21_3g_towba_db - s21_3g_conv_db
+print s21_3g_gain_db
+.endc

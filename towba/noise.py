@@ -1,0 +1,27 @@
+import numpy as np
+
+from towba import table
+from towba.errors import MeasurementError
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
+def noise_figure_db(inoise_v_per_rthz, rs=50.0):
+    """Noise figure of an amplifier whose bench source and load resistors are noiseless.
+
+    inoise is the input-referred density in V/sqrt(Hz), referred to the source voltage.
+    """
+    inoise = np.asarray(inoise_v_per_rthz, dtype=float)
+    if not rs > 0:
+        raise MeasurementError(f"source resistance {rs:g} ohm not positive")
+    if not np.isfinite(inoise).all() or (inoise < 0).any():
+        raise MeasurementError("input noise density must be finite and not negative")
+    factor = 1 + inoise**2 / (4 * BOLTZMANN * T0 * rs)
+    return 10 * np.log10(factor)
+
+
+def noise_figure_at(path, frequency=1e9, rs=50.0):
+    # a spot noise run writes a single row
+    data = table.read(path, least_rows=1)
+    return float(noise_figure_db(table.value_at(data, "inoise_spectrum", frequency), rs))
