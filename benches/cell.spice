@@ -5,7 +5,7 @@ TOWBA gain cell on its own: output conductance, 100 MHz to 20 GHz
 .param vdd=1.8
 
 VDD vdd 0 {vdd}
-IREF vdd iref dc 200u
+IREF vdd iref dc 150u
 XBIAS iref vb vcas vdd 0 towba_bias
 CVB vb 0 80p
 

@@ -2,7 +2,7 @@
 
 * line inductor, Q = 10 at 2 GHz
 * the loss is a fixed series resistor, 2 pi 2 GHz L / 10, so it also drops the drain current at DC
-.subckt line_inductor A B l=1n
+.subckt line_inductor A B l=1.2n
 L1 A N {l}
 R1 N B {2*3.141592653589793*2e9*l/10}
 .ends line_inductor

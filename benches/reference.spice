@@ -6,8 +6,8 @@ TOWBA against the conventional six-cell reference, S21 at 3 GHz
 .param vdd=1.8
 
 VDD vdd 0 {vdd}
-IREFT vdd ireft dc 200u
-IREFC vdd irefc dc 200u
+IREFT vdd ireft dc 150u
+IREFC vdd irefc dc 150u
 
 XTOWBA int outt ireft vdd 0 towba_amp
 XCONV inc outc irefc vdd 0 conv_amp

@@ -3,9 +3,9 @@ TOWBA S-parameters, 10 MHz to 20 GHz
 .include towba_amp.spice
 .param vdd=1.8
 
-* supply, and the 200 uA reference returned to VDD so that power counts it
+* supply, and the 150 uA reference returned to VDD so that power counts it
 VDD vdd 0 {vdd}
-IREF vdd iref dc 200u
+IREF vdd iref dc 150u
 
 XDUT in out iref vdd 0 towba_amp
 

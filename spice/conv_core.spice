@@ -45,12 +45,12 @@ XCVD1 VDD VSSC sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XCVD2 VDD VSSC sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * drain-tap padding as in towba_core
-XCP1 D1 VSSC sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XCP2 D2 VSSC sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XCP3 D3 VSSC sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XCP4 D4 VSSC sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XCP5 D5 VSSC sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XCP6 D6 VSSC sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCP1 D1 VSSC sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP2 D2 VSSC sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP3 D3 VSSC sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP4 D4 VSSC sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP5 D5 VSSC sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP6 D6 VSSC sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
 * estimated wire loads as in towba_core
 CWG1 G1 VSSC 12f

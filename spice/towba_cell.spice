@@ -2,20 +2,23 @@
 
 .subckt towba_cell G D VCAS VSS
 
-* common source: 30 fingers of 2 um at 6 mA
-* gm/Id near 4.5 /V keeps the 0.22 V gate swing of the compression test short of cut-off; the finger is the mirror's unit
-XCS MID G VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30
-+ ad=8.7 as=9.28 pd=68.7 ps=73.28
+* common source: 40 fingers of 2 um at 6 mA
+* 25 mS at ss_hot covers the low terminations there, yet gm/Id stays near 4 /V so the 0.22 V gate swing
+* of the compression test does not cut the device off; the 2 um finger is the mirror's unit
+XCS MID G VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40
++ ad=11.6 as=12.18 pd=91.6 ps=96.18
 
-* common gate: low-vt at twice the CS width
-* its low vgs and vdsat keep VCAS within the bias branch's compliance at 1.71 V and leave the drain room to swing
-XCG D CG MID VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=60
-+ ad=17.4 as=17.98 pd=137.4 ps=141.98
+* common gate: low-vt at 2.5 times the CS width
+* its low vgs keeps VCAS within the bias branch's compliance at 1.71 V, and MID dips little at the current peaks;
+* its drain junction alone brings the drain tap up to the gate tap's capacitance
+XCG D CG MID VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=100
++ ad=29 as=29.58 pd=229 ps=233.58
 
-* cascode gate: fed through 1.2 kohm, held by 2 pF returned through 100 ohm
-* the series resistor damps the decoupling's resonance and keeps the gate's impedance resistive above 1 GHz
+* cascode gate: fed through 1.2 kohm, held by 2 pF returned through 8 ohm
+* the series resistor damps the decoupling's resonance with about 0.5 nH of wiring; much more leaves the gate
+* loose at 20 GHz: at 50 ohm mu fell below 1 at ff_cold, and at 30 ohm the antiphase kick rang on near 24 GHz
 XRF VCAS CG VSS sky130_fd_pr__res_high_po w=1 l=2.6
 XCD CG DAMP sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XRD DAMP VSS VSS sky130_fd_pr__res_high_po w=5.7 l=0.5
+XRD DAMP VSS sky130_fd_pr__res_generic_po w=5 l=0.8
 
 .ends towba_cell

@@ -55,13 +55,13 @@ XCVD1 VDD VSSC sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XCVD2 VDD VSSC sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * drain-tap padding to the gate taps' capacitance
-* a cell loads its gate tap with about 85 fF and its drain tap with about 63 fF at typical
-XCPL1 DL1 VSSC sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XCPL2 DL2 VSSC sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XCPL3 DL3 VSSC sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XCPR1 DR1 VSSC sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XCPR2 DR2 VSSC sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XCPR3 DR3 VSSC sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+* a cell loads its gate tap with about 112 fF and its drain tap with about 106 fF at typical
+XCPL1 DL1 VSSC sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCPL2 DL2 VSSC sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCPL3 DL3 VSSC sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCPR1 DR1 VSSC sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCPR2 DR2 VSSC sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCPR3 DR3 VSSC sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
 * estimated wire loads, until the core is drawn
 * taps 12 fF each, line ends 6 fF, common ground 0.03 ohm
