@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CONFIG := signoff/towba.toml
 CORNER ?= tt
 
-.PHONY: all venv test sp noise compression function reference antiphase cell signoff pending check clean
+.PHONY: all venv test sp noise compression function reference antiphase cell termination sparameters signoff pending check clean
 
 all: check
 
@@ -18,17 +18,14 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, while designing
-sp noise compression function reference antiphase cell: venv
+sp noise compression function reference antiphase cell termination: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # S-parameters at typical, written as Touchstone with a plot
-build/towba_tt.s2p: venv
+sparameters: venv
 	signoff sim $(CONFIG) sp --corner tt
-	mkdir -p build
-	cp $$(ls -t $$(find build/signoff -name towba.s2p -path '*sp/tt*') | head -n 1) $@
-	$(PYTHON) -m towba plot $@ build/towba_tt_sparameters.png
-
-sparameters: build/towba_tt.s2p
+	cp build/signoff/towba.sim.sp/spec/sp/tt/towba.s2p build/towba_tt.s2p
+	$(PYTHON) -m towba plot build/towba_tt.s2p build/towba_tt_sparameters.png
 
 signoff: venv
 	signoff run $(CONFIG)
