@@ -2,6 +2,10 @@
 
 .subckt towba_bias IREF VB VCAS VDD VSS
 
+* fixed reference: IREF is 150 uA at every corner
+* a PTAT one (150 uA x T / 300.15 K) gave ss_hot only 0.4 dB more S21, since the devices are velocity-saturated,
+* and cut the cold corners' current by a fifth, which took their compression from 0.74-0.81 dB to 1.02 dB
+
 * replica of one CS finger under three CG fingers, wide-swing form
 * each cell has 40 CS fingers, so it carries 40 x IREF; the cascode near the cells' density holds the replica's drain at MID
 * odd nf: two source and two drain strips

@@ -23,7 +23,7 @@ L = 1.2 nH with Q = 10 at 2 GHz, about 124 fF a tap
 ## Results
 
 All figures come from the schematic (hand-written SPICE with junction areas and estimated wire loads);
-no layout exists yet. They were made by run S1: `signoff run signoff/towba.toml` on 2026-12-21, the
+no layout exists yet. They were made by run A: `signoff run signoff/towba.toml` on 2026-12-21, the
 configuration and sources of the commit that carries this table. The four corners are locked:
 tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss, 1.71 V, -40 C,
 high) and ff_cold (ff, 1.89 V, -40 C, high).
@@ -31,19 +31,19 @@ high) and ff_cold (ff, 1.89 V, -40 C, high).
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
 | S21, least 0.1-3 GHz (dB) | >= 8 | 12.18 | 9.60 | 13.53 | 14.27 | met |
-| S11, greatest 0.1-3 GHz (dB) | <= -8 | -14.29 | -12.26 | -14.27 | -14.22 | met |
-| S22, greatest 0.1-3 GHz (dB) | <= -8 | -15.88 | -15.56 | -15.26 | -15.61 | met |
+| S11, greatest 0.1-3 GHz (dB) | <= -8 | -13.67 | -12.26 | -14.29 | -14.22 | met |
+| S22, greatest 0.1-3 GHz (dB) | <= -8 | -15.88 | -15.63 | -15.26 | -15.58 | met |
 | Rollett mu, least 10 MHz-20 GHz | > 1 | 1.171 | 1.186 | 1.158 | 1.162 | met |
-| noise figure at 1 GHz (dB) | <= 8 | 4.76 | 6.00 | 3.85 | 3.61 | met |
-| compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.51 | 0.62 | 0.76 | 0.81 | met |
+| noise figure at 1 GHz (dB) | <= 8 | 4.76 | 6.00 | 3.75 | 3.61 | met |
+| compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.59 | 0.51 | 0.74 | 0.81 | met |
 | total power (mW) | <= 70 at tt | 66.49 | | | | met |
-| tone gain in a transient, 0.1/1/3 GHz (dB) | >= 8 | 12.18 | 9.61 | 13.53 | 14.27 | met |
+| least tone gain in a transient, 0.1, 1 and 3 GHz (dB) | >= 8 | 12.18 | 9.61 | 13.53 | 14.27 | met |
 | S21 in 20 mismatch samples, least (dB) | >= 8 | 11.73 | | | | met |
-| S21 at 1 GHz, sigma of 20 samples (dB) | stretch | 0.18 | | | | recorded |
+| S21 at 1 GHz, sigma of 20 mismatch samples (dB) | stretch | 0.18 | | | | recorded |
 | noise figure at 1 GHz, typical (dB) | stretch <= 6 | 4.76 | | | | met |
 | S21 at 3 GHz over the conventional reference (dB) | stretch >= 0.5 | 0.002 | | | | missed |
-| antiphase kick, late over early amplitude | <= 0.01 | 4e-10 | 2e-10 | 1e-9 | 6e-10 | met |
-| one cell's least output conductance to 20 GHz (mS) | > 0 | 0.20 | 0.19 | 0.16 | 0.30 | met |
+| antiphase kick, late over early amplitude | <= 0.01 | 4.2e-10 | 1.9e-10 | 9.7e-10 | 6.4e-10 | met |
+| one cell's least output conductance to 20 GHz (mS) | > 0 | 0.20 | 0.17 | 0.16 | 0.30 | met |
 | gate termination (ohm) | recorded | 100.4 | 88.0 | 111.2 | 112.1 | recorded |
 | model S21 at 1 GHz against the transistors (dB) | <= 0.5 | | | | | not built |
 

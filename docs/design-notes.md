@@ -2,8 +2,9 @@
 
 Each entry is a failure met while designing the schematic, with its cause and its fix. Figures come from
 ngspice runs of the schematic (no layout exists yet) at the named corner. Runs marked "scratch" were made
-outside the project's configuration, on a copy of the decks with the kit's process section alone (typical
-resistors and capacitors); the others are `signoff sim` or `signoff run` on `signoff/towba.toml`.
+outside the project's configuration: either on copies of the decks with the kit's process section alone
+(typical resistors and capacitors), or on copies of the decks that `signoff run` wrote, with one change as
+the entry says. The others are `signoff sim` or `signoff run` on `signoff/towba.toml`.
 
 ## Compression of the first cell, 2.0 dB at typical
 
@@ -19,10 +20,11 @@ With the final sizes the compression bench reads 0.51 to 0.81 dB over the four c
 
 ## Fixed reference rather than PTAT
 
-With a PTAT reference (200 uA x T / 300.15 K) the cold corners lose 22 % of their current and the
-velocity-saturated devices keep most of their gm, so compression at ss_cold and ff_cold rose to
-0.61 and 0.73 dB while ss_hot gained only 0.2 dB of S21 (scratch, 30-finger cell). A fixed 150 uA reference
-is used: it gives each cell 6.0 mA at every corner and the lower compression.
+With a PTAT reference (150 uA x T / 300.15 K) the cold corners lose 22 % of their current while the
+velocity-saturated devices gain little gm when hot. On the final cell, PTAT gave S21 at ss_hot 10.03 dB
+against 9.60 dB, but compression at ss_cold and ff_cold of 1.02 and 1.01 dB, over the limit, against
+0.74 and 0.81 dB with the fixed reference (scratch copies of the `signoff run` decks, only the reference
+changed). A fixed 150 uA reference is used: each cell carries 6.0 mA at every corner.
 
 ## VCAS branch out of compliance
 
@@ -72,3 +74,14 @@ load the standing wave, and the cells alone damp it; a looser cascode gate leave
 
 Fix: 8 ohm (res_generic_po, 5 um x 0.8 um). The kick now falls below 1e-9 of its first amplitude at every
 corner, and mu stays at 1.16 or more.
+
+## Overdrive below the planned 0.35 V at the cold corners
+
+The plan asks for at least 0.35 V of overdrive on the CS device at the cold corners, so that the 0.22 V
+gate swing never cuts it off. The final cell has 0.26 V at ss_cold and 0.20 V at ff_cold (vgs less vth at
+the operating point, sp runs of `signoff run`), because the S21 row at ss_hot needs the wider device.
+
+The criterion comes from a square law. These short devices are velocity-saturated, their current closer
+to linear in overdrive, and the compression bench, which is the row itself, reads 0.74 dB at ss_cold and
+0.81 dB at ff_cold. The budget line is not met and is not needed for the row; the compression margin
+(0.19 dB) is the smallest of the binding rows and is watched first at the crossing runs.
