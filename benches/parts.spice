@@ -8,7 +8,7 @@ R1 N B {2*3.141592653589793*2e9*l/10}
 .ends line_inductor
 
 * drain RF choke, 220 nH with 0.5 ohm
-* 276 ohm at 100 MHz keeps S22 near -15 dB there; a smaller choke settles faster but fails S22 at the band edge
+* 138 ohm at 100 MHz keeps S22 near -15 dB there; a smaller choke settles faster but fails S22 at the band edge
 .subckt rf_choke A B
 L1 A N 220n
 R1 N B 0.5

@@ -3,8 +3,8 @@
 .subckt towba_cell G D VCAS VSS
 
 * common source: 40 fingers of 2 um at 6 mA
-* 25 mS at ss_hot covers the low terminations there, yet gm/Id stays near 4 /V so the 0.22 V gate swing
-* of the compression test does not cut the device off; the 2 um finger is the mirror's unit
+* 25 mS at ss_hot covers the low terminations there; wider devices cut off sooner under the 0.22 V gate
+* swing of the compression test (44 fingers read 0.92 dB at ff_cold); the 2 um finger is the mirror's unit
 XCS MID G VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40
 + ad=11.6 as=12.18 pd=91.6 ps=96.18
 
