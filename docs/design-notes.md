@@ -8,12 +8,12 @@ the entry says. The others are `signoff sim` or `signoff run` on `signoff/towba.
 
 ## Compression of the first cell, 2.0 dB at typical
 
-The first cell had a 96 um common-source device (48 fingers) at 3.6 mA, its cascode gate 0.2 V above its
-source. The compression bench (scratch, tt) read 1.98 dB against the 1 dB limit, with the CS device's
-drain 34 mV short of its vdsat at the current peaks.
+The first cell had a 96 um common-source device (48 fingers) at 3.6 mA, on a provisional bias that held
+MID at 0.34 V. The compression bench (scratch, tt) read 1.98 dB against the 1 dB limit, with the CS
+device's drain 34 mV short of its vdsat at the current peaks.
 
-Cause: gm/Id near 6 /V left the device about 0.25 V of overdrive against a 0.22 V gate swing, so it
-nearly cut off on one half-cycle, and MID sat at 0.34 V, so it went into triode on the other.
+Cause: gm/Id above 6 /V left the device about 0.19 V of overdrive against a 0.22 V gate swing, so it cut
+off on one half-cycle, and MID was too low, so it went into triode on the other.
 
 Fix: a narrower device at more current (gm/Id near 4 /V at 6 mA), and VCAS raised to hold MID near 0.5 V.
 With the final sizes the compression bench reads 0.51 to 0.81 dB over the four corners (`signoff run`).
@@ -66,7 +66,8 @@ Fix: the damping resistor lowered. At 20 ohm mu recovers to 1.16.
 ## Antiphase ringing near 24 GHz
 
 With the damping resistor at 19 ohm the antiphase kick at ff_cold rang at 24 GHz and decayed only to
-0.004 of its first amplitude in 8 ns; at 30 ohm to 0.33 (scratch runs of the antiphase deck). The port
+0.004 of its first amplitude in 8 ns (`signoff run`); with 30 ohm in its place it decayed only to 0.33
+(scratch copy of that deck). The port
 benches see nothing of this mode, since the ports lie on the symmetry axis.
 
 Cause: the lumped lines end in half inductors, so near the Bragg frequency the end terminations hardly
