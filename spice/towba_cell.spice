@@ -15,7 +15,7 @@ XCG D CG MID VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=100
 + ad=29 as=29.58 pd=229 ps=233.58
 
 * cascode gate: fed through 1.2 kohm, held by 2 pF returned through 8 ohm
-* the series resistor damps the decoupling's resonance with about 0.5 nH of wiring; much more leaves the gate
+* the series resistor damps the decoupling's resonance with its wiring, estimated at 0.5 nH; much more leaves the gate
 * loose at 20 GHz: at 50 ohm mu fell below 1 at ff_cold, and at 30 ohm the antiphase kick rang on near 24 GHz
 XRF VCAS CG VSS sky130_fd_pr__res_high_po w=1 l=2.6
 XCD CG DAMP sky130_fd_pr__cap_mim_m3_1 w=32 l=32
