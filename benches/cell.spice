@@ -1,26 +1,23 @@
-TOWBA gain cell on its own: output conductance, 100 MHz to 20 GHz
+TOWBA gain cell 3 in the core: output conductance at its drain tap, 100 MHz to 20 GHz
 
-.include ../spice/towba_cell.spice
-.include ../spice/towba_bias.spice
+* the core with no lines: cell 3's gate hangs on the left gate termination alone (100 ohm to VB), every
+* other gate on the right one, and every other drain tap on VDD
 .param vdd=1.8
 
 VDD vdd 0 {vdd}
-IREF vdd iref dc 150u
-XBIAS iref vb vcas vdd 0 towba_bias
-CVB vb 0 80p
+IREF vdd iref dc 1.2m
+XCORE iref gtl gtl gr gr gr gr gr gr vdd vdd vdd d vdd vdd vdd vdd vdd 0 towba_core
 
-* the gate sees the line's image impedance, two 100-ohm halves in parallel
-RG vb g 50
-XCELL g d vcas 0 towba_cell
-
-* the drain held near its working voltage; its real admittance must stay positive
+* cell 3 drives DL1, held near its working voltage; its real admittance must stay positive
 VD d 0 dc {vdd-0.05} ac 1
 
 .control
 op
 let op_cell_ma = -i(vd)*1000
-let op_vcas = v(vcas)
-print op_cell_ma op_vcas
+let op_vb = v(xcore.vb)
+let op_vcas = v(xcore.vcas)
+let op_mid = v(xcore.xc3_mid)
+print op_cell_ma op_vb op_vcas op_mid
 
 ac dec 40 100meg 20g
 let gout_ms = -real(i(vd))*1000

@@ -4,7 +4,7 @@ TOWBA gain compression at 2 GHz, -3 dBm available from 50 ohm
 .param vdd=1.8
 
 VDD vdd 0 {vdd}
-IREF vdd iref dc 150u
+IREF vdd iref dc 1.2m
 
 XDUT in out iref vdd 0 towba_amp
 
@@ -14,15 +14,14 @@ RS src in 50
 RL out 0 50
 
 * the middle taps swing most; cell 3 drives DL1
-.save v(src) v(out) v(xdut.dm) v(xdut.dl1) v(xdut.xcore.xc3.mid) v(xdut.xcore.vb) v(xdut.xcore.vcas) i(vdd)
-.save @m.xdut.xcore.xc3.xcs.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xc3.xcg.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save v(src) v(out) v(xdut.dm) v(xdut.dl1) v(xdut.xcore.xc3_mid) v(xdut.xcore.vb) v(xdut.xcore.vcas) i(vdd)
 
 .control
 op
 let op_supply_ma = -i(vdd)*1000
 let op_vb = v(xdut.xcore.vb)
 let op_vcas = v(xdut.xcore.vcas)
-let op_mid = v(xdut.xcore.xc3.mid)
+let op_mid = v(xdut.xcore.xc3_mid)
 let op_drain_middle = v(xdut.dm)
 print op_supply_ma op_vb op_vcas op_mid op_drain_middle
 
@@ -36,10 +35,10 @@ wrdata ac.txt gss
 * one transient; the post step takes the last 16 whole cycles, 14 to 22 ns
 tran 2p 22n 0 2p
 let vinc = v(src)/2
-let cs_margin_v = v(xdut.xcore.xc3.mid) - @m.xdut.xcore.xc3.xcs.msky130_fd_pr__nfet_01v8[vdsat]
-let cg_margin_v = v(xdut.dl1) - v(xdut.xcore.xc3.mid) - @m.xdut.xcore.xc3.xcg.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-meas tran cs_margin min cs_margin_v from=14n to=22n
-meas tran cg_margin min cg_margin_v from=14n to=22n
+* headroom of cell 3's CS and CG devices, from node voltages: the extracted core has one device per finger
+let cg_vds = v(xdut.dl1) - v(xdut.xcore.xc3_mid)
+meas tran cs_vds_min min v(xdut.xcore.xc3_mid) from=14n to=22n
+meas tran cg_vds_min min cg_vds from=14n to=22n
 meas tran drain_min min v(xdut.dl1) from=14n to=22n
 wrdata tran.txt vinc v(out) v(xdut.dm)
 .endc

@@ -4,7 +4,7 @@ TOWBA whole amplifier in a transient, tones at 0.1, 1 and 3 GHz together
 .param vdd=1.8
 
 VDD vdd 0 {vdd}
-IREF vdd iref dc 150u
+IREF vdd iref dc 1.2m
 
 XDUT in out iref vdd 0 towba_amp
 
@@ -16,7 +16,7 @@ VT3 t2 0 dc 0 sin(0 10m 3g)
 RS src in 50
 RL out 0 50
 
-.save v(src) v(out) v(vdd) i(vdd) v(iref) v(xdut.xcore.vb) v(xdut.xcore.vcas) v(xdut.xcore.xc1.mid) v(xdut.dm)
+.save v(src) v(out) v(vdd) i(vdd) v(iref) v(xdut.xcore.vb) v(xdut.xcore.vcas) v(xdut.xcore.xc1_mid) v(xdut.dm)
 
 .control
 op
@@ -24,7 +24,7 @@ let op_supply_ma = -i(vdd)*1000
 let op_iref_headroom = v(vdd) - v(iref)
 let op_vb = v(xdut.xcore.vb)
 let op_vcas = v(xdut.xcore.vcas)
-let op_mid = v(xdut.xcore.xc1.mid)
+let op_mid = v(xdut.xcore.xc1_mid)
 let op_drain_middle = v(xdut.dm)
 print op_supply_ma op_iref_headroom op_vb op_vcas op_mid op_drain_middle
 

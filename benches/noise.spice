@@ -7,7 +7,7 @@ TOWBA noise figure at 1 GHz
 .options sparse
 
 VDD vdd 0 {vdd}
-IREF vdd iref dc 150u
+IREF vdd iref dc 1.2m
 
 XDUT in out iref vdd 0 towba_amp
 
@@ -22,7 +22,7 @@ op
 let op_supply_ma = -i(vdd)*1000
 let op_vb = v(xdut.xcore.vb)
 let op_vcas = v(xdut.xcore.vcas)
-let op_mid = v(xdut.xcore.xc1.mid)
+let op_mid = v(xdut.xcore.xc1_mid)
 print op_supply_ma op_vb op_vcas op_mid
 
 noise v(out) vs lin 1 1g 1g

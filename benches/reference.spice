@@ -1,13 +1,14 @@
 TOWBA against the conventional six-cell reference, S21 at 3 GHz
 
-* both amplifiers as schematics, with identical cells, bias, decoupling, wire loads and inductor Q
+* the drawn core, extracted, against the conventional reference kept as a schematic: the same cells, bias,
+* decoupling and inductor Q, with the drawn core's measured tap wiring as its wire loads
 .include towba_amp.spice
 .include conv_amp.spice
 .param vdd=1.8
 
 VDD vdd 0 {vdd}
-IREFT vdd ireft dc 150u
-IREFC vdd irefc dc 150u
+IREFT vdd ireft dc 1.2m
+IREFC vdd irefc dc 1.2m
 
 XTOWBA int outt ireft vdd 0 towba_amp
 XCONV inc outc irefc vdd 0 conv_amp

@@ -3,9 +3,9 @@ TOWBA S-parameters, 10 MHz to 20 GHz
 .include towba_amp.spice
 .param vdd=1.8
 
-* supply, and the 150 uA reference returned to VDD so that power counts it
+* supply, and the 1.2 mA reference returned to VDD so that power counts it
 VDD vdd 0 {vdd}
-IREF vdd iref dc 150u
+IREF vdd iref dc 1.2m
 
 XDUT in out iref vdd 0 towba_amp
 
@@ -17,13 +17,14 @@ VP2 out 0 dc 0 ac 1 portnum 2 z0 50
 .control
 op
 let op_supply_ma = -i(vdd)*1000
+let op_power_mw = op_supply_ma*v(vdd)
 let op_iref_headroom = v(vdd) - v(iref)
 let op_vb = v(xdut.xcore.vb)
 let op_vcas = v(xdut.xcore.vcas)
-let op_mid = v(xdut.xcore.xc1.mid)
+let op_mid = v(xdut.xcore.xc1_mid)
 let op_drain_middle = v(xdut.dm)
 let op_drain_end = v(xdut.dl3)
-print op_supply_ma op_iref_headroom op_vb op_vcas op_mid op_drain_middle op_drain_end
+print op_supply_ma op_power_mw op_iref_headroom op_vb op_vcas op_mid op_drain_middle op_drain_end
 
 sp dec 40 10meg 25g
 wrs2p towba.s2p

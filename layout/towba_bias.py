@@ -1,0 +1,234 @@
+import sys
+
+import klayout.db as db
+
+from sky130 import Canvas, tap_ring, write
+
+# replica XMR (R): the cells' 2 um finger; its cascode XMRC (C): low-vt 2 um fingers
+R_FINGERS = 8
+C_FINGERS = 28
+N_W, N_L = 2.0, 0.15
+DEVICES = {"R": ("X", "B", "VSS"), "C": ("B", "IREF", "X")}   # drain, gate, source
+ROWS = [("n", ["R" * R_FINGERS]), ("lvt", ["C" * C_FINGERS])]  # bottom to top; a row may hold several islands
+# res_high_po at kit widths: width, length, left and right ends
+RESISTORS = [(5.73, 2.8, ("IREF", "B")),      # XRC
+             (1.41, 4.11, ("B", "VB")),       # XRVB
+             (1.41, 4.11, ("IREF", "VCAS"))]  # XRVC
+PINS = ["IREF", "VB", "VCAS"]                 # met3 spines from the bottom edge to the top
+
+SD = 0.30           # source and drain strips
+BAR = (0.30, 0.70)  # gate bar, from the diff's edge
+ISLAND_GAP = 1.0
+ROW_GAP = 0.8
+RES_GAP = 1.4       # rpm apart by 0.84 or more
+RING = 0.5
+CLEAR = 1.0         # ring to its contents
+SPINE_W, SPINE_PITCH = 0.6, 1.2
+HEAD, SLOT_PITCH = 2.08, 0.71
+
+
+def island_nets(fingers):
+    """Strip and gate nets of an island; neighbouring fingers share a strip, and a dummy at each end is tied
+    on all three terminals to its end strip, so LVS drops it."""
+    for start in (2, 0):
+        strips = [DEVICES[fingers[0]][start]]
+        for key in fingers:
+            drain, _, source = DEVICES[key]
+            if strips[-1] not in (drain, source):
+                break
+            strips.append(source if strips[-1] == drain else drain)
+        else:
+            gates = [DEVICES[key][1] for key in fingers]
+            return [strips[0]] + strips + [strips[-1]], [strips[0]] + gates + [strips[-1]]
+    raise ValueError(f"no strip order fits the fingers {fingers}")
+
+
+def row(c, x, y, w, l, islands, kind, sink=None):
+    """Islands of fingers side by side; returns the met2 tracks {net: [y1, y2, x_left]} and the row's right edge.
+    sink (net, y) takes that net's strips down on met1 to y, past the bottom gate bars."""
+    pitch = SD + l
+    pad = max(l, 0.4)
+    layouts = [island_nets(fingers) for fingers in islands]
+    routed = []
+    for strips, gates in layouts:
+        for k, net in enumerate(gates):
+            if not (strips[k] == net == strips[k + 1]) and net not in routed:
+                routed.append(net)
+    if len(routed) > 2:
+        raise ValueError(f"more gate nets than sides: {routed}")
+    side_of = dict(zip(routed, ("top", "bottom")))
+    if sink and len(routed) > 1:
+        raise ValueError("a row that sinks a net down has room for gate bars on top only")
+    bar_y = {"top": (y + w + BAR[0], y + w + BAR[1]), "bottom": (y - BAR[1], y - BAR[0])}
+    through = {net for net in routed if any(net in strips for strips, _ in layouts)}
+    diff_nets = []
+    for strips, _ in layouts:
+        for net in strips:
+            if net not in through and net not in diff_nets and (not sink or net != sink[0]):
+                diff_nets.append(net)
+    band = min(1.0, (w - 0.2 - 0.2 * (len(diff_nets) - 1)) / max(1, len(diff_nets)))
+    tracks = {net: [y + 0.1 + k * (band + 0.2), y + 0.1 + k * (band + 0.2) + band, 1e9] for k, net in enumerate(diff_nets)}
+    for net, side in side_of.items():
+        tracks[net] = [*bar_y[side], 1e9]
+    x0, bars = x, {"top": [], "bottom": []}
+    for strips, gates in layouts:
+        n = len(gates)
+        c.rect("diff", x0, y, x0 + n * pitch + SD, y + w)
+        strip_x = [x0 + k * pitch for k in range(n + 1)]
+        sides = []
+        for k, net in enumerate(gates):
+            if net in side_of:
+                sides.append(side_of[net])
+            else:
+                neighbour = gates[k + 1] if k == 0 else gates[k - 1]
+                sides.append("bottom" if side_of.get(neighbour, "top") == "top" else "top")
+        met1 = {}
+        for k, net in enumerate(strips):
+            sx = strip_x[k]
+            c.rect("li", sx + 0.065, y - 0.015, sx + 0.235, y + w + 0.015)
+            c.cuts("licon", sx + 0.065, y + 0.06, sx + 0.235, y + w - 0.06)
+            c.cuts("mcon", sx + 0.065, y + 0.06, sx + 0.235, y + w - 0.06)
+            lo, hi = y, y + w
+            if sink and net == sink[0]:
+                lo = sink[1]
+            if net in through:
+                lo, hi = (lo, bar_y["top"][1]) if side_of[net] == "top" else (bar_y["bottom"][0], hi)
+            met1[k] = c.rect("met1", sx + 0.005, lo, sx + 0.295, hi)
+            if net in diff_nets:
+                y1, y2, _ = tracks[net]
+                c.cuts("via", sx + 0.075, y1 + 0.085, sx + 0.225, y2 - 0.085)
+                tracks[net][2] = min(tracks[net][2], sx - 0.2)
+        k = 0
+        while k < n:
+            end = k
+            while end + 1 < n and gates[end + 1] == gates[k] and sides[end + 1] == sides[k]:
+                end += 1
+            side, net = sides[k], gates[k]
+            b1, b2 = bar_y[side]
+            left, right = strip_x[k] + SD + l / 2 - pad / 2, strip_x[end] + SD + l / 2 + pad / 2
+            for g in range(k, end + 1):
+                gx = strip_x[g] + SD
+                c.rect("poly", gx, b1 if side == "bottom" else y - 0.13, gx + l, b2 if side == "top" else y + w + 0.13)
+            bar = c.rect("poly", left, b1, right, b2)
+            c.cuts("licon", left + 0.08, b1, right - 0.08, b2)
+            bars[side].append(bar)
+            if net in side_of:
+                c.rect("li", left, b1, right, b2)
+                c.cuts("mcon", left + 0.06, b1, right - 0.06, b2)
+                joined = [met1[s] for s in range(k, end + 2) if strips[s] == net]
+                m1 = c.rect("met1", min([left] + [m.left for m in joined]), b1, max([right] + [m.right for m in joined]), b2)
+                c.cuts("via", left + 0.085, b1 + 0.085, right - 0.085, b2 - 0.085)
+                tracks[net][2] = min(tracks[net][2], m1.left)
+            else:
+                # a dummy: its pad joins the end strip's li
+                s = k if k == 0 else k + 1
+                sx = strip_x[s]
+                c.rect("li", min(left, sx + 0.065), b1, max(right, sx + 0.235), b2)
+                c.rect("li", sx + 0.065, min(b1, y), sx + 0.235, max(b2, y + w))
+            k = end + 1
+        x0 += n * pitch + SD + ISLAND_GAP
+    right = x0 - ISLAND_GAP
+    c.rect("nsdm", x - 0.135, y - 0.135, right + 0.135, y + w + 0.135)
+    if kind == "lvt":
+        c.rect("lvtn", x - 0.18, y - 0.18, right + 0.18, y + w + 0.18)
+    for side, found in bars.items():
+        if found:
+            b1, b2 = bar_y[side]
+            c.rect("npc", min(b.left for b in found) - 0.1, b1 - 0.02, max(b.right for b in found) + 0.1, b2 + 0.02)
+    return tracks, right
+
+
+def resistor(c, x, y, width, length, nets):
+    """A res_high_po lying along x from (x, y), with met2 tracks from its heads: the left head's in the upper part
+    of the strip, the right head's in the lower part, so that both pass over the right head."""
+    total = 2 * HEAD + length
+    c.rect("poly", x, y, x + total, y + width)
+    c.rect("poly_res", x + HEAD, y, x + HEAD + length, y + width)
+    c.rect("rpm", x - 0.2, y - 0.2, x + total + 0.2, y + width + 0.2)
+    c.rect("psdm", x - 0.2, y - 0.2, x + total + 0.2, y + width + 0.2)
+    c.rect("npc", x - 0.095, y - 0.095, x + total + 0.095, y + width + 0.095)
+    slots = int((width - 0.5 - 0.19) / SLOT_PITCH + 1e-9) + 1
+    first = y + (width - (slots - 1) * SLOT_PITCH - 0.19) / 2
+    band = max(0.4, min(2.0, (width - 0.6) / 2))
+    tracks = []
+    for k, hx in enumerate((x, x + HEAD + length)):
+        for s in range(slots):
+            sy = first + s * SLOT_PITCH
+            c.rect("licon", hx + (0.08 if k == 0 else 0.0), sy, hx + HEAD - (0.0 if k == 0 else 0.08), sy + 0.19)
+        c.rect("li", hx, y, hx + HEAD, y + width)
+        c.cuts("mcon", hx + 0.06, y + 0.06, hx + HEAD - 0.06, y + width - 0.06)
+        c.rect("met1", hx, y, hx + HEAD, y + width)
+        y1, y2 = (y + width - 0.05 - band, y + width - 0.05) if k == 0 else (y + 0.05, y + 0.05 + band)
+        c.cuts("via", hx + 0.1, y1 + 0.085, hx + HEAD - 0.1, y2 - 0.085)
+        tracks.append((nets[k], y1, y2, hx + 0.05))
+    return tracks, x + total
+
+
+def draw(layout, labelled=False):
+    """The bias in a p-tap ring on VSS, with a met3 spine at the right for each net that leaves a row or resistor.
+    Pins: IREF, VB and VCAS on their met3 spines, from the bottom edge to the top; VSS on met2 along the bottom
+    edge; VDD, which the bias does not use, on met2 along the top edge."""
+    c = Canvas(layout, "towba_bias")
+    tracks, y, width = [], BAR[1], 0.0
+    for k, (kind, islands) in enumerate(ROWS):
+        # the replica's sources go straight down to the ring, under the VSS pin
+        found, right = row(c, 0.0, y, N_W, N_L, islands, kind, ("VSS", -CLEAR - RING / 2) if k == 0 else None)
+        tracks += [(net, *band) for net, band in found.items()]
+        width = max(width, right)
+        y += N_W + 2 * BAR[1] + ROW_GAP
+    y += 1.2 - BAR[1] - ROW_GAP
+    for r_w, length, nets in RESISTORS:
+        found, right = resistor(c, 0.0, y, r_w, length, nets)
+        tracks += found
+        width = max(width, right)
+        y += r_w + RES_GAP
+    top = y - RES_GAP
+
+    ring = tap_ring(c, -CLEAR - RING, -CLEAR - RING, width + CLEAR + RING, top + CLEAR + RING, RING, "psdm")
+    nets = []
+    for net, *_ in tracks:
+        if net != "VSS" and net not in nets:
+            nets.append(net)
+    nets = [net for net in nets if net not in PINS] + [net for net in PINS if net in nets]
+    spine_x = {net: ring[2].right + 0.8 + k * SPINE_PITCH for k, net in enumerate(nets)}
+    extent = {}
+    for net, y1, y2, left in tracks:
+        if net == "VSS":
+            c.rect("met2", left, y1, ring[2].right, y2)
+            c.cuts("via", ring[2].left + 0.085, y1 + 0.085, ring[2].right - 0.085, y2 - 0.085)
+            continue
+        sx = spine_x[net]
+        c.rect("met2", left, y1, sx + SPINE_W, y2)
+        c.via_stack("met2", "met3", sx, y1, sx + SPINE_W, y2)
+        lo, hi = extent.get(net, (y1, y2))
+        extent[net] = (min(lo, y1), max(hi, y2))
+
+    box = c.cell.dbbox()
+    bottom, top = ring[1], ring[3]
+    vss = c.rect("met2", bottom.left, box.bottom, bottom.right, bottom.top)
+    c.cuts("via", bottom.left + 0.085, bottom.bottom + 0.085, bottom.right - 0.085, bottom.top - 0.085)
+    vdd = c.rect("met2", top.left, top.top + 0.3, top.right, top.top + 1.0)
+    box = c.cell.dbbox()
+    pins = {"VSS": [("met2", vss)], "VDD": [("met2", vdd)]}
+    for net in nets:
+        lo, hi = (box.bottom, box.top) if net in PINS else extent[net]
+        spine = c.rect("met3", spine_x[net], lo, spine_x[net] + SPINE_W, hi)
+        if net in PINS:
+            pins[net] = [("met3", spine)]
+
+    # origin at the lower left
+    shift = db.DTrans(-box.left, -box.bottom)
+    c.cell.transform(shift)
+    pins = {net: [(layer, shift * one) for layer, one in shapes] for net, shapes in pins.items()}
+    if labelled:
+        for net, shapes in pins.items():
+            layer, one = shapes[0]
+            c.label(layer, net, one.center().x, one.center().y)
+    return c.cell, pins
+
+
+if __name__ == "__main__":
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, _ = draw(layout, labelled=True)
+    write(layout, cell, sys.argv[1])

@@ -1,0 +1,280 @@
+import sys
+
+import klayout.db as db
+
+from sky130 import Canvas, dbu_box, write
+
+CS_FINGERS = 40
+CG_FINGERS = 100          # two rows
+PITCH = 0.45
+SD = 0.30                 # source and drain strip
+FINGER = 2.0
+BAR = 0.35                # gate bar, 0.30 off the diff
+
+W = 33.5                  # the MIM's 32 um plus its plate and 0.5 clear each side
+H = 41.3                  # 0.5 clear north of the plate's tabs
+XC = W / 2
+
+# damping resistor, in two halves: two licon rows a head, about 8 ohm with its contacts
+RD_W = 17.5
+RD_L = 0.8
+# feed resistor: rcon 254.8 + l x 230.05 ohm = 1.2 kohm
+RF_L = 4.11
+RF_W = 1.41
+RF_HEAD = 2.08
+
+CAPM = (0.75, 6.5, 32.75, 38.5)
+
+
+def insert(c, layer, region):
+    c.cell.shapes(c.index[layer]).insert(region)
+
+
+def box(x1, y1, x2, y2):
+    return db.Region(dbu_box(x1, y1, x2, y2).to_itype(0.001))
+
+
+def row(c, x0, y0, nets, dummies=False, south_bar=True, north_bar=True, south_reach=0.13, lvt=False, split=False):
+    # nets[k]: the half, low or high, whose met2 strip k reaches;
+    # split: met1 over its own half only, so that source and drain straps do not run side by side
+    n = len(nets) - 1
+    right = x0 + n * PITCH + SD
+    c.rect("diff", x0, y0, right, y0 + FINGER)
+    c.rect("nsdm", x0 - 0.135, y0 - 0.135, right + 0.135, y0 + FINGER + 0.135)
+    if lvt:
+        c.rect("lvtn", x0 - 0.18, y0 - 0.18, right + 0.18, y0 + FINGER + 0.18)
+    active = range(1, n - 1) if dummies else range(n)
+    first = x0 + active[0] * PITCH + SD
+    last = x0 + active[-1] * PITCH + SD + 0.15
+    south = y0 - 0.30 - BAR
+    north = y0 + FINGER + 0.30
+    for g in range(n):
+        x = x0 + g * PITCH + SD
+        if g in active:
+            bottom = south if south_bar else y0 - south_reach
+            top = north + BAR if north_bar else y0 + FINGER + 0.13
+        else:
+            bottom, top = y0 - 0.13, north + BAR
+        c.rect("poly", x, bottom, x + 0.15, top)
+    bars = [b for b, on in ((south, south_bar), (north, north_bar)) if on]
+    for yb in bars:
+        c.rect("poly", first - 0.06, yb, last + 0.06, yb + BAR)
+        for g in active:
+            xc = x0 + g * PITCH + SD + 0.075
+            c.rect("licon", xc - 0.085, yb + 0.09, xc + 0.085, yb + 0.26)
+        c.rect("li", first - 0.01, yb + 0.01, last + 0.01, yb + 0.34)
+        c.cuts("mcon", first - 0.01, yb + 0.01, last + 0.01, yb + 0.34)
+        c.rect("npc", x0, yb - 0.01, right, yb + BAR + 0.01)
+    if dummies:
+        # dummy gates tied to their outer strips through li, under the gate line
+        for g, side in ((0, -1), (n - 1, 1)):
+            x = x0 + g * PITCH + SD
+            pad = (x - 0.17, x + 0.15) if side < 0 else (x, x + 0.32)
+            cut = (x - 0.12, x + 0.05) if side < 0 else (x + 0.1, x + 0.27)
+            c.rect("poly", pad[0], north, pad[1], north + BAR)
+            c.rect("licon", cut[0], north + 0.09, cut[1], north + 0.26)
+            c.rect("li", cut[0], north + 0.01, cut[1], north + 0.34)
+            xs = x0 + (0 if side < 0 else n) * PITCH
+            c.rect("li", xs + 0.035, y0 + FINGER, xs + 0.265, north + 0.34)
+    for k, net in enumerate(nets):
+        xs = x0 + k * PITCH
+        c.cuts("licon", xs + 0.065, y0 + 0.06, xs + 0.235, y0 + FINGER - 0.06)
+        c.rect("li", xs + 0.035, y0 - 0.015, xs + 0.265, y0 + FINGER + 0.015)
+        m1, m2 = y0 + 0.05, y0 + FINGER - 0.05
+        if split:
+            m1, m2 = (m1, y0 + 0.93) if net == "low" else (y0 + 1.07, m2)
+        c.cuts("mcon", xs + 0.065, m1, xs + 0.235, m2)
+        c.rect("met1", xs, m1, xs + SD, m2)
+        lo, hi = (y0 + 0.14, y0 + 0.77) if net == "low" else (y0 + 1.23, y0 + 1.86)
+        c.cuts("via", xs + 0.075, lo, xs + 0.225, hi)
+    return right
+
+
+def gate_line(c, x1, x2, yb):
+    c.rect("met1", x1, yb, x2, yb + BAR)
+
+
+def tap(c, x1, y1, x2, y2, cut):
+    c.rect("tap", x1, y1, x2, y2)
+    c.rect("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    c.cuts("licon", *cut)
+    c.rect("li", x1, y1, x2, y2)
+
+
+def generic_resistor(c, x1, x2, y, length):
+    # current along y; returns the low and high heads' met1
+    head = 0.08 + 0.51 + 0.15
+    top = y + 2 * head + length
+    c.rect("poly", x1, y, x2, top)
+    c.rect("poly_res", x1, y + head, x2, y + head + length)
+    heads = []
+    for lo in (y + 0.08, top - 0.08 - 0.51):
+        hi = lo + 0.51
+        c.cuts("licon", x1 + 0.08, lo, x2 - 0.08, hi)
+        c.rect("npc", x1 - 0.1, lo - 0.1, x2 + 0.1, hi + 0.1)
+        c.rect("li", x1, lo - 0.08, x2, hi + 0.08)
+        c.cuts("mcon", x1 + 0.06, lo - 0.08, x2 - 0.06, hi + 0.08)
+        heads.append(c.rect("met1", x1, lo - 0.08, x2, hi + 0.08))
+    return heads
+
+
+def high_po_resistor(c, x, y):
+    # res_high_po_1p41 along x; returns the west and east heads' met1
+    length = RF_L + 2 * RF_HEAD
+    c.rect("poly", x, y, x + length, y + RF_W)
+    c.rect("poly_res", x + RF_HEAD, y, x + RF_HEAD + RF_L, y + RF_W)
+    c.rect("rpm", x - 0.2, y - 0.2, x + length + 0.2, y + RF_W + 0.2)
+    c.rect("psdm", x - 0.2, y - 0.2, x + length + 0.2, y + RF_W + 0.2)
+    c.rect("npc", x - 0.095, y - 0.095, x + length + 0.095, y + RF_W + 0.095)
+    heads = []
+    for x1 in (x + 0.08, x + length - 2.08):
+        for k in range(2):
+            ys = y + 0.255 + k * 0.71
+            c.rect("licon", x1, ys, x1 + 2.0, ys + 0.19)
+        c.rect("li", x1 - 0.08, y + 0.175, x1 + 2.08, y + RF_W - 0.175)
+        c.cuts("mcon", x1 - 0.08, y + 0.175, x1 + 2.08, y + RF_W - 0.175)
+        c.rect("met1", x1 - 0.08, y + 0.115, x1 + 2.08, y + RF_W - 0.115)
+        heads.append((x1 - 0.08, y + 0.115, x1 + 2.08, y + RF_W - 0.115))
+    return heads
+
+
+def draw(layout, labelled=False):
+    c = Canvas(layout, "towba_cell")
+    pins = {}
+
+    # gate: met4 pin on the south edge, down to met1 below the ground band
+    c.via_stack("met1", "met4", XC - 1.5, 0.4, XC + 1.5, 1.2)
+    pins["G"] = [("met4", c.rect("met4", XC - 1.5, 0.0, XC + 1.5, 1.2))]
+    column = (XC - 0.75, XC + 0.75)
+
+    # ground: met2 band and met5 strap joined by stacks
+    band = c.rect("met2", 0, 1.5, W, 4.5)
+    c.via_stack("met2", "met5", 0.5, 1.65, W - 0.5, 4.45)
+    strap = c.rect("met5", 0, 1.3, W, 10.3)
+    pins["VSS"] = [("met2", band), ("met5", strap)]
+
+    # damping resistor: two halves beside the gate column, under the band's north edge;
+    # their ground heads via up into the band
+    islands = db.Region()
+    fingers = []
+    for x1 in (column[0] - 0.3 - RD_W / 2, column[1] + 0.3):
+        x2 = x1 + RD_W / 2
+        low, high = generic_resistor(c, x1, x2, 3.21, RD_L)
+        c.cuts("via", low.left + 0.06, low.bottom + 0.085, low.right - 0.06, low.top - 0.085)
+        # damp islands: met2 pads under the bottom plate's south extension, ground fingers between
+        count = int((RD_W / 2 - 1.2) / 3.0) + 1
+        start = (x1 + x2) / 2 - (count * 1.2 + (count - 1) * 1.8) / 2
+        for k in range(count):
+            i1 = start + k * 3.0
+            islands += box(i1, 4.8, i1 + 1.2, 6.45)
+            c.cuts("via2", i1 + 0.1, 5.75, i1 + 1.1, 6.35)
+            c.cuts("via", i1 + 0.06, high.bottom + 0.085, i1 + 1.14, high.top - 0.085)
+            if k:
+                fingers.append(i1 - 0.9)
+    insert(c, "met2", islands)
+
+    # common source, its gate fed at both bars through a met1 ring
+    x0c = XC - (CS_FINGERS + 2) * PITCH / 2 - SD / 2
+    y0c = 8.0
+    nets = ["low"] + ["low" if k % 2 else "high" for k in range(1, CS_FINGERS + 2)] + ["low"]
+    xr = row(c, x0c, y0c, nets, dummies=True)
+    ring = (x0c - 0.7, xr + 0.7)
+    for yb in (y0c - 0.65, y0c + FINGER + 0.3):
+        gate_line(c, ring[0], ring[1], yb)
+    c.rect("met1", ring[0], y0c - 0.65, ring[0] + 0.4, y0c + FINGER + 0.65)
+    c.rect("met1", ring[1] - 0.4, y0c - 0.65, ring[1], y0c + FINGER + 0.65)
+    c.rect("met1", column[0], 0.4, column[1], y0c - 0.3)
+
+    # ground: the band, fingers between the islands, the source half of the CS
+    ground = box(x0c, 4.5, xr, y0c + 0.85) - islands.sized(300)
+    insert(c, "met2", ground)
+
+    # cascode: two rows of 50 sharing the middle gate bar
+    half = CG_FINGERS // 2
+    x0a = XC - (half * PITCH + SD) / 2
+    y0a = y0c + 4.3
+    y0b = y0a + FINGER + 0.95
+    nets = ["low" if k % 2 == 0 else "high" for k in range(half + 1)]
+    xa = row(c, x0a, y0a, nets, lvt=True, split=True)
+    row(c, x0a, y0b, nets, south_bar=False, south_reach=0.30, lvt=True, split=True)
+    cg = (x0a - 0.7, xa + 0.7)
+    for yb in (y0a - 0.65, y0a + FINGER + 0.3, y0b + FINGER + 0.3):
+        gate_line(c, cg[0], cg[1], yb)
+    c.rect("met1", cg[0], y0a - 0.65, cg[0] + 0.4, y0b + FINGER + 0.65)
+    c.rect("met1", cg[1] - 0.4, y0a - 0.65, cg[1], y0b + FINGER + 0.65)
+
+    # mid: CS drains to both cascode rows' sources, the upper row's through the west side
+    west = (cg[0] - 1.6, cg[0] + 0.4)
+    mid = box(x0c, y0c + 1.15, xr, y0a - 0.8)
+    mid += box(west[0], y0a - 0.8, xa, y0a + 0.85)
+    mid += box(west[0], y0a - 0.8, west[1], y0b + 0.85)
+    mid += box(west[0], y0b - 0.15, xa, y0b + 0.85)
+    insert(c, "met2", mid)
+    pins["MID"] = [("met2", dbu_box(x0c, y0c + 1.15, xr, y0a - 0.8))]
+
+    # drain: both rows' drain halves, the lower row's through the east side, then north
+    east = (cg[1] - 0.4, cg[1] + 1.6)
+    drain = box(x0a, y0a + 1.15, east[1], y0a + 2.15)
+    drain += box(east[0], y0a + 1.15, east[1], y0b + 2.1)
+    drain += box(x0a, y0b + 1.15, east[1], y0b + 2.1)
+    drain += box(column[0], y0b + 1.15, column[1], 38.2)
+    insert(c, "met2", drain)
+
+    # substrate ties around the transistors, tied to the ground fingers
+    t1, t2 = 1.0, W - 1.0
+    ty1, ty2 = y0c - 1.4, y0b + FINGER + 1.0
+    for y in (ty1, ty2, y0a - 1.3):
+        tap(c, t1, y, t2, y + 0.3, (t1 + 0.6, y, t2 - 0.6, y + 0.3))
+    for x in (t1, t2 - 0.3):
+        tap(c, x, ty1, x + 0.3, ty2 + 0.3, (x, ty1 + 0.12, x + 0.3, ty2 + 0.18))
+    for xm in fingers:
+        x1 = xm - 0.4
+        c.cuts("mcon", x1, ty1, x1 + 0.8, ty1 + 0.3)
+        c.rect("met1", x1, ty1 - 0.05, x1 + 0.8, ty1 + 0.35)
+        c.cuts("via", x1 + 0.06, ty1 - 0.05 + 0.085, x1 + 0.74, ty1 + 0.35 - 0.085)
+
+    # cascode gate: a trunk up each side to a tab of the top plate, the feed resistor beside the west one
+    trunk = (cg[0] - 2.5, cg[0] + 0.4)          # under 3 um: no wide-metal spacing
+    trunk_east = (cg[1] - 0.4, cg[1] + 2.5)
+    c.via_stack("met1", "met2", trunk[0], y0b + 1.15, trunk[1], 38.2)
+    c.via_stack("met1", "met2", trunk_east[0], y0b + 2.4, trunk_east[1], 38.2)
+    c.rect("met1", trunk[0], y0b + FINGER + 0.3, trunk_east[1], y0b + FINGER + 0.65)
+    rf = high_po_resistor(c, 6.0, 35.0)
+    c.rect("met1", trunk[0], rf[0][1], rf[0][2], rf[0][3])
+    x1, y1, x2, y2 = rf[1]
+    c.cuts("via", x1 + 0.06, y1 + 0.085, x2 - 0.06, y2 - 0.085)
+    c.rect("met2", x1, y1, x2, 38.5)
+
+    # vcas band under the plate's north edge; cascode gate and drain cross it on met1
+    vcas = c.rect("met2", 0, 38.5, W, 39.55)
+    pins["VCAS"] = [("met2", vcas)]
+    c.via_stack("met1", "met2", column[0], 37.8, column[1], 38.2)
+    for x1, x2 in (trunk, column, trunk_east):
+        c.rect("met1", x1, 38.2, x2, 39.9)
+    for x1, x2 in (trunk, trunk_east):
+        c.via_stack("met1", "met4", x1, 39.9, x2, 40.8)
+        c.rect("met4", x1, CAPM[3] - 0.2, x2, 40.8)
+    c.via_stack("met1", "met4", XC - 1.5, 39.9, XC + 1.5, 40.8)
+    pins["D"] = [("met4", c.rect("met4", XC - 1.5, 39.9, XC + 1.5, H))]
+
+    # mim: capm in a met3 bottom plate that reaches south over the damp islands
+    x1, y1, x2, y2 = CAPM
+    c.rect("capm", x1, y1, x2, y2)
+    c.rect("met3", x1 - 0.14, 5.65, x2 + 0.14, y2 + 0.14)
+    c.rect("met4", x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2)
+    c.cuts("via3", x1 + 0.265, y1 + 0.265, x2 - 0.265, y2 - 0.265)
+
+    if labelled:
+        c.label("met4", "G", XC, 0.6)
+        c.label("met4", "D", XC, 40.4)
+        c.label("met2", "VSS", 1.0, 3.0)
+        c.label("met2", "VCAS", 1.0, 39.0)
+        c.label("met2", "MID", XC, y0c + 3.0)
+    return c.cell, pins
+
+
+if __name__ == "__main__":
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, _ = draw(layout, labelled=True)
+    write(layout, cell, sys.argv[1])

@@ -86,3 +86,57 @@ The criterion comes from a square law. These short devices are velocity-saturate
 to linear in overdrive, and the compression bench, which is the row itself, reads 0.74 dB at ss_cold and
 0.81 dB at ff_cold. The budget line is not met and is not needed for the row; the compression margin
 (0.19 dB) is the smallest of the binding rows and is watched first at the crossing runs.
+
+## Supply current spread of 6 % from the one-finger replica
+
+Over 20 mismatch samples at tt the supply current spanned 32.4 to 41.1 mA (sigma 2.29 mA), so one sample
+drew 74.1 mW against the 70 mW limit, and MID spanned 0.45 to 0.61 V (sigma 35 mV)
+(`signoff sim signoff/towba.toml sp --corner tt --samples 20`).
+
+Cause: VB came from one 2 um x 0.15 um finger, whose threshold mismatch in the kit's model is 11 mV
+against 1.3 mV for a cell's 40 fingers; at gm/Id near 5.5 /V that is 6 % of every cell's current at once.
+MID came from a separate VCAS branch whose one-finger current, turned round by a pfet mirror, flowed through
+3.5 kohm, so each percent of its error moved MID by 5 mV; its uncascoded finger also tied MID to the supply
+(0.555 V at 1.71 V against 0.62 V at 1.89 V, ff_cold). The kit's model also scales a corner's threshold
+shift with a device's total width, so the one-finger replica ran the cells 2 to 3 % hot at ss.
+
+Fix: an eight-finger replica of the cells' own finger at 1.2 mA (5 x IREF a cell), and no VCAS branch. The
+reference current also flows through 230 ohm above the replica's 28-finger low-vt cascode, so that
+VCAS = VB + IREF x R and MID carries only the replica's 3 mV of mismatch. A matched VCAS branch of eight
+fingers would have cost another 2.4 mA through its two legs, over the power limit. Over 20 samples at tt
+the supply current now spans 36.3 to 38.6 mA (sigma 0.63 mA, 1.7 %, at most 69.4 mW), MID 0.525 to
+0.535 V (sigma 2.4 mV) and S21 sigma 0.031 dB. The benches' reference is 1.2 mA in place of 150 uA. Runs
+are `signoff sim` on a copy of signoff/towba.toml whose benches differ only in that reference.
+
+## Compression of 1.11 dB at ff_cold and 1.71 V in mismatch
+
+With 20 mismatch samples at ff, -40 C, 1.71 V and high resistors, compression reached 1.11 dB (CG margin
+6 mV), 1.04 dB at ss_cold and 0.99 dB at ff_cold (`signoff sim signoff/towba.toml compression
+--corner ff_cold --at vdd=1.71 --samples 20`).
+
+Cause: the spread of MID and of the cells' current above. A sample's compression follows its current,
+about 0.02 dB per mA at ff_cold, and MID moved 40 mV either way into one margin or the other.
+
+Fix: the bias above. At ff_cold and 1.71 V compression is flat within 0.01 dB for MID from 0.53 to 0.63 V,
+so the resistor was set by the reference pin's headroom instead (next entry). Over 20 samples the worst
+compression is now 0.89 dB at ff_cold and 1.71 V, 0.79 dB at ss_cold and 0.84 dB at ff_cold. The 0.86 dB
+of the nominal sample is the common-source device's own limit at 0.2 V of overdrive; a 120-finger CG
+gained 0.02 dB there and was not taken.
+
+## Reference pin headroom at ss_cold
+
+With VCAS taken from the reference pin through 250 ohm, the pin sat 0.306 V below VDD at ss_cold and
+0.296 V in its worst mismatch sample, against the 0.3 V that a reference source needs above it
+(`signoff sim ... sp --corner ss_cold --samples 20`, copy with the 1.2 mA reference).
+
+Cause: VCAS is the CG's vgs above MID, highest at slow and cold, and the pin now sits at VCAS.
+
+Fix: 230 ohm (5.73 um x 2.8 um), MID 22 mV lower. The pin keeps 0.318 V at worst; compression at ff_cold
+and 1.71 V rose from 0.883 to 0.892 dB in its worst sample.
+
+## Resistors at drawable widths
+
+The layout extracts res_high_po as the kit's fixed-width devices, and the bias and cascode-gate resistors
+were 1 um wide, which is not one of them. They are now sky130_fd_pr__res_high_po_1p41 of 4.11 um, the same
+1226 ohm by the kit's model (body over l + 0.247 um, head 346 ohm um over w + 0.156 um). The terminations
+keep 2.85 um x 2.27 um under the fixed-width name and read 100.45 ohm at tt as before (termination bench).
