@@ -1,10 +1,9 @@
 PYTHON ?= .venv/bin/python
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIG := signoff/towba.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv test layout sp noise compression function reference antiphase cell termination sparameters signoff pending check crossings clean
+.PHONY: all venv test layout mismatch-record rc-record sp noise compression function reference antiphase cell termination sparameters signoff pending check crossings clean
 
 all: check
 
@@ -24,7 +23,7 @@ layout: build/layout/towba_core.gds
 
 build/layout/towba_core.gds: $(wildcard layout/*.py)
 	mkdir -p build/layout
-	$(KLAYOUT_PYTHON) layout/towba_core.py $@
+	$(PYTHON) layout/towba_core.py $@
 
 # one bench at one corner, while designing
 sp noise compression function reference antiphase cell termination: venv layout
@@ -54,10 +53,37 @@ CROSSINGS_CONFIG ?= crossings/towba_crossings.toml
 CROSSINGS_BENCHES := sp compression cell termination antiphase
 JOBS ?= 2
 
-crossings: venv
+crossings: venv layout
 	rm -rf build/crossings
 	for corner in $$($(PYTHON) -m towba.crossings corners $(CROSSINGS_CONFIG)); do \
 	  signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corner -j $(JOBS) --out build/crossings/$$corner || exit 1; \
 	done
 	$(PYTHON) -m towba.crossings record $(CROSSINGS_CONFIG) build/crossings doc/crossings.md \
 	  --command "make crossings$(if $(filter command line,$(origin CROSSINGS_CONFIG)), CROSSINGS_CONFIG=$(CROSSINGS_CONFIG))"
+
+# compression in 20 mismatch samples at the two cold corners, outside CI; the table is doc/mismatch-record.md
+mismatch-record: venv layout
+	for corner in ss_cold ff_cold; do \
+	  signoff sim $(CONFIG) compression --corner $$corner --samples 20 -j $(JOBS) --out build/records/mismatch_$$corner || exit 1; \
+	done
+	$(PYTHON) -m towba.record doc/mismatch-record.md --title "Compression in mismatch at the cold corners" \
+	  --text "Written by make mismatch-record: the compression bench on the extracted core in 20 fixed-seed mismatch samples at each corner; each figure is the worst sample's." \
+	  --rows compression_2g \
+	  --run ss_cold=build/records/mismatch_ss_cold --run ff_cold=build/records/mismatch_ff_cold
+
+# the extracted core with wire resistance against capacitance only, outside CI; the table is doc/rc-record.md
+# the four runs are independent: make -j4 rc-record runs them side by side
+RC_BENCHES := sp compression antiphase cell
+RC_RUNS := c_ss_cold c_ff_cold rc_ss_cold rc_ff_cold
+
+build/records/%/.done: build/layout/towba_core.gds
+	signoff sim $(CONFIG) $(RC_BENCHES) --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) \
+	  -D parasitics=$(firstword $(subst _, ,$*)) --samples 0 -j $(JOBS) --out build/records/$*
+	touch $@
+
+rc-record: venv $(RC_RUNS:%=build/records/%/.done)
+	$(PYTHON) -m towba.record doc/rc-record.md --title "Resistance extraction against capacitance only" \
+	  --text "Written by make rc-record: the extracted core, once with capacitance only (C) and once with wire and contact resistance as well (RC), at the two cold corners." \
+	  --rows s21_min s11_max s22_max mu_min compression_2g antiphase_ring cell_stability \
+	  --run "ss_cold C=build/records/c_ss_cold" --run "ss_cold RC=build/records/rc_ss_cold" \
+	  --run "ff_cold C=build/records/c_ff_cold" --run "ff_cold RC=build/records/rc_ff_cold"

@@ -4,7 +4,7 @@ TOWBA gain compression at 2 GHz, -3 dBm available from 50 ohm
 .param vdd=1.8
 
 VDD vdd 0 {vdd}
-IREF vdd iref dc 1.2m
+IREF vdd iref dc 1.15m
 
 XDUT in out iref vdd 0 towba_amp
 

@@ -4,7 +4,7 @@ TOWBA whole amplifier in a transient, tones at 0.1, 1 and 3 GHz together
 .param vdd=1.8
 
 VDD vdd 0 {vdd}
-IREF vdd iref dc 1.2m
+IREF vdd iref dc 1.15m
 
 XDUT in out iref vdd 0 towba_amp
 

@@ -7,7 +7,7 @@ TOWBA noise figure at 1 GHz
 .options sparse
 
 VDD vdd 0 {vdd}
-IREF vdd iref dc 1.2m
+IREF vdd iref dc 1.15m
 
 XDUT in out iref vdd 0 towba_amp
 

@@ -7,8 +7,8 @@ TOWBA against the conventional six-cell reference, S21 at 3 GHz
 .param vdd=1.8
 
 VDD vdd 0 {vdd}
-IREFT vdd ireft dc 1.2m
-IREFC vdd irefc dc 1.2m
+IREFT vdd ireft dc 1.15m
+IREFC vdd irefc dc 1.15m
 
 XTOWBA int outt ireft vdd 0 towba_amp
 XCONV inc outc irefc vdd 0 conv_amp

@@ -3,9 +3,9 @@ TOWBA S-parameters, 10 MHz to 20 GHz
 .include towba_amp.spice
 .param vdd=1.8
 
-* supply, and the 1.2 mA reference returned to VDD so that power counts it
+* supply, and the 1.15 mA reference returned to VDD so that power counts it
 VDD vdd 0 {vdd}
-IREF vdd iref dc 1.2m
+IREF vdd iref dc 1.15m
 
 XDUT in out iref vdd 0 towba_amp
 

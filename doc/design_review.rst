@@ -1,85 +1,154 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading the specification, the plan and the locked
-limits and by hand calculation. A second reading of the plan added case S1. Each case below held for the
-plan; the fix is what the design now does, and the last column names the test or run that covers it.
-Figures of those runs are in ``docs/review.md``.
+The plan was reviewed twice before the work it covers: once before any circuit existed, and once on the
+drawn core and the model (L1-L5), each time by reading the specification, the plan and the locked limits
+and by hand calculation. A second reading of the first plan added case S1. The two repairs B1 and B2
+came from a review of the landed schematic by simulation. Each case below held for the plan; the fix is
+what the design now does, and the last column names the test or run that covers it, with its figure.
+
+Run B is ``signoff run signoff/towba.toml`` on the drawn core, extracted with capacitance only, at the
+four locked corners (tt, ss_hot, ss_cold, ff_cold), the run behind the README's results table. Run C is
+``signoff run signoff/towba_core.toml`` (drc, lvs, pex, the termination rows and the planted faults).
+The records are ``doc/crossings.md`` (``make crossings``), ``doc/mismatch-record.md``
+(``make mismatch-record``) and ``doc/rc-record.md`` (``make rc-record``), each on the extracted core.
+Unit tests are those of ``tests/``, run by ``make test``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 9 30 21
+   :widths: 5 28 7 28 32
 
    * - Case
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Covered by, with its figure
    * - R1
      - At ss_cold and ff_cold the gain is highest, so at -3 dBm the drain swings about 1 V peak with
        second harmonic and DC drop on top, and the CS and CG devices run out of headroom; compression
        had been budgeted at the lowest-gain corner.
      - serious
-     - Headroom budgeted at the high-gain corners; low-vt cascode 2.5 times the CS width; VCAS from its
-       own branch with 0.25 V of compliance at 1.71 V; fixed reference chosen by simulation.
-     - compression bench at every corner, with the least Vds margins printed; crossing runs (pending)
+     - Headroom budgeted at the high-gain corners; low-vt cascode 2.5 times the CS width; VCAS set from
+       the reference current above the replica; fixed reference chosen by simulation.
+     - Compression bench at every corner (run B): 0.54 to 0.82 dB, worst at ff_cold; least CS drain
+       0.338 V and least CG drain-source 0.323 V over the window (ss_cold). Crossings: every row met at
+       all six crossings (doc/crossings.md).
    * - R2
      - The S21 budget at ss_hot left out the low terminations on the gate line and the cascodes' drain
        loading, so 23 mS a cell gave about 8.4 dB, not 9.
      - serious
      - gm of 25 mS a cell at ss_hot, from a wider CS device at the same current.
-     - sp bench at ss_hot
+     - sp bench at ss_hot (run B): 9.46 dB, 1.46 dB over the limit.
    * - R3
      - The choke and the DC block settle over 9 and 44 ns, and the drive's rectified current sags the
        drain line, so a 20 ns transient never reaches steady state.
      - serious
      - DFT over the last 16 whole cycles with the window's trend fitted out; drain drift printed; 30 ns
        of pre-roll in the function bench.
-     - compression and function benches; DFT unit tests with a tone on a ramp
+     - Compression bench (run B): drain drift across the window 0.7 mV (ss_hot) to 5.2 mV (ff_cold).
+       DFT unit tests with a tone on a ramp (``tests/test_tones.py``).
    * - R4
      - The res_high_po contact head makes a single 100-ohm strip too short, and the terminations span
        about 88 to 117 ohm over the corners.
      - serious
-     - Four 400-ohm strips a termination (eight for 50 ohm); budgets use the corner values.
-     - termination run at each corner; S11 and S22 at every corner
+     - Four 400-ohm strips a termination (eight for 50 ohm), drawn alike with a dummy strip each side;
+       budgets use the corner values.
+     - Termination rows of run C, each of the four drawn terminations held to 85-120 ohm: 100.4 ohm tt,
+       88.0 ss_hot, 111.2 ss_cold, 112.1 ff_cold. S11 at most -12.7 dB and S22 at most -15.3 dB (run B).
    * - R5
      - The plan's reason for TOWBA beating the conventional amplifier was wrong: with equal cells, tap
        capacitance and inductor Q both lose the same in their lines.
      - serious
-     - Plan corrected; the stretch row is expected to print unmet; the reference is identical but for
-       its lines and is compared as a schematic.
-     - reference bench at tt
+     - Plan corrected; the stretch row is expected to print unmet. The reference is the same cells,
+       bias and decoupling with a 50-ohm line, kept as a schematic whose wire loads are the drawn core's
+       measured tap wiring.
+     - Reference bench at tt (run B), extracted TOWBA against the schematic reference: +0.29 dB at
+       3 GHz against the +0.5 dB stretch row, printed unmet.
    * - R6
      - ngspice makes resistor noise at the circuit temperature, so the noise figure at the hot and cold
        corners is not referred to 290 K, and the load's noise adds to it; KLU refuses .noise.
      - serious
      - Noiseless source and load, 4 k T0 Rs added in the measurement, sparse solver.
-     - unit test of a matched 6 dB pad at 85 C; noise bench
+     - Unit test of a matched 6 dB pad at 85 C (``tests/test_noise.py``): 6.726 dB against
+       10 log(1 + 3 x 358.15/290). Noise bench (run B): 4.77 dB tt, 6.02 dB ss_hot.
    * - R7
      - Capacitance-only extraction hides common ground resistance, which degenerates six cells at once.
      - serious
-     - Common VSS of at most 0.05 ohm, the replica's source returned to the cells' ground, an estimated
-       0.03 ohm in the schematic.
-     - RC-extraction run of the drawn core (pending)
+     - A met5 ground plane over the whole core, each cell's source band stacked up to it in place, the
+       replica's source on the same ground; the resistance record compares the two extractions.
+     - doc/rc-record.md: sp, compression, antiphase and cell stability at ss_cold and ff_cold with
+       resistance extracted against capacitance only.
    * - R8
      - Port mu cannot see one middle cell oscillate above the lines' cut-off.
      - minor
-     - Each cell's output conductance checked to 20 GHz.
-     - cell bench at every corner
+     - Each cell's output conductance checked to 20 GHz, now on the extracted core through its drain tap.
+     - Cell bench at every corner (run B): least 0.147 mS (ss_hot); mu at least 1.158 (ss_cold).
    * - R9
      - The power budget's arithmetic was wrong.
      - minor
      - Budget restated; power measured with the reference current included.
-     - function bench at tt
+     - Function bench at tt (run B): 64.7 mW.
    * - R10
      - A failed operating point falls back to a transient one without notice.
      - minor
      - Every bench prints its operating point, and its post step fails on the fallback.
-     - every bench; unit test of the log check
+     - Every bench of runs B and C; unit test of the log check (``tests/test_oplog.py``).
    * - S1
      - Left and right halves oscillating in antiphase leave both ports still, so no S-parameter or
        port-driven transient sees them, and an oscillating amplifier could meet every row.
      - serious
-     - Antiphase kick of every tap at every corner, with a row on the decay of its ringing; the cascode
-       gate's damping resistor chosen so that the mode is damped.
-     - antiphase bench at every corner
+     - Antiphase kick of every tap at every corner, with a row on the decay of its ringing.
+     - Antiphase bench (run B): late over early at most 1.5e-9 (ss_cold). On the first drawn core it grew
+       (8.6 at ss_cold), which the row caught; doc/design-notes.md has the cause and fix.
+   * - B1
+     - Bias mismatch: the one-finger replica set all six cells, so 20 samples at tt spanned 32.4 to
+       41.1 mA of supply (one sample over 70 mW), and MID spanned 0.45 to 0.61 V.
+     - serious
+     - Eight-finger replica of the cells' own finger and a VCAS taken as VB plus the reference current
+       through 230 ohm, with no separate branch; reference 1.15 mA.
+     - Row power_mismatch (run B): 62.5 to 67.7 mW over 20 samples at tt; S21 sigma 0.053 dB (row
+       s21_spread).
+   * - B2
+     - Compression at the crossings: 0.88 dB at ff, -40 C, 1.71 V, and 1.11 dB in a mismatch sample there;
+       1.04 dB at ss_cold in mismatch.
+     - serious
+     - The bias repair of B1, which took MID's spread from 35 mV to about 3 mV.
+     - Row compression_crossing_mismatch (run B): worst of 20 samples 0.880 dB at ff_cold and 1.71 V.
+       doc/mismatch-record.md: the same at ss_cold and ff_cold.
+   * - L1
+     - The benches were written for the hierarchical schematic: device probes and subcircuit node names
+       vanish in the flat extracted core, the cell bench stayed a schematic, and the reference would
+       have compared extracted TOWBA with a schematic without saying so.
+     - serious
+     - Margins from node voltages only; VB, VCAS and the MID of cells 1 and 3 labelled in the top cell;
+       the cell bench drives cell 3's drain tap in the extracted core; the reference row's views are
+       stated (extracted TOWBA, schematic reference with the drawn core's tap wiring).
+     - Every bench of run B ran on the extracted core at every corner; under the layout fault of run C,
+       lvs fails as planted.
+   * - L2
+     - Once the core is drawn, a circuit fault patched into spice/ alone is never simulated.
+     - serious
+     - The circuit fault is planted in both the schematic and the layout script, rebuilt by
+       ``make -B layout``.
+     - Run C's faults: three-strip terminations (schematic and layout) fail the termination rows;
+       standard-vt cascode (layout alone) fails lvs.
+   * - L3
+     - The cascode gate's 8-ohm damping is about 38 ohm in silicon once its poly contacts count.
+     - serious
+     - Drawn as two 8.75 x 0.8 um halves with 100 contacts an end: 2.2 ohm of body and 5.9 ohm of
+       contacts, 8.1 ohm by resistance extraction; the schematic states the contacts in r, which the
+       kit's model drops, so capacitance-only runs see 2.2 ohm.
+     - doc/rc-record.md: antiphase and cell stability with resistance extracted at ss_cold and ff_cold.
+   * - L4
+     - The model's limit taken from a DC sweep cannot reproduce the compression.
+     - serious
+     - Belongs to the model, which is not built yet.
+     - Not covered yet: listed in signoff/pending (model).
+   * - L5
+     - CI time grows far past 30 minutes once extracted.
+     - serious
+     - One extracted compression transient timed first (about 25 s here, 73 s by hand on one thread);
+       the supply spread comes from the sp bench's samples; only the binding crossing is sampled in CI,
+       the cold corners by ``make mismatch-record``; faults aimed at the op-point termination bench and
+       lvs.
+     - CI time printed at the end of ``.ci/run``; run B took 5.4 minutes on 6 cores.

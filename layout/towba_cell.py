@@ -10,6 +10,11 @@ PITCH = 0.45
 SD = 0.30                 # source and drain strip
 FINGER = 2.0
 BAR = 0.35                # gate bar, 0.30 off the diff
+SLOTS = 6                 # licons a full strip holds
+DRAIN_LICONS = 3          # cascode strips, contacted at one end only
+SOURCE_LICONS = 4
+BUS_IN = 0.45             # cascode buses reach this far in over the diff
+PAD = 0.59                # two mcons
 
 W = 33.5                  # the MIM's 32 um plus its plate and 0.5 clear each side
 H = 41.3                  # 0.5 clear north of the plate's tabs
@@ -34,30 +39,25 @@ def box(x1, y1, x2, y2):
     return db.Region(dbu_box(x1, y1, x2, y2).to_itype(0.001))
 
 
-def row(c, x0, y0, nets, dummies=False, south_bar=True, north_bar=True, south_reach=0.13, lvt=False, split=False):
-    # nets[k]: the half, low or high, whose met2 strip k reaches;
-    # split: met1 over its own half only, so that source and drain straps do not run side by side
-    n = len(nets) - 1
+def fingers(c, x0, y0, n, active, south_bar=True, north_bar=True):
+    # diff, its implant and n poly fingers; the active ones joined by gate bars with a licon each, the others
+    # (dummies) stopping short of the south bar; with a bar off, fingers reach 0.30 past the diff to a
+    # neighbour's bar. returns the diff's right edge
     right = x0 + n * PITCH + SD
     c.rect("diff", x0, y0, right, y0 + FINGER)
     c.rect("nsdm", x0 - 0.135, y0 - 0.135, right + 0.135, y0 + FINGER + 0.135)
-    if lvt:
-        c.rect("lvtn", x0 - 0.18, y0 - 0.18, right + 0.18, y0 + FINGER + 0.18)
-    active = range(1, n - 1) if dummies else range(n)
     first = x0 + active[0] * PITCH + SD
     last = x0 + active[-1] * PITCH + SD + 0.15
     south = y0 - 0.30 - BAR
     north = y0 + FINGER + 0.30
     for g in range(n):
         x = x0 + g * PITCH + SD
-        if g in active:
-            bottom = south if south_bar else y0 - south_reach
-            top = north + BAR if north_bar else y0 + FINGER + 0.13
-        else:
-            bottom, top = y0 - 0.13, north + BAR
+        bottom = (south if south_bar else y0 - 0.30) if g in active else y0 - 0.13
+        top = north + BAR if north_bar else y0 + FINGER + 0.30
         c.rect("poly", x, bottom, x + 0.15, top)
-    bars = [b for b, on in ((south, south_bar), (north, north_bar)) if on]
-    for yb in bars:
+    for yb, on in ((south, south_bar), (north, north_bar)):
+        if not on:
+            continue
         c.rect("poly", first - 0.06, yb, last + 0.06, yb + BAR)
         for g in active:
             xc = x0 + g * PITCH + SD + 0.075
@@ -65,28 +65,61 @@ def row(c, x0, y0, nets, dummies=False, south_bar=True, north_bar=True, south_re
         c.rect("li", first - 0.01, yb + 0.01, last + 0.01, yb + 0.34)
         c.cuts("mcon", first - 0.01, yb + 0.01, last + 0.01, yb + 0.34)
         c.rect("npc", x0, yb - 0.01, right, yb + BAR + 0.01)
-    if dummies:
-        # dummy gates tied to their outer strips through li, under the gate line
-        for g, side in ((0, -1), (n - 1, 1)):
-            x = x0 + g * PITCH + SD
-            pad = (x - 0.17, x + 0.15) if side < 0 else (x, x + 0.32)
-            cut = (x - 0.12, x + 0.05) if side < 0 else (x + 0.1, x + 0.27)
-            c.rect("poly", pad[0], north, pad[1], north + BAR)
-            c.rect("licon", cut[0], north + 0.09, cut[1], north + 0.26)
-            c.rect("li", cut[0], north + 0.01, cut[1], north + 0.34)
-            xs = x0 + (0 if side < 0 else n) * PITCH
-            c.rect("li", xs + 0.035, y0 + FINGER, xs + 0.265, north + 0.34)
+    return right
+
+
+def cs_row(c, x0, y0, nets):
+    # nets[k]: the half, low or high, whose met2 strip k reaches; a dummy finger at each end
+    n = len(nets) - 1
+    right = fingers(c, x0, y0, n, range(1, n - 1))
+    north = y0 + FINGER + 0.30
+    # dummy gates tied to their outer strips through li, under the gate line
+    for g, side in ((0, -1), (n - 1, 1)):
+        x = x0 + g * PITCH + SD
+        pad = (x - 0.17, x + 0.15) if side < 0 else (x, x + 0.32)
+        cut = (x - 0.12, x + 0.05) if side < 0 else (x + 0.1, x + 0.27)
+        c.rect("poly", pad[0], north, pad[1], north + BAR)
+        c.rect("licon", cut[0], north + 0.09, cut[1], north + 0.26)
+        c.rect("li", cut[0], north + 0.01, cut[1], north + 0.34)
+        xs = x0 + (0 if side < 0 else n) * PITCH
+        c.rect("li", xs + 0.035, y0 + FINGER, xs + 0.265, north + 0.34)
     for k, net in enumerate(nets):
         xs = x0 + k * PITCH
         c.cuts("licon", xs + 0.065, y0 + 0.06, xs + 0.235, y0 + FINGER - 0.06)
-        c.rect("li", xs + 0.035, y0 - 0.015, xs + 0.265, y0 + FINGER + 0.015)
-        m1, m2 = y0 + 0.05, y0 + FINGER - 0.05
-        if split:
-            m1, m2 = (m1, y0 + 0.93) if net == "low" else (y0 + 1.07, m2)
-        c.cuts("mcon", xs + 0.065, m1, xs + 0.235, m2)
-        c.rect("met1", xs, m1, xs + SD, m2)
-        lo, hi = (y0 + 0.14, y0 + 0.77) if net == "low" else (y0 + 1.23, y0 + 1.86)
+        c.rect("li", xs + 0.065, y0 - 0.015, xs + 0.235, y0 + FINGER + 0.015)
+        c.cuts("mcon", xs + 0.065, y0 + 0.05, xs + 0.235, y0 + FINGER - 0.05)
+        c.rect("met1", xs, y0 + 0.05, xs + SD, y0 + FINGER - 0.05)
+        # vias kept off the middle so that the ground and mid buses stand 0.6 apart
+        lo, hi = (y0 + 0.14, y0 + 0.65) if net == "low" else (y0 + 1.35, y0 + 1.86)
         c.cuts("via", xs + 0.075, lo, xs + 0.225, hi)
+    return right
+
+
+def cascode_row(c, x0, y0, drain_north, south_bar=True, bare=(0, 0)):
+    # drain and source strips contacted at opposite ends of the finger: their li then faces along a sixth of
+    # it, which keeps the coupling across the cascode low. each strip's met1 pad and via sit at its contacted
+    # end, under its own bus. bare: no source via whose cut falls in this x range
+    n = CG_FINGERS // 2
+    right = fingers(c, x0, y0, n, range(n), south_bar=south_bar)
+    c.rect("lvtn", x0 - 0.18, y0 - 0.18, right + 0.18, y0 + FINGER + 0.18)
+    for k in range(n + 1):
+        xs = x0 + k * PITCH
+        drain = k % 2 == 1
+        north_end = drain == drain_north
+        count = DRAIN_LICONS if drain else SOURCE_LICONS
+        slots = range(SLOTS - count, SLOTS) if north_end else range(count)
+        for i in slots:
+            y = y0 + 0.065 + i * 0.34
+            c.rect("licon", xs + 0.065, y, xs + 0.235, y + 0.17)
+        lo = max(y0 + 0.065 + slots[0] * 0.34 - 0.08, y0 - 0.015)
+        hi = min(y0 + 0.065 + slots[-1] * 0.34 + 0.25, y0 + FINGER + 0.015)
+        c.rect("li", xs + 0.065, lo, xs + 0.235, hi)
+        m1, m2 = (y0 + FINGER - 0.05 - PAD, y0 + FINGER - 0.05) if north_end else (y0 + 0.05, y0 + 0.05 + PAD)
+        c.cuts("mcon", xs + 0.065, m1 + 0.03, xs + 0.235, m2 - 0.03)
+        c.rect("met1", xs, m1, xs + SD, m2)
+        v1, v2 = (y0 + FINGER - BUS_IN + 0.055, m2 - 0.085) if north_end else (m1 + 0.085, y0 + BUS_IN - 0.055)
+        if drain or not bare[0] < xs + 0.28 < bare[1] + 0.26:
+            c.cuts("via", xs + 0.075, v1, xs + 0.225, v2)
     return right
 
 
@@ -177,7 +210,7 @@ def draw(layout, labelled=False):
     x0c = XC - (CS_FINGERS + 2) * PITCH / 2 - SD / 2
     y0c = 8.0
     nets = ["low"] + ["low" if k % 2 else "high" for k in range(1, CS_FINGERS + 2)] + ["low"]
-    xr = row(c, x0c, y0c, nets, dummies=True)
+    xr = cs_row(c, x0c, y0c, nets)
     ring = (x0c - 0.7, xr + 0.7)
     for yb in (y0c - 0.65, y0c + FINGER + 0.3):
         gate_line(c, ring[0], ring[1], yb)
@@ -186,38 +219,44 @@ def draw(layout, labelled=False):
     c.rect("met1", column[0], 0.4, column[1], y0c - 0.3)
 
     # ground: the band, fingers between the islands, the source half of the CS
-    ground = box(x0c, 4.5, xr, y0c + 0.85) - islands.sized(300)
+    ground = box(x0c, 4.5, xr, y0c + 0.715) - islands.sized(300)
     insert(c, "met2", ground)
 
-    # cascode: two rows of 50 sharing the middle gate bar
+    # cascode: two rows of 50 sharing the middle gate bar, drains facing it and sources the outer bars, so that
+    # no drain metal runs beside mid metal but a row's two buses, 1.1 apart
     half = CG_FINGERS // 2
     x0a = XC - (half * PITCH + SD) / 2
     y0a = y0c + 4.3
     y0b = y0a + FINGER + 0.95
-    nets = ["low" if k % 2 == 0 else "high" for k in range(half + 1)]
-    xa = row(c, x0a, y0a, nets, lvt=True, split=True)
-    row(c, x0a, y0b, nets, south_bar=False, south_reach=0.30, lvt=True, split=True)
+    gap = (column[0] - 0.5, column[1] + 0.5)       # the drain column passes the upper row's source bus
+    xa = cascode_row(c, x0a, y0a, drain_north=True)
+    cascode_row(c, x0a, y0b, drain_north=False, south_bar=False, bare=gap)
     cg = (x0a - 0.7, xa + 0.7)
     for yb in (y0a - 0.65, y0a + FINGER + 0.3, y0b + FINGER + 0.3):
         gate_line(c, cg[0], cg[1], yb)
     c.rect("met1", cg[0], y0a - 0.65, cg[0] + 0.4, y0b + FINGER + 0.65)
     c.rect("met1", cg[1] - 0.4, y0a - 0.65, cg[1], y0b + FINGER + 0.65)
 
-    # mid: CS drains to both cascode rows' sources, the upper row's through the west side
-    west = (cg[0] - 1.6, cg[0] + 0.4)
-    mid = box(x0c, y0c + 1.15, xr, y0a - 0.8)
-    mid += box(west[0], y0a - 0.8, xa, y0a + 0.85)
-    mid += box(west[0], y0a - 0.8, west[1], y0b + 0.85)
-    mid += box(west[0], y0b - 0.15, xa, y0b + 0.85)
+    # mid: the CS drains to the lower row's sources, and up both sides to the upper row's sources
+    west = (cg[0], cg[0] + 0.7)
+    east = (cg[1] - 0.7, cg[1])
+    top = y0b + FINGER
+    mid = box(x0c, y0c + 1.295, xr, y0a - 0.8)
+    mid += box(west[0], y0a - 0.8, east[1], y0a + BUS_IN)
+    mid += box(west[0], y0a - 0.8, west[1], top)
+    mid += box(east[0], y0a - 0.8, east[1], top)
+    mid += box(west[0], y0b + FINGER - BUS_IN, gap[0], top)
+    mid += box(gap[1], y0b + FINGER - BUS_IN, east[1], top)
     insert(c, "met2", mid)
-    pins["MID"] = [("met2", dbu_box(x0c, y0c + 1.15, xr, y0a - 0.8))]
+    pins["MID"] = [("met2", dbu_box(x0c, y0c + 1.295, xr, y0a - 0.8))]
+    # the upper row's sources under the gap join their neighbours on met1
+    near = [x0a + k * PITCH for k in range(0, half + 1, 2) if gap[0] < x0a + k * PITCH + 0.28 < gap[1] + 0.26]
+    c.rect("met1", near[0] - PITCH * 2, y0b + FINGER - BUS_IN, near[-1] + PITCH * 2 + SD, y0b + FINGER - 0.05)
 
-    # drain: both rows' drain halves, the lower row's through the east side, then north
-    east = (cg[1] - 0.4, cg[1] + 1.6)
-    drain = box(x0a, y0a + 1.15, east[1], y0a + 2.15)
-    drain += box(east[0], y0a + 1.15, east[1], y0b + 2.1)
-    drain += box(x0a, y0b + 1.15, east[1], y0b + 2.1)
-    drain += box(column[0], y0b + 1.15, column[1], 38.2)
+    # drain: both rows' buses beside the middle bar, joined by the column that takes them north
+    drain = box(x0a + 0.47, y0a + FINGER - BUS_IN, xa - 0.47, y0a + FINGER)
+    drain += box(x0a + 0.47, y0b, xa - 0.47, y0b + BUS_IN)
+    drain += box(column[0], y0a + FINGER - BUS_IN, column[1], 38.2)
     insert(c, "met2", drain)
 
     # substrate ties around the transistors, tied to the ground fingers
@@ -236,7 +275,7 @@ def draw(layout, labelled=False):
     # cascode gate: a trunk up each side to a tab of the top plate, the feed resistor beside the west one
     trunk = (cg[0] - 2.5, cg[0] + 0.4)          # under 3 um: no wide-metal spacing
     trunk_east = (cg[1] - 0.4, cg[1] + 2.5)
-    c.via_stack("met1", "met2", trunk[0], y0b + 1.15, trunk[1], 38.2)
+    c.via_stack("met1", "met2", trunk[0], y0b + FINGER + 0.3, trunk[1], 38.2)
     c.via_stack("met1", "met2", trunk_east[0], y0b + 2.4, trunk_east[1], 38.2)
     c.rect("met1", trunk[0], y0b + FINGER + 0.3, trunk_east[1], y0b + FINGER + 0.65)
     rf = high_po_resistor(c, 6.0, 35.0)

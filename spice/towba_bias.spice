@@ -1,8 +1,8 @@
-* towba_bias: self-biased low-voltage cascode mirror, VB and VCAS for the six cells
+* towba_bias: low-voltage cascode mirror, VB and VCAS for the six cells from the reference current alone
 
 .subckt towba_bias IREF VB VCAS VDD VSS
 
-* fixed reference: IREF is 1.2 mA at every corner, eight CS fingers' worth
+* fixed reference: IREF is 1.15 mA at every corner, eight CS fingers' worth
 * a PTAT one (I x T / 300.15 K) gave ss_hot only 0.4 dB more S21, since the devices are velocity-saturated,
 * and cut the cold corners' current by a fifth, which took their compression from 0.74-0.81 dB to 1.02 dB
 * the reference current alone sets both VB and VCAS, so VDD is not used here

@@ -2,7 +2,7 @@
 
 .subckt towba_cell G D VCAS VSS
 
-* common source: 40 fingers of 2 um at 6 mA
+* common source: 40 fingers of 2 um at 5.75 mA
 * 25 mS at ss_hot covers the low terminations there; wider devices cut off sooner under the 0.22 V gate
 * swing of the compression test (44 fingers read 0.92 dB at ff_cold); the 2 um finger is the mirror's unit
 XCS MID G VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40

@@ -7,7 +7,6 @@ from pathlib import Path
 
 from towba.errors import MeasurementError
 
-SCHEMATIC = {"schematic", "configured"}
 
 
 def configuration(path):
@@ -96,7 +95,7 @@ def figure(value):
 def markdown(corners, rows, table, command):
     names = [corner["name"] for corner in corners]
     netlists = {entry[3] for entry in table.values()}
-    if netlists <= SCHEMATIC:
+    if netlists == {"schematic"}:
         source = "The figures come from the schematic; no extracted layout took part."
     else:
         source = "The figures come from the netlists that the netlist column names."
@@ -106,8 +105,9 @@ def markdown(corners, rows, table, command):
         "Each block's shortest bench was run once at every crossing of process, supply, temperature and",
         "passives that the specification's ranges allow, outside CI, by `" + command + "`.",
         source,
-        "In the netlist column, schematic is the core's schematic and configured the spice/ subcircuits",
-        "that a bench includes itself. A figure marked missed lies outside the row's limit.",
+        "In the netlist column, schematic is the core's schematic and configured the netlists that the",
+        "configuration names, which for towba_core is its drawn layout, extracted with capacitance.",
+        "A figure marked missed lies outside the row's limit.",
         "",
         "| crossing | process | supply (V) | temperature (C) | resistors and capacitors |",
         "|---|---|---|---|---|",

@@ -1,10 +1,11 @@
 # Design notes
 
-Each entry is a failure met while designing the schematic, with its cause and its fix. Figures come from
-ngspice runs of the schematic (no layout exists yet) at the named corner. Runs marked "scratch" were made
-outside the project's configuration: either on copies of the decks with the kit's process section alone
-(typical resistors and capacitors), or on copies of the decks that `signoff run` wrote, with one change as
-the entry says. The others are `signoff sim` or `signoff run` on `signoff/towba.toml`.
+Each entry is a failure met while designing, with its cause and its fix. The entries up to "Resistors at
+drawable widths" were met on the schematic; the later ones on the drawn core, whose figures come from its
+capacitance-only extraction unless an entry says otherwise. Runs marked "scratch" were made outside the
+project's configuration: either on copies of the decks with the kit's process section alone (typical
+resistors and capacitors), or on copies of the decks that `signoff run` or `signoff sim` wrote, with one
+change as the entry says. The others are `signoff sim` or `signoff run` on `signoff/towba.toml`.
 
 ## Compression of the first cell, 2.0 dB at typical
 
@@ -140,3 +141,65 @@ The layout extracts res_high_po as the kit's fixed-width devices, and the bias a
 were 1 um wide, which is not one of them. They are now sky130_fd_pr__res_high_po_1p41 of 4.11 um, the same
 1226 ohm by the kit's model (body over l + 0.247 um, head 346 ohm um over w + 0.156 um). The terminations
 keep 2.85 um x 2.27 um under the fixed-width name and read 100.45 ohm at tt as before (termination bench).
+
+## Damping resistor read 98 ohm in the first cell drawing
+
+The first drawing of the cascode gate's damping resistor was one 16.5 um wide res_generic_po with the gate
+column crossing the middle of its heads. Resistance extraction of the cell read 97.8 ohm for it.
+
+Cause: Magic puts a resistor's terminal at one point in the middle of each head, and that point fell where
+the head's metal was cut for the gate column.
+
+Fix: two 8.75 um halves, one either side of the column, each under continuous metal, with two rows of 25
+licons a head. Resistance extraction of the cell gives 8.1 to 8.5 ohm from the MIM's bottom plate to VSS
+(2.2 ohm of body, the rest contacts and heads).
+
+## The kit's model drops the damping resistor's contact share
+
+The schematic states the contacts' 5.9 ohm in the r parameter of XRD, as the plan asks, but a 5 x 0.8 um
+test resistor read 7.78 ohm with r=4 and with r=100 (scratch). The kit's sky130_fd_pr__res_generic_po
+declares r, yet ngspice leaves it out, so every capacitance-only run simulates the 2.2 ohm body alone.
+Only the resistance record (`make rc-record`) sees the 8.1 ohm in silicon; the row the contacts would move
+is antiphase_ring, and doc/rc-record.md holds it with resistance extracted.
+
+## Odd mode at 23 GHz and negative cell conductance on the first drawn core
+
+On the first drawn core the antiphase kick grew instead of decaying (late over early 3.7 at ss_hot, 8.6
+at ss_cold, 0.05 at tt), the cell bench read a negative output conductance near 20 GHz (-0.067 mS at
+ss_hot) and mu fell to 0.62 at 20 GHz at tt on an earlier cut of the cell (`signoff sim signoff/towba.toml
+sp antiphase cell`). The schematic had held all three with margin.
+
+Cause: 25 fF of wiring between each cell's drain and its cascode node MID, across the common-gate device,
+15 fF of it local interconnect facing local interconnect across every cascode gate. Scratch runs of the
+extracted cell bench with single coupling capacitors removed pointed at it alone: without the D-to-MID
+coupling the conductance went back to +0.15 mS, and with it halved the antiphase ratio at ss_cold fell
+from 8.6 to 2e-6. Lowering the damping resistor did not cure it (0.27 at ss_hot with none at all).
+
+Fix: the cascode's drain and source strips are contacted at opposite ends of each finger, with 0.17 um
+local interconnect, the drains face the shared gate bar, and the drain and MID buses lie 1.1 um apart.
+D-to-MID fell to 7 fF and the drain tap's wiring from 53 to 29 fF. Every stability row then held at the
+four corners: antiphase ratio at most 1.5e-9, cell conductance at least 0.147 mS, mu at least 1.158.
+
+## Supply power over 70 mW in mismatch on the extracted core
+
+With the 1.2 mA reference the extracted core's 20 mismatch samples at tt drew 64.6 to 71.3 mW (supply
+current sigma 0.97 mA, 2.6 %), two samples over the 70 mW limit, where the schematic's samples had
+spanned 65.4 to 69.4 mW (sigma 1.7 %).
+
+Cause: the extracted core carries one mismatch draw per finger, so its samples are other draws of the
+same statistics; 20 samples of a 2.6 % spread reach about 2.2 sigma, and the mean, 67.4 mW, left only
+1.9 sigma below the limit.
+
+Fix: the reference lowered to 1.15 mA, 5.75 mA a cell, which moves the mean to about 64.5 mW. S21 at
+ss_hot fell from 9.57 to 9.46 dB.
+
+## Drawn-block rule faults
+
+- A via4 stacked on a MIM's via3 was read by Magic as a broken MIM contact ("MiM cap contact width"), and
+  LVS then found the top plate open; via3 and via4 now sit in alternate columns over the plate.
+- A met5 plate over a 1.6 um MIM failed met5.4 (area); small plates carry no met5.
+- Resistor bodies 1.2 um apart failed rpm.2 (0.84 um between rpm shapes); they are 1.4 um apart.
+- Local interconnect drawn flush with a transistor's diffusion left its end licons 0.065 um inside,
+  which fails the KLayout deck's li.5; the strips run 0.015 um past the diffusion.
+- The VCAS bridge's via stack beside cell 1 sat 1.1 um from the cell's MIM bottom plate and failed
+  capm.2b_a (1.2 um) and Magic's capm.11; it moved 1.5 um into the gap.
