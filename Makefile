@@ -3,7 +3,7 @@ CONFIG := signoff/towba.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv test layout mismatch-record rc-record sp noise compression function reference antiphase cell termination sparameters signoff pending check crossings clean
+.PHONY: all venv test layout layout-png mismatch-record rc-record sp noise compression function reference antiphase cell termination sparameters signoff pending check crossings clean
 
 all: check
 
@@ -87,3 +87,9 @@ rc-record: venv $(RC_RUNS:%=build/records/%/.done)
 	  --rows s21_min s11_max s22_max mu_min compression_2g antiphase_ring cell_stability \
 	  --run "ss_cold C=build/records/c_ss_cold" --run "ss_cold RC=build/records/rc_ss_cold" \
 	  --run "ff_cold C=build/records/c_ff_cold" --run "ff_cold RC=build/records/rc_ff_cold"
+
+# layout pictures for the documents
+layout-png: venv layout
+	$(PYTHON) layout/towba_cell.py build/layout/towba_cell.gds
+	$(PYTHON) layout/render.py build/layout/towba_core.gds doc/towba_core_layout.png 1400 420
+	$(PYTHON) layout/render.py build/layout/towba_cell.gds doc/towba_cell_layout.png 600 740 --devices

@@ -62,7 +62,7 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - Plan corrected; the stretch row is expected to print unmet. The reference is the same cells,
        bias and decoupling with a 50-ohm line, kept as a schematic whose wire loads are the drawn core's
        measured tap wiring.
-     - Reference bench at tt (run B), extracted TOWBA against the schematic reference: +0.29 dB at
+     - Reference bench at tt (run B), extracted TOWBA against the schematic reference: -0.016 dB at
        3 GHz against the +0.5 dB stretch row, printed unmet.
    * - R6
      - ngspice makes resistor noise at the circuit temperature, so the noise figure at the hot and cold

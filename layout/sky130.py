@@ -126,3 +126,11 @@ def tap_ring(canvas, x1, y1, x2, y2, width, implant):
         c.cuts("licon", inner[0] + 0.12, inner[1] + 0.12, inner[2] - 0.12, inner[3] - 0.12)
         c.cuts("mcon", inner[0] + 0.06, inner[1] + 0.06, inner[2] - 0.06, inner[3] - 0.06)
     return metal
+
+
+def standalone(draw, path):
+    """A block drawn labelled as its own top cell, for a block-level DRC and LVS run."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, _ = draw(layout, labelled=True)
+    write(layout, cell, path)

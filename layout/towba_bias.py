@@ -2,7 +2,7 @@ import sys
 
 import klayout.db as db
 
-from sky130 import Canvas, tap_ring, write
+from sky130 import Canvas, standalone, tap_ring
 
 # replica XMR (R): the cells' 2 um finger; its cascode XMRC (C): low-vt 2 um fingers
 R_FINGERS = 8
@@ -228,7 +228,4 @@ def draw(layout, labelled=False):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, _ = draw(layout, labelled=True)
-    write(layout, cell, sys.argv[1])
+    standalone(draw, sys.argv[1])

@@ -2,7 +2,7 @@ import sys
 
 import klayout.db as db
 
-from sky130 import Canvas, dbu_box, write
+from sky130 import Canvas, dbu_box, standalone
 
 CS_FINGERS = 40
 CG_FINGERS = 100          # two rows
@@ -313,7 +313,4 @@ def draw(layout, labelled=False):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, _ = draw(layout, labelled=True)
-    write(layout, cell, sys.argv[1])
+    standalone(draw, sys.argv[1])

@@ -1,8 +1,6 @@
 import sys
 
-import klayout.db as db
-
-from sky130 import Canvas, tap_ring, write
+from sky130 import Canvas, standalone, tap_ring
 
 STRIPS = 4          # 400 ohm each, 100 ohm in parallel
 DUMMIES = 1         # each side, both ends on VSS
@@ -77,7 +75,4 @@ def draw(layout, labelled=False):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, _ = draw(layout, labelled=True)
-    write(layout, cell, sys.argv[1])
+    standalone(draw, sys.argv[1])

@@ -45,19 +45,19 @@ XCVD1 VSS VDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XCVD2 VSS VDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * estimated wire loads: the tap wiring measured on the drawn towba_core, whose cells these are
-* gate taps 28 fF, drain taps 77 fF, line ends 7 fF
+* gate taps 28 fF, drain taps 30 fF, line ends 7 fF
 CWG1 G1 VSS 28f
 CWG2 G2 VSS 28f
 CWG3 G3 VSS 28f
 CWG4 G4 VSS 28f
 CWG5 G5 VSS 28f
 CWG6 G6 VSS 28f
-CWD1 D1 VSS 77f
-CWD2 D2 VSS 77f
-CWD3 D3 VSS 77f
-CWD4 D4 VSS 77f
-CWD5 D5 VSS 77f
-CWD6 D6 VSS 77f
+CWD1 D1 VSS 30f
+CWD2 D2 VSS 30f
+CWD3 D3 VSS 30f
+CWD4 D4 VSS 30f
+CWD5 D5 VSS 30f
+CWD6 D6 VSS 30f
 CWGT GT VSS 7f
 CWDT DT VSS 7f
 .ends conv_core

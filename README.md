@@ -17,42 +17,59 @@ DTL--L/2--DL3--L--DL2--L--DL1--L/2--DM--L/2--DR1--L--DR2--L--DR3--L/2--DTR     d
 DTL-100R-VDD                         |                                          DTR-100R-VDD
                          220 nH to VDD, OUT --1 nF-- 50 ohm
 c1: GL1 -> DL3   c2: GL2 -> DL2   c3: GL3 -> DL1   (c4-c6 the mirror image)
-L = 1.2 nH with Q = 10 at 2 GHz, about 124 fF a tap
+L = 1.2 nH with Q = 10 at 2 GHz
 ```
 
 ## Results
 
-All figures come from the schematic (hand-written SPICE with junction areas and estimated wire loads);
-no layout exists yet. They were made by run A: `signoff run signoff/towba.toml` on 2026-12-21, the
-configuration and sources of the commit that carries this table. The four corners are locked:
-tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss, 1.71 V, -40 C,
-high) and ff_cold (ff, 1.89 V, -40 C, high).
+The figures come from the drawn core (`layout/towba_core.py`), extracted by Magic with capacitance only,
+in the line inductors, choke and DC blocks of the benches. They were made by run B:
+`signoff run signoff/towba.toml` on 2026-12-21, the configuration and sources of the commit that
+carries this table. The four corners are locked: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors
+and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and ff_cold (ff, 1.89 V, -40 C, high). The
+reference current is 1.15 mA at every corner.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| S21, least 0.1-3 GHz (dB) | >= 8 | 12.18 | 9.60 | 13.53 | 14.27 | met |
-| S11, greatest 0.1-3 GHz (dB) | <= -8 | -13.67 | -12.26 | -14.29 | -14.22 | met |
-| S22, greatest 0.1-3 GHz (dB) | <= -8 | -15.88 | -15.63 | -15.26 | -15.58 | met |
-| Rollett mu, least 10 MHz-20 GHz | > 1 | 1.171 | 1.186 | 1.158 | 1.162 | met |
-| noise figure at 1 GHz (dB) | <= 8 | 4.76 | 6.00 | 3.75 | 3.61 | met |
-| compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.59 | 0.51 | 0.74 | 0.81 | met |
-| total power (mW) | <= 70 at tt | 66.49 | | | | met |
-| least tone gain in a transient, 0.1, 1 and 3 GHz (dB) | >= 8 | 12.18 | 9.61 | 13.53 | 14.27 | met |
-| S21 in 20 mismatch samples, least (dB) | >= 8 | 11.73 | | | | met |
-| S21 at 1 GHz, sigma of 20 mismatch samples (dB) | stretch | 0.18 | | | | recorded |
-| noise figure at 1 GHz, typical (dB) | stretch <= 6 | 4.76 | | | | met |
-| S21 at 3 GHz over the conventional reference (dB) | stretch >= 0.5 | 0.002 | | | | missed |
-| antiphase kick, late over early amplitude | <= 0.01 | 4.2e-10 | 1.9e-10 | 9.7e-10 | 6.4e-10 | met |
-| one cell's least output conductance to 20 GHz (mS) | > 0 | 0.20 | 0.17 | 0.16 | 0.30 | met |
+| S21, least 0.1-3 GHz (dB) | >= 8 | 11.85 | 9.46 | 13.18 | 13.96 | met |
+| S11, greatest 0.1-3 GHz (dB) | <= -8 | -14.01 | -12.65 | -14.57 | -14.49 | met |
+| S22, greatest 0.1-3 GHz (dB) | <= -8 | -15.94 | -15.68 | -15.28 | -15.67 | met |
+| Rollett mu, least 10 MHz-20 GHz | > 1 | 1.171 | 1.187 | 1.158 | 1.163 | met |
+| noise figure at 1 GHz, from .noise (dB) | <= 8 | 4.77 | 6.02 | 3.76 | 3.60 | met |
+| compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.64 | 0.54 | 0.78 | 0.82 | met |
+| total power (mW) | <= 70 at tt | 64.72 | | | | met |
+| least tone gain in a transient, 0.1, 1 and 3 GHz (dB) | >= 8 | 11.85 | 9.46 | 13.17 | 13.96 | met |
+| S21 in 20 mismatch samples, least (dB) | >= 8 | 11.76 | | | | met |
+| power in 20 mismatch samples, greatest (mW) | <= 70 | 67.70 | | | | met |
+| compression in 20 mismatch samples at ff_cold and 1.71 V, worst (dB) | <= 1 | | | | 0.880 | met |
+| antiphase kick, late over early amplitude | <= 0.01 | 8.3e-10 | 3.5e-10 | 1.5e-9 | 1.3e-9 | met |
+| cell 3's least output conductance to 20 GHz, at its drain tap (mS) | > 0 | 0.191 | 0.147 | 0.150 | 0.301 | met |
+| S21 at 1 GHz, sigma of 20 mismatch samples (dB) | stretch | 0.053 | | | | recorded |
+| noise figure at 1 GHz, typical (dB) | stretch <= 6 | 4.77 | | | | met |
+| S21 at 3 GHz over the conventional reference (dB) | stretch >= 0.5 | -0.016 | | | | missed |
 | gate termination (ohm) | recorded | 100.4 | 88.0 | 111.2 | 112.1 | recorded |
+| core area, bounding box (um2) | reported | 146,718 | | | | recorded |
 | model S21 at 1 GHz against the transistors (dB) | <= 0.5 | | | | | not built |
+
+The drawn core itself is judged by run C, `signoff run signoff/towba_core.toml`: zero errors in Magic's
+full rules and the kit's KLayout deck, an LVS match, the extraction that run B simulates, each of the four
+terminations within 85-120 ohm at every corner (88.0 to 112.1 ohm), and both planted faults caught. Its
+verdict is SIGNOFF PASS.
 
 The stretch row against the conventional amplifier is expected to miss: with equal cells, tap capacitance
 and inductor Q, the loss per section (w0 Z C / 2Q) doubles at 100 ohm while the waves cross half as many
-sections, so both amplifiers lose the same. The reference is `spice/conv_core.spice`, a six-cell 50-ohm
-amplifier from the same cells, bias, decoupling and wire loads, kept as a schematic.
+sections, so both amplifiers lose the same. It compares the extracted TOWBA core with the conventional
+reference `spice/conv_core.spice`, a schematic of the same cells, bias and decoupling whose wire loads
+are the tap wiring measured on the drawn core (28 fF a gate tap, 30 fF a drain tap, 7 fF a line end).
 
-Everything not yet built or met is listed in `signoff/pending`, which CI prints.
+Records made outside CI, on the extracted core: `doc/crossings.md` (each block's shortest bench at the
+corner crossings), `doc/mismatch-record.md` (compression in 20 mismatch samples at ss_cold and ff_cold)
+and `doc/rc-record.md` (resistance extraction against capacitance only).
+
+Not signed off: the cascode-gate damping resistor's contacts (5.9 ohm of its 8.1 ohm) are stated in the
+schematic's r parameter, which the kit's model drops, so capacitance-only runs simulate its 2.2 ohm body;
+the voltage across the devices at the drain peak is not checked. Everything not yet built or met is listed
+in `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -60,8 +77,8 @@ The S-parameters at typical, written as Touchstone to `build/towba_tt.s2p` with 
 
     make sparameters
 
-The check that CI runs (unit tests, `signoff run` on each configuration in `signoff/`, and the pending
-list):
+The check that CI runs (unit tests, the core drawn by its script, `signoff run` on each configuration in
+`signoff/`, and the pending list):
 
     make check
 
@@ -73,35 +90,48 @@ list):
 |---|---|
 | signoff | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means every failure is on the pending list) |
 | ngspice 45 | every bench |
-| SKY130 at `$PDK_ROOT/sky130A` | device models (`libs.tech/combined`) |
-| Python 3 with numpy, scipy, scikit-rf, matplotlib, pytest | the measurement package `towba/` and its tests |
+| Magic and Netgen | DRC, extraction and LVS, as `signoff` runs them |
+| SKY130 at `$PDK_ROOT/sky130A` | device models (`libs.tech/combined`), DRC decks |
+| Python 3 with numpy, scipy, scikit-rf, matplotlib, pytest and klayout | the measurement package `towba/` and its tests; the layout scripts in `layout/` (klayout.db) |
 | GNU make | the jobs |
 
 ## Blocks
 
-| block | file | ports |
-|---|---|---|
-| towba_cell | `spice/towba_cell.spice` | G D VCAS VSS |
-| towba_bias | `spice/towba_bias.spice` | IREF VB VCAS VDD VSS |
-| towba_core | `spice/towba_core.spice` | IREF GTL GL3 GL2 GL1 GR1 GR2 GR3 GTR DTL DL3 DL2 DL1 DR1 DR2 DR3 DTR VDD VSS |
-| conv_core | `spice/conv_core.spice` | IREF GT G1 G2 G3 G4 G5 G6 D1 D2 D3 D4 D5 D6 DT VDD VSS |
-| bench parts | `benches/parts.spice` | line_inductor, rf_choke, dc_block |
-| towba_amp | `benches/towba_amp.spice` | IN OUT IREF VDD VSS |
-| conv_amp | `benches/conv_amp.spice` | IN OUT IREF VDD VSS |
+| block | schematic | layout | ports |
+|---|---|---|---|
+| towba_cell | `spice/towba_cell.spice` | `layout/towba_cell.py` | G D VCAS VSS |
+| towba_bias | `spice/towba_bias.spice` | `layout/towba_bias.py` | IREF VB VCAS VDD VSS |
+| towba_core | `spice/towba_core.spice` | `layout/towba_core.py` (with `towba_termination.py`, `towba_decap.py`) | IREF GTL GL3 GL2 GL1 GR1 GR2 GR3 GTR DTL DL3 DL2 DL1 DR1 DR2 DR3 DTR VDD VSS |
+| conv_core | `spice/conv_core.spice` | none (reference) | IREF GT G1 G2 G3 G4 G5 G6 D1 D2 D3 D4 D5 D6 DT VDD VSS |
+| bench parts | `benches/parts.spice` | none | line_inductor, rf_choke, dc_block |
+| towba_amp | `benches/towba_amp.spice` | none | IN OUT IREF VDD VSS |
+| conv_amp | `benches/conv_amp.spice` | none | IN OUT IREF VDD VSS |
 
 The cell is a 40-finger, 80 um nfet_01v8 common-source device under a 100-finger, 200 um nfet_01v8_lvt
-common-gate device, at 6.0 mA. The bias takes a fixed 150 uA into IREF from a source returned to VDD; a
-one-finger replica under a three-finger cascode gives VB, and a separate branch gives VCAS, which holds
-the CS drains near 0.5 V. The core carries 80 pF on VB, 10 pF on VCAS, 40 pF on VDD and the four
+common-gate device drawn as two rows of 50, at 5.75 mA. The cascode gate is fed through 1.2 kohm and held
+by a 2 pF MIM over the cell, returned to ground through the damping resistor. The bias takes 1.15 mA into
+IREF from a source returned to VDD: an eight-finger replica of the cells' own finger under a 28-finger
+low-vt cascode gives VB, and the same current through 230 ohm above the cascode gives VCAS, which holds
+the CS drains near 0.52 V. The core carries 80 pF on VB, 10 pF on VCAS, 40 pF on VDD and the four
 terminations; the line inductors, the 220 nH choke and the 1 nF DC blocks are bench parts.
+
+The drawn core (`make layout`, into `build/layout/towba_core.gds`) places one drawn cell six times in a
+row, each gate tap on the row's south edge facing its own drain tap on the north edge, with the bias
+between the halves, the terminations at the row's ends with a dummy strip each side, the VB and VDD
+decoupling in four 100 um MIM banks at the ends and the VCAS decoupling above the bias. A met5 ground
+plane covers the core, and every ground (cell sources, replica source, MIM top plates, tap rings) stacks
+up to it in place. VB, VCAS and the MID of cells 1 and 3 are labelled in the top cell for the benches'
+probes. `make layout-png` draws `doc/towba_core_layout.png` and `doc/towba_cell_layout.png`.
+
+![drawn core](doc/towba_core_layout.png)
 
 ## Benches
 
 | bench | deck | prints |
 |---|---|---|
-| sp | `benches/sp.spice` | s21_min_db s11_max_db s22_max_db mu_min s21_1g_db |
+| sp | `benches/sp.spice` | s21_min_db s11_max_db s22_max_db mu_min s21_1g_db, and the operating point with op_power_mw |
 | noise | `benches/noise.spice` | nf_1g_db |
-| compression | `benches/compression.spice` | comp_db, with cs_margin, cg_margin and the drain drift |
+| compression | `benches/compression.spice` | comp_db, with the least CS and CG drain-source voltages of cell 3 and the drain drift |
 | function | `benches/function.spice` | gain_db power_mw |
 | reference | `benches/reference.spice` | s21_3g_gain_db |
 | antiphase | `benches/antiphase.spice` | antiphase_ring_ratio |
@@ -109,6 +139,6 @@ terminations; the line inductors, the 220 nH choke and the 1 nF DC blocks are be
 | termination | `benches/termination.spice` | r_gate_left_ohm and the other three |
 
 Every bench prints the operating point it starts from, and its post step fails where ngspice reached that
-operating point only through its transient fallback. Design history is in `docs/design-notes.md`; the
-design review and the run that shows each finding mended are in `doc/design_review.rst` and
-`docs/review.md`.
+operating point only through its transient fallback. The planted faults are patches in `tests/faults/`,
+listed in `signoff/towba_core.toml`. Design history is in `doc/design-notes.md`; the design review and
+the run that shows each finding mended are in `doc/design_review.rst`.
