@@ -1,10 +1,11 @@
 # Corner crossings
 
 Each block's shortest bench was run once at every crossing of process, supply, temperature and
-passives that the specification's ranges allow, outside CI, by `make crossings CROSSINGS_CONFIG=build/bias/final/crossings.toml`.
-The figures come from the schematic; no extracted layout took part.
-In the netlist column, schematic is the core's schematic and configured the spice/ subcircuits
-that a bench includes itself. A figure marked missed lies outside the row's limit.
+passives that the specification's ranges allow, outside CI, by `make crossings`.
+The figures come from the netlists that the netlist column names.
+In the netlist column, schematic is the core's schematic and configured the netlists that the
+configuration names, which for towba_core is its drawn layout, extracted with capacitance.
+A figure marked missed lies outside the row's limit.
 
 | crossing | process | supply (V) | temperature (C) | resistors and capacitors |
 |---|---|---|---|---|
@@ -17,13 +18,13 @@ that a bench includes itself. A figure marked missed lies outside the row's limi
 
 | row | limit | unit | netlist | ss_cold_171 | ss_cold_189 | ff_hot_171 | ff_cold_171 | ss_cold_low | ff_hot_high |
 |---|---|---|---|---|---|---|---|---|---|
-| S21, least from 0.1 to 3 GHz | at least 8 | dB | schematic | 12.65 | 12.69 | 12.26 | 14.22 | 11.32 | 13.07 |
-| S11, greatest from 0.1 to 3 GHz | at most -8 | dB | schematic | -13.63 | -13.64 | -13.68 | -14.21 | -12.02 | -13.96 |
-| S22, greatest from 0.1 to 3 GHz | at most -8 | dB | schematic | -15.91 | -15.9 | -15.89 | -15.63 | -15.29 | -15.11 |
-| Rollett mu, least from 10 MHz to 20 GHz | at least 1 |  | schematic | 1.173 | 1.173 | 1.171 | 1.163 | 1.193 | 1.156 |
-| Gain compression at 2 GHz, -3 dBm available from 50 ohm | at most 1 | dB | schematic | 0.6888 | 0.6657 | 0.7221 | 0.8565 | 0.6238 | 0.8088 |
-| Antiphase kick, late over early amplitude | at most 0.01 |  | schematic | 4.529e-10 | 3.26e-10 | 4.218e-10 | 1.068e-09 | 1.32e-10 | 6.072e-10 |
-| One cell's least output conductance, 100 MHz to 20 GHz | at least 0 | mS | configured | 0.1662 | 0.1631 | 0.2672 | 0.315 | 0.1769 | 0.2571 |
-| Gate-line termination, DC resistance | no limit | ohm | schematic | 98.03 | 98.03 | 103.2 | 112.1 | 84.2 | 117.1 |
+| S21, least from 0.1 to 3 GHz | at least 8 | dB | configured | 12.38 | 12.42 | 11.97 | 13.91 | 11.2 | 12.75 |
+| S11, greatest from 0.1 to 3 GHz | at most -8 | dB | configured | -13.97 | -13.97 | -14.01 | -14.49 | -12.36 | -14.22 |
+| S22, greatest from 0.1 to 3 GHz | at most -8 | dB | configured | -15.96 | -15.94 | -15.95 | -15.69 | -15.33 | -15.16 |
+| Rollett mu, least from 10 MHz to 20 GHz | at least 1 |  | configured | 1.173 | 1.173 | 1.171 | 1.163 | 1.193 | 1.156 |
+| Gain compression at 2 GHz, -3 dBm available from 50 ohm | at most 1 | dB | configured | 0.716 | 0.6941 | 0.7392 | 0.853 | 0.6537 | 0.8123 |
+| Antiphase kick, late over early amplitude | at most 0.01 |  | configured | 9.511e-10 | 6.584e-10 | 9.208e-10 | 2.191e-09 | 4.19e-10 | 1.437e-09 |
+| Cell 3 in the core, least output conductance at its drain tap, 100 MHz to 20 GHz | at least 0 | mS | configured | 0.1557 | 0.1529 | 0.2552 | 0.3049 | 0.161 | 0.2487 |
+| Gate-line termination, DC resistance | no limit | ohm | configured | 98.03 | 98.03 | 103.2 | 112.1 | 84.2 | 117.1 |
 
 Every row holds at every crossing.
