@@ -3,7 +3,7 @@ CONFIG := signoff/towba.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv test layout layout-png mismatch-record rc-record sp noise compression function reference antiphase cell termination sparameters signoff pending check crossings clean
+.PHONY: all venv test layout layout-png datasheet mismatch-record rc-record sp noise compression function reference antiphase cell termination sparameters signoff pending check crossings clean
 
 all: check
 
@@ -93,3 +93,12 @@ layout-png: venv layout
 	$(PYTHON) layout/towba_cell.py build/layout/towba_cell.gds
 	$(PYTHON) layout/render.py build/layout/towba_core.gds doc/towba_core_layout.png 1400 420
 	$(PYTHON) layout/render.py build/layout/towba_cell.gds doc/towba_cell_layout.png 600 740 --devices
+
+# the datasheet's curves from the extracted core, outside CI; the table is datasheet/curves.md
+DATASHEET_CONFIG := datasheet/towba_datasheet.toml
+DATASHEET_BENCHES := sp noise noise_sweep drive
+
+datasheet: venv layout
+	signoff sim $(DATASHEET_CONFIG) $(DATASHEET_BENCHES) --samples 0 -j $(JOBS) --out build/datasheet/run
+	$(PYTHON) -m towba.datasheet $(DATASHEET_CONFIG) build/datasheet/run doc datasheet/curves.md \
+	  --locked signoff/towba.limits.toml --command "make datasheet"

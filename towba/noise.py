@@ -25,3 +25,12 @@ def noise_figure_at(path, frequency=1e9, rs=50.0):
     # a spot noise run writes a single row
     data = table.read(path, least_rows=1)
     return float(noise_figure_db(table.value_at(data, "inoise_spectrum", frequency), rs))
+
+
+def noise_figure_sweep(path, rs=50.0):
+    """Frequency and noise figure at every point of a swept .noise table."""
+    data = table.read(path)
+    frequency = table.column(data, "frequency")
+    if not (frequency > 0).all():
+        raise MeasurementError(f"{path}: frequencies must be positive")
+    return frequency.copy(), noise_figure_db(table.column(data, "inoise_spectrum"), rs)

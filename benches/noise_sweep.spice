@@ -1,0 +1,34 @@
+TOWBA noise figure across the band, 0.1 to 3 GHz
+
+.include towba_amp.spice
+.param vdd=1.8
+
+* sparse solver: KLU refuses .noise
+.options sparse
+
+VDD vdd 0 {vdd}
+IREF vdd iref dc 1.15m
+
+XDUT in out iref vdd 0 towba_amp
+
+* noiseless source and load resistors, as the 1 GHz noise bench
+* the source's own noise is added at 290 K in the post step, so the figure is referred to T0 at every corner
+VS src 0 dc 0 ac 1
+RS src in 50 noisy=0
+RL out 0 50 noisy=0
+
+.control
+op
+let op_supply_ma = -i(vdd)*1000
+let op_vb = v(xdut.xcore.vb)
+let op_vcas = v(xdut.xcore.vcas)
+let op_mid = v(xdut.xcore.xc1_mid)
+print op_supply_ma op_vb op_vcas op_mid
+
+* 50 MHz steps: 0.1, 1 and 3 GHz are points of the sweep
+noise v(out) vs lin 59 100meg 3g
+setplot noise1
+set wr_vecnames
+set wr_singlescale
+wrdata noise.txt inoise_spectrum
+.endc

@@ -1,0 +1,178 @@
+import math
+import struct
+
+import numpy as np
+import pytest
+
+from towba import datasheet, touchstone
+from towba.errors import MeasurementError
+
+BOLTZMANN = 1.380649e-23
+LEVELS = (-20, -10, -3, 0)
+CORNERS = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ff_cold"
+process = "ff"
+vdd = 1.89
+temp = -40
+res = "high"
+cap = "high"
+"""
+ROWS = """
+[[spec]]
+name = "drive_gain"
+figure = "drive.gain_ls_db"
+corners = ["tt", "ff_cold"]
+at = {pavail_dbm = [-20, -10, -3, 0]}
+
+[[spec]]
+name = "drive_compression"
+figure = "drive.comp_db"
+corners = ["tt", "ff_cold"]
+at = {pavail_dbm = [-20, -10, -3, 0]}
+"""
+# compression at the levels: 1 dB is crossed halfway from -3 to 0 dBm at tt
+COMPRESSION = {"tt": (0.0, 0.2, 0.6, 1.4), "ff_cold": (0.0, 0.1, 0.3, 0.5)}
+SMALL_SIGNAL = {"tt": 12.0, "ff_cold": 14.0}
+
+
+def noise_table(path, frequencies, density):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [" frequency       inoise_spectrum"]
+    lines += [f" {frequency:.8e}  {density:.9e} " for frequency in frequencies]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def project(tmp_path):
+    (tmp_path / "datasheet.toml").write_text(CORNERS + ROWS)
+    (tmp_path / "locked.toml").write_text(CORNERS)
+    run = tmp_path / "run" / "spec"
+    frequency = np.unique(np.concatenate([np.geomspace(10e6, 20e9, 81), [0.1e9, 1e9, 3e9]]))
+    source = math.sqrt(4 * BOLTZMANN * 290 * 50)
+    records = ["row,where,value,unit,netlist"]
+    for corner in ("tt", "ff_cold"):
+        # 4 is 12.04 dB, 0.1 is -20 dB
+        s = np.empty((frequency.size, 2, 2), dtype=complex)
+        s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1] = 0.1, 0.01, 4, 0.1
+        (run / "sp" / corner).mkdir(parents=True)
+        touchstone.write(run / "sp" / corner / "towba.s2p", frequency, s)
+        # the source's own noise alone: 3.01 dB
+        noise_table(run / "noise_sweep" / corner / "noise.txt", np.linspace(0.1e9, 3e9, 59), source)
+        noise_table(run / "noise" / corner / "noise.txt", [1e9], source)
+        for level, compression in zip(LEVELS, COMPRESSION[corner]):
+            where = f"{corner} pavail_dbm={float(level)}"
+            records.append(f"drive_gain,{where},{SMALL_SIGNAL[corner] - compression},dB,configured")
+            records.append(f"drive_compression,{where},{compression},dB,configured")
+    (run / "values.csv").write_text("\n".join(records) + "\n")
+    return tmp_path
+
+
+def generate(project):
+    return datasheet.main([
+        str(project / "datasheet.toml"), str(project / "run"), str(project / "doc"), str(project / "curves.md"),
+        "--locked", str(project / "locked.toml"), "--command", "make datasheet",
+    ])
+
+
+def png_size(path):
+    header = path.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">II", header[16:24])
+
+
+def test_known_data(project):
+    assert generate(project) == 0
+    for name in ("towba_sparameters.png", "towba_noise_figure.png", "towba_gain_drive.png"):
+        path = project / "doc" / name
+        assert png_size(path) == (600, 400)
+        assert path.stat().st_size < 100_000
+    text = (project / "curves.md").read_text()
+    assert "`make datasheet`" in text
+    assert "| S21 at 1 GHz (dB) | 12.04 | 12.04 |" in text
+    assert "| S11, greatest 0.1-3 GHz (dB) | -20.00 | -20.00 |" in text
+    assert "| NF at 3 GHz (dB) | 3.01 | 3.01 |" in text
+    assert "| -3 | 11.40 | 0.60 | 13.70 | 0.30 |" in text
+    assert "tt: small-signal gain 12.00 dB; 1 dB compression input -1.5 dBm" in text
+    assert "ff_cold: small-signal gain 14.00 dB; 1 dB compression input not reached at 0 dBm" in text
+    assert "](doc/towba_gain_drive.png)" in text
+
+
+def test_title_names_view_and_corners():
+    assert datasheet.titled("Noise figure", ["tt", "ss_hot"]) == "Noise figure, extracted layout: tt, ss_hot"
+
+
+def truncate_touchstone(project):
+    path = project / "run" / "spec" / "sp" / "tt" / "towba.s2p"
+    path.write_text(path.read_text()[:-40])
+
+
+def drop_noise(project):
+    (project / "run" / "spec" / "noise_sweep" / "ff_cold" / "noise.txt").unlink()
+
+
+def nan_noise(project):
+    path = project / "run" / "spec" / "noise_sweep" / "tt" / "noise.txt"
+    lines = path.read_text().splitlines()
+    lines[-1] = lines[-1].split()[0] + "  nan"
+    path.write_text("\n".join(lines) + "\n")
+
+
+def louder_spot(project):
+    noise_table(project / "run" / "spec" / "noise" / "tt" / "noise.txt", [1e9], 1e-9)
+
+
+def edit_values(old, new):
+    def edit(project):
+        path = project / "run" / "spec" / "values.csv"
+        text = path.read_text()
+        assert old in text
+        path.write_text(text.replace(old, new, 1))
+    return edit
+
+
+def other_corners(project):
+    (project / "locked.toml").write_text(CORNERS.replace("vdd = 1.89", "vdd = 1.71"))
+
+
+@pytest.mark.parametrize(
+    "garble",
+    [
+        truncate_touchstone,
+        drop_noise,
+        nan_noise,
+        louder_spot,
+        edit_values("drive_gain,tt pavail_dbm=-3.0,11.4", "drive_gain,tt pavail_dbm=-3.0,nan"),
+        edit_values("drive_compression,ff_cold pavail_dbm=0.0,", "drive_compression,ff_cold pavail_dbm=1.0,"),
+        edit_values("drive_gain,tt pavail_dbm=-20.0,", "drive_gain,tt pavail_dbm=-3,"),
+        edit_values("0.0,dB,configured", "0.0,dB,schematic"),
+        edit_values("row,where,value,unit,netlist", "row,value,unit"),
+        other_corners,
+    ],
+)
+def test_refuses_and_draws_nothing(project, garble, capsys):
+    garble(project)
+    assert generate(project) == 2
+    assert capsys.readouterr().err.startswith("error: ")
+    assert not (project / "doc").exists()
+    assert not (project / "curves.md").exists()
+
+
+def test_missing_run(project):
+    (project / "run" / "spec" / "values.csv").unlink()
+    assert generate(project) == 2
+    assert not (project / "doc").exists()
+
+
+def test_input_1db():
+    levels = np.array([-20.0, -10.0, -3.0, 0.0])
+    assert datasheet.input_1db(levels, np.array([0.0, 0.2, 0.6, 1.4])) == pytest.approx(-1.5)
+    assert datasheet.input_1db(levels, np.array([0.0, 0.1, 0.3, 0.5])) is None
+    with pytest.raises(MeasurementError):
+        datasheet.input_1db(levels, np.array([1.2, 1.3, 1.4, 1.5]))

@@ -1,0 +1,408 @@
+import argparse
+import csv
+import io
+import math
+import os
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from towba import noise, sparams, touchstone
+from towba.errors import MeasurementError
+
+VIEW = "extracted layout"
+BAND = (0.1e9, 3e9)
+SWEEP = (10e6, 20e9)
+SPOTS = (0.1e9, 1e9, 3e9)
+SPOT_AGREEMENT_DB = 0.01
+DRIVE = "pavail_dbm"
+DRIVE_ROWS = ("drive_gain", "drive_compression")
+SPEC_DRIVE_DBM = -3.0
+SMALL_SIGNAL_SPREAD_DB = 0.01
+CORNER_KEYS = ("process", "vdd", "temp", "res", "cap")
+COLOURS = ("black", "tab:red", "tab:blue", "tab:green", "tab:purple", "tab:orange")
+PIXELS = (600, 400)
+DPI = 100
+LARGEST_PNG = 100_000
+
+
+@dataclass
+class Curve:
+    """One datasheet view: its picture and its lines of the markdown table."""
+
+    name: str
+    title: str
+    png: bytes
+    lines: list
+
+
+# configuration
+
+
+def load(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
+def corners(config, locked):
+    """The configuration's corners, which must be the locked file's, key for key."""
+    ours, theirs = load(config).get("corner", []), load(locked).get("corner", [])
+    if not ours:
+        raise MeasurementError(f"{config}: no corners")
+    described = [[(key, corner.get(key)) for key in ("name",) + CORNER_KEYS] for corner in ours]
+    expected = [[(key, corner.get(key)) for key in ("name",) + CORNER_KEYS] for corner in theirs]
+    if described != expected:
+        raise MeasurementError(f"{config}: its corners are not those of {locked}")
+    return ours
+
+
+def drive_plan(config):
+    """Drive levels and corners of the drive rows, which must agree."""
+    rows = {row.get("name"): row for row in load(config).get("spec", [])}
+    plans = []
+    for name in DRIVE_ROWS:
+        if name not in rows:
+            raise MeasurementError(f"{config}: no row {name}")
+        levels = rows[name].get("at", {}).get(DRIVE)
+        where = rows[name].get("corners")
+        if not levels or not where:
+            raise MeasurementError(f"{config}: row {name} names no corners or no {DRIVE} levels")
+        plans.append((tuple(sorted(float(level) for level in levels)), tuple(where)))
+    if plans[0] != plans[1]:
+        raise MeasurementError(f"{config}: rows {' and '.join(DRIVE_ROWS)} differ in levels or corners")
+    levels, where = plans[0]
+    if len(levels) < 2 or not any(math.isclose(level, SPEC_DRIVE_DBM) for level in levels):
+        raise MeasurementError(f"{config}: the drive levels need two or more, {SPEC_DRIVE_DBM:g} dBm among them")
+    return np.array(levels), where
+
+
+# run folders
+
+
+def values(run):
+    """Every figure of a signoff sim folder by row and place, all from the configured netlists."""
+    path = Path(run) / "spec" / "values.csv"
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    if not records:
+        raise MeasurementError(f"{path}: no figures")
+    found = {}
+    for line, record in enumerate(records, 2):
+        fields = [record.get(key) for key in ("row", "where", "value", "netlist")]
+        if None in fields or None in record:
+            raise MeasurementError(f"{path}:{line}: not the five fields of the header")
+        row, where, value, netlist = fields
+        try:
+            value = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}:{line}: {value!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}:{line}: {row} is {value}")
+        if netlist != "configured":
+            raise MeasurementError(f"{path}:{line}: {row} comes from the {netlist}, not the {VIEW}")
+        if (row, where) in found:
+            raise MeasurementError(f"{path}:{line}: {row} at {where} appears twice")
+        found[row, where] = value
+    return found
+
+
+def place(where):
+    """Corner and drive level of a place such as 'tt pavail_dbm=-3.0'."""
+    corner, *settings = where.split()
+    level = None
+    for setting in settings:
+        name, sep, number = setting.partition("=")
+        if sep and name == DRIVE:
+            try:
+                level = float(number)
+            except ValueError:
+                raise MeasurementError(f"place {where!r}: {number!r} is not a number") from None
+    return corner, level
+
+
+def run_file(run, bench, corner, name):
+    return Path(run) / "spec" / bench / corner / name
+
+
+# data
+
+
+def sparameter_data(run, names):
+    found = {}
+    for corner in names:
+        frequency, s = touchstone.read(run_file(run, "sp", corner, "towba.s2p"))
+        sparams.band(frequency, frequency, *SWEEP)
+        found[corner] = (frequency, s)
+    return found
+
+
+def noise_data(run, names):
+    found = {}
+    for corner in names:
+        path = run_file(run, "noise_sweep", corner, "noise.txt")
+        frequency, figure = noise.noise_figure_sweep(path)
+        sparams.band(frequency, frequency, *BAND)
+        spots = [noise.noise_figure_at(path, at) for at in SPOTS]
+        spot = noise.noise_figure_at(run_file(run, "noise", corner, "noise.txt"), 1e9)
+        if abs(spot - spots[1]) > SPOT_AGREEMENT_DB:
+            raise MeasurementError(
+                f"{corner}: the sweep's noise figure at 1 GHz, {spots[1]:.3f} dB, "
+                f"is not the spot bench's, {spot:.3f} dB"
+            )
+        found[corner] = (frequency, figure, spots, spot)
+    return found
+
+
+def drive_data(figures, levels, names):
+    found = {}
+    for corner in names:
+        columns = []
+        for row in DRIVE_ROWS:
+            taken = {}
+            for (name, where), value in figures.items():
+                at, level = place(where)
+                if name == row and at == corner and level is not None:
+                    if level in taken:
+                        raise MeasurementError(f"{row} at {corner}: {level:g} dBm appears twice")
+                    taken[level] = value
+            present = np.array(sorted(taken))
+            if present.shape != levels.shape or not np.allclose(present, levels, rtol=0, atol=1e-9):
+                raise MeasurementError(
+                    f"{row} at {corner}: drive levels {', '.join(f'{x:g}' for x in present)} dBm, "
+                    f"{', '.join(f'{x:g}' for x in levels)} expected"
+                )
+            columns.append(np.array([taken[level] for level in present]))
+        gain, compression = columns
+        small_signal = gain + compression
+        if np.ptp(small_signal) > SMALL_SIGNAL_SPREAD_DB:
+            raise MeasurementError(f"{corner}: the small-signal gain differs between drive levels")
+        found[corner] = (gain, compression, float(np.mean(small_signal)))
+    return found
+
+
+def input_1db(levels, compression):
+    """Available input power where compression first reaches 1 dB, linear between levels; None if never."""
+    for index in np.flatnonzero(compression >= 1):
+        if index == 0:
+            raise MeasurementError(f"compressed by 1 dB already at {levels[0]:g} dBm")
+        below, above = compression[index - 1], compression[index]
+        position = (1 - below) / (above - below)
+        return float(levels[index - 1] + position * (levels[index] - levels[index - 1]))
+    return None
+
+
+# pictures
+
+
+def canvas(title):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(PIXELS[0] / DPI, PIXELS[1] / DPI), dpi=DPI)
+    FigureCanvasAgg(figure)
+    axes = figure.subplots()
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.tick_params(labelsize=8)
+    return figure, axes
+
+
+def rendered(figure, name):
+    figure.tight_layout()
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=DPI)
+    png = buffer.getvalue()
+    if len(png) > LARGEST_PNG:
+        raise MeasurementError(f"{name}: {len(png)} bytes, over {LARGEST_PNG}")
+    return png
+
+
+def titled(view, names):
+    return f"{view}, {VIEW}: {', '.join(names)}"
+
+
+def colour(index):
+    return COLOURS[index % len(COLOURS)]
+
+
+# views
+
+
+def sparameter_curve(data):
+    names = list(data)
+    figure, axes = canvas(titled("S-parameters", names))
+    axes.axvspan(*(edge / 1e9 for edge in BAND), color="0.92", zorder=0)
+    for level in (8, -8):
+        axes.axhline(level, color="0.5", linestyle="--", linewidth=0.7)
+    styles = (((1, 0), "S21", "-"), ((0, 0), "S11", "--"), ((1, 1), "S22", ":"))
+    for index, (corner, (frequency, s)) in enumerate(data.items()):
+        for (row, column), _, style in styles:
+            axes.semilogx(frequency / 1e9, sparams.db(s[:, row, column]), style, color=colour(index), linewidth=1)
+    corner_handles = [axes.plot([], [], color=colour(index), label=name)[0] for index, name in enumerate(names)]
+    trace_handles = [axes.plot([], [], style, color="0.3", label=label)[0] for _, label, style in styles]
+    legend = axes.legend(handles=corner_handles, loc="lower left", fontsize=7)
+    axes.add_artist(legend)
+    axes.legend(handles=trace_handles, loc="lower left", bbox_to_anchor=(0.2, 0), fontsize=7)
+    axes.text(0.32, 17, "band 0.1-3 GHz", fontsize=7, ha="center", color="0.35")
+    axes.set_xlim(*(edge / 1e9 for edge in SWEEP))
+    axes.set_ylim(-40, 20)
+    axes.set_xlabel("frequency (GHz)", fontsize=9)
+    axes.set_ylabel("magnitude (dB)", fontsize=9)
+
+    spots = {corner: [sparams.db_at(f, s[:, 1, 0], at) for at in SPOTS] for corner, (f, s) in data.items()}
+    edges = {
+        corner: (
+            sparams.least_db(f, s[:, 1, 0], *BAND)[0],
+            sparams.greatest_db(f, s[:, 0, 0], *BAND)[0],
+            sparams.greatest_db(f, s[:, 1, 1], *BAND)[0],
+        )
+        for corner, (f, s) in data.items()
+    }
+    rows = [(f"S21 at {at / 1e9:g} GHz (dB)", [spots[c][i] for c in names]) for i, at in enumerate(SPOTS)]
+    rows += [
+        ("S21, least 0.1-3 GHz (dB)", [edges[c][0] for c in names]),
+        ("S11, greatest 0.1-3 GHz (dB)", [edges[c][1] for c in names]),
+        ("S22, greatest 0.1-3 GHz (dB)", [edges[c][2] for c in names]),
+    ]
+    return Curve("towba_sparameters.png", "S-parameters", rendered(figure, "S-parameters"), table(names, rows))
+
+
+def noise_curve(data):
+    names = list(data)
+    figure, axes = canvas(titled("Noise figure, 290 K", names))
+    axes.axhline(8, color="0.5", linestyle="--", linewidth=0.7)
+    axes.text(0.15, 8.15, "limit at 1 GHz", fontsize=7, color="0.35", va="bottom")
+    for index, (corner, (frequency, figure_db, _, _)) in enumerate(data.items()):
+        axes.plot(frequency / 1e9, figure_db, color=colour(index), linewidth=1.2, label=corner)
+    axes.axvline(1, color="0.5", linestyle=":", linewidth=0.7)
+    axes.set_xlim(*(edge / 1e9 for edge in BAND))
+    axes.set_ylim(0, max(10, math.ceil(max(float(np.max(d[1])) for d in data.values())) + 1))
+    axes.set_xlabel("frequency (GHz)", fontsize=9)
+    axes.set_ylabel("noise figure (dB)", fontsize=9)
+    axes.legend(loc="upper right", fontsize=7)
+
+    rows = [(f"NF at {at / 1e9:g} GHz (dB)", [data[c][2][i] for c in names]) for i, at in enumerate(SPOTS)]
+    rows.append(("NF, greatest 0.1-3 GHz (dB)", [float(np.max(data[c][1])) for c in names]))
+    rows.append(("NF at 1 GHz, spot bench (dB)", [data[c][3] for c in names]))
+    png = rendered(figure, "noise figure")
+    return Curve("towba_noise_figure.png", "Noise figure, referred to 290 K", png, table(names, rows))
+
+
+def drive_curve(levels, data, order):
+    names = list(data)
+    figure, axes = canvas(titled("Gain against drive at 2 GHz", names))
+    axes.axvline(SPEC_DRIVE_DBM, color="0.5", linestyle=":", linewidth=0.7)
+    spec = int(np.argmin(np.abs(levels - SPEC_DRIVE_DBM)))
+    for corner, (gain, compression, small_signal) in data.items():
+        tint = colour(order.index(corner))
+        axes.plot(levels, gain, "o-", color=tint, markersize=3.5, linewidth=1.2, label=corner)
+        axes.axhline(small_signal - 1, color=tint, linestyle="--", linewidth=0.7)
+        axes.plot(levels[spec], gain[spec], "s", color=tint, markersize=8, markerfacecolor="none")
+    axes.plot([], [], "--", color="0.3", linewidth=0.7, label="small-signal gain less 1 dB")
+    axes.plot([], [], "s", color="0.3", markerfacecolor="none", label=f"{SPEC_DRIVE_DBM:g} dBm, specified")
+    axes.set_xlabel("available input power (dBm)", fontsize=9)
+    axes.set_ylabel("gain (dB)", fontsize=9)
+    axes.legend(loc="lower left", fontsize=7)
+
+    header = ["available input power (dBm)"]
+    for corner in names:
+        header += [f"{corner} gain (dB)", f"{corner} compression (dB)"]
+    lines = ["| " + " | ".join(header) + " |", "|---" * len(header) + "|"]
+    for index, level in enumerate(levels):
+        cells = [f"{level:g}"]
+        for corner in names:
+            gain, compression, _ = data[corner]
+            cells += [f"{gain[index]:.2f}", f"{compression[index]:.2f}"]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines.append("")
+    for corner in names:
+        gain, compression, small_signal = data[corner]
+        point = input_1db(levels, compression)
+        reached = f"{point:.1f} dBm" if point is not None else f"not reached at {levels[-1]:g} dBm"
+        lines.append(f"- {corner}: small-signal gain {small_signal:.2f} dB; 1 dB compression input {reached}")
+    png = rendered(figure, "gain against drive")
+    return Curve("towba_gain_drive.png", "Gain against drive at 2 GHz", png, lines)
+
+
+def table(names, rows):
+    lines = ["| figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    return lines + [f"| {label} | " + " | ".join(f"{value:.2f}" for value in cells) + " |" for label, cells in rows]
+
+
+# record
+
+
+def markdown(config, corner_list, curves, pictures, output, command):
+    lines = [
+        "# Datasheet curves",
+        "",
+        f"Written by `{command}`, from one `signoff sim` run of `{config}`: the drawn core,",
+        "extracted by Magic with capacitance only, in the bench parts, at the locked corners. The noise",
+        "figure is referred to 290 K at every corner; gain against drive is the compression bench's transient.",
+        "",
+        "| corner | process | supply (V) | temperature (C) | resistors and capacitors |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in corner_list:
+        passives = corner.get("res", "typical")
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | {passives} |")
+    lines.append("")
+    for curve in curves:
+        link = os.path.relpath(Path(pictures) / curve.name, Path(output).parent)
+        lines += [f"## {curve.title}", "", f"![{curve.title}]({link})", ""] + curve.lines + [""]
+    return "\n".join(lines)
+
+
+def build(config, locked, run, pictures, output, command):
+    corner_list = corners(config, locked)
+    names = [corner["name"] for corner in corner_list]
+    levels, drive_corners = drive_plan(config)
+    unknown = set(drive_corners) - set(names)
+    if unknown:
+        raise MeasurementError(f"{config}: drive corners {sorted(unknown)} are not corners")
+
+    # every input read and checked before anything is drawn
+    figures = values(run)
+    sp = sparameter_data(run, names)
+    nf = noise_data(run, names)
+    drive = drive_data(figures, levels, drive_corners)
+
+    curves = [sparameter_curve(sp), noise_curve(nf), drive_curve(levels, drive, names)]
+    text = markdown(config, corner_list, curves, pictures, output, command)
+    Path(pictures).mkdir(parents=True, exist_ok=True)
+    for curve in curves:
+        (Path(pictures) / curve.name).write_bytes(curve.png)
+    Path(output).write_text(text)
+    return curves
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m towba.datasheet")
+    parser.add_argument("config", help="the datasheet's signoff configuration")
+    parser.add_argument("run", help="the signoff sim output folder of its benches")
+    parser.add_argument("pictures", help="folder for the PNGs")
+    parser.add_argument("output", help="the markdown table")
+    parser.add_argument("--locked", default="signoff/towba.limits.toml")
+    parser.add_argument("--command", default="make datasheet")
+    arguments = parser.parse_args(argv)
+    try:
+        build(arguments.config, arguments.locked, arguments.run, arguments.pictures, arguments.output, arguments.command)
+    except (MeasurementError, OSError) as error:
+        print("error:", " ".join(str(error).split()), file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
