@@ -62,13 +62,13 @@ crossings: venv layout
 	  --command "make crossings$(if $(filter command line,$(origin CROSSINGS_CONFIG)), CROSSINGS_CONFIG=$(CROSSINGS_CONFIG))"
 
 # compression in 20 mismatch samples at the two cold corners, outside CI; the table is doc/mismatch-record.md
+# the sampled row holds vdd at 1.71 V, which is ss_cold's own supply; ff_cold is put back to its 1.89 V
 mismatch-record: venv layout
-	for corner in ss_cold ff_cold; do \
-	  signoff sim $(CONFIG) compression --corner $$corner --samples 20 -j $(JOBS) --out build/records/mismatch_$$corner || exit 1; \
-	done
-	$(PYTHON) -m towba.record doc/mismatch-record.md --title "Compression in mismatch at the cold corners" \
-	  --text "Written by make mismatch-record: the compression bench on the extracted core in 20 fixed-seed mismatch samples at each corner; each figure is the worst sample's." \
-	  --rows compression_2g \
+	signoff sim $(CONFIG) compression --corner ss_cold --samples 20 -j $(JOBS) --out build/records/mismatch_ss_cold
+	signoff sim $(CONFIG) compression --corner ff_cold --at vdd=1.89 --samples 20 -j $(JOBS) --out build/records/mismatch_ff_cold
+	$(PYTHON) -m towba.record doc/mismatch-record.md --title "Compression in mismatch at the cold corners" --largest \
+	  --text "Written by make mismatch-record: the compression bench on the extracted core, once at each corner (compression_2g) and in 20 fixed-seed mismatch samples at the corner's own supply (compression_crossing_mismatch, whose row in CI holds 1.71 V at ff_cold), in dB." \
+	  --rows compression_2g compression_crossing_mismatch \
 	  --run ss_cold=build/records/mismatch_ss_cold --run ff_cold=build/records/mismatch_ff_cold
 
 # the extracted core with wire resistance against capacitance only, outside CI; the table is doc/rc-record.md

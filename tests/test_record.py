@@ -41,3 +41,18 @@ def test_run_without_label_fails(tmp_path, capsys):
 
 def test_missing_folder_fails(tmp_path):
     assert record.main([str(tmp_path / "r.md"), "--title", "T", "--rows", "comp", "--run", f"C={tmp_path / 'none'}"]) == 2
+
+
+def test_largest_of_the_samples(tmp_path):
+    run = write_run(tmp_path, "m", ["comp,ff_cold sample 1,0.74,dB,configured", "comp,ff_cold sample 2,0.91,dB,configured",
+                                    "comp,ff_cold sample 3,0.62,dB,configured", "gain,ff_cold,13.9,dB,configured"])
+    out = tmp_path / "record.md"
+    assert record.main([str(out), "--title", "T", "--largest", "--rows", "comp", "gain", "--run", f"M={run}"]) == 0
+    lines = out.read_text().splitlines()
+    assert lines[4] == "| comp | 0.91 (largest of 3) |"
+    assert lines[5] == "| gain | 13.9 |"
+
+
+def test_repeated_row_fails_without_largest(tmp_path):
+    run = write_run(tmp_path, "m", ["comp,ff_cold sample 1,0.74,dB,configured", "comp,ff_cold sample 2,0.91,dB,configured"])
+    assert record.main([str(tmp_path / "r.md"), "--title", "T", "--rows", "comp", "--run", f"M={run}"]) == 2

@@ -24,7 +24,8 @@ def configuration(path):
     return corners, rows
 
 
-def values(run):
+def values(run, samples=False):
+    """Each row's figure and netlist; with samples, a row of a mismatch run keeps every sample's figure."""
     path = Path(run) / "spec" / "values.csv"
     try:
         with open(path, newline="") as handle:
@@ -43,6 +44,9 @@ def values(run):
             raise MeasurementError(f"{path}:{line}: {value!r} is not a number") from None
         if not math.isfinite(value):
             raise MeasurementError(f"{path}:{line}: {name} is {value}")
+        if samples:
+            found.setdefault(name, []).append(value)
+            continue
         if name in found:
             raise MeasurementError(f"{path}:{line}: {name} appears twice")
         found[name] = (value, netlist)

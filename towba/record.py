@@ -6,16 +6,22 @@ from towba.crossings import figure, values
 from towba.errors import MeasurementError
 
 
-def table(runs, rows):
-    """One column a run, one line a row; every run must hold every row."""
-    found = {label: values(folder) for label, folder in runs}
+def table(runs, rows, largest=False):
+    """One column a run, one line a row; every run must hold every row. With largest, a row repeated over
+    mismatch samples shows its largest sample and their count."""
+    found = {label: values(folder, samples=largest) for label, folder in runs}
     lines = ["| row | " + " | ".join(label for label, _ in runs) + " |", "|---|" + "---|" * len(runs)]
     for row in rows:
         cells = []
         for label, folder in runs:
             if row not in found[label]:
                 raise MeasurementError(f"{folder}: no figure for {row}")
-            cells.append(figure(found[label][row][0]))
+            if largest:
+                samples = found[label][row]
+                cells.append(f"{figure(max(samples))} (largest of {len(samples)})" if len(samples) > 1
+                             else figure(samples[0]))
+            else:
+                cells.append(figure(found[label][row][0]))
         lines.append(f"| {row} | " + " | ".join(cells) + " |")
     return lines
 
@@ -26,6 +32,7 @@ def main(argv=None):
     parser.add_argument("--title", required=True)
     parser.add_argument("--text", default="", help="the paragraph under the title")
     parser.add_argument("--rows", nargs="+", required=True)
+    parser.add_argument("--largest", action="store_true", help="rows repeated over mismatch samples: the largest")
     parser.add_argument("--run", dest="runs", action="append", required=True, metavar="LABEL=FOLDER",
                         help="a signoff sim output folder, one column")
     arguments = parser.parse_args(argv)
@@ -39,7 +46,7 @@ def main(argv=None):
         lines = [f"# {arguments.title}", ""]
         if arguments.text:
             lines += [arguments.text, ""]
-        lines += table(runs, arguments.rows)
+        lines += table(runs, arguments.rows, arguments.largest)
     except MeasurementError as error:
         print("error:", " ".join(str(error).split()), file=sys.stderr)
         return 2
