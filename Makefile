@@ -73,11 +73,13 @@ mismatch-record: venv layout
 
 # the extracted core with wire resistance against capacitance only, outside CI; the table is doc/rc-record.md
 # the four runs are independent: make -j4 rc-record runs them side by side
+# records/towba_rc.toml is signoff/towba.toml with patience for the resistance-extracted transients
+RC_CONFIG := records/towba_rc.toml
 RC_BENCHES := sp compression antiphase cell
 RC_RUNS := c_ss_cold c_ff_cold rc_ss_cold rc_ff_cold
 
 build/records/%/.done: build/layout/towba_core.gds
-	signoff sim $(CONFIG) $(RC_BENCHES) --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) \
+	signoff sim $(RC_CONFIG) $(RC_BENCHES) --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) \
 	  -D parasitics=$(firstword $(subst _, ,$*)) --samples 0 -j $(JOBS) --out build/records/$*
 	touch $@
 

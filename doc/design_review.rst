@@ -114,7 +114,7 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - serious
      - The bias repair of B1, which took MID's spread from 35 mV to about 3 mV.
      - Row compression_crossing_mismatch (run B): worst of 20 samples 0.880 dB at ff_cold and 1.71 V.
-       doc/mismatch-record.md: the same at ss_cold and ff_cold.
+       doc/mismatch-record.md: worst of 20 samples 0.801 dB at ss_cold and 0.845 dB at ff_cold.
    * - L1
      - The benches were written for the hierarchical schematic: device probes and subcircuit node names
        vanish in the flat extracted core, the cell bench stayed a schematic, and the reference would
