@@ -3,7 +3,7 @@ CONFIG := signoff/towba.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv test layout layout-png datasheet mismatch-record rc-record sp noise compression function reference antiphase cell termination sparameters signoff pending check crossings clean
+.PHONY: all venv test layout model layout-png datasheet mismatch-record rc-record sp noise compression function reference antiphase cell termination sparameters signoff pending check crossings clean
 
 all: check
 
@@ -25,24 +25,31 @@ build/layout/towba_core.gds: $(wildcard layout/*.py)
 	mkdir -p build/layout
 	$(PYTHON) layout/towba_core.py $@
 
+# the behavioural model, compiled for ngspice
+model: build/model/towba.osdi
+
+build/model/towba.osdi: model/towba.va
+	mkdir -p build/model
+	openvaf model/towba.va -o $@
+
 # one bench at one corner, while designing
-sp noise compression function reference antiphase cell termination: venv layout
+sp noise compression function reference antiphase cell termination: venv layout model
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # S-parameters at typical, written as Touchstone with a plot
-sparameters: venv layout
+sparameters: venv layout model
 	signoff sim $(CONFIG) sp --corner tt
 	cp build/signoff/towba.sim.sp/spec/sp/tt/towba.s2p build/towba_tt.s2p
 	$(PYTHON) -m towba plot build/towba_tt.s2p build/towba_tt_sparameters.png
 
-signoff: venv layout
+signoff: venv layout model
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: test layout
+check: test layout model
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; echo; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
@@ -53,7 +60,7 @@ CROSSINGS_CONFIG ?= crossings/towba_crossings.toml
 CROSSINGS_BENCHES := sp compression cell termination antiphase
 JOBS ?= 2
 
-crossings: venv layout
+crossings: venv layout model
 	rm -rf build/crossings
 	for corner in $$($(PYTHON) -m towba.crossings corners $(CROSSINGS_CONFIG)); do \
 	  signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corner -j $(JOBS) --out build/crossings/$$corner || exit 1; \
@@ -63,7 +70,7 @@ crossings: venv layout
 
 # compression in 20 mismatch samples at the two cold corners, outside CI; the table is doc/mismatch-record.md
 # the sampled row holds vdd at 1.71 V, which is ss_cold's own supply; ff_cold is put back to its 1.89 V
-mismatch-record: venv layout
+mismatch-record: venv layout model
 	signoff sim $(CONFIG) compression --corner ss_cold --samples 20 -j $(JOBS) --out build/records/mismatch_ss_cold
 	signoff sim $(CONFIG) compression --corner ff_cold --at vdd=1.89 --samples 20 -j $(JOBS) --out build/records/mismatch_ff_cold
 	$(PYTHON) -m towba.record doc/mismatch-record.md --title "Compression in mismatch at the cold corners" --largest \
@@ -78,7 +85,7 @@ RC_CONFIG := records/towba_rc.toml
 RC_BENCHES := sp compression antiphase cell
 RC_RUNS := c_ss_cold c_ff_cold rc_ss_cold rc_ff_cold
 
-build/records/%/.done: build/layout/towba_core.gds
+build/records/%/.done: build/layout/towba_core.gds build/model/towba.osdi
 	signoff sim $(RC_CONFIG) $(RC_BENCHES) --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) \
 	  -D parasitics=$(firstword $(subst _, ,$*)) --samples 0 -j $(JOBS) --out build/records/$*
 	touch $@
@@ -100,7 +107,7 @@ layout-png: venv layout
 DATASHEET_CONFIG := datasheet/towba_datasheet.toml
 DATASHEET_BENCHES := sp noise noise_sweep drive
 
-datasheet: venv layout
+datasheet: venv layout model
 	signoff sim $(DATASHEET_CONFIG) $(DATASHEET_BENCHES) --samples 0 -j $(JOBS) --out build/datasheet/run
 	$(PYTHON) -m towba.datasheet $(DATASHEET_CONFIG) build/datasheet/run doc datasheet/curves.md \
 	  --locked signoff/towba.limits.toml --command "make datasheet"

@@ -40,5 +40,6 @@ let cg_vds = v(xdut.dl1) - v(xdut.xcore.xc3_mid)
 meas tran cs_vds_min min v(xdut.xcore.xc3_mid) from=14n to=22n
 meas tran cg_vds_min min cg_vds from=14n to=22n
 meas tran drain_min min v(xdut.dl1) from=14n to=22n
+meas tran drain_max max v(xdut.dl1) from=14n to=22n
 wrdata tran.txt vinc v(out) v(xdut.dm)
 .endc

@@ -203,3 +203,25 @@ ss_hot fell from 9.57 to 9.46 dB.
   which fails the KLayout deck's li.5; the strips run 0.015 um past the diffusion.
 - The VCAS bridge's via stack beside cell 1 sat 1.1 um from the cell's MIM bottom plate and failed
   capm.2b_a (1.2 um) and Magic's capm.11; it moved 1.5 um into the gap.
+
+## Model inductors wrong in transient
+
+The model's line inductors, first written as voltage contributions (V(a, b) <+ ddt(l I(a, b))), gave the
+right small-signal answer but a transient gain 11 dB too high with ngspice 45's OSDI (scratch runs of the
+model against a native SPICE copy of the same circuit).
+
+Fix: each inductor's current is carried as the potential of an internal node. The model's AC and
+transient results now match the native copy to 3e-4.
+
+## Model's drain knee unseen with a 25-ohm load
+
+Driving one cell's gate tap with its drain tap loaded by 25 ohm swung the drain only about 0.2 V, so the
+fit never saw the output-voltage limit and the model compressed too little at the cold corners.
+
+Cause: in the line, drain tap DL1 carries the forward waves of three cells and behaves like about 150 ohm,
+swinging about 0.9 V.
+
+Fix: the fit takes a second 2 GHz run with 150 ohm on the drain tap beside the 25-ohm one. The model's
+compression then lies within 0.04 dB of the transistors' at tt and ss_hot, and 0.05 and 0.10 dB below
+them at ss_cold and ff_cold, where the real cell's drain second harmonic (-22 dBc) exceeds what a
+symmetric tanh law gives (-31 dBc).
