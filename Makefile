@@ -3,7 +3,7 @@ CONFIG := signoff/towba.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv test layout model layout-png datasheet mismatch-record rc-record sp noise compression function reference antiphase cell termination sparameters signoff pending check crossings clean
+.PHONY: all venv test layout model oip3 layout-png datasheet mismatch-record rc-record sp noise compression function reference antiphase cell termination sparameters signoff pending check crossings clean
 
 all: check
 
@@ -111,3 +111,13 @@ datasheet: venv layout model
 	signoff sim $(DATASHEET_CONFIG) $(DATASHEET_BENCHES) --samples 0 -j $(JOBS) --out build/datasheet/run
 	$(PYTHON) -m towba.datasheet $(DATASHEET_CONFIG) build/datasheet/run doc datasheet/curves.md \
 	  --locked signoff/towba.limits.toml --command "make datasheet"
+
+# the model's two-tone OIP3 across the band at the locked corners and one transistor run at 1 GHz, tt,
+# outside CI, gating nothing; the table is doc/oip3.md, the plot doc/towba_oip3.png
+OIP3_CONFIG := records/towba_oip3.toml
+
+oip3: venv layout model
+	rm -rf build/oip3/run
+	signoff sim $(OIP3_CONFIG) oip3_model oip3_transistor --samples 0 -j $(JOBS) --out build/oip3/run
+	$(PYTHON) -m towba.oip3 record $(OIP3_CONFIG) build/oip3/run doc/oip3.md doc \
+	  --locked signoff/towba.limits.toml --command "make oip3"

@@ -130,8 +130,10 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - serious
      - The circuit fault is planted in both the schematic and the layout script, rebuilt by
        ``make -B layout``.
-     - Run C's faults: three-strip terminations (schematic and layout) fail the termination rows;
-       standard-vt cascode (layout alone) fails lvs.
+     - Run C's faults: three-strip terminations (schematic and layout) fail the termination rows
+       (149 ohm at ff_cold); standard-vt cascode (layout alone) fails lvs. Run B's fault: a 30-finger
+       common-source device (schematic and layout) takes the model's S21, fitted to cell 3, below the
+       8 dB of row model_s21 (7.25 dB at ss_hot).
    * - L3
      - The cascode gate's 8-ohm damping is about 38 ohm in silicon once its poly contacts count.
      - serious
@@ -142,8 +144,11 @@ Unit tests are those of ``tests/``, run by ``make test``.
    * - L4
      - The model's limit taken from a DC sweep cannot reproduce the compression.
      - serious
-     - Belongs to the model, which is not built yet.
-     - Not covered yet: listed in signoff/pending (model).
+     - The cell's current limit and drain knee are fitted from 2 GHz runs of the extracted core driven
+       through cell 3's gate tap, its drain tap loaded by 25 and by 150 ohm; the model bench prints the
+       model's compression beside the transistors'.
+     - Model bench (run B): model against transistor compression MODEL_COMP; the model's OIP3 at 1 GHz
+       against a transistor two-tone run at tt in doc/oip3.md.
    * - L5
      - CI time grows far past 30 minutes once extracted.
      - serious
