@@ -8,7 +8,8 @@ came from a review of the landed schematic by simulation. Each case below held f
 what the design now does, and the last column names the test or run that covers it, with its figure.
 
 Run B is ``signoff run signoff/towba.toml`` on the drawn core, extracted with capacitance only, at the
-four locked corners (tt, ss_hot, ss_cold, ff_cold), the run behind the README's results table. Run C is
+four locked corners (tt, ss_hot, ss_cold, ff_cold), with the model fitted to it at each corner: the run
+behind the README's results table. Run C is
 ``signoff run signoff/towba_core.toml`` (drc, lvs, pex, the termination rows and the planted faults).
 The records are ``doc/crossings.md`` (``make crossings``), ``doc/mismatch-record.md``
 (``make mismatch-record``) and ``doc/rc-record.md`` (``make rc-record``), each on the extracted core.
@@ -147,8 +148,9 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - The cell's current limit and drain knee are fitted from 2 GHz runs of the extracted core driven
        through cell 3's gate tap, its drain tap loaded by 25 and by 150 ohm; the model bench prints the
        model's compression beside the transistors'.
-     - Model bench (run B): model against transistor compression MODEL_COMP; the model's OIP3 at 1 GHz
-       against a transistor two-tone run at tt in doc/oip3.md.
+     - Model bench (run B): model against transistor compression 0.62/0.64 dB tt, 0.58/0.54 ss_hot,
+       0.73/0.78 ss_cold, 0.71/0.82 ff_cold. doc/oip3.md: the model's OIP3 at 1 GHz at tt 20.4 dBm
+       against 20.9 dBm from a transistor two-tone run on the extracted core.
    * - L5
      - CI time grows far past 30 minutes once extracted.
      - serious

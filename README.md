@@ -23,7 +23,8 @@ L = 1.2 nH with Q = 10 at 2 GHz
 ## Results
 
 The figures come from the drawn core (`layout/towba_core.py`), extracted by Magic with capacitance only,
-in the line inductors, choke and DC blocks of the benches. They were made by run B:
+in the line inductors, choke and DC blocks of the benches; the model rows come from the Verilog-A model
+(`model/towba.va`) fitted to that extraction at each corner. They were made by run B:
 `signoff run signoff/towba.toml` on 2026-12-21, the configuration and sources of the commit that
 carries this table. The four corners are locked: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors
 and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and ff_cold (ff, 1.89 V, -40 C, high). The
@@ -49,12 +50,15 @@ reference current is 1.15 mA at every corner.
 | S21 at 3 GHz over the conventional reference (dB) | stretch >= 0.5 | -0.016 | | | | missed |
 | gate termination (ohm) | recorded | 100.4 | 88.0 | 111.2 | 112.1 | recorded |
 | core area, bounding box (um2) | reported | 146,718 | | | | recorded |
-| model S21 at 1 GHz against the transistors (dB) | <= 0.5 | | | | | not built |
+| model S21 at 1 GHz against the transistors (dB) | <= 0.5 | 0.063 | 0.070 | 0.056 | 0.067 | met |
+| model S21 at 1 GHz (dB) | >= 8 | 12.19 | 9.53 | 13.73 | 14.58 | met |
+| model compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.62 | 0.58 | 0.73 | 0.71 | met |
 
 The drawn core itself is judged by run C, `signoff run signoff/towba_core.toml`: zero errors in Magic's
 full rules and the kit's KLayout deck, an LVS match, the extraction that run B simulates, each of the four
 terminations within 85-120 ohm at every corner (88.0 to 112.1 ohm), and both planted faults caught. Its
-verdict is SIGNOFF PASS.
+verdict is SIGNOFF PASS. Run B's verdict is SIGNOFF PASS too: every binding row is met at every corner,
+its planted fault is caught, and only stretch rows miss.
 
 The stretch row against the conventional amplifier is expected to miss: with equal cells, tap capacitance
 and inductor Q, the loss per section (w0 Z C / 2Q) doubles at 100 ohm while the waves cross half as many
@@ -63,8 +67,11 @@ reference `spice/conv_core.spice`, a schematic of the same cells, bias and decou
 are the tap wiring measured on the drawn core (28 fF a gate tap, 30 fF a drain tap, 7 fF a line end).
 
 Records made outside CI, on the extracted core: `doc/crossings.md` (each block's shortest bench at the
-corner crossings), `doc/mismatch-record.md` (compression in 20 mismatch samples at ss_cold and ff_cold)
-and `doc/rc-record.md` (resistance extraction against capacitance only).
+corner crossings, `make crossings`), `doc/mismatch-record.md` (compression in 20 mismatch samples at
+ss_cold and ff_cold, `make mismatch-record`), `doc/rc-record.md` (resistance extraction against
+capacitance only, `make rc-record`), `doc/oip3.md` (the model's two-tone OIP3 across the band with one
+transistor run against it, `make oip3`: 20.4 dBm at 1 GHz at tt from the model, 20.9 dBm from the
+transistors) and the datasheet's curves (`make datasheet`). The datasheet is `doc/datasheet.md`.
 
 Not signed off: the cascode-gate damping resistor's contacts (5.9 ohm of its 8.1 ohm) are stated in the
 schematic's r parameter, which the kit's model drops, so capacitance-only runs simulate its 2.2 ohm body;
