@@ -4,7 +4,7 @@ import re
 import sys
 
 from towba import noise, oplog, sparams, table, tones, touchstone
-from towba.errors import MeasurementError
+from towba.errors import MeasurementError, report
 
 
 class Parser(argparse.ArgumentParser):
@@ -179,15 +179,11 @@ def parser():
 
 
 def main(argv=None):
-    try:
+    def work():
         arguments = parser().parse_args(argv)
-        figures = arguments.run(arguments)
-    except (MeasurementError, OSError) as error:
-        print("error:", " ".join(str(error).split()), file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return arguments.run(arguments)
+
+    return report(work)
 
 
 if __name__ == "__main__":

@@ -1,2 +1,18 @@
+import sys
+
+
 class MeasurementError(ValueError):
     """A figure that cannot be measured from the data given."""
+
+
+def report(work):
+    """Print the figures that work() returns as "name = value" lines and return 0, or print its error
+    on one line of stderr and return 2, so that no figure stands beside a failure."""
+    try:
+        figures = work()
+    except (MeasurementError, OSError) as error:
+        print("error:", " ".join(str(error).split()), file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

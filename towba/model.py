@@ -11,7 +11,7 @@ from scipy.optimize import least_squares
 
 from towba import __main__ as measurements
 from towba import oplog, table, tones
-from towba.errors import MeasurementError
+from towba.errors import MeasurementError, report
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -318,17 +318,14 @@ def main(argv=None):
     command.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     command.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     arguments = parser.parse_args(argv)
-    try:
+
+    def work():
         for name in ("folder", "header", "netlist"):
             if not getattr(arguments, name):
                 raise MeasurementError(f"no {name}: give --{name} or run under signoff")
-        figures = bench(arguments.folder, arguments.header, arguments.netlist)
-    except (MeasurementError, OSError) as error:
-        print("error:", " ".join(str(error).split()), file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return bench(arguments.folder, arguments.header, arguments.netlist)
+
+    return report(work)
 
 
 if __name__ == "__main__":

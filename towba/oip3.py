@@ -7,7 +7,7 @@ import numpy as np
 
 from towba import __main__ as measurements
 from towba import datasheet, model, table, tones
-from towba.errors import MeasurementError
+from towba.errors import MeasurementError, report
 
 CENTRES = (0.1e9, 0.2e9, 0.5e9, 1e9, 1.5e9, 2e9, 2.5e9, 3e9)
 SPACING = 10e6
@@ -287,15 +287,11 @@ def parser():
 
 
 def main(argv=None):
-    try:
+    def work():
         arguments = parser().parse_args(argv)
-        figures = arguments.run(arguments)
-    except (MeasurementError, OSError) as error:
-        print("error:", " ".join(str(error).split()), file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return arguments.run(arguments)
+
+    return report(work)
 
 
 if __name__ == "__main__":
