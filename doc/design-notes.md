@@ -225,3 +225,21 @@ Fix: the fit takes a second 2 GHz run with 150 ohm on the drain tap beside the 2
 compression then lies within 0.04 dB of the transistors' at tt and ss_hot, and 0.05 and 0.10 dB below
 them at ss_cold and ff_cold, where the real cell's drain second harmonic (-22 dBc) exceeds what a
 symmetric tanh law gives (-31 dBc).
+
+## Gain lost to wiring resistance
+
+With wire and contact resistance extracted as well, S21 falls by 0.93 dB at ss_cold (13.18 to 12.25 dB)
+and at ff_cold (13.96 to 13.02 dB), and by 0.72 dB at ss_hot (9.46 to 8.74 dB), against the
+capacitance-only extraction that the rows judge (`make rc-record`, and `signoff sim records/towba_rc.toml
+sp --corner ss_hot -D parasitics=rc` for ss_hot). The supply current falls by under 1 %, and mu, S11 and
+S22 hardly move.
+
+Cause: resistance inside each cell rather than shared ground. Resistance extraction of one cell gives
+2.4 ohm from the VSS band to the common-source device's sources and 9.6 ohm from the gate pin to its gates,
+much of it the gate poly and its contacts; at about 30 mS the source resistance alone degenerates a cell
+by about 0.6 dB. The met5 ground plane keeps the shared part small.
+
+Not mended: S21, S11, S22 and mu still hold with resistance extracted at the three corners run, with
+0.74 dB left on S21 at ss_hot; the antiphase ratio (2.2e-4) and the cell's conductance (0.140 and
+0.275 mS) hold at ss_cold and ff_cold. Compression with resistance extracted had not finished when this
+was written. A cell with more source vias and a wider gate feed would win most of the gain back.
