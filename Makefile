@@ -103,11 +103,12 @@ layout-png: venv layout
 	$(PYTHON) layout/render.py build/layout/towba_core.gds doc/towba_core_layout.png 1400 420
 	$(PYTHON) layout/render.py build/layout/towba_cell.gds doc/towba_cell_layout.png 600 740 --devices
 
-# the datasheet's curves from the extracted core, outside CI; the table is datasheet/curves.md
+# the datasheet's curves from the extracted core, outside CI; the table is datasheet/curves.md, and the
+# layout pictures and the OIP3 record come with it
 DATASHEET_CONFIG := datasheet/towba_datasheet.toml
 DATASHEET_BENCHES := sp noise noise_sweep drive
 
-datasheet: venv layout model
+datasheet: venv layout model layout-png oip3
 	signoff sim $(DATASHEET_CONFIG) $(DATASHEET_BENCHES) --samples 0 -j $(JOBS) --out build/datasheet/run
 	$(PYTHON) -m towba.datasheet $(DATASHEET_CONFIG) build/datasheet/run doc datasheet/curves.md \
 	  --locked signoff/towba.limits.toml --command "make datasheet"
