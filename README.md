@@ -58,7 +58,8 @@ The drawn core itself is judged by run C, `signoff run signoff/towba_core.toml`:
 full rules and the kit's KLayout deck, an LVS match, the extraction that run B simulates, each of the four
 terminations within 85-120 ohm at every corner (88.0 to 112.1 ohm), and both planted faults caught. Its
 verdict is SIGNOFF PASS. Run B's verdict is SIGNOFF PASS too: every binding row is met at every corner,
-its planted fault is caught, and only stretch rows miss.
+its planted fault is caught, and only stretch rows miss. `signoff run --release` was run once on each
+configuration in `signoff/`, on the same sources: SIGNOFF PASS for both.
 
 The stretch row against the conventional amplifier is expected to miss: with equal cells, tap capacitance
 and inductor Q, the loss per section (w0 Z C / 2Q) doubles at 100 ohm while the waves cross half as many
