@@ -158,8 +158,10 @@ Unit tests are those of ``tests/``, run by ``make test``.
    * - L5
      - CI time grows far past 30 minutes once extracted.
      - serious
-     - One extracted compression transient timed first (about 25 s here, 73 s by hand on one thread);
+     - One extracted compression transient timed first (73 s on one thread);
        the supply spread comes from the sp bench's samples; only the binding crossing is sampled in CI,
        the cold corners by ``make mismatch-record``; faults aimed at the op-point termination bench and
        lvs.
-     - CI time printed at the end of ``.ci/run``; run B took 5.4 minutes on 6 cores.
+     - CI time printed at the end of ``.ci/run``: 546 s on 8 cores for a fresh clone, with the model
+       bench, the sampled crossing and the three faults; one extracted compression transient took 73 s on
+       one thread.
