@@ -18,7 +18,6 @@ VCAS_CAP = 70.0
 SLOT = CAP + 2.0        # decap cell with its bottom-plate margin
 SLOT_GAP = 2.0
 STRAP = 5.0             # VB and VDD straps, met3
-BAND = 1.0              # VCAS run on met2
 BIAS_GAP = 6.0          # cells to bias, room for the VCAS bridge
 TERM_GAP = 4.0          # terminations to cells and straps
 BANK_GAP = 6.0          # banks to terminations, room for the rings' ground stacks
@@ -55,7 +54,7 @@ def draw(layout):
               for size in (CAP, VCAS_CAP)}
     cw, ch = cell.dbbox().width(), cell.dbbox().height()
     bw, bh = bias.dbbox().width(), bias.dbbox().height()
-    tw, th = term.dbbox().width(), term.dbbox().height()
+    tw = term.dbbox().width()
     bank = 2 * SLOT + SLOT_GAP
     height = bank
 
