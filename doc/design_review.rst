@@ -109,8 +109,8 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - serious
      - Eight-finger replica of the cells' own finger and a VCAS taken as VB plus the reference current
        through 230 ohm, with no separate branch; reference 1.15 mA.
-     - Row power_mismatch (run B): 62.5 to 67.7 mW over 20 samples at tt; S21 sigma 0.053 dB (row
-       s21_spread).
+     - Row power_mismatch (run B): 62.5 to 67.7 mW over 20 samples at tt, supply current sigma 1.6 % of
+       its mean, MID sigma 2.8 mV (the sp bench's operating points); S21 sigma 0.053 dB (row s21_spread).
    * - B2
      - Compression at the crossings: 0.88 dB at ff, -40 C, 1.71 V, and 1.11 dB in a mismatch sample there;
        1.04 dB at ss_cold in mismatch.

@@ -8,7 +8,7 @@
 * the reference current alone sets both VB and VCAS, so VDD is not used here
 
 * replica: eight fingers of the cells' own 2 x 0.15 um, so each cell of 40 carries 5 x IREF
-* one finger gave a 6 % sigma of supply current over mismatch; eight bring it to 1.7 %
+* one finger gave a 6 % sigma of supply current over mismatch; eight bring it to 1.6 % on the extracted core
 XMR X B VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8
 + ad=2.32 as=2.9 pd=18.32 ps=22.9
 
