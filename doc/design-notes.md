@@ -232,7 +232,8 @@ With wire and contact resistance extracted as well, S21 falls by 0.93 dB at ss_c
 and at ff_cold (13.96 to 13.02 dB), and by 0.72 dB at ss_hot (9.46 to 8.74 dB), against the
 capacitance-only extraction that the rows judge (`make rc-record`, and `signoff sim records/towba_rc.toml
 sp --corner ss_hot -D parasitics=rc` for ss_hot). The supply current falls by under 1 %, and mu, S11 and
-S22 hardly move.
+S22 hardly move. The noise figure at 1 GHz at ss_hot rises from 6.02 to 6.31 dB (the same with the noise
+bench), within the 8 dB limit.
 
 Cause: resistance inside each cell rather than shared ground. Resistance extraction of one cell gives
 2.4 ohm from the VSS band to the common-source device's sources and 9.6 ohm from the gate pin to its gates,
