@@ -77,10 +77,10 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - serious
      - A met5 ground plane over the whole core, each cell's source band stacked up to it in place, the
        replica's source on the same ground; the resistance record compares the two extractions.
-     - ``make rc-record`` runs (records/towba_rc.toml, parasitics rc): S21 falls 0.93 dB at ss_cold and
-       ff_cold against capacitance only, and 0.72 dB at ss_hot to 8.74 dB, still over 8 dB; the loss is
-       each cell's own source and gate resistance (doc/design-notes.md). Compression with resistance had
-       not finished; doc/rc-record.md is written by the target once it does (pending rc_extraction).
+     - doc/rc-record.md (``make rc-record``): with resistance extracted S21 falls 0.93 dB at ss_cold and
+       ff_cold (12.25 and 13.02 dB), compression 0.76 dB at both, mu 1.156 and 1.160; by hand at ss_hot
+       S21 8.74 dB, still over 8 dB. The loss is each cell's own source and gate resistance, not shared
+       ground (doc/design-notes.md).
    * - R8
      - Port mu cannot see one middle cell oscillate above the lines' cut-off.
      - minor
@@ -143,9 +143,9 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - Drawn as two 8.75 x 0.8 um halves with 100 contacts an end: 2.2 ohm of body and 5.9 ohm of
        contacts, 8.1 ohm by resistance extraction; the schematic states the contacts in r, which the
        kit's model drops, so capacitance-only runs see 2.2 ohm.
-     - ``make rc-record`` runs with resistance extracted: antiphase ratio 2.2e-4 at ss_cold and ff_cold
-       (1.5e-9 and 1.3e-9 with capacitance only), cell conductance 0.140 and 0.275 mS, mu 1.156 and
-       1.160, all within their rows.
+     - doc/rc-record.md (``make rc-record``), resistance extracted: antiphase ratio 2.2e-4 at ss_cold and
+       ff_cold (1.5e-9 and 1.3e-9 with capacitance only), cell conductance 0.140 and 0.275 mS, mu 1.156
+       and 1.160, all within their rows.
    * - L4
      - The model's limit taken from a DC sweep cannot reproduce the compression.
      - serious

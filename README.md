@@ -77,8 +77,9 @@ transistors) and the datasheet's curves (`make datasheet`). The datasheet is `do
 Not signed off: the cascode-gate damping resistor's contacts (5.9 ohm of its 8.1 ohm) are stated in the
 schematic's r parameter, which the kit's model drops, so capacitance-only runs simulate its 2.2 ohm body;
 the voltage across the devices at the drain peak is not checked. With wire and contact resistance
-extracted as well, S21 is 0.7 to 0.9 dB lower than in the table (8.74 dB at ss_hot); the rows are judged
-on the capacitance-only extraction, and doc/design-notes.md has the cause. Everything not yet built or met is listed
+extracted as well, S21 is 0.7 to 0.9 dB lower than in the table (8.74 dB at ss_hot) and every other row
+recorded in doc/rc-record.md still holds; the rows are judged on the capacitance-only extraction, and
+doc/design-notes.md has the cause. Everything not yet built or met is listed
 in `signoff/pending`, which CI prints.
 
 ## Set-up

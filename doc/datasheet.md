@@ -154,5 +154,6 @@ in four banks at the ends of the cell row. The cell is 33.5 um x 41.3 um.
   resistance record (doc/rc-record.md) holds the stability rows with the contacts.
 - With wire and contact resistance extracted as well, S21 is 0.93 dB lower at ss_cold and ff_cold and
   0.72 dB lower at ss_hot (8.74 dB) than in the results table, which is judged on the capacitance-only
-  extraction; the cause is each cell's own source and gate resistance.
+  extraction; the cause is each cell's own source and gate resistance. The stability and compression
+  rows recorded with resistance extracted (doc/rc-record.md) still hold.
 - Everything open is listed in signoff/pending.

@@ -242,5 +242,6 @@ by about 0.6 dB. The met5 ground plane keeps the shared part small.
 
 Not mended: S21, S11, S22 and mu still hold with resistance extracted at the three corners run, with
 0.74 dB left on S21 at ss_hot; the antiphase ratio (2.2e-4) and the cell's conductance (0.140 and
-0.275 mS) hold at ss_cold and ff_cold. Compression with resistance extracted had not finished when this
-was written. A cell with more source vias and a wider gate feed would win most of the gain back.
+0.275 mS) hold at ss_cold and ff_cold, and compression falls with the gain (0.76 dB at both, from 0.78 and
+0.82 dB), doc/rc-record.md. Each resistance-extracted transient took about 90 minutes on one thread.
+A cell with more source vias and a wider gate feed would win most of the gain back.
