@@ -92,6 +92,15 @@ def gather(config, runs):
     return corners, rows, table
 
 
+def corner_table(corners, heading):
+    """The corners' process, supply, temperature and passives as markdown lines."""
+    lines = [f"| {heading} | process | supply (V) | temperature (C) | resistors and capacitors |", "|---|---|---|---|---|"]
+    for corner in corners:
+        passives = corner.get("res", "typical")
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | {passives} |")
+    return lines
+
+
 def figure(value):
     return f"{value:.4g}"
 
@@ -113,12 +122,8 @@ def markdown(corners, rows, table, command):
         "configuration names, which for towba_core is its drawn layout, extracted with capacitance.",
         "A figure marked missed lies outside the row's limit.",
         "",
-        "| crossing | process | supply (V) | temperature (C) | resistors and capacitors |",
-        "|---|---|---|---|---|",
     ]
-    for corner in corners:
-        passives = corner.get("res", "typical")
-        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | {passives} |")
+    lines += corner_table(corners, "crossing")
     lines += [
         "",
         "| row | limit | unit | netlist | " + " | ".join(names) + " |",

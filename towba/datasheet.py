@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from towba import noise, sparams, touchstone
+from towba.crossings import corner_table
 from towba.errors import MeasurementError
 
 VIEW = "extracted layout"
@@ -351,12 +352,8 @@ def markdown(config, corner_list, curves, pictures, output, command):
         "extracted by Magic with capacitance only, in the bench parts, at the locked corners. The noise",
         "figure is referred to 290 K at every corner; gain against drive is the compression bench's transient.",
         "",
-        "| corner | process | supply (V) | temperature (C) | resistors and capacitors |",
-        "|---|---|---|---|---|",
     ]
-    for corner in corner_list:
-        passives = corner.get("res", "typical")
-        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | {passives} |")
+    lines += corner_table(corner_list, "corner")
     lines.append("")
     for curve in curves:
         link = os.path.relpath(Path(pictures) / curve.name, Path(output).parent)
