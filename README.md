@@ -25,8 +25,8 @@ L = 1.2 nH with Q = 10 at 2 GHz
 The figures come from the drawn core (`layout/towba_core.py`), extracted by Magic with capacitance only,
 in the line inductors, choke and DC blocks of the benches; the model rows come from the Verilog-A model
 (`model/towba.va`) fitted to that extraction at each corner. They were made by run B:
-`signoff run signoff/towba.toml` on 2026-12-21, the configuration and sources of the commit that
-carries this table. The four corners are locked: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors
+`signoff run signoff/towba.toml` on 2026-12-22, the configuration and sources of the commit that
+carries this table; a fresh clone's CI run of the same sources gave the same figures. The four corners are locked: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors
 and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and ff_cold (ff, 1.89 V, -40 C, high). The
 reference current is 1.15 mA at every corner.
 
@@ -59,7 +59,8 @@ full rules and the kit's KLayout deck, an LVS match, the extraction that run B s
 terminations within 85-120 ohm at every corner (88.0 to 112.1 ohm), and both planted faults caught. Its
 verdict is SIGNOFF PASS. Run B's verdict is SIGNOFF PASS too: every binding row is met at every corner,
 its planted fault is caught, and only stretch rows miss. `signoff run --release` was run once on each
-configuration in `signoff/`, on the same sources: SIGNOFF PASS for both.
+configuration in `signoff/`, before the last changes to the documents and the measurement package's
+printing code: SIGNOFF PASS for both.
 
 The stretch row against the conventional amplifier is expected to miss: with equal cells, tap capacitance
 and inductor Q, the loss per section (w0 Z C / 2Q) doubles at 100 ohm while the waves cross half as many
