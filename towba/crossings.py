@@ -24,31 +24,39 @@ def configuration(path):
     return corners, rows
 
 
-def values(run, samples=False):
-    """Each row's figure and netlist; with samples, a row of a mismatch run keeps every sample's figure."""
+def records(run):
+    """The checked lines of a signoff sim folder's values.csv: line number, row, place, figure, netlist."""
     path = Path(run) / "spec" / "values.csv"
     try:
         with open(path, newline="") as handle:
-            records = list(csv.DictReader(handle))
+            lines = list(csv.DictReader(handle))
     except FileNotFoundError:
         raise MeasurementError(f"{path}: no such file") from None
-    found = {}
-    for line, record in enumerate(records, 2):
+    checked = []
+    for line, record in enumerate(lines, 2):
         fields = [record.get(key) for key in ("row", "where", "value", "unit", "netlist")]
         if None in fields or None in record:
             raise MeasurementError(f"{path}:{line}: not five fields under the header")
-        name, _, value, _, netlist = fields
+        name, where, value, _, netlist = fields
         try:
             value = float(value)
         except ValueError:
             raise MeasurementError(f"{path}:{line}: {value!r} is not a number") from None
         if not math.isfinite(value):
             raise MeasurementError(f"{path}:{line}: {name} is {value}")
+        checked.append((f"{path}:{line}", name, where, value, netlist))
+    return checked
+
+
+def values(run, samples=False):
+    """Each row's figure and netlist; with samples, a row of a mismatch run keeps every sample's figure."""
+    found = {}
+    for at, name, _, value, netlist in records(run):
         if samples:
             found.setdefault(name, []).append(value)
             continue
         if name in found:
-            raise MeasurementError(f"{path}:{line}: {name} appears twice")
+            raise MeasurementError(f"{at}: {name} appears twice")
         found[name] = (value, netlist)
     return found
 

@@ -1,5 +1,4 @@
 import argparse
-import csv
 import io
 import math
 import os
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from towba import noise, sparams, touchstone
-from towba.crossings import corner_table
+from towba.crossings import corner_table, records
 from towba.errors import MeasurementError
 
 VIEW = "extracted layout"
@@ -90,30 +89,15 @@ def drive_plan(config):
 
 def values(run):
     """Every figure of a signoff sim folder by row and place, all from the configured netlists."""
-    path = Path(run) / "spec" / "values.csv"
-    try:
-        with open(path, newline="") as handle:
-            records = list(csv.DictReader(handle))
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    if not records:
-        raise MeasurementError(f"{path}: no figures")
+    checked = records(run)
+    if not checked:
+        raise MeasurementError(f"{Path(run) / 'spec' / 'values.csv'}: no figures")
     found = {}
-    for line, record in enumerate(records, 2):
-        fields = [record.get(key) for key in ("row", "where", "value", "netlist")]
-        if None in fields or None in record:
-            raise MeasurementError(f"{path}:{line}: not the five fields of the header")
-        row, where, value, netlist = fields
-        try:
-            value = float(value)
-        except ValueError:
-            raise MeasurementError(f"{path}:{line}: {value!r} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}:{line}: {row} is {value}")
+    for at, row, where, value, netlist in checked:
         if netlist != "configured":
-            raise MeasurementError(f"{path}:{line}: {row} comes from the {netlist}, not the {VIEW}")
+            raise MeasurementError(f"{at}: {row} comes from the {netlist}, not the {VIEW}")
         if (row, where) in found:
-            raise MeasurementError(f"{path}:{line}: {row} at {where} appears twice")
+            raise MeasurementError(f"{at}: {row} at {where} appears twice")
         found[row, where] = value
     return found
 
