@@ -49,8 +49,8 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: test layout model
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; echo; $(MAKE) --no-print-directory pending; exit $$status
+check: test
+	status=0; $(MAKE) --no-print-directory signoff || status=$$?; echo; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build
