@@ -14,7 +14,8 @@ RS src in 50
 RL out 0 50
 
 * the middle taps swing most; cell 3 drives DL1
-.save v(src) v(out) v(xdut.dm) v(xdut.dl1) v(xdut.xcore.xc3_mid) v(xdut.xcore.vb) v(xdut.xcore.vcas) i(vdd)
+.save v(src) v(out) v(xdut.dm) v(xdut.dl1) v(xdut.dr1) v(xdut.gl3) v(xdut.gr3) v(xdut.xcore.xc3_mid)
++ v(xdut.xcore.xc6_mid) v(xdut.xcore.xc3_cg) v(xdut.xcore.vb) v(xdut.xcore.vcas) i(vdd)
 
 .control
 op
@@ -41,5 +42,17 @@ meas tran cs_vds_min min v(xdut.xcore.xc3_mid) from=14n to=22n
 meas tran cg_vds_min min cg_vds from=14n to=22n
 meas tran drain_min min v(xdut.dl1) from=14n to=22n
 meas tran drain_max max v(xdut.dl1) from=14n to=22n
+
+* device voltages at full drive, over the whole run: cells 3 and 6 sit beside the output
+let cg3_vds = v(xdut.dl1) - v(xdut.xcore.xc3_mid)
+let cg6_vds = v(xdut.dr1) - v(xdut.xcore.xc6_mid)
+let cg3_vdg = v(xdut.dl1) - v(xdut.xcore.xc3_cg)
+meas tran cg3_vds_peak max cg3_vds
+meas tran cg6_vds_peak max cg6_vds
+meas tran cs3_vds_peak max v(xdut.xcore.xc3_mid)
+meas tran cs6_vds_peak max v(xdut.xcore.xc6_mid)
+meas tran cs3_vgs_peak max v(xdut.gl3)
+meas tran cs6_vgs_peak max v(xdut.gr3)
+meas tran cg3_vdg_peak max cg3_vdg
 wrdata tran.txt vinc v(out) v(xdut.dm)
 .endc

@@ -300,7 +300,7 @@ def draw(layout, labelled=False):
     x1, y1, x2, y2 = CAPM
     c.rect("capm", x1, y1, x2, y2)
     c.rect("met3", x1 - 0.14, 5.65, x2 + 0.14, y2 + 0.14)
-    c.rect("met4", x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2)
+    pins["CG"] = [("met4", c.rect("met4", x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2))]
     c.cuts("via3", x1 + 0.265, y1 + 0.265, x2 - 0.265, y2 - 0.265)
 
     if labelled:

@@ -11,7 +11,7 @@ from sky130 import Canvas, write
 # left half from the line end inwards, right half from the middle outwards
 LEFT = [("xc3", "GL3", "DL1"), ("xc2", "GL2", "DL2"), ("xc1", "GL1", "DL3")]
 RIGHT = [("xc4", "GR1", "DR3"), ("xc5", "GR2", "DR2"), ("xc6", "GR3", "DR1")]
-PROBED = ["xc1", "xc3"]
+PROBED = {"xc1": ["MID"], "xc3": ["MID", "CG"], "xc6": ["MID"]}
 
 CAP = 100.0             # VB and VDD decoupling, 20 pF a plate
 VCAS_CAP = 70.0
@@ -83,9 +83,9 @@ def draw(layout):
         d = moved(box_of(cell_pins, "D", "met4"), x, row_y)
         pin(c, "met4", g, gate)
         pin(c, "met4", d, drain)
-        if name in PROBED:
-            layer, one = cell_pins["MID"][0]
-            pin(c, layer, moved(one, x, row_y), f"{name}_mid")
+        for net in PROBED.get(name, []):
+            layer, one = cell_pins[net][0]
+            pin(c, layer, moved(one, x, row_y), f"{name}_{net.lower()}")
 
     # bias in the middle
     bias_y = row_y + (ch - bh) / 2
