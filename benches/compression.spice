@@ -36,23 +36,23 @@ wrdata ac.txt gss
 * one transient; the post step takes the last 16 whole cycles, 14 to 22 ns
 tran 2p 22n 0 2p
 let vinc = v(src)/2
-* headroom of cell 3's CS and CG devices, from node voltages: the extracted core has one device per finger
-let cg_vds = v(xdut.dl1) - v(xdut.xcore.xc3_mid)
-meas tran cs_vds_min min v(xdut.xcore.xc3_mid) from=14n to=22n
-meas tran cg_vds_min min cg_vds from=14n to=22n
-meas tran drain_min min v(xdut.dl1) from=14n to=22n
-meas tran drain_max max v(xdut.dl1) from=14n to=22n
-
-* device voltages at full drive, over the whole run: cells 3 and 6 sit beside the output
+* headroom and device voltages from node voltages: the extracted core has one device per finger
+* cells 3 and 6 sit beside the output; the peaks span the whole run, start-up included
 let cg3_vds = v(xdut.dl1) - v(xdut.xcore.xc3_mid)
 let cg6_vds = v(xdut.dr1) - v(xdut.xcore.xc6_mid)
 let cg3_vdg = v(xdut.dl1) - v(xdut.xcore.xc3_cg)
+let cg_vds = (cg3_vds + cg6_vds)/2 + abs(cg3_vds - cg6_vds)/2
+meas tran cs_vds_min min v(xdut.xcore.xc3_mid) from=14n to=22n
+meas tran cg_vds_min min cg3_vds from=14n to=22n
+meas tran drain_min min v(xdut.dl1) from=14n to=22n
+meas tran drain_max max v(xdut.dl1) from=14n to=22n
+meas tran cg_vds_peak max cg_vds
 meas tran cg3_vds_peak max cg3_vds
 meas tran cg6_vds_peak max cg6_vds
+meas tran cg3_vdg_peak max cg3_vdg
 meas tran cs3_vds_peak max v(xdut.xcore.xc3_mid)
 meas tran cs6_vds_peak max v(xdut.xcore.xc6_mid)
 meas tran cs3_vgs_peak max v(xdut.gl3)
 meas tran cs6_vgs_peak max v(xdut.gr3)
-meas tran cg3_vdg_peak max cg3_vdg
 wrdata tran.txt vinc v(out) v(xdut.dm)
 .endc

@@ -245,3 +245,38 @@ Not mended: S21, S11, S22 and mu still hold with resistance extracted at the thr
 0.275 mS) hold at ss_cold and ff_cold, and compression falls with the gain (0.76 dB at both, from 0.78 and
 0.82 dB), doc/rc-record.md. Each resistance-extracted transient took about 90 minutes on one thread.
 A cell with more source vias and a wider gate feed would win most of the gain back.
+
+## Cascode at 2.02 V drain-source at full drive
+
+With peak probes added to the compression bench, the common-gate device of cell 3 read 2.02 V from drain
+to source at ff_cold (drain tap 2.80 V while MID rose to 0.77 V), and 2.07 V at ss_cold with a 1.89 V
+supply, against the 1.95 V top of the kit's range for its 1.8 V NMOS devices (schematic, scratch
+configuration; the extracted core had read 2.02 V and 2.06 V).
+
+Cause: the drain line sits at VDD and swings about 0.9 V at the highest-gain corners, while VCAS, and so
+MID, came from the reference alone (VCAS = VB + 1.15 mA x 230 ohm) and did not rise with the supply.
+
+Attempts, each a `signoff sim` of the compression bench on a scratch configuration that simulates the
+schematic (hierarchical probe names), with only the bias changed:
+1. Less reference current at the cold corners, as a gain-spread fix: 90 % and 80 % of 1.15 mA at ff_cold
+   took the peak only to 2.00 and 1.98 V, since gain falls slowly with current, while compression rose
+   from 0.86 to 0.96 and 1.06 dB and MID fell with VB. Not taken.
+2. VCAS raised at every supply by a longer resistor above the replica (0.10, 0.15 and 0.19 V more): peak
+   1.95, 1.90 and 1.88 V at ff_cold, and at ss_cold compression improved (0.81 to 0.77 dB). Not taken: the
+   reference pin sat at VCAS, and its headroom at ss_cold on 1.71 V would have fallen from 0.35 to 0.16 V,
+   under the 0.3 V that a reference source needs.
+3. VCAS from a divider between the reference pin and VDD (0.35 of the way to VDD): with the replica's
+   cascode still on the pin, the replica's drain sat 0.12-0.21 V under the cells' MID and the supply current
+   rose 10 % through drain-induced barrier lowering; with the replica's cascode on VCAS as well, the current
+   held and the peak read 1.87 V at ff_cold and 1.93 V at ss_cold on 1.89 V, but compression at ff_cold on
+   1.71 V rose to 0.94 dB, since the divider also lifted VCAS on the low supply.
+4. The 230 ohm resistor removed, so the reference pin is the replica's gate, and VCAS = 0.4 VB + 0.6 VDD from
+   48 and 32 kohm: the pin's lower level lets the divider lean further on VDD for the same VCAS on 1.71 V.
+   Peak 1.84 V at ff_cold (1.84 V after 80 ns of drive rather than 22 ns), 1.92 V at ss_cold on 1.89 V; compression
+   0.88 dB at ff_cold, 0.76 dB at ss_cold and 0.93 dB at ff_cold on 1.71 V (0.91 to 0.97 dB over 20 mismatch
+   samples there, against 0.88 to 0.95 dB before); S21 at ss_hot 9.88 dB against 9.51 dB; 65.2 mW at tt
+   against 64.7 mW. A 40 kohm divider did the same for 0.6 mW more.
+
+Fix: attempt 4. The divider's 11 uA flows into the replica, so the cells carry about 1 % more current.
+Its ratio, not its value, sets VCAS, so the resistors' corners cancel. A divider set further toward VDD
+(0.55 of VB's share) left 1.96 V at ss_cold on 1.89 V.
