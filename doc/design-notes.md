@@ -278,5 +278,5 @@ schematic (hierarchical probe names), with only the bias changed:
    against 64.7 mW. A 40 kohm divider did the same for 0.6 mW more.
 
 Fix: attempt 4. The divider's 11 uA flows into the replica, so the cells carry about 1 % more current.
-Its ratio, not its value, sets VCAS, so the resistors' corners cancel. A divider set further toward VDD
-(0.55 of VB's share) left 1.96 V at ss_cold on 1.89 V.
+Its ratio, not its value, sets VCAS, so the resistors' corners cancel. A divider that took 0.55 of VDD
+in place of 0.6 left 1.96 V at ss_cold on 1.89 V.
