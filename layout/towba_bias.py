@@ -8,19 +8,23 @@ from sky130 import Canvas, standalone, tap_ring
 R_FINGERS = 8
 C_FINGERS = 28
 N_W, N_L = 2.0, 0.15
-DEVICES = {"R": ("X", "B", "VSS"), "C": ("B", "IREF", "X")}   # drain, gate, source
+DEVICES = {"R": ("X", "IREF", "VSS"), "C": ("IREF", "VCAS", "X")}   # drain, gate, source
 ROWS = [("n", ["R" * R_FINGERS]), ("lvt", ["C" * C_FINGERS])]  # bottom to top; a row may hold several islands
-# res_high_po at kit widths: width, length, left and right ends
-RESISTORS = [(5.73, 2.8, ("IREF", "B")),      # XRC
-             (1.41, 4.11, ("B", "VB")),       # XRVB
-             (1.41, 4.11, ("IREF", "VCAS"))]  # XRVC
-PINS = ["IREF", "VB", "VCAS"]                 # met3 spines from the bottom edge to the top
+# res_high_po banks, bottom to top: kit width, dummy strips each side, and the resistors in series along the
+# bank as segment length, segments and ends; the strips of a bank are joined at alternate ends
+# XRA and XRB in near-equal strips, so that their ratio rests on counts
+BANKS = [(1.41, 0, [(4.11, 1, ("IREF", "VB"))]),            # XRVB
+         (0.35, 1, [(8.5, 6, ("IREF", "VCAS")),             # XRA, 51 um
+                    (8.425, 4, ("VCAS", "VDD"))])]          # XRB, 33.7 um
+PINS = ["IREF", "VB", "VCAS", "VDD"]  # met3 spines up to the top edge
+DOWN = ["IREF", "VB", "VCAS"]         # and down to the bottom edge
 
 SD = 0.30           # source and drain strips
 BAR = (0.30, 0.70)  # gate bar, from the diff's edge
 ISLAND_GAP = 1.0
 ROW_GAP = 0.8
 RES_GAP = 1.4       # rpm apart by 0.84 or more
+STRIP_GAP = 0.4     # strips of a bank, under one rpm
 RING = 0.5
 CLEAR = 1.0         # ring to its contents
 SPINE_W, SPINE_PITCH = 0.6, 1.2
@@ -138,38 +142,68 @@ def row(c, x, y, w, l, islands, kind, sink=None):
     return tracks, right
 
 
-def resistor(c, x, y, width, length, nets):
-    """A res_high_po lying along x from (x, y), with met2 tracks from its heads: the left head's in the upper part
-    of the strip, the right head's in the lower part, so that both pass over the right head."""
-    total = 2 * HEAD + length
-    c.rect("poly", x, y, x + total, y + width)
-    c.rect("poly_res", x + HEAD, y, x + HEAD + length, y + width)
-    c.rect("rpm", x - 0.2, y - 0.2, x + total + 0.2, y + width + 0.2)
-    c.rect("psdm", x - 0.2, y - 0.2, x + total + 0.2, y + width + 0.2)
-    c.rect("npc", x - 0.095, y - 0.095, x + total + 0.095, y + width + 0.095)
-    slots = int((width - 0.5 - 0.19) / SLOT_PITCH + 1e-9) + 1
-    first = y + (width - (slots - 1) * SLOT_PITCH - 0.19) / 2
-    band = max(0.4, min(2.0, (width - 0.6) / 2))
+def bank(c, x, y, width, dummies, resistors):
+    """res_high_po strips lying along x, stacked up from (x, y) under one implant, each resistor's segments
+    in series with the next's: strip k enters at its right head if k is even, at its left if odd, and
+    leaves at the other, where met1 joins it to the next strip. Returns the met2 tracks of the ends and
+    junctions, the dummies' heads, the right edge and the top."""
+    lengths = [length for length, segments, _ in resistors for _ in range(segments)]
+    strips = [lengths[0]] * dummies + lengths + [lengths[-1]] * dummies
+    pitch = width + STRIP_GAP
+    heads = []
+    for k, length in enumerate(strips):
+        sy = y + k * pitch
+        total = 2 * HEAD + length
+        c.rect("poly", x, sy, x + total, sy + width)
+        c.rect("poly_res", x + HEAD, sy, x + HEAD + length, sy + width)
+        slots = int((width - 0.5 - 0.19) / SLOT_PITCH + 1e-9) + 1
+        first = sy + (width - (slots - 1) * SLOT_PITCH - 0.19) / 2
+        pair = []
+        for side, hx in enumerate((x, x + HEAD + length)):
+            for s in range(slots):
+                ly = first + s * SLOT_PITCH
+                c.rect("licon", hx + (0.08 if side == 0 else 0.0), ly, hx + HEAD - (0.0 if side == 0 else 0.08), ly + 0.19)
+            c.rect("li", hx, sy, hx + HEAD, sy + width)
+            c.cuts("mcon", hx + 0.06, sy + 0.06, hx + HEAD - 0.06, sy + width - 0.06)
+            pair.append(c.rect("met1", hx, sy, hx + HEAD, sy + width))
+        heads.append(pair)
+    top = y + len(strips) * pitch - STRIP_GAP
+    right = x + 2 * HEAD + max(strips)
+    c.rect("rpm", x - 0.2, y - 0.2, right + 0.2, top + 0.2)
+    c.rect("psdm", x - 0.2, y - 0.2, right + 0.2, top + 0.2)
+    c.rect("npc", x - 0.095, y - 0.095, right + 0.095, top + 0.095)
+
+    live = heads[dummies:len(heads) - dummies]
+    enter = [(k + 1) % 2 for k in range(len(live))]   # the head each strip enters at: 0 left, 1 right
+    for k in range(len(live) - 1):
+        a, b = live[k][1 - enter[k]], live[k + 1][enter[k + 1]]
+        c.rect("met1", min(a.left, b.left), a.bottom, max(a.right, b.right), b.top)
+    # ends: the first strip's entry, the junctions between resistors, the last strip's exit
+    taps, k = [(resistors[0][2][0], [live[0][enter[0]]])], 0
+    for _, segments, (_, net) in resistors[:-1]:
+        k += segments
+        taps.append((net, [live[k - 1][1 - enter[k - 1]], live[k][enter[k]]]))
+    taps.append((resistors[-1][2][1], [live[-1][1 - enter[-1]]]))
     tracks = []
-    for k, hx in enumerate((x, x + HEAD + length)):
-        for s in range(slots):
-            sy = first + s * SLOT_PITCH
-            c.rect("licon", hx + (0.08 if k == 0 else 0.0), sy, hx + HEAD - (0.0 if k == 0 else 0.08), sy + 0.19)
-        c.rect("li", hx, y, hx + HEAD, y + width)
-        c.cuts("mcon", hx + 0.06, y + 0.06, hx + HEAD - 0.06, y + width - 0.06)
-        c.rect("met1", hx, y, hx + HEAD, y + width)
-        y1, y2 = (y + width - 0.05 - band, y + width - 0.05) if k == 0 else (y + 0.05, y + 0.05 + band)
-        c.cuts("via", hx + 0.1, y1 + 0.085, hx + HEAD - 0.1, y2 - 0.085)
-        tracks.append((nets[k], y1, y2, hx + 0.05))
-    return tracks, x + total
+    for n, (net, boxes) in enumerate(taps):
+        head = boxes[0]
+        y1, y2 = min(b.bottom for b in boxes), max(b.top for b in boxes)
+        if len(live) == 1:
+            # one strip: the left end's track runs above the right end's, over the right head
+            band = max(0.4, min(2.0, (width - 0.6) / 2))
+            y1, y2 = (y2 - 0.05 - band, y2 - 0.05) if n == 1 else (y1 + 0.05, y1 + 0.05 + band)
+        c.cuts("via", head.left + 0.1, y1 + 0.085, head.right - 0.1, y2 - 0.085)
+        tracks.append((net, y1, y2, head.left + 0.05))
+    dummy_heads = heads[:dummies] + heads[len(heads) - dummies:]
+    return tracks, dummy_heads, right, top
 
 
 def draw(layout, labelled=False):
     """The bias in a p-tap ring on VSS, with a met3 spine at the right for each net that leaves a row or resistor.
-    Pins: IREF, VB and VCAS on their met3 spines, from the bottom edge to the top; VSS on met2 along the bottom
-    edge; VDD, which the bias does not use, on met2 along the top edge."""
+    Pins: IREF, VB and VCAS on their met3 spines, from the bottom edge to the top; VDD on its met3 spine, up to
+    the top edge; VSS on met2 along the bottom edge."""
     c = Canvas(layout, "towba_bias")
-    tracks, y, width = [], BAR[1], 0.0
+    tracks, dummies, y, width = [], [], BAR[1], 0.0
     for k, (kind, islands) in enumerate(ROWS):
         # the replica's sources go straight down to the ring, under the VSS pin
         found, right = row(c, 0.0, y, N_W, N_L, islands, kind, ("VSS", -CLEAR - RING / 2) if k == 0 else None)
@@ -177,14 +211,19 @@ def draw(layout, labelled=False):
         width = max(width, right)
         y += N_W + 2 * BAR[1] + ROW_GAP
     y += 1.2 - BAR[1] - ROW_GAP
-    for r_w, length, nets in RESISTORS:
-        found, right = resistor(c, 0.0, y, r_w, length, nets)
+    for r_w, count, resistors in BANKS:
+        found, heads, right, top = bank(c, 0.0, y, r_w, count, resistors)
         tracks += found
+        dummies += heads
         width = max(width, right)
-        y += r_w + RES_GAP
+        y = top + RES_GAP
     top = y - RES_GAP
 
     ring = tap_ring(c, -CLEAR - RING, -CLEAR - RING, width + CLEAR + RING, top + CLEAR + RING, RING, "psdm")
+    # dummy strips, both heads on the ring
+    for left, right in dummies:
+        c.rect("met1", ring[0].left, left.bottom, left.right, left.top)
+        c.rect("met1", right.left, right.bottom, ring[2].right, right.top)
     nets = []
     for net, *_ in tracks:
         if net != "VSS" and net not in nets:
@@ -204,14 +243,14 @@ def draw(layout, labelled=False):
         extent[net] = (min(lo, y1), max(hi, y2))
 
     box = c.cell.dbbox()
-    bottom, top = ring[1], ring[3]
+    bottom = ring[1]
     vss = c.rect("met2", bottom.left, box.bottom, bottom.right, bottom.top)
     c.cuts("via", bottom.left + 0.085, bottom.bottom + 0.085, bottom.right - 0.085, bottom.top - 0.085)
-    vdd = c.rect("met2", top.left, top.top + 0.3, top.right, top.top + 1.0)
-    box = c.cell.dbbox()
-    pins = {"VSS": [("met2", vss)], "VDD": [("met2", vdd)]}
+    pins = {"VSS": [("met2", vss)]}
     for net in nets:
-        lo, hi = (box.bottom, box.top) if net in PINS else extent[net]
+        lo, hi = extent[net]
+        if net in PINS:
+            lo, hi = (box.bottom if net in DOWN else lo), box.top
         spine = c.rect("met3", spine_x[net], lo, spine_x[net] + SPINE_W, hi)
         if net in PINS:
             pins[net] = [("met3", spine)]

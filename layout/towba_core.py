@@ -90,7 +90,7 @@ def draw(layout):
     # bias in the middle
     bias_y = row_y + (ch - bh) / 2
     c.place(bias, bias_x, bias_y)
-    spine = {net: moved(box_of(bias_pins, net, "met3"), bias_x, bias_y) for net in ("IREF", "VB", "VCAS")}
+    spine = {net: moved(box_of(bias_pins, net, "met3"), bias_x, bias_y) for net in ("IREF", "VB", "VCAS", "VDD")}
 
     # VCAS: the bands of both halves meet the bias spine; the left one bridges over the bias on met4
     band = moved(vcas_band, 0, row_y)
@@ -121,8 +121,9 @@ def draw(layout):
     c.rect("met2", pad.left, pad.bottom, ground.right, ground.top)
     ground_stack(c, "met2", pad.left + STACK / 2, pad.bottom + STACK / 2)
 
-    # VDD strap
+    # VDD strap, with the bias's spine up to it
     c.rect("met3", bank - 1.0, vdd_y, width - bank + 1.0, vdd_y + STRAP)
+    c.rect("met3", spine["VDD"].left, spine["VDD"].top - 0.5, spine["VDD"].right, vdd_y + STRAP)
     c.label("met3", "VDD", mid, vdd_y + STRAP / 2)
 
     # terminations: gate ones above the VB strap with B down, drain ones below the VDD strap with B up
