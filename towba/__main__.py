@@ -1,34 +1,7 @@
-import argparse
-import math
-import re
 import sys
 
-from towba import noise, oplog, sparams, table, tones, touchstone
-from towba.errors import MeasurementError, report
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise MeasurementError(message)
-
-
-def megahertz(frequency):
-    whole = round(frequency / 1e6) if math.isfinite(frequency) else 0
-    if whole <= 0 or not math.isclose(frequency, whole * 1e6, rel_tol=1e-9):
-        raise MeasurementError(f"{frequency:g} Hz is not a whole number of MHz")
-    return whole
-
-
-def label(frequency):
-    whole = megahertz(frequency)
-    return f"{whole // 1000}g" if whole % 1000 == 0 else f"{whole}mhz"
-
-
-def checked(figures):
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasurementError(f"{name} comes out as {value}")
-    return figures
+from towba import measurements, oplog
+from towba.errors import Parser, report
 
 
 def plot(path_s2p, path_png):
@@ -39,84 +12,37 @@ def plot(path_s2p, path_png):
 
 
 def sp(arguments):
-    frequency, s = touchstone.read(arguments.file)
-    s11, s21, s22 = s[:, 0, 0], s[:, 1, 0], s[:, 1, 1]
-    low, high = arguments.band
-    mu_min, mu_frequency = sparams.least_mu(frequency, s, *arguments.mu_band)
-    figures = checked({
-        "s21_min_db": sparams.least_db(frequency, s21, low, high)[0],
-        "s11_max_db": sparams.greatest_db(frequency, s11, low, high)[0],
-        "s22_max_db": sparams.greatest_db(frequency, s22, low, high)[0],
-        "mu_min": mu_min,
-        "mu_min_freq_ghz": mu_frequency / 1e9,
-        f"s21_{label(arguments.at)}_db": sparams.db_at(frequency, s21, arguments.at),
-        "s21_3g_db": sparams.db_at(frequency, s21, 3e9),
-    })
+    figures = measurements.sp_figures(arguments.file, band=arguments.band, mu_band=arguments.mu_band, at=arguments.at)
     if arguments.plot:
         plot(arguments.file, arguments.plot)
     return figures
 
 
 def noise_figure(arguments):
-    name = arguments.name or f"nf_{label(arguments.at)}_db"
-    if not re.fullmatch(r"\w+", name):
-        raise MeasurementError(f"figure name {name!r} is not a single word")
-    return checked({name: noise.noise_figure_at(arguments.file, arguments.at, arguments.rs)})
+    return measurements.noise_figure(arguments.file, at=arguments.at, rs=arguments.rs, name=arguments.name)
 
 
 def tone_gains(arguments):
-    names = [f"gain_{megahertz(frequency)}mhz_db" for frequency in arguments.freqs]
-    if len(set(names)) != len(names):
-        raise MeasurementError("a tone frequency is given twice")
-    data = table.read(arguments.file)
-    gains = tones.gain_db(
-        table.column(data, "time"),
-        table.column(data, arguments.input),
-        table.column(data, arguments.output),
-        arguments.freqs,
-        arguments.start,
-        arguments.stop,
+    return measurements.tone_gains(
+        arguments.file,
+        input_column=arguments.input,
+        output_column=arguments.output,
+        freqs=arguments.freqs,
+        start=arguments.start,
+        stop=arguments.stop,
     )
-    figures = dict(zip(names, gains))
-    figures["gain_db"] = min(gains)
-    return checked(figures)
 
 
 def compression(arguments):
-    if arguments.drift and arguments.cycles % 2:
-        raise MeasurementError("--drift needs an even --cycles, so that each half holds whole periods")
-    transient = table.read(arguments.tran_file)
-    small_signal = table.read(arguments.ac_file, least_rows=1)
-
-    # small signal
-    gss = table.value_at(small_signal, "gss", arguments.freq)
-    if not gss > 0:
-        raise MeasurementError(f"{arguments.ac_file}: gss {gss:g} at {arguments.freq:g} Hz not positive")
-    gain_ss = 20 * math.log10(gss)
-
-    # large signal
-    time = table.column(transient, "time")
-    start, stop = tones.last_cycles_window(time, arguments.freq, arguments.cycles)
-    gain_ls = tones.gain_db(
-        time,
-        table.column(transient, arguments.input),
-        table.column(transient, arguments.output),
-        arguments.freq,
-        start,
-        stop,
+    return measurements.compression(
+        arguments.tran_file,
+        arguments.ac_file,
+        input_column=arguments.input,
+        output_column=arguments.output,
+        freq=arguments.freq,
+        cycles=arguments.cycles,
+        drift=arguments.drift,
     )
-    figures = {
-        "gain_ss_db": gain_ss,
-        "gain_ls_db": gain_ls,
-        "comp_db": tones.compression_db(gain_ss, gain_ls),
-    }
-
-    # drain drift
-    for name in arguments.drift:
-        word = re.sub(r"\W", "_", name.lower())
-        signal = table.column(transient, name)
-        figures[f"drift_{word}_mv"] = 1e3 * tones.drift(time, signal, start, stop)
-    return checked(figures)
 
 
 def plot_only(arguments):
@@ -135,8 +61,8 @@ def parser():
 
     command = commands.add_parser("sp", help="figures from a 2-port Touchstone file")
     command.add_argument("file")
-    command.add_argument("--band", nargs=2, type=float, default=[0.1e9, 3e9], metavar=("LOW", "HIGH"))
-    command.add_argument("--mu-band", nargs=2, type=float, default=[10e6, 20e9], metavar=("LOW", "HIGH"))
+    command.add_argument("--band", nargs=2, type=float, default=list(measurements.BAND), metavar=("LOW", "HIGH"))
+    command.add_argument("--mu-band", nargs=2, type=float, default=list(measurements.MU_BAND), metavar=("LOW", "HIGH"))
     command.add_argument("--at", type=float, default=1e9, metavar="FREQ")
     command.add_argument("--plot", metavar="PNG")
     command.set_defaults(run=sp)

@@ -1,8 +1,16 @@
+import argparse
 import sys
 
 
 class MeasurementError(ValueError):
     """A figure that cannot be measured from the data given."""
+
+
+class Parser(argparse.ArgumentParser):
+    """A command line whose usage errors are reported as measurement errors, on one line."""
+
+    def error(self, message):
+        raise MeasurementError(message)
 
 
 def report(work):

@@ -9,8 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from towba import __main__ as measurements
-from towba import oplog, table, tones
+from towba import measurements, oplog, table, tones
 from towba.errors import MeasurementError, report
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -221,15 +220,9 @@ def printed(log, names):
     return found
 
 
-def measured(*argv):
-    arguments = measurements.parser().parse_args([str(argument) for argument in argv])
-    return arguments.run(arguments)
-
-
 def compression_db(folder, tran, ac):
-    return measured(
-        "compression", folder / tran, folder / ac,
-        "--input", "vinc", "--output", "v(out)", "--freq", DRIVE, "--cycles", 16,
+    return measurements.compression(
+        folder / tran, folder / ac, input_column="vinc", output_column="v(out)", freq=DRIVE, cycles=16
     )["comp_db"]
 
 
@@ -273,7 +266,7 @@ def bench(folder, header, netlist):
 
     # transistors, small signal
     simulate(folder, "transistor_sp", deck(BENCHES / "sp.spice", header, netlist))
-    transistor_s21 = measured("sp", folder / "towba.s2p")["s21_1g_db"]
+    transistor_s21 = measurements.sp_figures(folder / "towba.s2p")["s21_1g_db"]
 
     parameters = fit(folder, header, netlist)
 

@@ -5,9 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from towba import __main__ as measurements
-from towba import datasheet, model, table, tones
-from towba.errors import MeasurementError, report
+from towba import datasheet, measurements, model, table, tones
+from towba.errors import MeasurementError, Parser, report
 
 CENTRES = (0.1e9, 0.2e9, 0.5e9, 1e9, 1.5e9, 2e9, 2.5e9, 3e9)
 SPACING = 10e6
@@ -260,7 +259,7 @@ def record_command(arguments):
 
 
 def parser():
-    top = measurements.Parser(prog="python -m towba.oip3", description="TOWBA two-tone OIP3")
+    top = Parser(prog="python -m towba.oip3", description="TOWBA two-tone OIP3")
     commands = top.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("model", help="fit the model at the corner and sweep two tones across the band")
