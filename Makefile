@@ -3,7 +3,7 @@ CONFIG := signoff/towba.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv test layout model oip3 layout-png datasheet mismatch-record rc-record sp noise compression function reference antiphase cell termination sparameters signoff pending check crossings clean
+.PHONY: all venv test layout lef model oip3 layout-png datasheet mismatch-record rc-record sp noise compression function reference antiphase cell termination sparameters signoff pending check crossings clean
 
 all: check
 
@@ -25,6 +25,20 @@ build/layout/towba_core.gds: $(wildcard layout/*.py)
 	mkdir -p build/layout
 	$(PYTHON) layout/towba_core.py $@
 
+# the core's LEF abstract, by magic from the drawn core; signoff's rebuilt check compares lef/towba_core.lef with it
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+lef: build/lef/towba_core.lef
+	cp $< lef/towba_core.lef
+
+build/lef/towba_core.lef: build/layout/towba_core.gds spice/towba_core.spice layout/lef.tcl
+	mkdir -p build/lef
+	rm -f $@
+	CELL=towba_core GDS=build/layout/towba_core.gds SCHEMATIC=spice/towba_core.spice LEF=$@ \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null > build/lef/magic.log 2>&1 \
+	  || { tail -20 build/lef/magic.log; exit 1; }
+	test -s $@
+
 # the behavioural model, compiled for ngspice
 model: build/model/towba.osdi
 
@@ -42,7 +56,7 @@ sparameters: venv layout model
 	cp build/signoff/towba.sim.sp/spec/sp/tt/towba.s2p build/towba_tt.s2p
 	$(PYTHON) -m towba plot build/towba_tt.s2p build/towba_tt_sparameters.png
 
-signoff: venv layout model
+signoff: venv layout model build/lef/towba_core.lef
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

@@ -89,8 +89,13 @@ The S-parameters at typical, written as Touchstone to `build/towba_tt.s2p` with 
 
     make sparameters
 
-The check that CI runs (unit tests, the core drawn by its script, `signoff run` on each configuration in
-`signoff/`, and the pending list):
+The LEF abstract of towba_core, written by Magic from the drawn core into `lef/towba_core.lef`, which
+signoff's lef check holds to the layout and its rebuilt check to a fresh build:
+
+    make lef
+
+The check that CI runs (unit tests, the core drawn by its script and its LEF, `signoff run` on each
+configuration in `signoff/`, and the pending list):
 
     make check
 
@@ -102,7 +107,7 @@ The check that CI runs (unit tests, the core drawn by its script, `signoff run` 
 |---|---|
 | signoff | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means every failure is on the pending list) |
 | ngspice 45 | every bench |
-| Magic and Netgen | DRC, extraction and LVS, as `signoff` runs them |
+| Magic and Netgen | DRC, extraction and LVS, as `signoff` runs them; the LEF abstract (`layout/lef.tcl`) |
 | SKY130 at `$PDK_ROOT/sky130A` | device models (`libs.tech/combined`), DRC decks |
 | Python 3 with numpy, scipy, scikit-rf, matplotlib, pytest and klayout | the measurement package `towba/` and its tests; the layout scripts in `layout/` (klayout.db) |
 | GNU make | the jobs |
