@@ -176,3 +176,49 @@ def test_input_1db():
     assert datasheet.input_1db(levels, np.array([0.0, 0.1, 0.3, 0.5])) is None
     with pytest.raises(MeasurementError):
         datasheet.input_1db(levels, np.array([1.2, 1.3, 1.4, 1.5]))
+
+
+def header(path):
+    lines = path.read_text().splitlines()
+    return [line[1:].strip() for line in lines[: next(i for i, line in enumerate(lines) if line.startswith("#"))]]
+
+
+def test_touchstone_files(project, monkeypatch):
+    monkeypatch.chdir(project)
+    assert datasheet.main(["datasheet.toml", "run", "doc", "curves.md", "--locked", "locked.toml"]) == 0
+    assert sorted(path.name for path in (project / "doc").glob("*.s2p")) == ["towba_ff_cold.s2p", "towba_tt.s2p"]
+    lines = header(project / "doc" / "towba_ff_cold.s2p")
+    assert lines[0] == "TOWBA towba_amp two-port, S-parameters, mode: on, 1.15 mA into IREF"
+    text = " ".join(lines)
+    for part in ("capacitance only", "line inductors (Q 10 at 2 GHz)", "220 nH drain choke", "1 nF DC blocks"):
+        assert part in text
+    assert "50-ohm ports: port 1 IN, port 2 OUT" in lines
+    assert (
+        "corner ff_cold: process ff, supply 1.89 V, temperature -40 C, resistors high, capacitors high" in lines
+    )
+    assert "resistors typical, capacitors typical" in " ".join(header(project / "doc" / "towba_tt.s2p"))
+    assert "10 MHz to 20 GHz, 84 points" in lines
+    assert lines[-1] == "written by make datasheet from datasheet.toml, bench sp"
+    assert str(project) not in (project / "doc" / "towba_tt.s2p").read_text()
+    assert "- [towba_tt.s2p](doc/towba_tt.s2p): on, 1.15 mA into IREF, tt, 10 MHz to 20 GHz" in (
+        project / "curves.md"
+    ).read_text()
+
+    written = touchstone.read(project / "doc" / "towba_ff_cold.s2p")
+    source = touchstone.read(project / "run" / "spec" / "sp" / "ff_cold" / "towba.s2p")
+    assert np.array_equal(written[0], source[0]) and np.array_equal(written[1], source[1])
+
+
+def test_touchstone_modes(project, monkeypatch):
+    monkeypatch.setattr(datasheet, "TWO_PORTS", datasheet.TWO_PORTS + (("sp_off", "towba_off", "power-down"),))
+    assert generate(project) == 2
+    assert not (project / "doc").exists()
+
+    for corner in ("tt", "ff_cold"):
+        (project / "run" / "spec" / "sp_off" / corner).mkdir(parents=True)
+        frequency, s = touchstone.read(project / "run" / "spec" / "sp" / corner / "towba.s2p")
+        touchstone.write(project / "run" / "spec" / "sp_off" / corner / "towba.s2p", frequency, s / 100)
+    assert generate(project) == 0
+    assert header(project / "doc" / "towba_off_tt.s2p")[0].endswith("mode: power-down")
+    assert header(project / "doc" / "towba_off_tt.s2p")[-1].endswith("bench sp_off")
+    assert touchstone.read(project / "doc" / "towba_off_tt.s2p")[1][0, 1, 0] == pytest.approx(0.04)

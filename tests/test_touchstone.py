@@ -34,6 +34,16 @@ def test_round_trip_keeps_s12_apart_from_s21(tmp_path):
     assert read_s[0, 0, 1] == 0.01j
 
 
+def test_comments(tmp_path):
+    s = np.array([[[0.1, 0.01], [2.0, 0.2]]])
+    touchstone.write(tmp_path / "noted.s2p", [1e9], s, ["first line", "second"])
+    assert (tmp_path / "noted.s2p").read_text().splitlines()[:3] == ["! first line", "! second", "# Hz S RI R 50.0 "]
+    assert np.array_equal(touchstone.read(tmp_path / "noted.s2p")[1], s)
+    with pytest.raises(MeasurementError, match="one printable line"):
+        touchstone.write(tmp_path / "broken.s2p", [1e9], s, ["two\nlines"])
+    assert not (tmp_path / "broken.s2p").exists()
+
+
 def test_magnitude_angle_file():
     frequency, s = touchstone.read(CASES / "amplifier_ma.s2p")
     assert np.array_equal(frequency, [1e8, 1e9, 3e9])

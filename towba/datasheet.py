@@ -24,6 +24,11 @@ SPEC_DRIVE_DBM = -3.0
 SMALL_SIGNAL_SPREAD_DB = 0.01
 CORNER_KEYS = ("process", "vdd", "temp", "res", "cap")
 COLOURS = ("black", "tab:red", "tab:blue", "tab:green", "tab:purple", "tab:orange")
+# bench, file prefix, mode: towba_amp's two-port at each corner as PREFIX_CORNER.s2p
+TWO_PORTS = (
+    ("sp", "towba", "on, 1.15 mA into IREF"),
+)
+TWO_PORT_RUN_FILE = "towba.s2p"
 PIXELS = (600, 400)
 DPI = 100
 LARGEST_PNG = 100_000
@@ -129,6 +134,16 @@ def sparameter_data(run, names):
         frequency, s = touchstone.read(run_file(run, "sp", corner, "towba.s2p"))
         sparams.band(frequency, frequency, *SWEEP)
         found[corner] = (frequency, s)
+    return found
+
+
+def two_port_data(run, corner_list, modes):
+    """Each mode's S-parameters at each corner, with the corner, by file name."""
+    found = {}
+    for bench, prefix, mode in modes:
+        for corner in corner_list:
+            frequency, s = touchstone.read(run_file(run, bench, corner["name"], TWO_PORT_RUN_FILE))
+            found[f"{prefix}_{corner['name']}.s2p"] = (bench, mode, corner, frequency, s)
     return found
 
 
@@ -320,6 +335,28 @@ def drive_curve(levels, data, order):
     return Curve("towba_gain_drive.png", "Gain against drive at 2 GHz", png, lines)
 
 
+def hertz(value):
+    for unit, scale in (("GHz", 1e9), ("MHz", 1e6), ("kHz", 1e3)):
+        if value >= scale:
+            return f"{value / scale:g} {unit}"
+    return f"{value:g} Hz"
+
+
+def two_port_header(config, bench, mode, corner, frequency, command):
+    """The '!' lines of a Touchstone file: what it is, where and how it was made."""
+    return [
+        f"TOWBA towba_amp two-port, S-parameters, mode: {mode}",
+        "the drawn towba_core extracted by Magic with capacitance only, with the bench's line inductors",
+        "(Q 10 at 2 GHz), 220 nH drain choke and 1 nF DC blocks",
+        "50-ohm ports: port 1 IN, port 2 OUT",
+        f"corner {corner['name']}: process {corner['process']}, supply {corner['vdd']} V, "
+        f"temperature {corner['temp']} C, resistors {corner.get('res', 'typical')}, "
+        f"capacitors {corner.get('cap', 'typical')}",
+        f"{hertz(frequency[0])} to {hertz(frequency[-1])}, {frequency.size} points",
+        f"written by {command} from {os.path.relpath(config)}, bench {bench}",
+    ]
+
+
 def table(names, rows):
     lines = ["| figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     return lines + [f"| {label} | " + " | ".join(f"{value:.2f}" for value in cells) + " |" for label, cells in rows]
@@ -328,7 +365,7 @@ def table(names, rows):
 # record
 
 
-def markdown(config, corner_list, curves, pictures, output, command):
+def markdown(config, corner_list, curves, pictures, output, command, two_ports=()):
     lines = [
         "# Datasheet curves",
         "",
@@ -342,6 +379,14 @@ def markdown(config, corner_list, curves, pictures, output, command):
     for curve in curves:
         link = os.path.relpath(Path(pictures) / curve.name, Path(output).parent)
         lines += [f"## {curve.title}", "", f"![{curve.title}]({link})", ""] + curve.lines + [""]
+    if two_ports:
+        lines += ["## Touchstone files", "", "towba_amp's two-port at each corner, 50 ohm, real and imaginary:", ""]
+        for name, (bench, mode, corner, frequency, _) in two_ports.items():
+            link = os.path.relpath(Path(pictures) / name, Path(output).parent)
+            lines.append(
+                f"- [{name}]({link}): {mode}, {corner['name']}, {hertz(frequency[0])} to {hertz(frequency[-1])}"
+            )
+        lines.append("")
     return "\n".join(lines)
 
 
@@ -358,12 +403,16 @@ def build(config, locked, run, pictures, output, command):
     sp = sparameter_data(run, names)
     nf = noise_data(run, names)
     drive = drive_data(figures, levels, drive_corners)
+    two_ports = two_port_data(run, corner_list, TWO_PORTS)
 
     curves = [sparameter_curve(sp), noise_curve(nf), drive_curve(levels, drive, names)]
-    text = markdown(config, corner_list, curves, pictures, output, command)
+    text = markdown(config, corner_list, curves, pictures, output, command, two_ports)
     Path(pictures).mkdir(parents=True, exist_ok=True)
     for curve in curves:
         (Path(pictures) / curve.name).write_bytes(curve.png)
+    for name, (bench, mode, corner, frequency, s) in two_ports.items():
+        header = two_port_header(config, bench, mode, corner, frequency, command)
+        touchstone.write(Path(pictures) / name, frequency, s, header)
     Path(output).write_text(text)
     return curves
 
@@ -372,7 +421,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m towba.datasheet")
     parser.add_argument("config", help="the datasheet's signoff configuration")
     parser.add_argument("run", help="the signoff sim output folder of its benches")
-    parser.add_argument("pictures", help="folder for the PNGs")
+    parser.add_argument("pictures", help="folder for the PNGs and the Touchstone files")
     parser.add_argument("output", help="the markdown table")
     parser.add_argument("--locked", default="signoff/towba.limits.toml")
     parser.add_argument("--command", default="make datasheet")

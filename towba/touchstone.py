@@ -28,7 +28,8 @@ def read(path):
     return network.f.copy(), network.s.copy()
 
 
-def write(path, frequency, s):
+def write(path, frequency, s, comments=()):
+    """Touchstone 1.0, RI against 50 ohm, with each of comments as a '!' line above the option line."""
     path = Path(path)
     frequency = np.asarray(frequency, dtype=float)
     s = np.asarray(s, dtype=complex)
@@ -36,6 +37,9 @@ def write(path, frequency, s):
     # inputs
     if path.suffix.lower() != ".s2p":
         raise MeasurementError(f"{path}: not a .s2p file")
+    for comment in comments:
+        if not comment.isprintable():
+            raise MeasurementError(f"{path}: comment {comment!r} is not one printable line")
     if frequency.ndim != 1 or frequency.size == 0 or s.shape != (frequency.size, 2, 2):
         raise MeasurementError(f"{path}: s must have shape (n, 2, 2) for n frequencies")
     check_frequency(path, frequency)
@@ -43,6 +47,7 @@ def write(path, frequency, s):
         raise MeasurementError(f"{path}: S parameters not finite")
 
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=REFERENCE)
+    network.comments = "\n".join(f" {comment}" for comment in comments)
     network.write_touchstone(str(path), skrf_comment=False, form="ri", r_ref=REFERENCE)
 
     # read back

@@ -89,6 +89,9 @@ The S-parameters at typical, written as Touchstone to `build/towba_tt.s2p` with 
 
     make sparameters
 
+`make datasheet` writes towba_amp's two-port at each locked corner, from the extracted core, as Touchstone
+files in `doc/` (`doc/towba_tt.s2p`, `doc/towba_ss_hot.s2p`, ...), whose `!` lines say what each holds.
+
 The LEF abstract of towba_core, written by Magic from the drawn core into `lef/towba_core.lef`, which
 signoff's lef check holds to the layout and its rebuilt check to a fresh build:
 

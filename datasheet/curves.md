@@ -52,3 +52,12 @@ figure is referred to 290 K at every corner; gain against drive is the compressi
 
 - tt: small-signal gain 12.02 dB; 1 dB compression input -1.3 dBm
 - ff_cold: small-signal gain 14.29 dB; 1 dB compression input -2.2 dBm
+
+## Touchstone files
+
+towba_amp's two-port at each corner, 50 ohm, real and imaginary:
+
+- [towba_tt.s2p](../doc/towba_tt.s2p): on, 1.15 mA into IREF, tt, 10 MHz to 23.7137 GHz
+- [towba_ss_hot.s2p](../doc/towba_ss_hot.s2p): on, 1.15 mA into IREF, ss_hot, 10 MHz to 23.7137 GHz
+- [towba_ss_cold.s2p](../doc/towba_ss_cold.s2p): on, 1.15 mA into IREF, ss_cold, 10 MHz to 23.7137 GHz
+- [towba_ff_cold.s2p](../doc/towba_ff_cold.s2p): on, 1.15 mA into IREF, ff_cold, 10 MHz to 23.7137 GHz

@@ -92,7 +92,9 @@ at 100 ohm while the waves cross half as many sections, so both amplifiers lose 
 
 ## Curves
 
-All from the extracted core, made by `make datasheet` (table in datasheet/curves.md).
+All from the extracted core, made by `make datasheet` (table in datasheet/curves.md). The same run writes
+towba_amp's S-parameters at each locked corner, 10 MHz to 23.7 GHz, as Touchstone files beside this one:
+towba_tt.s2p, towba_ss_hot.s2p, towba_ss_cold.s2p and towba_ff_cold.s2p.
 
 ![S-parameters](towba_sparameters.png)
 
