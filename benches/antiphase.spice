@@ -7,7 +7,7 @@ TOWBA antiphase kick: left and right halves driven against each other
 VDD vdd 0 {vdd}
 IREF vdd iref dc 1.15m
 
-XCORE iref gtl gl3 gl2 gl1 gr1 gr2 gr3 gtr dtl dl3 dl2 dl1 dr1 dr2 dr3 dtr vdd 0 towba_core
+XCORE iref vdd gtl gl3 gl2 gl1 gr1 gr2 gr3 gtr dtl dl3 dl2 dl1 dr1 dr2 dr3 dtr vdd 0 towba_core
 XLINES gtl gl3 gl2 gl1 gm gr1 gr2 gr3 gtr dtl dl3 dl2 dl1 dm dr1 dr2 dr3 dtr towba_lines
 XBIN in gm dc_block
 XBOUT dm out dc_block

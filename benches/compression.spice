@@ -6,7 +6,7 @@ TOWBA gain compression at 2 GHz, -3 dBm available from 50 ohm
 VDD vdd 0 {vdd}
 IREF vdd iref dc 1.15m
 
-XDUT in out iref vdd 0 towba_amp
+XDUT in out iref vdd vdd 0 towba_amp
 
 * -3 dBm available: 0.4472 V peak open-circuit behind 50 ohm
 VS src 0 dc 0 ac 1 sin(0 0.4472 2g)

@@ -7,7 +7,7 @@ VDD vdd 0 {vdd}
 IREF vdd iref dc 1.15m
 
 * cell 3 drives DL1 from GL3; every other tap is held at its DC level, which is AC ground
-XCORE iref gtl gl3 gate gate gate gate gate gtr drain drain drain dl1 drain drain drain drain vdd 0 towba_core
+XCORE iref vdd gtl gl3 gate gate gate gate gate gtr drain drain drain dl1 drain drain drain drain vdd 0 towba_core
 
 * gate taps at VB as the terminations pass it: GTL carries no current, so it sits at VB
 EGATE gate 0 gtl 0 1

@@ -9,7 +9,7 @@ TOWBA noise figure at 1 GHz
 VDD vdd 0 {vdd}
 IREF vdd iref dc 1.15m
 
-XDUT in out iref vdd 0 towba_amp
+XDUT in out iref vdd vdd 0 towba_amp
 
 * noiseless source and load resistors
 * the source's own noise is added at 290 K in the post step, so the figure is referred to T0 at every corner

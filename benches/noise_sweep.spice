@@ -9,7 +9,7 @@ TOWBA noise figure across the band, 0.1 to 3 GHz
 VDD vdd 0 {vdd}
 IREF vdd iref dc 1.15m
 
-XDUT in out iref vdd 0 towba_amp
+XDUT in out iref vdd vdd 0 towba_amp
 
 * noiseless source and load resistors, as the 1 GHz noise bench
 * the source's own noise is added at 290 K in the post step, so the figure is referred to T0 at every corner

@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 IREFT vdd ireft dc 1.15m
 IREFC vdd irefc dc 1.15m
 
-XTOWBA int outt ireft vdd 0 towba_amp
+XTOWBA int outt ireft vdd vdd 0 towba_amp
 XCONV inc outc irefc vdd 0 conv_amp
 
 VST srct 0 dc 0 ac 1

@@ -7,7 +7,7 @@ TOWBA S-parameters, 10 MHz to 20 GHz
 VDD vdd 0 {vdd}
 IREF vdd iref dc 1.15m
 
-XDUT in out iref vdd 0 towba_amp
+XDUT in out iref vdd vdd 0 towba_amp
 
 * 50-ohm ports
 VP1 in 0 dc 0 ac 1 portnum 1 z0 50

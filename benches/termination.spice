@@ -6,7 +6,7 @@ TOWBA line terminations in the core, DC resistance
 
 VDD vdd 0 {vdd}
 IREF vdd iref dc 1.15m
-XCORE iref gtl gtl gtl gtl gtr gtr gtr gtr dtl vdd vdd vdd vdd vdd vdd dtr vdd 0 towba_core
+XCORE iref vdd gtl gtl gtl gtl gtr gtr gtr gtr dtl vdd vdd vdd vdd vdd vdd dtr vdd 0 towba_core
 
 ITGL 0 gtl dc 10u
 ITGR 0 gtr dc 10u

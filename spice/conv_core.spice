@@ -13,7 +13,8 @@ XC4 G4 D4 VCAS VSS towba_cell
 XC5 G5 D5 VCAS VSS towba_cell
 XC6 G6 D6 VCAS VSS towba_cell
 
-XBIAS IREF VB VCAS VDD VSS towba_bias
+* always on
+XBIAS IREF VDD VB VCAS VDD VSS towba_bias
 
 * gate termination, 50 ohm to VB: eight 400-ohm strips
 XRG1 GT VB VSS sky130_fd_pr__res_high_po_2p85 l=2.27

@@ -3,7 +3,7 @@
 .include towba_cell.spice
 .include towba_bias.spice
 
-.subckt towba_core IREF GTL GL3 GL2 GL1 GR1 GR2 GR3 GTR DTL DL3 DL2 DL1 DR1 DR2 DR3 DTR VDD VSS
+.subckt towba_core IREF EN GTL GL3 GL2 GL1 GR1 GR2 GR3 GTR DTL DL3 DL2 DL1 DR1 DR2 DR3 DTR VDD VSS
 
 * cells, cross-connected
 * gate tap k drives drain tap 4-k of its own half, so every path sees three line delays
@@ -16,7 +16,7 @@ XC6 GR3 DR1 VCAS VSS towba_cell
 
 * bias
 * the replica's source is drawn on the cells' own ground, so shared ground drop does not move their current
-XBIAS IREF VB VCAS VDD VSS towba_bias
+XBIAS IREF EN VB VCAS VDD VSS towba_bias
 
 * gate terminations, 100 ohm to VB
 * four 400-ohm strips in parallel: the contact head makes a single 100-ohm strip too short to draw

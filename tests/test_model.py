@@ -191,7 +191,7 @@ def test_amplifier_leaves_the_core_to_the_netlist(tmp_path):
     text = (tmp_path / "towba_amp.spice").read_text()
     assert "towba_core.spice" not in text
     assert f".include {model.BENCHES / 'parts.spice'}" in text
-    assert ".subckt towba_amp IN OUT IREF VDD VSS" in text
+    assert ".subckt towba_amp IN OUT IREF EN VDD VSS" in text
 
 
 def test_bench_without_signoff_fails(monkeypatch, capsys):

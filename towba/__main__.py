@@ -45,6 +45,18 @@ def compression(arguments):
     )
 
 
+def enable_time(arguments):
+    return measurements.enable_time(
+        arguments.tran_file,
+        arguments.ac_file,
+        input_column=arguments.input,
+        output_column=arguments.output,
+        enable_column=arguments.enable,
+        freq=arguments.freq,
+        tolerance=arguments.tolerance,
+    )
+
+
 def plot_only(arguments):
     plot(arguments.file, arguments.png)
     return {}
@@ -92,6 +104,16 @@ def parser():
     command.add_argument("--cycles", type=int, required=True, metavar="N")
     command.add_argument("--drift", nargs="+", default=[], metavar="COL")
     command.set_defaults(run=compression)
+
+    command = commands.add_parser("enable", help="time from EN rising to a tone's gain within tolerance of the on state")
+    command.add_argument("tran_file")
+    command.add_argument("ac_file")
+    command.add_argument("--input", required=True, metavar="COL")
+    command.add_argument("--output", required=True, metavar="COL")
+    command.add_argument("--enable", required=True, metavar="COL")
+    command.add_argument("--freq", type=float, required=True, metavar="F")
+    command.add_argument("--tolerance", type=float, default=1.0, metavar="DB")
+    command.set_defaults(run=enable_time)
 
     command = commands.add_parser("oplog", help="fail where the operating point came from the transient fallback")
     command.add_argument("log")

@@ -35,6 +35,7 @@ def sp_figures(path, band=BAND, mu_band=MU_BAND, at=1e9):
     mu_min, mu_frequency = sparams.least_mu(frequency, s, *mu_band)
     return checked({
         "s21_min_db": sparams.least_db(frequency, s21, low, high)[0],
+        "s21_max_db": sparams.greatest_db(frequency, s21, low, high)[0],
         "s11_max_db": sparams.greatest_db(frequency, s11, low, high)[0],
         "s22_max_db": sparams.greatest_db(frequency, s22, low, high)[0],
         "mu_min": mu_min,
@@ -107,3 +108,32 @@ def compression(tran_path, ac_path, input_column, output_column, freq, cycles, d
         signal = table.column(transient, name)
         figures[f"drift_{word}_mv"] = 1e3 * tones.drift(time, signal, start, stop)
     return checked(figures)
+
+
+def enable_time(tran_path, ac_path, input_column, output_column, enable_column, freq, tolerance=1.0):
+    """Time from the enable column's rise through half its final level to the end of the last period
+    whose tone gain lies more than tolerance dB from the ac run's gss, in microseconds."""
+    transient = table.read(tran_path)
+    small_signal = table.read(ac_path, least_rows=1)
+    gss = table.value_at(small_signal, "gss", freq)
+    if not gss > 0:
+        raise MeasurementError(f"{ac_path}: gss {gss:g} at {freq:g} Hz not positive")
+    on_gain = 20 * math.log10(gss)
+
+    time = table.column(transient, "time")
+    enable = table.column(transient, enable_column)
+    edge = tones.rising_edge(time, enable, enable[-1] / 2)
+    settling, settled_gain = tones.settling_time(
+        time,
+        table.column(transient, input_column),
+        table.column(transient, output_column),
+        freq,
+        on_gain,
+        tolerance,
+        edge,
+    )
+    return checked({
+        "on_gain_db": on_gain,
+        "settled_gain_db": settled_gain,
+        "enable_time_us": 1e6 * settling,
+    })

@@ -108,3 +108,40 @@ def drift(time, signal, start, stop):
     check_window(time, start, stop)
     middle = (start + stop) / 2
     return float(mean(time, signal, middle, stop) - mean(time, signal, start, middle))
+
+
+def rising_edge(time, signal, level):
+    """First time the signal rises through level, interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    check_waveform(time, signal)
+    above = signal >= level
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    if not rises.size:
+        raise MeasurementError(f"the signal never rises through {level:g}")
+    k = rises[0]
+    return float(time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k]))
+
+
+def settling_time(time, input, output, frequency, reference_db, tolerance_db, start):
+    """Time from start to the end of the last whole period after it whose tone gain lies more than
+    tolerance_db from reference_db. The first period must lie outside and the last inside, so that the
+    data shows both the start and the settled gain."""
+    period = 1 / frequency
+    count = int((time[-1] - start) * frequency * (1 + 1e-9))
+    if count < 2:
+        raise MeasurementError(f"the data holds fewer than two periods of {frequency:g} Hz after {start:g} s")
+    stops = start + period * np.arange(1, count + 1)
+    gains = np.array([gain_db(time, input, output, frequency, stop - period, stop) for stop in stops])
+    outside = np.abs(gains - reference_db) > tolerance_db
+    if not outside[0]:
+        raise MeasurementError(
+            f"the gain is {gains[0]:.2f} dB in the first period, already within {tolerance_db:g} dB of "
+            f"{reference_db:.2f} dB"
+        )
+    if outside[-1]:
+        raise MeasurementError(
+            f"the gain ends at {gains[-1]:.2f} dB, not within {tolerance_db:g} dB of {reference_db:.2f} dB"
+        )
+    last = np.flatnonzero(outside)[-1]
+    return float(stops[last] - start), float(gains[-1])

@@ -120,20 +120,28 @@ configuration in `signoff/`, and the pending list):
 | block | schematic | layout | ports |
 |---|---|---|---|
 | towba_cell | `spice/towba_cell.spice` | `layout/towba_cell.py` | G D VCAS VSS |
-| towba_bias | `spice/towba_bias.spice` | `layout/towba_bias.py` | IREF VB VCAS VDD VSS |
-| towba_core | `spice/towba_core.spice` | `layout/towba_core.py` (with `towba_termination.py`, `towba_decap.py`) | IREF GTL GL3 GL2 GL1 GR1 GR2 GR3 GTR DTL DL3 DL2 DL1 DR1 DR2 DR3 DTR VDD VSS |
+| towba_bias | `spice/towba_bias.spice` | `layout/towba_bias.py` | IREF EN VB VCAS VDD VSS |
+| towba_core | `spice/towba_core.spice` | `layout/towba_core.py` (with `towba_termination.py`, `towba_decap.py`) | IREF EN GTL GL3 GL2 GL1 GR1 GR2 GR3 GTR DTL DL3 DL2 DL1 DR1 DR2 DR3 DTR VDD VSS |
 | conv_core | `spice/conv_core.spice` | none (reference) | IREF GT G1 G2 G3 G4 G5 G6 D1 D2 D3 D4 D5 D6 DT VDD VSS |
 | bench parts | `benches/parts.spice` | none | line_inductor, rf_choke, dc_block |
-| towba_amp | `benches/towba_amp.spice` | none | IN OUT IREF VDD VSS |
+| towba_amp | `benches/towba_amp.spice` | none | IN OUT IREF EN VDD VSS |
 | conv_amp | `benches/conv_amp.spice` | none | IN OUT IREF VDD VSS |
 
 The cell is a 40-finger, 80 um nfet_01v8 common-source device under a 100-finger, 200 um nfet_01v8_lvt
 common-gate device drawn as two rows of 50, at 5.75 mA. The cascode gate is fed through 1.2 kohm and held
 by a 2 pF MIM over the cell, returned to ground through the damping resistor. The bias takes 1.15 mA into
 IREF from a source returned to VDD: an eight-finger replica of the cells' own finger under a 28-finger
-low-vt cascode gives VB, and the same current through 230 ohm above the cascode gives VCAS, which holds
-the CS drains near 0.52 V. The core carries 80 pF on VB, 10 pF on VCAS, 40 pF on VDD and the four
-terminations; the line inductors, the 220 nH choke and the 1 nF DC blocks are bench parts.
+low-vt cascode gives VB, and a 48 and 32 kohm divider from the reference pin to VDD gives VCAS = 0.4 VB +
+0.6 VDD, so that the CS drains rise with the supply. The core carries 80 pF on VB, 10 pF on VCAS, 40 pF on
+VDD and the four terminations; the line inductors, the 220 nH choke and the 1 nF DC blocks are bench parts.
+
+EN (1.8 V CMOS, high for on) powers the core down. The reference source is meant to turn off with it, as
+a chip's bias generator sharing the enable would, and the benches let it follow EN over 10 ns. One
+inverter in the bias drives the only switches: a pull-down on the replica's gate, which takes VB down
+through XRVB's 104 ohm and VCAS through XRA after it, so that the cells turn off at their gates while the
+cascodes still hold MID, and a pfet that cuts the VCAS divider from VDD. The lines stay terminated. On
+enabling, the reference charges VB's 80 pF and the 1 nF input block in about 1 us, the replica stopping it
+at its own level, and VCAS rises ahead of VB. The conventional reference ties its bias's EN to VDD.
 
 The drawn core (`make layout`, into `build/layout/towba_core.gds`) places one drawn cell six times in a
 row, each gate tap on the row's south edge facing its own drain tap on the north edge, with the bias
@@ -157,6 +165,12 @@ probes. `make layout-png` draws `doc/towba_core_layout.png` and `doc/towba_cell_
 | antiphase | `benches/antiphase.spice` | antiphase_ring_ratio |
 | cell | `benches/cell.spice` | cell_gout_min_ms |
 | termination | `benches/termination.spice` | r_gate_left_ohm and the other three |
+| off | `benches/off.spice` | off_supply_ua, 20 us after EN falls |
+| off_sp | `benches/off_sp.spice` | the sp figures in power-down, s21_max_db among them |
+| enable | `benches/enable.spice` | enable_time_us, on_gain_db |
+| mode_change | `benches/mode_change.spice` | device_peak_v and each probed device's peak, across EN rising and falling at full drive |
+
+Every other bench ties EN to VDD on its own instance line.
 
 Every bench prints the operating point it starts from, and its post step fails where ngspice reached that
 operating point only through its transient fallback. The planted faults are patches in `tests/faults/`,

@@ -280,3 +280,71 @@ schematic (hierarchical probe names), with only the bias changed:
 Fix: attempt 4. The divider's 11 uA flows into the replica, so the cells carry about 1 % more current.
 Its ratio, not its value, sets VCAS, so the resistors' corners cancel. A divider that took 0.55 of VDD
 in place of 0.6 left 1.96 V at ss_cold on 1.89 V.
+
+## Enable time of 4 us through VB's 1.2 kohm
+
+With EN rising from power-down and the reference turning on with it, a 100 MHz tone's gain came within
+1 dB of the on state 4.02 us after the edge at tt (enable bench on the schematic, scratch configuration),
+against the 2 us row.
+
+Cause: VB charges its 80 pF and, through the gate terminations, the 1 nF input block at GM, so XRVB's
+1.2 kohm gave a 1.3 us time constant.
+
+Fix: XRVB of 104 ohm (res_high_po_5p73, 0.8 um), so the whole reference charges the 1.08 nF in about 1 us
+and the replica's diode stops it at its own level: 1.27 to 1.44 us over the four corners. 250 and 400 ohm
+took 1.64 and 1.83 us at ss_cold, while they eased the drain current's fall at turn-off only from 0.34 to
+0.27 mA/ns. The noise figure at 100 MHz moved from 6.18 to 6.19 dB at tt (7.00 dB at ss_hot), and S11 there
+from -13.75 to -13.80 dB.
+
+## Cells cut off at their cascode gates under full drive
+
+The first power-down circuit isolated VB behind a pass gate, so that the reference's edge stayed off it,
+and pulled VCAS down with a device of its own. With the -3 dBm drive on at ff_cold, the common-gate device
+of cell 3 read 2.1 V from drain to source as EN fell and 2.34 V as it rose again 0.8 us later
+(mode-change bench on the schematic, scratch configuration).
+
+Cause: on the way down VCAS fell within 0.3 us while VB still held the cells' gates, so MID fell under a
+drain still swinging 0.9 V. On the way up VB was still near its level while VCAS was low, so the replica's
+cascode had no headroom, the reference drove IREF and VB to 1.3 V, and the cells peaked at 70 mA.
+
+Fix: no pass gate and no VCAS pull-down. The inverted enable pulls the replica's gate down; VB follows
+through XRVB and VCAS through XRA, so VCAS stays above VB on the way down, and on the way up VCAS
+(0.4 us through the divider) leads VB, which the reference charges from ground at about 1 V/us. The
+peak across EN falling and rising is 1.87 V at ff_cold.
+
+## Divider node 0.4 V below ground as the enable rose
+
+The divider's cut device (80 x 0.35 um pfet at the VDD end of XRB) read 2.32 V from drain to source at
+ff_cold as EN rose (mode-change bench on the schematic, scratch configuration).
+
+Cause: in power-down the node between the cut and XRB sits at ground, held only through XRB's 32 kohm,
+and the gate's fall coupled it 0.43 V lower through the gate-drain capacitance.
+
+Attempts: a slower inverter (4 um long devices) let EN's own edge lift the inverted enable to 2.04 V
+through the inverter's gate capacitance; the cut moved to the VCAS end left a pfet with 1 V on its source,
+too weak in the cold, which charged VCAS at 1 V/us, so MID lagged during the enable and the cascode read
+1.94 to 2.01 V.
+
+Fix: a 0.5 pF MIM from the node to ground. The cut reads 1.91 V at ff_cold.
+
+## Drain current's fall at turn-off
+
+With the reference falling over 10 ns, the supply current fell at up to 0.50 mA/ns and the middle drain tap
+rose 64 mV above VDD at tt (a scratch bench of both edges without drive, on the schematic).
+
+Cause: the replica keeps sinking its current from VB through XRVB once the reference has gone, and the
+1 nF input block holds the gate line only through the 50-ohm port, so VB fell 50 mV within 20 ns; a
+2 x 0.15 um pull-down on the replica's gate added its own 2 mA.
+
+Fix: the pull-down at 2 x 1 um: 0.41 mA/ns, the rate of a full 36 mA ramp over 90 ns, and 47 mV above VDD.
+At ff_cold with the drive on, the cascode reads 1.87 V as EN falls against 1.84 V in the steady state.
+
+## Power-down current rang in the transient
+
+The supply current read 20 us after EN fell swung by 0.5 uA about zero (off bench on the schematic,
+scratch configuration).
+
+Cause: trapezoidal integration rings in the line inductors and the choke at the long steps of the settled
+tail.
+
+Fix: the off bench integrates by Gear's method; the reading settles to nanoamps.
