@@ -3,7 +3,7 @@ CONFIG := signoff/towba.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv test layout lef model oip3 layout-png datasheet mismatch-record rc-record sp noise compression function reference antiphase cell termination sparameters signoff pending check crossings clean
+.PHONY: all venv test layout lef model oip3 layout-png datasheet mismatch-record rc-record sp noise compression function reference antiphase cell termination off off_sp enable mode_change sparameters signoff pending check crossings clean
 
 all: check
 
@@ -47,7 +47,7 @@ build/model/towba.osdi: model/towba.va
 	openvaf model/towba.va -o $@
 
 # one bench at one corner, while designing
-sp noise compression function reference antiphase cell termination: venv layout model
+sp noise compression function reference antiphase cell termination off off_sp enable mode_change: venv layout model
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # S-parameters at typical, written as Touchstone with a plot

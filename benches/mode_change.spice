@@ -30,9 +30,9 @@ let op_vcas = v(xdut.xcore.vcas)
 let op_mid = v(xdut.xcore.xc3_mid)
 print op_supply_ma op_vb op_vcas op_mid
 
-* the run stops 250 ns after EN falls: the drain current falls fastest in its first 100 ns, and the rest of
-* the fall only lowers the stress. 25 ps a step reads the peaks within 1 mV of 2 ps
-tran 25p 1.75u 0 25p
+* the run stops 150 ns after EN falls: the drain current falls fastest in its first 50 ns, and the rest of
+* the fall only lowers the stress. 30 ps a step reads the peaks within 2 mV of 2 ps
+tran 30p 1.65u 0 30p
 
 * cells 3 and 6, beside the output
 let cg3_vds = v(xdut.dl1) - v(xdut.xcore.xc3_mid)

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed twice before the work it covers: once before any circuit existed, and once on the
 drawn core and the model (L1-L5), each time by reading the specification, the plan and the locked limits
 and by hand calculation. A second reading of the first plan added case S1. The two repairs B1 and B2
-came from a review of the landed schematic by simulation. Each case below held for the plan; the fix is
+came from a review of the landed schematic by simulation. A third review, of the voltage range and the
+power-down and low-gain modes, gave M1 to M5; M1 and M3, which the power-down mode answers, are below.
+Each case below held for the plan; the fix is
 what the design now does, and the last column names the test or run that covers it, with its figure.
 
 Run B is ``signoff run signoff/towba.toml`` on the drawn core, extracted with capacitance only, at the
@@ -165,3 +167,24 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - CI time printed at the end of ``.ci/run``: 546 s on 8 cores for a fresh clone, with the model
        bench, the sampled crossing and the three faults; one extracted compression transient took 73 s on
        one thread.
+   * - M1
+     - The enable-time budget left out the 1 nF input block: VB charges it through the gate terminations
+       with its own 80 pF, so XRVB's 1.2 kohm gave a 1.3 us time constant; 4.0 us to the 1 dB point at tt
+       on the schematic.
+     - serious
+     - XRVB of 104 ohm: the reference charges the 1.08 nF in about 1 us and the replica's diode stops it
+       at its own level; the noise figure and S11 at 100 MHz barely move (6.19 dB and -13.80 dB at tt on
+       the schematic).
+     - Row enable_time at every corner: 1.35 us at tt on the extracted core (``signoff sim``, 105 s of
+       CPU); 1.27 to 1.44 us over the four corners on the schematic.
+   * - M3
+     - Mode changes in a few ns kick the choke past the voltage budget with the drive on.
+     - serious
+     - The cells turn off at their gates: the inverted enable pulls the replica's gate down, VB follows
+       through XRVB and VCAS through XRA behind it, so the cascodes hold MID while the current falls over
+       about 0.5 us; on enabling, the reference charges VB from ground at about 1 V/us while VCAS leads.
+       The steepest change is the reference's own 10 ns fall, 0.42 mA/ns at tt on the schematic (a 36 mA
+       ramp over 90 ns).
+     - Row mode_change_peak at ff_cold: greatest device voltage across EN rising and falling at
+       -3 dBm, 1.92 V on the extracted core (``signoff sim``, 615 s of CPU), the cascode 1.90 V as EN
+       falls.

@@ -5,19 +5,29 @@ import klayout.db as db
 from sky130 import Canvas, standalone, tap_ring
 
 # replica XMR (R): the cells' 2 um finger; its cascode XMRC (C): low-vt 2 um fingers
+# power-down: the inverter XMIN (I) and XMIP (P), the pull-down XMPR (D) and the divider's cut XMS (S)
 R_FINGERS = 8
 C_FINGERS = 28
-N_W, N_L = 2.0, 0.15
-DEVICES = {"R": ("X", "IREF", "VSS"), "C": ("IREF", "VCAS", "X")}   # drain, gate, source
-ROWS = [("n", ["R" * R_FINGERS]), ("lvt", ["C" * C_FINGERS])]  # bottom to top; a row may hold several islands
+S_FINGERS = 40
+N_W = 2.0
+DEVICES = {"R": ("X", "IREF", "VSS"), "C": ("IREF", "VCAS", "X"),    # drain, gate, source
+           "I": ("OFF", "EN", "VSS"), "D": ("IREF", "OFF", "VSS"),
+           "S": ("DIVIDER", "OFF", "VDD"), "P": ("OFF", "EN", "VDD")}
+# bottom to top: kind, gate length, islands; a row may hold several islands
+ROWS = [("n", 0.15, ["R" * R_FINGERS]), ("lvt", 0.15, ["C" * C_FINGERS]), ("n", 1.0, ["I", "D"]),
+        ("p", 0.35, ["S" * S_FINGERS, "P"])]
 # res_high_po banks, bottom to top: kit width, dummy strips each side, and the resistors in series along the
 # bank as segment length, segments and ends; the strips of a bank are joined at alternate ends
 # XRA and XRB in near-equal strips, so that their ratio rests on counts
-BANKS = [(1.41, 0, [(4.11, 1, ("IREF", "VB"))]),            # XRVB
+BANKS = [(5.73, 0, [(0.8, 1, ("IREF", "VB"))]),             # XRVB
          (0.35, 1, [(8.5, 6, ("IREF", "VCAS")),             # XRA, 51 um
-                    (8.425, 4, ("VCAS", "VDD"))])]          # XRB, 33.7 um
-PINS = ["IREF", "VB", "VCAS", "VDD"]  # met3 spines up to the top edge
-DOWN = ["IREF", "VB", "VCAS"]         # and down to the bottom edge
+                    (8.425, 4, ("VCAS", "DIVIDER"))])]      # XRB, 33.7 um
+# met3 spines, left to right after the inner nets; VCAS last, so that its met2 band to the right-hand cells
+# crosses no other net's track
+PINS = ["IREF", "EN", "DIVIDER", "VB", "VDD", "VCAS"]
+UP = ["VB", "VDD", "VCAS"]                        # up to the top edge
+DOWN = ["IREF", "EN", "DIVIDER", "VB", "VCAS"]    # down to the bottom edge
+PROBED = ["OFF"]                                  # inner nets whose spines the core labels
 
 SD = 0.30           # source and drain strips
 BAR = (0.30, 0.70)  # gate bar, from the diff's edge
@@ -27,6 +37,9 @@ RES_GAP = 1.4       # rpm apart by 0.84 or more
 STRIP_GAP = 0.4     # strips of a bank, under one rpm
 RING = 0.5
 CLEAR = 1.0         # ring to its contents
+WELL = 0.5          # nwell past the pfet diff and its tap
+TAP_GAP = 0.4       # top gate bar to the n-tap
+TAP_H = 0.6
 SPINE_W, SPINE_PITCH = 0.6, 1.2
 HEAD, SLOT_PITCH = 2.08, 0.71
 
@@ -132,7 +145,7 @@ def row(c, x, y, w, l, islands, kind, sink=None):
             k = end + 1
         x0 += n * pitch + SD + ISLAND_GAP
     right = x0 - ISLAND_GAP
-    c.rect("nsdm", x - 0.135, y - 0.135, right + 0.135, y + w + 0.135)
+    c.rect("psdm" if kind == "p" else "nsdm", x - 0.135, y - 0.135, right + 0.135, y + w + 0.135)
     if kind == "lvt":
         c.rect("lvtn", x - 0.18, y - 0.18, right + 0.18, y + w + 0.18)
     for side, found in bars.items():
@@ -198,18 +211,37 @@ def bank(c, x, y, width, dummies, resistors):
     return tracks, dummy_heads, right, top
 
 
+def well_tap(c, x1, x2, y):
+    """An n-tap strip on its metal, from x1 to x2 above y; returns the met1."""
+    c.rect("tap", x1, y, x2, y + TAP_H)
+    c.rect("nsdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + TAP_H + 0.125)
+    c.rect("li", x1, y, x2, y + TAP_H)
+    c.cuts("licon", x1 + 0.12, y + 0.12, x2 - 0.12, y + TAP_H - 0.12)
+    c.cuts("mcon", x1 + 0.06, y + 0.06, x2 - 0.06, y + TAP_H - 0.06)
+    return c.rect("met1", x1, y, x2, y + TAP_H)
+
+
 def draw(layout, labelled=False):
-    """The bias in a p-tap ring on VSS, with a met3 spine at the right for each net that leaves a row or resistor.
-    Pins: IREF, VB and VCAS on their met3 spines, from the bottom edge to the top; VDD on its met3 spine, up to
-    the top edge; VSS on met2 along the bottom edge."""
+    """The bias in a p-tap ring on VSS, the pfets in an n-well of their own on VDD, with a met3 spine at the right
+    for each net that leaves a row or resistor. Pins: IREF, EN, DIVIDER, VB, VDD and VCAS on their met3 spines,
+    which reach the top edge (VB, VDD, VCAS) or the bottom edge (the others, and VB and VCAS); OFF on its spine;
+    VSS on met2 along the bottom edge."""
     c = Canvas(layout, "towba_bias")
     tracks, dummies, y, width = [], [], BAR[1], 0.0
-    for k, (kind, islands) in enumerate(ROWS):
+    for k, (kind, l, islands) in enumerate(ROWS):
         # the replica's sources go straight down to the ring, under the VSS pin
-        found, right = row(c, 0.0, y, N_W, N_L, islands, kind, ("VSS", -CLEAR - RING / 2) if k == 0 else None)
+        found, right = row(c, 0.0, y, N_W, l, islands, kind, ("VSS", -CLEAR - RING / 2) if k == 0 else None)
         tracks += [(net, *band) for net, band in found.items()]
         width = max(width, right)
-        y += N_W + 2 * BAR[1] + ROW_GAP
+        top = y + N_W + BAR[1]
+        if kind == "p":
+            tap_y = top + TAP_GAP
+            tap = well_tap(c, 0.0, right, tap_y)
+            c.cuts("via", tap.left + 0.1, tap.bottom + 0.085, tap.right - 0.1, tap.top - 0.085)
+            tracks.append(("VDD", tap.bottom, tap.top, tap.left))
+            c.rect("nwell", -WELL, y - WELL, right + WELL, tap.top + WELL)
+            top = tap.top + WELL - BAR[1]
+        y = top + BAR[1] + ROW_GAP
     y += 1.2 - BAR[1] - ROW_GAP
     for r_w, count, resistors in BANKS:
         found, heads, right, top = bank(c, 0.0, y, r_w, count, resistors)
@@ -249,10 +281,10 @@ def draw(layout, labelled=False):
     pins = {"VSS": [("met2", vss)]}
     for net in nets:
         lo, hi = extent[net]
-        if net in PINS:
-            lo, hi = (box.bottom if net in DOWN else lo), box.top
+        lo = box.bottom if net in DOWN else lo
+        hi = box.top if net in UP else hi
         spine = c.rect("met3", spine_x[net], lo, spine_x[net] + SPINE_W, hi)
-        if net in PINS:
+        if net in PINS or net in PROBED:
             pins[net] = [("met3", spine)]
 
     # origin at the lower left

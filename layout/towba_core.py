@@ -11,10 +11,11 @@ from sky130 import Canvas, write
 # left half from the line end inwards, right half from the middle outwards
 LEFT = [("xc3", "GL3", "DL1"), ("xc2", "GL2", "DL2"), ("xc1", "GL1", "DL3")]
 RIGHT = [("xc4", "GR1", "DR3"), ("xc5", "GR2", "DR2"), ("xc6", "GR3", "DR1")]
-PROBED = {"xc1": ["MID"], "xc3": ["MID", "CG"], "xc6": ["MID"]}
+PROBED = {"xc1": ["MID"], "xc3": ["MID", "CG"], "xc6": ["MID", "CG"]}
 
 CAP = 100.0             # VB and VDD decoupling, 20 pF a plate
 VCAS_CAP = 70.0
+DIVIDER_CAP = 16.0      # the bias's divider node, below the VB strap
 SLOT = CAP + 2.0        # decap cell with its bottom-plate margin
 SLOT_GAP = 2.0
 STRAP = 5.0             # VB and VDD straps, met3
@@ -51,7 +52,7 @@ def draw(layout):
     bias, bias_pins = towba_bias.draw(layout)
     term, term_pins = towba_termination.draw(layout)
     plates = {size: towba_decap.draw(layout, f"towba_decap_{size:g}", size, size, met5=True)
-              for size in (CAP, VCAS_CAP)}
+              for size in (CAP, VCAS_CAP, DIVIDER_CAP)}
     cw, ch = cell.dbbox().width(), cell.dbbox().height()
     bw, bh = bias.dbbox().width(), bias.dbbox().height()
     tw = term.dbbox().width()
@@ -90,7 +91,9 @@ def draw(layout):
     # bias in the middle
     bias_y = row_y + (ch - bh) / 2
     c.place(bias, bias_x, bias_y)
-    spine = {net: moved(box_of(bias_pins, net, "met3"), bias_x, bias_y) for net in ("IREF", "VB", "VCAS", "VDD")}
+    spine = {net: moved(box_of(bias_pins, net, "met3"), bias_x, bias_y)
+             for net in ("IREF", "EN", "DIVIDER", "VB", "VCAS", "VDD", "OFF")}
+    pin(c, "met3", spine["OFF"], "xbias_off")
 
     # VCAS: the bands of both halves meet the bias spine; the left one bridges over the bias on met4
     band = moved(vcas_band, 0, row_y)
@@ -109,11 +112,23 @@ def draw(layout):
     c.rect("met3", bank - 1.0, vb_y, width - bank + 1.0, vb_y + STRAP)
     c.label("met3", "VB", spine["VB"].center().x, vb_y + STRAP / 2)
 
-    # IREF out to the south edge on met4, over the VB strap
-    iref = spine["IREF"]
-    c.via_stack("met3", "met4", iref.left, iref.bottom, iref.right, iref.bottom + 1.0)
-    c.rect("met4", iref.left, 0, iref.right, iref.bottom + 1.0)
-    c.label("met4", "IREF", iref.center().x, 0.5)
+    # IREF and EN out to the south edge on met4, over the VB strap
+    for net in ("IREF", "EN"):
+        line = spine[net]
+        c.via_stack("met3", "met4", line.left, line.bottom, line.right, line.bottom + 1.0)
+        c.rect("met4", line.left, 0, line.right, line.bottom + 1.0)
+        c.label("met4", net, line.center().x, 0.5)
+
+    # the divider node's MIM below the VB strap, right of EN, reached on met4 at its top margin
+    small, _ = plates[DIVIDER_CAP]
+    span = DIVIDER_CAP + 2.0
+    divider = spine["DIVIDER"]
+    cap_x, cap_y = spine["EN"].right + 0.3, vb_y - 2.0 - span
+    c.place(small, cap_x, cap_y)
+    c.via_stack("met3", "met4", divider.left, divider.bottom, divider.right, divider.bottom + 1.0)
+    c.rect("met4", divider.left, cap_y + span - 0.8, divider.right, divider.bottom + 1.0)
+    c.via_stack("met3", "met4", divider.left, cap_y + span - 0.8, divider.right, cap_y + span - 0.2)
+    pin(c, "met3", divider, "xbias_divider")
 
     # bias ground, down past the spines to a stack
     ground = moved(box_of(bias_pins, "VSS", "met2"), bias_x, bias_y)
@@ -163,9 +178,9 @@ def draw(layout):
     span = VCAS_CAP + 2.0
     plate_y = vdd_y + STRAP + 2.0
     c.place(small, spine["VCAS"].center().x - span / 2, plate_y)
+    # from the left band's via stack, which sits near the spine's top
     up = spine["VCAS"]
-    c.via_stack("met3", "met4", up.left, up.top - 1.0, up.right, up.top)
-    c.rect("met4", up.left, up.top - 1.0, up.right, plate_y + 0.8)
+    c.rect("met4", up.left, band.bottom, up.right, plate_y + 0.8)
     c.via_stack("met3", "met4", up.left, plate_y + 0.2, up.right, plate_y + 0.8)
 
     # one ground plane on met5 over everything

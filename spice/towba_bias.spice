@@ -36,10 +36,10 @@ XCDV VSS DIVIDER sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * the noise figure at 100 MHz moves by 0.01 dB, since the filter's corner stays far below the band
 XRVB IREF VB VSS sky130_fd_pr__res_high_po_5p73 l=0.8
 
-* power-down
-XMIN OFF EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
+* inverter, at the lengths of the rows it shares with the pull-down and the cut
+XMIN OFF EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 + ad=0.6 as=0.6 pd=4.6 ps=4.6
-XMIP OFF EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
+XMIP OFF EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1
 + ad=0.6 as=0.6 pd=4.6 ps=4.6
 
 * the replica's gate to ground, VB after it and VCAS behind VB through XRA, so the cells turn off at their

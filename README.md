@@ -148,8 +148,11 @@ row, each gate tap on the row's south edge facing its own drain tap on the north
 between the halves, the terminations at the row's ends with a dummy strip each side, the VB and VDD
 decoupling in four 100 um MIM banks at the ends and the VCAS decoupling above the bias. A met5 ground
 plane covers the core, and every ground (cell sources, replica source, MIM top plates, tap rings) stacks
-up to it in place. VB, VCAS and the MID of cells 1 and 3 are labelled in the top cell for the benches'
-probes. `make layout-png` draws `doc/towba_core_layout.png` and `doc/towba_cell_layout.png`.
+up to it in place. The bias's power-down devices sit in its own rows, the pfets in an n-well on VDD, and
+the divider node's 0.5 pF MIM below the VB strap; EN leaves on met4 at the south edge beside IREF. VB,
+VCAS, the MID of cells 1, 3 and 6, the cascode gates of cells 3 and 6 and the bias's OFF and DIVIDER are
+labelled in the top cell for the benches' probes. `make layout-png` draws `doc/towba_core_layout.png` and
+`doc/towba_cell_layout.png`.
 
 ![drawn core](doc/towba_core_layout.png)
 

@@ -24,13 +24,15 @@ c1: GL1 -> DL3   c2: GL2 -> DL2   c3: GL3 -> DL1   (c4-c6 the mirror image)
 Each cell is a 40-finger, 80 um nfet_01v8 common-source device under a 200 um nfet_01v8_lvt common-gate
 device, at 5.75 mA. The common-gate device's gate is fed from VCAS through 1.2 kohm and held by 2 pF
 returned to ground through 8.1 ohm. The mirror's replica is eight fingers of the cells' own 2 um finger
-under a 28-finger low-vt cascode; VCAS is VB plus the reference current through 230 ohm.
+under a 28-finger low-vt cascode; VCAS = 0.4 VB + 0.6 VDD comes from a divider between the reference pin
+and VDD. An inverter and two switches in the bias power the core down (see Power-down).
 
 ## Pins
 
 | pin | kind | layer in the core | function |
 |---|---|---|---|
 | IREF | analog input | met4, south edge | reference current, 1.15 mA sunk into the pin from a source returned to VDD |
+| EN | digital input, 1.8 V CMOS | met4, south edge | high to operate, low for power-down; static |
 | GTL, GTR | analog | met2, west and east ends | gate-line ends; each carries its 100-ohm termination to VB |
 | GL3, GL2, GL1, GR1, GR2, GR3 | analog | met4, south edge of the cell row | gate taps of cells 3, 2, 1, 4, 5, 6 |
 | DL1, DL2, DL3, DR3, DR2, DR1 | analog | met4, north edge of the cell row | drain taps, each facing its own cell's gate tap |
@@ -47,7 +49,8 @@ with Q = 10 at 2 GHz as a series resistance. The drain choke is 220 nH with 0.5 
 |---|---|
 | supply VDD | 1.71 to 1.89 V |
 | temperature | -40 to 85 C |
-| reference current into IREF | 1.15 mA, fixed at every corner |
+| reference current into IREF | 1.15 mA, fixed at every corner; off while EN is low |
+| EN | VDD to operate, VSS for power-down; the benches drive it through 1 kohm with 1 ns edges |
 | IREF pin below VDD | at least 0.34 V at every locked corner (0.34 V at ss_cold) |
 | source and load | 50 ohm |
 | supply current | 36 mA at typical |
@@ -57,6 +60,29 @@ cells are open-loop, so no start-up or loop-stability run applies. The stability
 shown at every corner: Rollett mu of the whole amplifier from 10 MHz to 20 GHz, each cell's output
 conductance at its drain tap in the core up to 20 GHz, and the odd mode between the two halves, which
 the ports cannot excite, kicked directly.
+
+## Power-down
+
+EN low turns the core off. The reference source must turn off with it, as a chip's bias generator that
+shares the enable does; the benches let the reference follow EN over 10 ns, both ways. In power-down an
+nfet pulls the replica's gate to ground, VB follows through XRVB (104 ohm) and VCAS through the divider's
+lower resistor, so every cell is off at both its common-source and its common-gate device; a pfet cuts the
+divider from VDD. The lines stay terminated, so the ports keep their match. The cells turn off at their
+gates while VCAS still holds their drains, over about 0.5 us, and on enabling VCAS rises ahead of VB, which
+the reference charges together with the 1 nF input block. The drain current changes fastest as the
+reference falls, at the rate of a full 36 mA ramp over 90 ns, and the middle drain tap then rises 48 mV
+above VDD (tt, schematic).
+
+| parameter | limit | extracted core, one corner |
+|---|---|---|
+| supply current in power-down, 20 us after EN falls | <= 10 uA, every locked corner and ff at 85 C | 1.4 nA at tt, 5.7 nA at ff and 85 C |
+| S21 in power-down, greatest 0.1-3 GHz | <= -20 dB | -53.4 dB at tt |
+| S11 and S22 in power-down, greatest 0.1-3 GHz | <= -8 dB | -14.2 and -15.5 dB at tt |
+| enable time, EN rising to a 100 MHz tone within 1 dB of its on-state gain | <= 2 us | 1.35 us at tt |
+| greatest device voltage across EN falling and rising at -3 dBm | <= 1.95 V at ff_cold | 1.92 V, the cascode's 1.90 V |
+
+The figures are single runs of each bench (`signoff sim signoff/towba.toml BENCH --corner CORNER`); run B
+holds the rows at every corner they name.
 
 ## Results
 
@@ -140,7 +166,7 @@ reads 20.9 dBm against the model's 20.4 dBm.
 
 ## Area
 
-The drawn core's bounding box is 712 um x 206 um (146,718 um2), most of it the 140 pF of MIM decoupling
+The drawn core's bounding box is 733 um x 206 um (150,972 um2), most of it the 140 pF of MIM decoupling
 in four banks at the ends of the cell row. The cell is 33.5 um x 41.3 um.
 
 ![Drawn core](towba_core_layout.png)

@@ -309,8 +309,9 @@ cascode had no headroom, the reference drove IREF and VB to 1.3 V, and the cells
 
 Fix: no pass gate and no VCAS pull-down. The inverted enable pulls the replica's gate down; VB follows
 through XRVB and VCAS through XRA, so VCAS stays above VB on the way down, and on the way up VCAS
-(0.4 us through the divider) leads VB, which the reference charges from ground at about 1 V/us. The
-peak across EN falling and rising is 1.87 V at ff_cold.
+(0.4 us through the divider) leads VB, which the reference charges from ground at about 1 V/us. Across EN
+falling and rising at ff_cold the cascode peaks at 1.87 V on the schematic and 1.90 V on the extracted
+core, as EN falls.
 
 ## Divider node 0.4 V below ground as the enable rose
 
@@ -325,7 +326,8 @@ through the inverter's gate capacitance; the cut moved to the VCAS end left a pf
 too weak in the cold, which charged VCAS at 1 V/us, so MID lagged during the enable and the cascode read
 1.94 to 2.01 V.
 
-Fix: a 0.5 pF MIM from the node to ground. The cut reads 1.91 V at ff_cold.
+Fix: a 0.5 pF MIM from the node to ground. The cut reads 1.91 V at ff_cold, on the schematic and on the
+extracted core.
 
 ## Drain current's fall at turn-off
 
@@ -336,8 +338,9 @@ Cause: the replica keeps sinking its current from VB through XRVB once the refer
 1 nF input block holds the gate line only through the 50-ohm port, so VB fell 50 mV within 20 ns; a
 2 x 0.15 um pull-down on the replica's gate added its own 2 mA.
 
-Fix: the pull-down at 2 x 1 um: 0.41 mA/ns, the rate of a full 36 mA ramp over 90 ns, and 47 mV above VDD.
-At ff_cold with the drive on, the cascode reads 1.87 V as EN falls against 1.84 V in the steady state.
+Fix: the pull-down at 2 x 1 um: 0.42 mA/ns, the rate of a full 36 mA ramp over 90 ns, and 48 mV above VDD.
+At ff_cold with the drive on, the cascode reads 1.87 V as EN falls against 1.84 V in the steady state, on
+the schematic.
 
 ## Power-down current rang in the transient
 
