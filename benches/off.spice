@@ -26,7 +26,7 @@ let op_vb = v(xdut.xcore.vb)
 let op_vcas = v(xdut.xcore.vcas)
 print op_supply_ma op_vb op_vcas
 
-* VB leaves through about 1 kohm and VCAS through XRA, over a few microseconds
+* VB leaves through XRVB and the pull-down, and VCAS through XRA behind it, over a few microseconds
 tran 10n 20u 0 100n
 let supply_ua = -i(vdd)*1e6
 meas tran off_supply_ua avg supply_ua from=19u to=20u
