@@ -4,5 +4,5 @@ Written by make mismatch-record: the compression bench on the extracted core, on
 
 | row | ss_cold | ff_cold |
 |---|---|---|
-| compression_2g | 0.7754 | 0.8157 |
-| compression_crossing_mismatch | 0.8012 (largest of 20) | 0.8446 (largest of 20) |
+| compression_2g | 0.7216 | 0.8303 |
+| compression_crossing_mismatch | 0.7475 (largest of 20) | 0.859 (largest of 20) |
