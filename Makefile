@@ -121,7 +121,7 @@ layout-png: venv layout
 # towba_amp's two-port at each locked corner as doc/towba_CORNER.s2p, and the layout pictures and the OIP3
 # record come with it
 DATASHEET_CONFIG := datasheet/towba_datasheet.toml
-DATASHEET_BENCHES := sp noise noise_sweep drive
+DATASHEET_BENCHES := sp off_sp noise noise_sweep drive
 
 datasheet: venv layout model layout-png oip3
 	signoff sim $(DATASHEET_CONFIG) $(DATASHEET_BENCHES) --samples 0 -j $(JOBS) --out build/datasheet/run

@@ -63,6 +63,9 @@ def project(tmp_path):
         s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1] = 0.1, 0.01, 4, 0.1
         (run / "sp" / corner).mkdir(parents=True)
         touchstone.write(run / "sp" / corner / "towba.s2p", frequency, s)
+        # power-down: S21 0.04, -28 dB
+        (run / "off_sp" / corner).mkdir(parents=True)
+        touchstone.write(run / "off_sp" / corner / "towba.s2p", frequency, s / 100)
         # the source's own noise alone: 3.01 dB
         noise_table(run / "noise_sweep" / corner / "noise.txt", np.linspace(0.1e9, 3e9, 59), source)
         noise_table(run / "noise" / corner / "noise.txt", [1e9], source)
@@ -186,7 +189,9 @@ def header(path):
 def test_touchstone_files(project, monkeypatch):
     monkeypatch.chdir(project)
     assert datasheet.main(["datasheet.toml", "run", "doc", "curves.md", "--locked", "locked.toml"]) == 0
-    assert sorted(path.name for path in (project / "doc").glob("*.s2p")) == ["towba_ff_cold.s2p", "towba_tt.s2p"]
+    assert sorted(path.name for path in (project / "doc").glob("*.s2p")) == [
+        "towba_ff_cold.s2p", "towba_off_ff_cold.s2p", "towba_off_tt.s2p", "towba_tt.s2p"
+    ]
     lines = header(project / "doc" / "towba_ff_cold.s2p")
     assert lines[0] == "TOWBA towba_amp two-port, S-parameters, mode: on, 1.15 mA into IREF"
     text = " ".join(lines)
@@ -209,16 +214,15 @@ def test_touchstone_files(project, monkeypatch):
     assert np.array_equal(written[0], source[0]) and np.array_equal(written[1], source[1])
 
 
-def test_touchstone_modes(project, monkeypatch):
-    monkeypatch.setattr(datasheet, "TWO_PORTS", datasheet.TWO_PORTS + (("sp_off", "towba_off", "power-down"),))
+def test_touchstone_modes(project):
+    saved = project / "off_sp_saved"
+    (project / "run" / "spec" / "off_sp").rename(saved)
     assert generate(project) == 2
     assert not (project / "doc").exists()
 
-    for corner in ("tt", "ff_cold"):
-        (project / "run" / "spec" / "sp_off" / corner).mkdir(parents=True)
-        frequency, s = touchstone.read(project / "run" / "spec" / "sp" / corner / "towba.s2p")
-        touchstone.write(project / "run" / "spec" / "sp_off" / corner / "towba.s2p", frequency, s / 100)
+    saved.rename(project / "run" / "spec" / "off_sp")
     assert generate(project) == 0
-    assert header(project / "doc" / "towba_off_tt.s2p")[0].endswith("mode: power-down")
-    assert header(project / "doc" / "towba_off_tt.s2p")[-1].endswith("bench sp_off")
+    assert header(project / "doc" / "towba_off_tt.s2p")[0].endswith("mode: power-down, EN low and no current into IREF")
+    assert header(project / "doc" / "towba_off_tt.s2p")[-1].endswith("bench off_sp")
     assert touchstone.read(project / "doc" / "towba_off_tt.s2p")[1][0, 1, 0] == pytest.approx(0.04)
+    assert header(project / "doc" / "towba_tt.s2p")[0].endswith("mode: on, 1.15 mA into IREF")

@@ -27,6 +27,7 @@ COLOURS = ("black", "tab:red", "tab:blue", "tab:green", "tab:purple", "tab:orang
 # bench, file prefix, mode: towba_amp's two-port at each corner as PREFIX_CORNER.s2p
 TWO_PORTS = (
     ("sp", "towba", "on, 1.15 mA into IREF"),
+    ("off_sp", "towba_off", "power-down, EN low and no current into IREF"),
 )
 TWO_PORT_RUN_FILE = "towba.s2p"
 PIXELS = (600, 400)
