@@ -71,19 +71,21 @@ def tone_gains(path, input_column, output_column, freqs, start, stop):
     return checked(figures)
 
 
+def small_signal_gain_db(ac_path, freq):
+    """The ac run's gss at freq, in dB."""
+    gss = table.value_at(table.read(ac_path, least_rows=1), "gss", freq)
+    if not gss > 0:
+        raise MeasurementError(f"{ac_path}: gss {gss:g} at {freq:g} Hz not positive")
+    return 20 * math.log10(gss)
+
+
 def compression(tran_path, ac_path, input_column, output_column, freq, cycles, drift=()):
     """Large-signal gain over the last cycles of a transient against the ac run's gss, and the drift
     of each drift column between the halves of that window."""
     if drift and cycles % 2:
         raise MeasurementError("drift needs an even number of cycles, so that each half holds whole periods")
     transient = table.read(tran_path)
-    small_signal = table.read(ac_path, least_rows=1)
-
-    # small signal
-    gss = table.value_at(small_signal, "gss", freq)
-    if not gss > 0:
-        raise MeasurementError(f"{ac_path}: gss {gss:g} at {freq:g} Hz not positive")
-    gain_ss = 20 * math.log10(gss)
+    gain_ss = small_signal_gain_db(ac_path, freq)
 
     # large signal
     time = table.column(transient, "time")
@@ -114,11 +116,7 @@ def enable_time(tran_path, ac_path, input_column, output_column, enable_column, 
     """Time from the enable column's rise through half its final level to the end of the last period
     whose tone gain lies more than tolerance dB from the ac run's gss, in microseconds."""
     transient = table.read(tran_path)
-    small_signal = table.read(ac_path, least_rows=1)
-    gss = table.value_at(small_signal, "gss", freq)
-    if not gss > 0:
-        raise MeasurementError(f"{ac_path}: gss {gss:g} at {freq:g} Hz not positive")
-    on_gain = 20 * math.log10(gss)
+    on_gain = small_signal_gain_db(ac_path, freq)
 
     time = table.column(transient, "time")
     enable = table.column(transient, enable_column)
