@@ -5,11 +5,13 @@ The plan was reviewed twice before the work it covers: once before any circuit e
 drawn core and the model (L1-L5), each time by reading the specification, the plan and the locked limits
 and by hand calculation. A second reading of the first plan added case S1. The two repairs B1 and B2
 came from a review of the landed schematic by simulation. A third review, of the voltage range and the
-power-down and low-gain modes, gave M1 to M5; M1 and M3, which the power-down mode answers, are below.
+power-down and low-gain modes, gave M1 to M5, and the review of the drawn core that led to it found the
+cascode over the kit's range (V1). M2 belongs to the low-gain mode, which is not built; it stands in
+signoff/pending.
 Each case below held for the plan; the fix is
 what the design now does, and the last column names the test or run that covers it, with its figure.
 
-Run B is ``signoff run signoff/towba.toml`` on the drawn core, extracted with capacitance only, at the
+Run B is ``signoff run signoff/towba.toml`` (2026-12-22, commit f632b38) on the drawn core, extracted with capacitance only, at the
 four locked corners (tt, ss_hot, ss_cold, ff_cold), with the model fitted to it at each corner: the run
 behind the README's results table. Run C is
 ``signoff run signoff/towba_core.toml`` (drc, lvs, pex, the termination rows and the planted faults).
@@ -33,22 +35,22 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - serious
      - Headroom budgeted at the high-gain corners; low-vt cascode 2.5 times the CS width; VCAS set from
        the reference current above the replica; fixed reference chosen by simulation.
-     - Compression bench at every corner (run B): 0.54 to 0.82 dB, worst at ff_cold; least CS drain
-       0.338 V and least CG drain-source 0.323 V over the window (ss_cold). Crossings: every row met at
-       all six crossings (doc/crossings.md).
+     - Compression bench at every corner (run B): 0.41 to 0.83 dB, worst at ff_cold; least CS drain
+       0.401 V (ss_cold) and least CG drain-source 0.168 V (ff_cold) over the window. Crossings: every
+       row met at all six crossings (doc/crossings.md).
    * - R2
      - The S21 budget at ss_hot left out the low terminations on the gate line and the cascodes' drain
        loading, so 23 mS a cell gave about 8.4 dB, not 9.
      - serious
      - gm of 25 mS a cell at ss_hot, from a wider CS device at the same current.
-     - sp bench at ss_hot (run B): 9.46 dB, 1.46 dB over the limit.
+     - sp bench at ss_hot (run B): 9.84 dB, 1.84 dB over the limit.
    * - R3
      - The choke and the DC block settle over 9 and 44 ns, and the drive's rectified current sags the
        drain line, so a 20 ns transient never reaches steady state.
      - serious
      - DFT over the last 16 whole cycles with the window's trend fitted out; drain drift printed; 30 ns
        of pre-roll in the function bench.
-     - Compression bench (run B): drain drift across the window 0.7 mV (ss_hot) to 5.2 mV (ff_cold).
+     - Compression bench (run B): drain drift across the window under 7 mV at every corner.
        DFT unit tests with a tone on a ramp (``tests/test_tones.py``).
    * - R4
      - The res_high_po contact head makes a single 100-ohm strip too short, and the terminations span
@@ -57,7 +59,7 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - Four 400-ohm strips a termination (eight for 50 ohm), drawn alike with a dummy strip each side;
        budgets use the corner values.
      - Termination rows of run C, each of the four drawn terminations held to 85-120 ohm: 100.4 ohm tt,
-       88.0 ss_hot, 111.2 ss_cold, 112.1 ff_cold. S11 at most -12.7 dB and S22 at most -15.3 dB (run B).
+       88.0 ss_hot, 111.2 ss_cold, 112.1 ff_cold. S11 at most -12.8 dB and S22 at most -15.3 dB (run B).
    * - R5
      - The plan's reason for TOWBA beating the conventional amplifier was wrong: with equal cells, tap
        capacitance and inductor Q both lose the same in their lines.
@@ -65,7 +67,7 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - Plan corrected; the stretch row is expected to print unmet. The reference is the same cells,
        bias and decoupling with a 50-ohm line, kept as a schematic whose wire loads are the drawn core's
        measured tap wiring.
-     - Reference bench at tt (run B), extracted TOWBA against the schematic reference: -0.016 dB at
+     - Reference bench at tt (run B), extracted TOWBA against the schematic reference: -0.019 dB at
        3 GHz against the +0.5 dB stretch row, printed unmet.
    * - R6
      - ngspice makes resistor noise at the circuit temperature, so the noise figure at the hot and cold
@@ -73,13 +75,14 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - serious
      - Noiseless source and load, 4 k T0 Rs added in the measurement, sparse solver.
      - Unit test of a matched 6 dB pad at 85 C (``tests/test_noise.py``): 6.726 dB against
-       10 log(1 + 3 x 358.15/290). Noise bench (run B): 4.77 dB tt, 6.02 dB ss_hot.
+       10 log(1 + 3 x 358.15/290). Noise bench (run B): 4.73 dB tt, 5.95 dB ss_hot.
    * - R7
      - Capacitance-only extraction hides common ground resistance, which degenerates six cells at once.
      - serious
      - A met5 ground plane over the whole core, each cell's source band stacked up to it in place, the
        replica's source on the same ground; the resistance record compares the two extractions.
-     - doc/rc-record.md (``make rc-record``): with resistance extracted S21 falls 0.93 dB at ss_cold and
+     - doc/rc-record.md (``make rc-record``, made on the bias before the VCAS divider): with resistance
+       extracted S21 falls 0.93 dB at ss_cold and
        ff_cold (12.25 and 13.02 dB), compression 0.76 dB at both, mu 1.156 and 1.160; by hand at ss_hot
        S21 8.74 dB, still over 8 dB. The loss is each cell's own source and gate resistance, not shared
        ground (doc/design-notes.md).
@@ -87,12 +90,12 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - Port mu cannot see one middle cell oscillate above the lines' cut-off.
      - minor
      - Each cell's output conductance checked to 20 GHz, now on the extracted core through its drain tap.
-     - Cell bench at every corner (run B): least 0.147 mS (ss_hot); mu at least 1.158 (ss_cold).
+     - Cell bench at every corner (run B): least 0.123 mS (ss_hot); mu at least 1.157 (ss_cold).
    * - R9
      - The power budget's arithmetic was wrong.
      - minor
      - Budget restated; power measured with the reference current included.
-     - Function bench at tt (run B): 64.7 mW.
+     - Function bench at tt (run B): 65.2 mW.
    * - R10
      - A failed operating point falls back to a transient one without notice.
      - minor
@@ -103,7 +106,7 @@ Unit tests are those of ``tests/``, run by ``make test``.
        port-driven transient sees them, and an oscillating amplifier could meet every row.
      - serious
      - Antiphase kick of every tap at every corner, with a row on the decay of its ringing.
-     - Antiphase bench (run B): late over early at most 1.5e-9 (ss_cold). On the first drawn core it grew
+     - Antiphase bench (run B): late over early at most 2.4e-9 (ff_cold). On the first drawn core it grew
        (8.6 at ss_cold), which the row caught; doc/design-notes.md has the cause and fix.
    * - B1
      - Bias mismatch: the one-finger replica set all six cells, so 20 samples at tt spanned 32.4 to
@@ -111,21 +114,22 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - serious
      - Eight-finger replica of the cells' own finger and a VCAS taken as VB plus the reference current
        through 230 ohm, with no separate branch; reference 1.15 mA.
-     - Row power_mismatch (run B): 62.5 to 67.7 mW over 20 samples at tt, supply current sigma 1.6 % of
-       its mean, MID sigma 2.8 mV (the sp bench's operating points); S21 sigma 0.053 dB (row s21_spread).
+     - Row power_mismatch (run B): 63.0 to 67.6 mW over 20 samples at tt; S21 sigma 0.038 dB (row
+       s21_spread).
    * - B2
      - Compression at the crossings: 0.88 dB at ff, -40 C, 1.71 V, and 1.11 dB in a mismatch sample there;
        1.04 dB at ss_cold in mismatch.
      - serious
      - The bias repair of B1, which took MID's spread from 35 mV to about 3 mV.
-     - Row compression_crossing_mismatch (run B): worst of 20 samples 0.880 dB at ff_cold and 1.71 V.
-       doc/mismatch-record.md: worst of 20 samples 0.801 dB at ss_cold and 0.845 dB at ff_cold.
+     - Row compression_crossing_mismatch (run B): worst of 20 samples 0.905 dB at ff_cold and 1.71 V.
+       doc/mismatch-record.md: worst of 20 samples 0.748 dB at ss_cold and 0.859 dB at ff_cold.
    * - L1
      - The benches were written for the hierarchical schematic: device probes and subcircuit node names
        vanish in the flat extracted core, the cell bench stayed a schematic, and the reference would
        have compared extracted TOWBA with a schematic without saying so.
      - serious
-     - Margins from node voltages only; VB, VCAS and the MID of cells 1 and 3 labelled in the top cell;
+     - Margins from node voltages only; VB, VCAS, the MID of cells 1, 3 and 6, the cascode gates of cells
+       3 and 6 and the bias's inverted enable and divider node labelled in the top cell;
        the cell bench drives cell 3's drain tap in the extracted core; the reference row's views are
        stated (extracted TOWBA, schematic reference with the drawn core's tap wiring).
      - Every bench of run B ran on the extracted core at every corner; under the layout fault of run C,
@@ -138,7 +142,8 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - Run C's faults: three-strip terminations (schematic and layout) fail the termination rows
        (149 ohm at ff_cold); standard-vt cascode (layout alone) fails lvs. Run B's fault: a 30-finger
        common-source device (schematic and layout) takes the model's S21, fitted to cell 3, below the
-       8 dB of row model_s21 (7.25 dB at ss_hot).
+       8 dB of row model_s21 (7.57 dB at ss_hot); the divider's cut pfet left out (schematic and layout)
+       takes the power-down current over row off_current's 10 uA (16.7 to 20.6 uA at the four corners).
    * - L3
      - The cascode gate's 8-ohm damping is about 38 ohm in silicon once its poly contacts count.
      - serious
@@ -154,8 +159,8 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - The cell's current limit and drain knee are fitted from 2 GHz runs of the extracted core driven
        through cell 3's gate tap, its drain tap loaded by 25 and by 150 ohm; the model bench prints the
        model's compression beside the transistors'.
-     - Model bench (run B): model against transistor compression 0.62/0.64 dB tt, 0.58/0.54 ss_hot,
-       0.73/0.78 ss_cold, 0.71/0.82 ff_cold. doc/oip3.md: the model's OIP3 at 1 GHz at tt 20.4 dBm
+     - Model bench (run B): model against transistor compression 0.53/0.56 dB tt, 0.42/0.41 ss_hot,
+       0.67/0.72 ss_cold, 0.74/0.83 ff_cold. doc/oip3.md: the model's OIP3 at 1 GHz at tt 20.4 dBm
        against 20.9 dBm from a transistor two-tone run on the extracted core.
    * - L5
      - CI time grows far past 30 minutes once extracted.
@@ -175,8 +180,8 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - XRVB of 104 ohm: the reference charges the 1.08 nF in about 1 us and the replica's diode stops it
        at its own level; the noise figure and S11 at 100 MHz barely move (6.19 dB and -13.80 dB at tt on
        the schematic).
-     - Row enable_time at every corner: 1.35 us at tt on the extracted core (``signoff sim``, 105 s of
-       CPU); 1.27 to 1.44 us over the four corners on the schematic.
+     - Row enable_time at every corner (run B): 1.31 to 1.49 us, worst at ss_cold, about 105 s of CPU a
+       corner.
    * - M3
      - Mode changes in a few ns kick the choke past the voltage budget with the drive on.
      - serious
@@ -185,6 +190,37 @@ Unit tests are those of ``tests/``, run by ``make test``.
        about 0.5 us; on enabling, the reference charges VB from ground at about 1 V/us while VCAS leads.
        The steepest change is the reference's own 10 ns fall, 0.42 mA/ns at tt on the schematic (a 36 mA
        ramp over 90 ns).
-     - Row mode_change_peak at ff_cold: greatest device voltage across EN rising and falling at
-       -3 dBm, 1.92 V on the extracted core (``signoff sim``, 615 s of CPU), the cascode 1.90 V as EN
-       falls.
+     - Row mode_change_peak at ff_cold (run B): greatest device voltage across EN rising and falling at
+       -3 dBm, 1.916 V (the inverter's pfet as EN falls), the cascode 1.901 V late in the enable; about
+       615 s of CPU.
+   * - V1
+     - At ff_cold and the specification's -3 dBm drive the common-gate device of cell 3 saw 2.02 V from
+       drain to source (drain tap 2.79 V, MID 0.77 V), and 2.06 V at ss, -40 C, 1.89 V, over the 1.95 V
+       top of the kit's range: the drain line sits at VDD while VCAS came from the reference alone.
+     - serious
+     - VCAS = 0.4 VB + 0.6 VDD from a 48 and 32 kohm divider between the reference pin and VDD, and the
+       replica's cascode on the same VCAS, so MID rises with the supply; four attempts are recorded in
+       doc/design-notes.md.
+     - Row cascode_peak at every corner (run B): 1.553 to 1.820 V, worst at ff_cold; row
+       cascode_peak_crossing at ss_cold on 1.89 V: 1.905 V; doc/crossings.md: at most 1.839 V.
+   * - M4
+     - The cascode-peak row held only the nominal sample: samples spread about +/-20 mV, so a nominal
+       1.93 V would pass while one sample sat at 1.95 V; only cell 3's side was probed.
+     - serious
+     - The nominal peak aimed at 1.90 V or less (1.820 V at ff_cold); cells 3 and 6 both probed, cell 6's
+       MID and the cascode gates of cells 3 and 6 labelled in the top cell.
+     - Row cascode_peak_mismatch (run B): 20 samples at ff_cold, 1.801 to 1.841 V.
+   * - M5
+     - "Every terminal pair within 1.95 V" took in the common-gate device's drain-to-body junction, whose
+       drain is the drain tap at VDD plus the swing (2.81 V at ff_cold), which no bias change moves.
+     - minor
+     - The budget is the kit's MOS range (drain-source, gate-source, gate-drain, body-source) for every
+       device; the drain-to-body junctions and the resistor bodies are named outside it, with the reason.
+     - doc/datasheet.md, "Device voltages at full drive": the table of run B's peaks per corner and the
+       two stresses outside the range.
+   * - M2
+     - Steering by a harder-driven narrow device splits the DC current, not the signal, so the low-gain
+       step would be about 3 dB and swing widely with the supply.
+     - serious
+     - Not built yet: the low-gain mode (steering by width alone) is a pending item.
+     - signoff/pending, row low_gain_mode.

@@ -25,42 +25,55 @@ L = 1.2 nH with Q = 10 at 2 GHz
 The figures come from the drawn core (`layout/towba_core.py`), extracted by Magic with capacitance only,
 in the line inductors, choke and DC blocks of the benches; the model rows come from the Verilog-A model
 (`model/towba.va`) fitted to that extraction at each corner. They were made by run B:
-`signoff run signoff/towba.toml` on 2026-12-22, the configuration and sources of the commit that
-carries this table; a fresh clone's CI run of the same sources gave the same figures. The four corners are locked: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors
-and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and ff_cold (ff, 1.89 V, -40 C, high). The
-reference current is 1.15 mA at every corner.
+`signoff run signoff/towba.toml` on 2026-12-22 on commit f632b38, whose circuits, layout and benches are
+those of the commit that carries this table. The four corners are locked: tt (1.8 V, 27 C), ss_hot (ss,
+1.71 V, 85 C, resistors and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and ff_cold (ff, 1.89 V,
+-40 C, high). The reference current is 1.15 mA at every corner while EN is high, and off with it.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| S21, least 0.1-3 GHz (dB) | >= 8 | 11.85 | 9.46 | 13.18 | 13.96 | met |
-| S11, greatest 0.1-3 GHz (dB) | <= -8 | -14.01 | -12.65 | -14.57 | -14.49 | met |
-| S22, greatest 0.1-3 GHz (dB) | <= -8 | -15.94 | -15.68 | -15.28 | -15.67 | met |
-| Rollett mu, least 10 MHz-20 GHz | > 1 | 1.171 | 1.187 | 1.158 | 1.163 | met |
-| noise figure at 1 GHz, from .noise (dB) | <= 8 | 4.77 | 6.02 | 3.76 | 3.60 | met |
-| compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.64 | 0.54 | 0.78 | 0.82 | met |
-| total power (mW) | <= 70 at tt | 64.72 | | | | met |
-| least tone gain in a transient, 0.1, 1 and 3 GHz (dB) | >= 8 | 11.85 | 9.46 | 13.17 | 13.96 | met |
-| S21 in 20 mismatch samples, least (dB) | >= 8 | 11.76 | | | | met |
-| power in 20 mismatch samples, greatest (mW) | <= 70 | 67.70 | | | | met |
-| compression in 20 mismatch samples at ff_cold and 1.71 V, worst (dB) | <= 1 | | | | 0.880 | met |
-| antiphase kick, late over early amplitude | <= 0.01 | 8.3e-10 | 3.5e-10 | 1.5e-9 | 1.3e-9 | met |
-| cell 3's least output conductance to 20 GHz, at its drain tap (mS) | > 0 | 0.191 | 0.147 | 0.150 | 0.301 | met |
-| S21 at 1 GHz, sigma of 20 mismatch samples (dB) | stretch | 0.053 | | | | recorded |
-| noise figure at 1 GHz, typical (dB) | stretch <= 6 | 4.77 | | | | met |
-| S21 at 3 GHz over the conventional reference (dB) | stretch >= 0.5 | -0.016 | | | | missed |
+| S21, least 0.1-3 GHz (dB) | >= 8 | 12.16 | 9.84 | 13.32 | 14.27 | met |
+| S11, greatest 0.1-3 GHz (dB) | <= -8 | -14.05 | -12.82 | -14.51 | -14.43 | met |
+| S22, greatest 0.1-3 GHz (dB) | <= -8 | -15.92 | -15.71 | -15.26 | -15.61 | met |
+| Rollett mu, least 10 MHz-20 GHz | > 1 | 1.170 | 1.185 | 1.157 | 1.161 | met |
+| noise figure at 1 GHz, from .noise (dB) | <= 8 | 4.73 | 5.95 | 3.75 | 3.61 | met |
+| compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.56 | 0.41 | 0.72 | 0.83 | met |
+| total power (mW) | <= 70 at tt | 65.19 | | | | met |
+| least tone gain in a transient, 0.1, 1 and 3 GHz (dB) | >= 8 | 12.15 | 9.84 | 13.31 | 14.26 | met |
+| S21 in 20 mismatch samples, least (dB) | >= 8 | 12.05 | | | | met |
+| power in 20 mismatch samples, greatest (mW) | <= 70 | 67.58 | | | | met |
+| compression in 20 mismatch samples at ff_cold and 1.71 V, worst (dB) | <= 1 | | | | 0.905 | met |
+| antiphase kick, late over early amplitude | <= 0.01 | 9.7e-10 | 2.8e-10 | 1.0e-9 | 2.4e-9 | met |
+| cell 3's least output conductance to 20 GHz, at its drain tap (mS) | > 0 | 0.171 | 0.123 | 0.142 | 0.278 | met |
+| cascode's peak drain-source at full drive, cells 3 and 6 (V) | <= 1.95 | 1.689 | 1.553 | 1.814 | 1.820 | met |
+| the same at ss_cold with a 1.89 V supply (V) | <= 1.95 | | | 1.905 | | met |
+| the same in 20 mismatch samples at ff_cold, greatest (V) | <= 1.95 | | | | 1.841 | met |
+| supply current in power-down, 20 us after EN falls (uA) | <= 10 | 0.0014 | 0.0029 | 0.0012 | 0.0013 | met |
+| the same at ff, 85 C, 1.89 V (uA) | <= 10 | | | | 0.0057 | met |
+| S21 in power-down, greatest 0.1-3 GHz (dB) | <= -20 | -53.4 | -55.8 | -52.7 | -52.1 | met |
+| S11 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -14.22 | -12.80 | -14.77 | -14.72 | met |
+| S22 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -15.50 | -15.72 | -14.63 | -14.51 | met |
+| enable time, EN rising to a 100 MHz tone within 1 dB of the on state (us) | <= 2 | 1.35 | 1.31 | 1.49 | 1.38 | met |
+| greatest device voltage across EN falling and rising at -3 dBm (V) | <= 1.95 | | | | 1.916 | met |
+| S21 at 1 GHz, sigma of 20 mismatch samples (dB) | stretch | 0.038 | | | | recorded |
+| noise figure at 1 GHz, typical (dB) | stretch <= 6 | 4.73 | | | | met |
+| S21 at 3 GHz over the conventional reference (dB) | stretch >= 0.5 | -0.019 | | | | missed |
 | gate termination (ohm) | recorded | 100.4 | 88.0 | 111.2 | 112.1 | recorded |
-| core area, bounding box (um2) | reported | 146,718 | | | | recorded |
-| model S21 at 1 GHz against the transistors (dB) | <= 0.5 | 0.063 | 0.070 | 0.056 | 0.067 | met |
-| model S21 at 1 GHz (dB) | >= 8 | 12.19 | 9.53 | 13.73 | 14.58 | met |
-| model compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.62 | 0.58 | 0.73 | 0.71 | met |
+| core area, bounding box (um2) | reported | 150,972 | | | | recorded |
+| model S21 at 1 GHz against the transistors (dB) | <= 0.5 | 0.063 | 0.069 | 0.056 | 0.067 | met |
+| model S21 at 1 GHz (dB) | >= 8 | 12.51 | 9.90 | 13.88 | 14.90 | met |
+| model compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.53 | 0.42 | 0.67 | 0.74 | met |
 
-The drawn core itself is judged by run C, `signoff run signoff/towba_core.toml`: zero errors in Magic's
-full rules and the kit's KLayout deck, an LVS match, the extraction that run B simulates, each of the four
-terminations within 85-120 ohm at every corner (88.0 to 112.1 ohm), and both planted faults caught. Its
-verdict is SIGNOFF PASS. Run B's verdict is SIGNOFF PASS too: every binding row is met at every corner,
-its planted fault is caught, and only stretch rows miss. `signoff run --release` was run once on each
-configuration in `signoff/`, before the last changes to the documents and the measurement package's
-printing code: SIGNOFF PASS for both.
+The rows from the cascode's peak down to the greatest device voltage are the project's own: the kit's
+documented range for its 1.8 V devices tops at 1.95 V, and the power-down rows hold the mode of the
+datasheet's "Power-down" section. The drawn core itself is judged by run C, `signoff run
+signoff/towba_core.toml`: zero errors in Magic's full rules and the kit's KLayout deck, an LVS match, the
+extraction that run B simulates, the LEF abstract true of the layout and equal to a fresh build, each of
+the four terminations within 85-120 ohm at every corner (88.0 to 112.1 ohm), and both planted faults
+caught. Its verdict is SIGNOFF PASS. Run B's verdict is SIGNOFF PASS too: every binding row is met at
+every corner, both its planted faults are caught, and only stretch rows miss. `signoff run --release` was
+last run before the VCAS divider and the power-down mode, and not on this design: the low-gain mode still
+stands in signoff/pending.
 
 The stretch row against the conventional amplifier is expected to miss: with equal cells, tap capacitance
 and inductor Q, the loss per section (w0 Z C / 2Q) doubles at 100 ohm while the waves cross half as many
@@ -72,16 +85,19 @@ Records made outside CI, on the extracted core: `doc/crossings.md` (each block's
 corner crossings, `make crossings`), `doc/mismatch-record.md` (compression in 20 mismatch samples at
 ss_cold and ff_cold, `make mismatch-record`), `doc/rc-record.md` (resistance extraction against
 capacitance only, `make rc-record`), `doc/oip3.md` (the model's two-tone OIP3 across the band with one
-transistor run against it, `make oip3`: 20.4 dBm at 1 GHz at tt from the model, 20.9 dBm from the
-transistors) and the datasheet's curves (`make datasheet`). The datasheet is `doc/datasheet.md`.
+transistor run against it, `make oip3`) and the datasheet's curves and Touchstone files (`make
+datasheet`). The crossings and the mismatch record were made on the circuits of commit 6e21141, with the
+VCAS divider and before the power-down devices, whose switches are off in the on state; doc/rc-record.md was made before either change, on the bias that took VCAS from the reference alone. The
+datasheet is `doc/datasheet.md`.
 
 Not signed off: the cascode-gate damping resistor's contacts (5.9 ohm of its 8.1 ohm) are stated in the
-schematic's r parameter, which the kit's model drops, so capacitance-only runs simulate its 2.2 ohm body;
-the voltage across the devices at the drain peak is not checked. With wire and contact resistance
-extracted as well, S21 is 0.7 to 0.9 dB lower than in the table (8.74 dB at ss_hot) and every other row
-recorded in doc/rc-record.md still holds; the rows are judged on the capacitance-only extraction, and
-doc/design-notes.md has the cause. Everything not yet built or met is listed
-in `signoff/pending`, which CI prints.
+schematic's r parameter, which the kit's model drops, so capacitance-only runs simulate its 2.2 ohm body.
+With wire and contact resistance extracted as well, S21 was 0.7 to 0.9 dB lower than the capacitance-only
+figures on the earlier bias (8.74 dB at ss_hot) and every other row recorded in doc/rc-record.md held;
+the rows are judged on the capacitance-only extraction, and doc/design-notes.md has the cause. The
+drain-to-body junction of each common-gate device sees VDD plus the drain swing (2.81 V at ff_cold), and
+the datasheet says why the kit's MOS range does not cover it. The low-gain mode (cascode-gate gain
+control) is not built. Everything not yet built or met is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 

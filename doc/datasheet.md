@@ -51,9 +51,9 @@ with Q = 10 at 2 GHz as a series resistance. The drain choke is 220 nH with 0.5 
 | temperature | -40 to 85 C |
 | reference current into IREF | 1.15 mA, fixed at every corner; off while EN is low |
 | EN | VDD to operate, VSS for power-down; the benches drive it through 1 kohm with 1 ns edges |
-| IREF pin below VDD | at least 0.34 V at every locked corner (0.34 V at ss_cold) |
+| IREF pin below VDD | at least 0.64 V at every locked corner (0.64 V at ss_cold) |
 | source and load | 50 ohm |
-| supply current | 36 mA at typical |
+| supply current | 36 mA at typical, under 10 uA in power-down |
 
 No block is self-biased or wrapped in feedback: the mirror is driven by the reference current and the
 cells are open-loop, so no start-up or loop-stability run applies. The stability that does apply is
@@ -73,16 +73,24 @@ the reference charges together with the 1 nF input block. The drain current chan
 reference falls, at the rate of a full 36 mA ramp over 90 ns, and the middle drain tap then rises 48 mV
 above VDD (tt, schematic).
 
-| parameter | limit | extracted core, one corner |
-|---|---|---|
-| supply current in power-down, 20 us after EN falls | <= 10 uA, every locked corner and ff at 85 C | 1.4 nA at tt, 5.7 nA at ff and 85 C |
-| S21 in power-down, greatest 0.1-3 GHz | <= -20 dB | -53.4 dB at tt |
-| S11 and S22 in power-down, greatest 0.1-3 GHz | <= -8 dB | -14.2 and -15.5 dB at tt |
-| enable time, EN rising to a 100 MHz tone within 1 dB of its on-state gain | <= 2 us | 1.35 us at tt |
-| greatest device voltage across EN falling and rising at -3 dBm | <= 1.95 V at ff_cold | 1.92 V, the cascode's 1.90 V |
+| parameter | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| supply current in power-down, 20 us after EN falls (nA) | <= 10,000 | 1.4 | 2.9 | 1.2 | 1.3 (5.7 at 85 C) |
+| S21 in power-down, greatest 0.1-3 GHz (dB) | <= -20 | -53.4 | -55.8 | -52.7 | -52.1 |
+| S11 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -14.22 | -12.80 | -14.77 | -14.72 |
+| S22 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -15.50 | -15.72 | -14.63 | -14.51 |
+| enable time, EN rising to a 100 MHz tone within 1 dB of its on-state gain (us) | <= 2 | 1.35 | 1.31 | 1.49 | 1.38 |
+| greatest device voltage across EN falling and rising at -3 dBm (V) | <= 1.95 | | | | 1.916 |
 
-The figures are single runs of each bench (`signoff sim signoff/towba.toml BENCH --corner CORNER`); run B
-holds the rows at every corner they name.
+The figures come from run B (see Results), on the extracted core. The off current is read at the end of
+a 20 us transient after EN falls, at every locked corner and at ff, 85 C, 1.89 V with high resistors. The
+enable time runs from EN rising through half its swing, with the reference following it, to the end of
+the last 10 ns period whose gain lies more than 1 dB from the on state's, which an ac analysis at the
+on-state operating point of the same deck gives. The disable takes about 0.5 us, over which the cells'
+current falls. The mode-change transient starts in power-down at ff_cold with the -3 dBm, 2 GHz drive on,
+raises EN at 10 ns, lowers it at 1.5 us and ends 150 ns later; its greatest voltage, 1.916 V, lies across
+the inverter's pfet as its output dips 26 mV below ground while EN falls, and the cascode of cell 3
+reaches 1.901 V late in the enable, when VCAS lags the current.
 
 ## Results
 
@@ -93,28 +101,59 @@ corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors
 
 | parameter | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21, least 0.1-3 GHz (dB) | >= 8 | 11.85 | 9.46 | 13.18 | 13.96 |
-| S11, greatest 0.1-3 GHz (dB) | <= -8 | -14.01 | -12.65 | -14.57 | -14.49 |
-| S22, greatest 0.1-3 GHz (dB) | <= -8 | -15.94 | -15.68 | -15.28 | -15.67 |
-| Rollett mu, least 10 MHz-20 GHz | > 1 | 1.171 | 1.187 | 1.158 | 1.163 |
-| noise figure at 1 GHz, from .noise (dB) | <= 8 | 4.77 | 6.02 | 3.76 | 3.60 |
-| compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.64 | 0.54 | 0.78 | 0.82 |
-| total power (mW) | <= 70 at tt | 64.72 | | | |
-| least tone gain in a transient, 0.1, 1 and 3 GHz (dB) | >= 8 | 11.85 | 9.46 | 13.17 | 13.96 |
-| odd-mode kick, late over early amplitude | <= 0.01 | 8.3e-10 | 3.5e-10 | 1.5e-9 | 1.3e-9 |
-| cell 3's least output conductance to 20 GHz (mS) | > 0 | 0.191 | 0.147 | 0.150 | 0.301 |
+| S21, least 0.1-3 GHz (dB) | >= 8 | 12.16 | 9.84 | 13.32 | 14.27 |
+| S11, greatest 0.1-3 GHz (dB) | <= -8 | -14.05 | -12.82 | -14.51 | -14.43 |
+| S22, greatest 0.1-3 GHz (dB) | <= -8 | -15.92 | -15.71 | -15.26 | -15.61 |
+| Rollett mu, least 10 MHz-20 GHz | > 1 | 1.170 | 1.185 | 1.157 | 1.161 |
+| noise figure at 1 GHz, from .noise (dB) | <= 8 | 4.73 | 5.95 | 3.75 | 3.61 |
+| compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.56 | 0.41 | 0.72 | 0.83 |
+| total power (mW) | <= 70 at tt | 65.19 | | | |
+| least tone gain in a transient, 0.1, 1 and 3 GHz (dB) | >= 8 | 12.15 | 9.84 | 13.31 | 14.26 |
+| odd-mode kick, late over early amplitude | <= 0.01 | 9.7e-10 | 2.8e-10 | 1.0e-9 | 2.4e-9 |
+| cell 3's least output conductance to 20 GHz (mS) | > 0 | 0.171 | 0.123 | 0.142 | 0.278 |
 | gate termination (ohm) | recorded | 100.4 | 88.0 | 111.2 | 112.1 |
 
-In 20 fixed-seed mismatch samples at tt the least S21 is 11.76 dB, its sigma at 1 GHz 0.053 dB and the
-greatest power 67.7 mW. Compression in 20 samples is at most 0.88 dB at ff_cold with a 1.71 V supply
-(run B), 0.80 dB at ss_cold and 0.84 dB at ff_cold (doc/mismatch-record.md). Every row also holds at the
-six corner crossings of doc/crossings.md.
+In 20 fixed-seed mismatch samples at tt the least S21 is 12.05 dB, its sigma at 1 GHz 0.038 dB and the
+greatest power 67.6 mW. Compression in 20 samples is at most 0.91 dB at ff_cold with a 1.71 V supply
+(run B), 0.75 dB at ss_cold and 0.86 dB at ff_cold (doc/mismatch-record.md). Every row also holds at the
+six corner crossings of doc/crossings.md; that record and the mismatch record were made before the
+power-down devices were added, whose switches are off while EN is high.
 
 Stretch rows: the noise figure at 1 GHz at tt is 4.77 dB against 6 dB (met). S21 at 3 GHz against a
 conventional six-cell distributed amplifier of the same cells, bias, decoupling and inductor Q is
 -0.02 dB against the +0.5 dB stretch (missed); the reference is a schematic whose wire loads are the
 drawn core's tap wiring. With equal cells, tap capacitance and inductor Q, the loss per section doubles
 at 100 ohm while the waves cross half as many sections, so both amplifiers lose the same.
+
+## Device voltages at full drive
+
+The kit's documented range for its 1.8 V NMOS and PMOS devices (SkyWater PDK documentation, "Device
+Details") is 1.95 V for the drain-source and gate-source voltages, with the body from +0.3 V to -1.95 V
+against the source; the gate-drain voltage is held to the same 1.95 V. Every MOS device of the core stays
+within it at the specification's -3 dBm drive at 2 GHz. Peaks over the whole 22 ns compression transient
+from node voltages of the extracted core, run B, cells 3 and 6 (beside the output):
+
+| device and voltage (V) | tt | ss_hot | ss_cold | ff_cold | ss_cold at 1.89 V |
+|---|---|---|---|---|---|
+| common-gate, drain-source | 1.689 | 1.553 | 1.814 | 1.820 | 1.905 |
+| common-gate, drain-gate (cell 3) | 1.039 | 0.829 | 1.074 | 1.257 | 1.163 |
+| common-source, drain-source | 0.865 | 0.750 | 0.745 | 0.994 | 0.849 |
+| common-source, gate-source | 1.227 | 1.263 | 1.297 | 1.191 | 1.291 |
+| drain tap DL1, peak | 2.553 | 2.303 | 2.559 | 2.814 | 2.753 |
+
+In 20 mismatch samples at ff_cold the common-gate device's peak is 1.80 to 1.84 V. The common-gate
+device's source is MID, at most 1.0 V, so its body-source voltage stays within -1.0 V; the common-source
+device's source and body are both ground. The bias devices carry DC alone in the on state (the replica
+and its cascode under 1.1 V, the divider's cut pfet about 0.01 V from drain to source), and across EN
+falling and rising with the drive on at ff_cold every probed device, the inverter, the cut and the
+pull-down among them, stays within 1.92 V (Power-down).
+
+Two stresses lie outside that range and are not MOS voltages. The common-gate device's drain is the drain
+tap, whose DC level is VDD, and its body is ground, so its drain-to-body junction sees VDD plus the swing,
+2.81 V at ff_cold; the kit states no range for a junction in its MOS range, and no bias change can move a
+drain that sits on VDD. The drain terminations' resistor bodies sit on the same node. The peaks are read
+over the first 22 ns of drive, which lies about 7 mV under the settled peak (an 80 ns run of the schematic
+at ff_cold).
 
 ## Curves
 
@@ -145,15 +184,15 @@ model bench at each corner:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| S21 at 1 GHz, model (dB) | 12.19 | 9.53 | 13.73 | 14.58 |
-| S21 at 1 GHz, transistors (dB) | 12.13 | 9.46 | 13.67 | 14.51 |
-| model error, limit 0.5 dB (dB) | 0.063 | 0.070 | 0.056 | 0.067 |
-| compression at 2 GHz, -3 dBm available, model (dB) | 0.62 | 0.58 | 0.73 | 0.71 |
-| compression at 2 GHz, -3 dBm available, transistors (dB) | 0.64 | 0.54 | 0.78 | 0.82 |
+| S21 at 1 GHz, model (dB) | 12.51 | 9.90 | 13.88 | 14.90 |
+| S21 at 1 GHz, transistors (dB) | 12.44 | 9.84 | 13.82 | 14.83 |
+| model error, limit 0.5 dB (dB) | 0.063 | 0.069 | 0.056 | 0.067 |
+| compression at 2 GHz, -3 dBm available, model (dB) | 0.53 | 0.42 | 0.67 | 0.74 |
+| compression at 2 GHz, -3 dBm available, transistors (dB) | 0.56 | 0.41 | 0.72 | 0.83 |
 | OIP3 at 1 GHz, model (dBm) | 20.5 | 18.2 | 21.2 | 22.1 |
 
 The model compresses 0.05 and 0.10 dB less than the transistors at ss_cold and ff_cold, where the real
-cell's drain second harmonic exceeds what its symmetric limit gives.
+cell's drain second harmonic exceeds what its symmetric limit gives. The figures are run B's model bench.
 
 ## Linearity
 
@@ -173,15 +212,16 @@ in four banks at the ends of the cell row. The cell is 33.5 um x 41.3 um.
 
 ## Not signed off
 
-- Device voltages at the drain peak. Under the -3 dBm drive drain tap DL1 peaks at 2.79 V at
-  ff_cold (compression bench, run B), which puts more than the 1.8 V devices' rating across the
-  common-gate device; no check of device stress was run.
+- The common-gate devices' drain-to-body junctions and the drain terminations' resistor bodies see VDD
+  plus the drain swing (2.81 V at ff_cold); they lie outside the kit's MOS range, as Device voltages
+  says. No lifetime or reliability check was run.
 - The noise figure is an estimate from .noise of the extracted core, as the specification allows.
 - The cascode-gate damping resistor's contacts (5.9 of its 8.1 ohm) are stated in the schematic's r
   parameter, which the kit's model drops, so capacitance-only runs simulate its 2.2 ohm body; the
   resistance record (doc/rc-record.md) holds the stability rows with the contacts.
-- With wire and contact resistance extracted as well, S21 is 0.93 dB lower at ss_cold and ff_cold and
-  0.72 dB lower at ss_hot (8.74 dB) than in the results table, which is judged on the capacitance-only
-  extraction; the cause is each cell's own source and gate resistance. The stability and compression
-  rows recorded with resistance extracted (doc/rc-record.md) still hold.
+- With wire and contact resistance extracted as well, S21 was 0.93 dB lower at ss_cold and ff_cold and
+  0.72 dB lower at ss_hot (8.74 dB) than the capacitance-only figures, on the bias that took VCAS from the
+  reference alone (doc/rc-record.md, not rerun since); the cause is each cell's own source and gate
+  resistance. The stability and compression rows recorded with resistance extracted still held.
+- The low-gain mode is not built.
 - Everything open is listed in signoff/pending.

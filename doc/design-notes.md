@@ -279,7 +279,11 @@ schematic (hierarchical probe names), with only the bias changed:
 
 Fix: attempt 4. The divider's 11 uA flows into the replica, so the cells carry about 1 % more current.
 Its ratio, not its value, sets VCAS, so the resistors' corners cancel. A divider that took 0.55 of VDD
-in place of 0.6 left 1.96 V at ss_cold on 1.89 V.
+in place of 0.6 left 1.96 V at ss_cold on 1.89 V. On the drawn core with the divider drawn (run B, the
+power-down devices included), the peak reads 1.553 to 1.820 V over the four locked corners, 1.905 V at
+ss_cold on 1.89 V and 1.80 to 1.84 V over 20 samples at ff_cold; compression reads 0.41 to 0.83 dB and
+0.905 dB at worst over the 20 samples at ff_cold on 1.71 V, S21 at ss_hot 9.84 dB, and power at tt
+65.2 mW (67.6 mW at worst over 20 samples).
 
 ## Enable time of 4 us through VB's 1.2 kohm
 
