@@ -160,8 +160,8 @@ Unit tests are those of ``tests/``, run by ``make test``.
        through cell 3's gate tap, its drain tap loaded by 25 and by 150 ohm; the model bench prints the
        model's compression beside the transistors'.
      - Model bench (run B): model against transistor compression 0.53/0.56 dB tt, 0.42/0.41 ss_hot,
-       0.67/0.72 ss_cold, 0.74/0.83 ff_cold. doc/oip3.md: the model's OIP3 at 1 GHz at tt 20.4 dBm
-       against 20.9 dBm from a transistor two-tone run on the extracted core.
+       0.67/0.72 ss_cold, 0.74/0.83 ff_cold. doc/oip3.md: the model's OIP3 at 1 GHz at tt 21.4 dBm
+       against 21.7 dBm from a transistor two-tone run on the extracted core.
    * - L5
      - CI time grows far past 30 minutes once extracted.
      - serious

@@ -17,12 +17,12 @@ figure is referred to 290 K at every corner; gain against drive is the compressi
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| S21 at 0.1 GHz (dB) | 12.46 | 10.02 | 13.88 | 14.74 |
-| S21 at 1 GHz (dB) | 12.13 | 9.46 | 13.67 | 14.51 |
-| S21 at 3 GHz (dB) | 11.85 | 9.53 | 13.17 | 13.96 |
-| S21, least 0.1-3 GHz (dB) | 11.85 | 9.46 | 13.18 | 13.96 |
-| S11, greatest 0.1-3 GHz (dB) | -14.01 | -12.65 | -14.56 | -14.49 |
-| S22, greatest 0.1-3 GHz (dB) | -15.94 | -15.68 | -15.28 | -15.67 |
+| S21 at 0.1 GHz (dB) | 12.84 | 10.46 | 14.08 | 15.10 |
+| S21 at 1 GHz (dB) | 12.44 | 9.84 | 13.82 | 14.83 |
+| S21 at 3 GHz (dB) | 12.16 | 9.89 | 13.31 | 14.26 |
+| S21, least 0.1-3 GHz (dB) | 12.16 | 9.84 | 13.32 | 14.27 |
+| S11, greatest 0.1-3 GHz (dB) | -14.05 | -12.82 | -14.51 | -14.43 |
+| S22, greatest 0.1-3 GHz (dB) | -15.92 | -15.71 | -15.26 | -15.61 |
 
 ## Noise figure, referred to 290 K
 
@@ -30,11 +30,11 @@ figure is referred to 290 K at every corner; gain against drive is the compressi
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| NF at 0.1 GHz (dB) | 6.12 | 7.04 | 5.25 | 5.25 |
-| NF at 1 GHz (dB) | 4.77 | 6.02 | 3.76 | 3.60 |
-| NF at 3 GHz (dB) | 4.44 | 5.60 | 3.50 | 3.30 |
-| NF, greatest 0.1-3 GHz (dB) | 6.12 | 7.04 | 5.25 | 5.25 |
-| NF at 1 GHz, spot bench (dB) | 4.77 | 6.02 | 3.76 | 3.60 |
+| NF at 0.1 GHz (dB) | 6.21 | 7.05 | 5.29 | 5.47 |
+| NF at 1 GHz (dB) | 4.73 | 5.95 | 3.75 | 3.61 |
+| NF at 3 GHz (dB) | 4.38 | 5.51 | 3.48 | 3.27 |
+| NF, greatest 0.1-3 GHz (dB) | 6.21 | 7.05 | 5.29 | 5.47 |
+| NF at 1 GHz, spot bench (dB) | 4.73 | 5.95 | 3.75 | 3.61 |
 
 ## Gain against drive at 2 GHz
 
@@ -42,16 +42,16 @@ figure is referred to 290 K at every corner; gain against drive is the compressi
 
 | available input power (dBm) | tt gain (dB) | tt compression (dB) | ff_cold gain (dB) | ff_cold compression (dB) |
 |---|---|---|---|---|
-| -20 | 12.00 | 0.01 | 14.28 | 0.01 |
-| -15 | 11.98 | 0.04 | 14.25 | 0.05 |
-| -10 | 11.90 | 0.12 | 14.14 | 0.15 |
-| -6 | 11.71 | 0.30 | 13.89 | 0.40 |
-| -3 | 11.38 | 0.64 | 13.48 | 0.82 |
-| -1.5 | 11.08 | 0.93 | 13.12 | 1.17 |
-| 0 | 10.65 | 1.37 | 12.57 | 1.72 |
+| -20 | 12.32 | 0.01 | 14.59 | 0.01 |
+| -15 | 12.30 | 0.03 | 14.56 | 0.05 |
+| -10 | 12.22 | 0.10 | 14.45 | 0.15 |
+| -6 | 12.06 | 0.27 | 14.21 | 0.40 |
+| -3 | 11.77 | 0.56 | 13.77 | 0.83 |
+| -1.5 | 11.51 | 0.82 | 13.34 | 1.26 |
+| 0 | 11.09 | 1.24 | 12.76 | 1.85 |
 
-- tt: small-signal gain 12.02 dB; 1 dB compression input -1.3 dBm
-- ff_cold: small-signal gain 14.29 dB; 1 dB compression input -2.2 dBm
+- tt: small-signal gain 12.33 dB; 1 dB compression input -0.8 dBm
+- ff_cold: small-signal gain 14.60 dB; 1 dB compression input -2.4 dBm
 
 ## Touchstone files
 
@@ -61,3 +61,7 @@ towba_amp's two-port at each corner, 50 ohm, real and imaginary:
 - [towba_ss_hot.s2p](../doc/towba_ss_hot.s2p): on, 1.15 mA into IREF, ss_hot, 10 MHz to 23.7137 GHz
 - [towba_ss_cold.s2p](../doc/towba_ss_cold.s2p): on, 1.15 mA into IREF, ss_cold, 10 MHz to 23.7137 GHz
 - [towba_ff_cold.s2p](../doc/towba_ff_cold.s2p): on, 1.15 mA into IREF, ff_cold, 10 MHz to 23.7137 GHz
+- [towba_off_tt.s2p](../doc/towba_off_tt.s2p): power-down, EN low and no current into IREF, tt, 10 MHz to 23.7137 GHz
+- [towba_off_ss_hot.s2p](../doc/towba_off_ss_hot.s2p): power-down, EN low and no current into IREF, ss_hot, 10 MHz to 23.7137 GHz
+- [towba_off_ss_cold.s2p](../doc/towba_off_ss_cold.s2p): power-down, EN low and no current into IREF, ss_cold, 10 MHz to 23.7137 GHz
+- [towba_off_ff_cold.s2p](../doc/towba_off_ff_cold.s2p): power-down, EN low and no current into IREF, ff_cold, 10 MHz to 23.7137 GHz

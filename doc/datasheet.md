@@ -157,9 +157,11 @@ at ff_cold).
 
 ## Curves
 
-All from the extracted core, made by `make datasheet` (table in datasheet/curves.md). The same run writes
-towba_amp's S-parameters at each locked corner, 10 MHz to 23.7 GHz, as Touchstone files beside this one:
-towba_tt.s2p, towba_ss_hot.s2p, towba_ss_cold.s2p and towba_ff_cold.s2p.
+All from the extracted core, made by `make datasheet` (table in datasheet/curves.md) on the circuits of
+run B. The same run writes towba_amp's S-parameters at each locked corner, 10 MHz to 23.7 GHz, as
+Touchstone files beside this one, on (towba_tt.s2p, towba_ss_hot.s2p, towba_ss_cold.s2p,
+towba_ff_cold.s2p) and in power-down (towba_off_tt.s2p and so on); each file's comment lines say what it
+holds.
 
 ![S-parameters](towba_sparameters.png)
 
@@ -171,7 +173,7 @@ filtered; the specification bounds it at 1 GHz.
 
 ![Gain against drive at 2 GHz](towba_gain_drive.png)
 
-Compression reaches 1 dB at about -1.3 dBm available input at tt and -2.2 dBm at ff_cold.
+Compression reaches 1 dB at about -0.8 dBm available input at tt and -2.4 dBm at ff_cold.
 
 ## Behavioural model
 
@@ -189,7 +191,7 @@ model bench at each corner:
 | model error, limit 0.5 dB (dB) | 0.063 | 0.069 | 0.056 | 0.067 |
 | compression at 2 GHz, -3 dBm available, model (dB) | 0.53 | 0.42 | 0.67 | 0.74 |
 | compression at 2 GHz, -3 dBm available, transistors (dB) | 0.56 | 0.41 | 0.72 | 0.83 |
-| OIP3 at 1 GHz, model (dBm) | 20.5 | 18.2 | 21.2 | 22.1 |
+| OIP3 at 1 GHz, model (dBm) | 21.4 | 19.9 | 21.7 | 22.5 |
 
 The model compresses 0.05 and 0.10 dB less than the transistors at ss_cold and ff_cold, where the real
 cell's drain second harmonic exceeds what its symmetric limit gives. The figures are run B's model bench.
@@ -197,9 +199,9 @@ cell's drain second harmonic exceeds what its symmetric limit gives. The figures
 ## Linearity
 
 The two-tone OIP3 is recorded on the model across the band at each corner (`make oip3`, doc/oip3.md),
-two tones 10 MHz apart at -25 dBm available each. It lies between 18.0 dBm (ss_hot, 0.1 GHz) and
-22.1 dBm (ff_cold), nearly flat across the band. One transistor run at 1 GHz at tt on the extracted core
-reads 20.9 dBm against the model's 20.4 dBm.
+two tones 10 MHz apart at -25 dBm available each. It lies between 19.6 dBm (ss_hot, 0.1 GHz) and
+22.5 dBm (ff_cold), nearly flat across the band. One transistor run at 1 GHz at tt on the extracted core
+reads 21.7 dBm against the model's 21.4 dBm.
 
 ![OIP3 against frequency](towba_oip3.png)
 

@@ -17,23 +17,23 @@ at 1 GHz, one transient a level from the operating point, 40 ns to settle and th
 
 | centre (GHz) | tt (dBm) | ss_hot (dBm) | ss_cold (dBm) | ff_cold (dBm) |
 |---|---|---|---|---|
-| 0.1 | 20.16 | 17.95 | 20.99 | 21.69 |
-| 0.2 | 20.32 | 18.07 | 21.12 | 21.94 |
-| 0.5 | 20.39 | 18.15 | 21.19 | 22.05 |
-| 1 | 20.41 | 18.18 | 21.19 | 22.08 |
-| 1.5 | 20.43 | 18.23 | 21.20 | 22.05 |
-| 2 | 20.43 | 18.26 | 21.19 | 22.07 |
-| 2.5 | 20.45 | 18.33 | 21.17 | 22.03 |
-| 3 | 20.46 | 18.38 | 21.14 | 22.01 |
+| 0.1 | 21.16 | 19.62 | 21.49 | 22.09 |
+| 0.2 | 21.33 | 19.70 | 21.66 | 22.34 |
+| 0.5 | 21.37 | 19.80 | 21.71 | 22.45 |
+| 1 | 21.39 | 19.86 | 21.73 | 22.46 |
+| 1.5 | 21.40 | 19.90 | 21.73 | 22.44 |
+| 2 | 21.43 | 19.95 | 21.72 | 22.45 |
+| 2.5 | 21.45 | 20.00 | 21.70 | 22.42 |
+| 3 | 21.45 | 20.06 | 21.67 | 22.40 |
 
 ## Transistors against the model
 
 | tt, 1 GHz | OIP3 (dBm) | output power a tone (dBm) |
 |---|---|---|
-| transistors, -25 dBm a tone | 20.86 | -12.89 |
-| transistors, -20 dBm a tone | 20.74 | -7.91 |
-| model, -25 dBm a tone | 20.41 | |
-| transistors less model | +0.45 | |
+| transistors, -25 dBm a tone | 21.65 | -12.57 |
+| transistors, -20 dBm a tone | 21.54 | -7.59 |
+| model, -25 dBm a tone | 21.39 | |
+| transistors less model | +0.26 | |
 
-The model's OIP3 at 1 GHz lies within 1 dB of the transistors' (+0.45 dB).
-The two levels read OIP3 within 0.12 dB of each other on the transistors, and on the model within 0.13 dB at every centre (a run fails beyond 0.5 dB): tt 0.05 dB, ss_hot 0.03 dB, ss_cold 0.03 dB, ff_cold 0.13 dB.
+The model's OIP3 at 1 GHz lies within 1 dB of the transistors' (+0.26 dB).
+The two levels read OIP3 within 0.12 dB of each other on the transistors, and on the model within 0.11 dB at every centre (a run fails beyond 0.5 dB): tt 0.05 dB, ss_hot 0.07 dB, ss_cold 0.05 dB, ff_cold 0.11 dB.
