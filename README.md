@@ -178,7 +178,7 @@ labelled in the top cell for the benches' probes. `make layout-png` draws `doc/t
 |---|---|---|
 | sp | `benches/sp.spice` | s21_min_db s11_max_db s22_max_db mu_min s21_1g_db, and the operating point with op_power_mw |
 | noise | `benches/noise.spice` | nf_1g_db |
-| compression | `benches/compression.spice` | comp_db, with the least CS and CG drain-source voltages of cell 3 and the drain drift |
+| compression | `benches/compression.spice` | comp_db, the drain drift, the least CS and CG drain-source voltages of cell 3, and over the whole run cg_vds_peak (cells 3 and 6) with the CS drain-source and gate-source and the CG drain-gate peaks |
 | function | `benches/function.spice` | gain_db power_mw |
 | reference | `benches/reference.spice` | s21_3g_gain_db |
 | antiphase | `benches/antiphase.spice` | antiphase_ring_ratio |
