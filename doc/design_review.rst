@@ -169,9 +169,10 @@ Unit tests are those of ``tests/``, run by ``make test``.
        the supply spread comes from the sp bench's samples; only the binding crossing is sampled in CI,
        the cold corners by ``make mismatch-record``; faults aimed at the op-point termination bench and
        lvs.
-     - CI time printed at the end of ``.ci/run``: 546 s on 8 cores for a fresh clone, with the model
-       bench, the sampled crossing and the three faults; one extracted compression transient took 73 s on
-       one thread.
+     - CI time printed at the end of ``.ci/run``: 1410 s on 8 cores for a fresh clone of commit d63c643,
+       with the model bench, two sampled compression rows, the power-down benches (the mode-change
+       transient alone about 615 s on one thread) and the four faults; one extracted compression transient
+       took 73 s on one thread.
    * - M1
      - The enable-time budget left out the 1 nF input block: VB charges it through the gate terminations
        with its own 80 pF, so XRVB's 1.2 kohm gave a 1.3 us time constant; 4.0 us to the 1 dB point at tt
