@@ -129,12 +129,13 @@ def run_file(run, bench, corner, name):
 # data
 
 
-def sparameter_data(run, names):
+def sparameter_data(two_ports):
+    """The on state's S-parameters by corner, from the two-ports already read."""
     found = {}
-    for corner in names:
-        frequency, s = touchstone.read(run_file(run, "sp", corner, "towba.s2p"))
-        sparams.band(frequency, frequency, *SWEEP)
-        found[corner] = (frequency, s)
+    for bench, _, corner, frequency, s in two_ports.values():
+        if bench == "sp":
+            sparams.band(frequency, frequency, *SWEEP)
+            found[corner["name"]] = (frequency, s)
     return found
 
 
@@ -401,10 +402,10 @@ def build(config, locked, run, pictures, output, command):
 
     # every input read and checked before anything is drawn
     figures = values(run)
-    sp = sparameter_data(run, names)
+    two_ports = two_port_data(run, corner_list, TWO_PORTS)
+    sp = sparameter_data(two_ports)
     nf = noise_data(run, names)
     drive = drive_data(figures, levels, drive_corners)
-    two_ports = two_port_data(run, corner_list, TWO_PORTS)
 
     curves = [sparameter_curve(sp), noise_curve(nf), drive_curve(levels, drive, names)]
     text = markdown(config, corner_list, curves, pictures, output, command, two_ports)
