@@ -115,11 +115,11 @@ rc-record: venv $(RC_RUNS:%=build/records/%/.done)
 layout-png: venv layout
 	$(PYTHON) layout/towba_cell.py build/layout/towba_cell.gds
 	$(PYTHON) layout/render.py build/layout/towba_core.gds doc/towba_core_layout.png 1400 420
-	$(PYTHON) layout/render.py build/layout/towba_cell.gds doc/towba_cell_layout.png 600 740 --devices
+	$(PYTHON) layout/render.py build/layout/towba_cell.gds doc/towba_cell_layout.png 940 620 --devices
 
 # the datasheet's curves from the extracted core, outside CI; the table is datasheet/curves.md, beside it
-# towba_amp's two-port at each locked corner as doc/towba_CORNER.s2p, and the layout pictures and the OIP3
-# record come with it
+# towba_amp's two-port at each locked corner as doc/towba_CORNER.s2p, doc/towba_lg_CORNER.s2p in low gain
+# and doc/towba_off_CORNER.s2p in power-down, and the layout pictures and the OIP3 record come with it
 DATASHEET_CONFIG := datasheet/towba_datasheet.toml
 DATASHEET_BENCHES := sp off_sp noise noise_sweep drive
 

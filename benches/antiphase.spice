@@ -5,9 +5,13 @@ TOWBA antiphase kick: left and right halves driven against each other
 .param vdd=1.8
 
 VDD vdd 0 {vdd}
+
+* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+.param glo=0
+VGLO glo 0 {glo}
 IREF vdd iref dc 1.15m
 
-XCORE iref vdd gtl gl3 gl2 gl1 gr1 gr2 gr3 gtr dtl dl3 dl2 dl1 dr1 dr2 dr3 dtr vdd 0 towba_core
+XCORE iref vdd glo gtl gl3 gl2 gl1 gr1 gr2 gr3 gtr dtl dl3 dl2 dl1 dr1 dr2 dr3 dtr vdd 0 towba_core
 XLINES gtl gl3 gl2 gl1 gm gr1 gr2 gr3 gtr dtl dl3 dl2 dl1 dm dr1 dr2 dr3 dtr towba_lines
 XBIN in gm dc_block
 XBOUT dm out dc_block

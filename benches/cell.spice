@@ -5,8 +5,12 @@ TOWBA gain cell 3 in the core: output conductance at its drain tap, 100 MHz to 2
 .param vdd=1.8
 
 VDD vdd 0 {vdd}
+
+* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+.param glo=0
+VGLO glo 0 {glo}
 IREF vdd iref dc 1.15m
-XCORE iref vdd gtl gtl gr gr gr gr gr gr vdd vdd vdd d vdd vdd vdd vdd vdd 0 towba_core
+XCORE iref vdd glo gtl gtl gr gr gr gr gr gr vdd vdd vdd d vdd vdd vdd vdd vdd 0 towba_core
 
 * cell 3 drives DL1, held near its working voltage; its real admittance must stay positive
 VD d 0 dc {vdd-0.05} ac 1

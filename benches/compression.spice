@@ -4,9 +4,13 @@ TOWBA gain compression at 2 GHz, -3 dBm available from 50 ohm
 .param vdd=1.8
 
 VDD vdd 0 {vdd}
+
+* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+.param glo=0
+VGLO glo 0 {glo}
 IREF vdd iref dc 1.15m
 
-XDUT in out iref vdd vdd 0 towba_amp
+XDUT in out iref vdd glo vdd 0 towba_amp
 
 * -3 dBm available: 0.4472 V peak open-circuit behind 50 ohm
 VS src 0 dc 0 ac 1 sin(0 0.4472 2g)
@@ -16,6 +20,7 @@ RL out 0 50
 * the middle taps swing most; cell 3 drives DL1
 .save v(src) v(out) v(xdut.dm) v(xdut.dl1) v(xdut.dr1) v(xdut.gl3) v(xdut.gr3) v(xdut.xcore.xc3_mid)
 + v(xdut.xcore.xc6_mid) v(xdut.xcore.xc3_cg) v(xdut.xcore.vb) v(xdut.xcore.vcas) i(vdd)
++ v(vdd) v(xdut.xcore.xc3_sg)
 
 .control
 op
@@ -54,5 +59,10 @@ meas tran cs3_vds_peak max v(xdut.xcore.xc3_mid)
 meas tran cs6_vds_peak max v(xdut.xcore.xc6_mid)
 meas tran cs3_vgs_peak max v(xdut.gl3)
 meas tran cs6_vgs_peak max v(xdut.gr3)
+* the steering device of cell 3: drain on VDD, source on MID, gate at VST or VSS
+let st3_vds = v(vdd) - v(xdut.xcore.xc3_mid)
+let st3_vgd = v(vdd) - v(xdut.xcore.xc3_sg)
+let st_peak = (st3_vds + st3_vgd)/2 + abs(st3_vds - st3_vgd)/2
+meas tran st_peak_v max st_peak
 wrdata tran.txt vinc v(out) v(xdut.dm)
 .endc

@@ -7,9 +7,13 @@ TOWBA gain against drive at 2 GHz
 .param pavail_dbm=-3
 
 VDD vdd 0 {vdd}
+
+* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+.param glo=0
+VGLO glo 0 {glo}
 IREF vdd iref dc 1.15m
 
-XDUT in out iref vdd vdd 0 towba_amp
+XDUT in out iref vdd glo vdd 0 towba_amp
 
 * peak open-circuit voltage behind 50 ohm: P = V^2 / (8 R)
 VS src 0 dc 0 ac 1 sin(0 {sqrt(8*50*1e-3*pwr(10, pavail_dbm/10))} 2g)

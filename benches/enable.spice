@@ -5,13 +5,17 @@ TOWBA enable time: a 100 MHz tone's gain after EN rises from power-down
 
 VDD vdd 0 {vdd}
 
+* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+.param glo=0
+VGLO glo 0 {glo}
+
 * EN and the reference are on at the operating point of the ac analysis, which takes dc values, and off
 * at the start of the transient: EN rises at 20 ns through 1 kohm with a 1 ns edge, the reference over 10 ns
 VEN ensrc 0 dc {vdd} pwl(0 0 20n 0 21n {vdd})
 REN ensrc en 1k
 IREF vdd iref dc 1.15m pwl(0 0 20n 0 30n 1.15m)
 
-XDUT in out iref en vdd 0 towba_amp
+XDUT in out iref en glo vdd 0 towba_amp
 
 * 10 mV peak open-circuit behind 50 ohm
 VS src 0 dc 0 ac 1 sin(0 10m 100meg)

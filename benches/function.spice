@@ -4,9 +4,13 @@ TOWBA whole amplifier in a transient, tones at 0.1, 1 and 3 GHz together
 .param vdd=1.8
 
 VDD vdd 0 {vdd}
+
+* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+.param glo=0
+VGLO glo 0 {glo}
 IREF vdd iref dc 1.15m
 
-XDUT in out iref vdd vdd 0 towba_amp
+XDUT in out iref vdd glo vdd 0 towba_amp
 
 * three small tones in series behind 50 ohm, 10 mV peak each open-circuit
 * the 10 ns window holds 1, 10 and 30 whole periods

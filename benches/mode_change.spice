@@ -5,13 +5,17 @@ TOWBA mode changes at full drive: EN falling and rising with -3 dBm at 2 GHz on
 
 VDD vdd 0 {vdd}
 
+* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+.param glo=0
+VGLO glo 0 {glo}
+
 * from power-down, EN rises at 10 ns and falls at 1.5 us, through 1 kohm with 1 ns edges; the reference
 * follows it over 10 ns
 VEN ensrc 0 pwl(0 0 10n 0 11n {vdd} 1.5u {vdd} 1.501u 0)
 REN ensrc en 1k
 IREF vdd iref pwl(0 0 10n 0 20n 1.15m 1.5u 1.15m 1.51u 0)
 
-XDUT in out iref en vdd 0 towba_amp
+XDUT in out iref en glo vdd 0 towba_amp
 
 * -3 dBm available: 0.4472 V peak open-circuit behind 50 ohm
 VS src 0 dc 0 sin(0 0.4472 2g)

@@ -1,4 +1,4 @@
-TOWBA behavioural model: S21 at 1 GHz, compression at 2 GHz and two tones at 1 GHz
+TOWBA behavioural model: S21 at 1 GHz in both gain modes, compression at 2 GHz and two tones at 1 GHz
 
 * the card fitted from the core's block simulations, written beside this deck
 .include towba_fit.spice
@@ -11,6 +11,12 @@ NAMP in out towba_fit
 VS src 0 dc 0 ac 1 sin(0 0.4472 2g)
 RS src in 50
 RL out 0 50
+
+* low gain, small signal only
+NLG lgin lgout towba_fit_lg
+VLG lgsrc 0 dc 0 ac 1
+RLGS lgsrc lgin 50
+RLGL lgout 0 50
 
 * two tones 10 MHz apart, -25 and -20 dBm available each, so that IM3 can be seen to rise 3 dB a dB
 NLOW lowin lowout towba_fit
@@ -31,7 +37,8 @@ set wr_singlescale
 
 ac lin 1 1g 1g
 let s21_1g_db = db(2*v(out)/v(src))
-print s21_1g_db
+let s21_lg_1g_db = db(2*v(lgout)/v(lgsrc))
+print s21_1g_db s21_lg_1g_db
 
 * small-signal gain at 2 GHz, the same ratio as the transient's
 ac lin 1 2g 2g

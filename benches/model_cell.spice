@@ -4,10 +4,14 @@ TOWBA model fit: cell 3 in the core, its taps' admittances at 1 GHz and its step
 .param vdrain={vdd-0.035}
 
 VDD vdd 0 {vdd}
+
+* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+.param glo=0
+VGLO glo 0 {glo}
 IREF vdd iref dc 1.15m
 
 * cell 3 drives DL1 from GL3; every other tap is held at its DC level, which is AC ground
-XCORE iref vdd gtl gl3 gate gate gate gate gate gtr drain drain drain dl1 drain drain drain drain vdd 0 towba_core
+XCORE iref vdd glo gtl gl3 gate gate gate gate gate gtr drain drain drain dl1 drain drain drain drain vdd 0 towba_core
 
 * gate taps at VB as the terminations pass it: GTL carries no current, so it sits at VB
 EGATE gate 0 gtl 0 1

@@ -7,9 +7,13 @@ TOWBA noise figure across the band, 0.1 to 3 GHz
 .options sparse
 
 VDD vdd 0 {vdd}
+
+* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+.param glo=0
+VGLO glo 0 {glo}
 IREF vdd iref dc 1.15m
 
-XDUT in out iref vdd vdd 0 towba_amp
+XDUT in out iref vdd glo vdd 0 towba_amp
 
 * noiseless source and load resistors, as the 1 GHz noise bench
 * the source's own noise is added at 290 K in the post step, so the figure is referred to T0 at every corner

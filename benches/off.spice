@@ -8,12 +8,16 @@ TOWBA supply current in power-down, at the end of a transient after EN falls
 
 VDD vdd 0 {vdd}
 
+* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+.param glo=0
+VGLO glo 0 {glo}
+
 * EN falls at 20 ns through 1 kohm with a 1 ns edge; the reference follows it over 10 ns
 VEN ensrc 0 pwl(0 {vdd} 20n {vdd} 21n 0)
 REN ensrc en 1k
 IREF vdd iref pwl(0 1.15m 20n 1.15m 30n 0)
 
-XDUT in out iref en vdd 0 towba_amp
+XDUT in out iref en glo vdd 0 towba_amp
 RS in 0 50
 RL out 0 50
 

@@ -5,11 +5,15 @@ TOWBA S-parameters in power-down, 10 MHz to 20 GHz
 
 * EN held low through 1 kohm, and the reference off with it
 VDD vdd 0 {vdd}
+
+* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+.param glo=0
+VGLO glo 0 {glo}
 VEN ensrc 0 0
 REN ensrc en 1k
 IREF vdd iref 0
 
-XDUT in out iref en vdd 0 towba_amp
+XDUT in out iref en glo vdd 0 towba_amp
 
 * 50-ohm ports
 VP1 in 0 dc 0 ac 1 portnum 1 z0 50

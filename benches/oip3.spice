@@ -10,9 +10,13 @@ TOWBA two tones 10 MHz apart at 1 GHz, each at pavail_dbm available from 50 ohm
 .options reltol=1e-5
 
 VDD vdd 0 {vdd}
+
+* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+.param glo=0
+VGLO glo 0 {glo}
 IREF vdd iref dc 1.15m
 
-XDUT in out iref vdd vdd 0 towba_amp
+XDUT in out iref vdd glo vdd 0 towba_amp
 
 * 995 and 1005 MHz in series behind 50 ohm; peak open-circuit voltage P = V^2 / (8 R)
 VT1 src t1 dc 0 sin(0 {sqrt(8*50*1e-3*pwr(10, pavail_dbm/10))} 995meg)

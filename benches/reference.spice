@@ -7,10 +7,14 @@ TOWBA against the conventional six-cell reference, S21 at 3 GHz
 .param vdd=1.8
 
 VDD vdd 0 {vdd}
+
+* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+.param glo=0
+VGLO glo 0 {glo}
 IREFT vdd ireft dc 1.15m
 IREFC vdd irefc dc 1.15m
 
-XTOWBA int outt ireft vdd vdd 0 towba_amp
+XTOWBA int outt ireft vdd glo vdd 0 towba_amp
 XCONV inc outc irefc vdd 0 conv_amp
 
 VST srct 0 dc 0 ac 1

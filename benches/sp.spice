@@ -5,9 +5,13 @@ TOWBA S-parameters, 10 MHz to 20 GHz
 
 * supply, and the 1.15 mA reference returned to VDD so that power counts it
 VDD vdd 0 {vdd}
+
+* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+.param glo=0
+VGLO glo 0 {glo}
 IREF vdd iref dc 1.15m
 
-XDUT in out iref vdd vdd 0 towba_amp
+XDUT in out iref vdd glo vdd 0 towba_amp
 
 * 50-ohm ports
 VP1 in 0 dc 0 ac 1 portnum 1 z0 50

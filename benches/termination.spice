@@ -5,8 +5,12 @@ TOWBA line terminations in the core, DC resistance
 .param vdd=1.8
 
 VDD vdd 0 {vdd}
+
+* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+.param glo=0
+VGLO glo 0 {glo}
 IREF vdd iref dc 1.15m
-XCORE iref vdd gtl gtl gtl gtl gtr gtr gtr gtr dtl vdd vdd vdd vdd vdd vdd dtr vdd 0 towba_core
+XCORE iref vdd glo gtl gtl gtl gtl gtr gtr gtr gtr dtl vdd vdd vdd vdd vdd vdd dtr vdd 0 towba_core
 
 ITGL 0 gtl dc 10u
 ITGR 0 gtr dc 10u

@@ -28,8 +28,8 @@ XLD7 DR2 DR3 line_inductor l=1.2n
 XLD8 DR3 DTR line_inductor l=0.6n
 .ends towba_lines
 
-.subckt towba_amp IN OUT IREF EN VDD VSS
-XCORE IREF EN GTL GL3 GL2 GL1 GR1 GR2 GR3 GTR DTL DL3 DL2 DL1 DR1 DR2 DR3 DTR VDD VSS towba_core
+.subckt towba_amp IN OUT IREF EN GLO VDD VSS
+XCORE IREF EN GLO GTL GL3 GL2 GL1 GR1 GR2 GR3 GTR DTL DL3 DL2 DL1 DR1 DR2 DR3 DTR VDD VSS towba_core
 XLINES GTL GL3 GL2 GL1 GM GR1 GR2 GR3 GTR DTL DL3 DL2 DL1 DM DR1 DR2 DR3 DTR towba_lines
 
 * ports at the middle of both lines

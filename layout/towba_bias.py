@@ -9,25 +9,39 @@ from sky130 import Canvas, standalone, tap_ring
 R_FINGERS = 8
 C_FINGERS = 28
 S_FINGERS = 40
+T_FINGERS = 10
+U_FINGERS = 20
+V_FINGERS = 20
 N_W = 2.0
 DEVICES = {"R": ("X", "IREF", "VSS"), "C": ("IREF", "VCAS", "X"),    # drain, gate, source
            "I": ("OFF", "EN", "VSS"), "D": ("IREF", "OFF", "VSS"),
-           "S": ("DIVIDER", "OFF", "VDD"), "P": ("OFF", "EN", "VDD")}
-# bottom to top: kind, gate length, islands; a row may hold several islands
-ROWS = [("n", 0.15, ["R" * R_FINGERS]), ("lvt", 0.15, ["C" * C_FINGERS]), ("n", 1.0, ["I", "D"]),
-        ("p", 0.35, ["S" * S_FINGERS, "P"])]
+           "S": ("DIVIDER", "OFF", "VDD"), "P": ("OFF", "EN", "VDD"),
+           # steering gate: the NAND XGN1, XGN2 (A, B), XGP1, XGP2 (G, E); the inverter XSN, XSP (N, Q); the
+           # transmission gate XSI, XSIP (T, U); the cut XSS (V) and the pull-down XPD (Z)
+           "A": ("HOLD", "GLO", "GS"), "B": ("GS", "EN", "VSS"), "G": ("HOLD", "GLO", "VDD"),
+           "E": ("HOLD", "EN", "VDD"), "N": ("STEER", "HOLD", "VSS"), "Q": ("STEER", "HOLD", "VDD"),
+           "T": ("IREF", "STEER", "STI"), "U": ("IREF", "HOLD", "STI"), "V": ("DIVST", "HOLD", "VDD"),
+           "Z": ("VST", "HOLD", "VSS")}
+# bottom to top: kind, gate length, islands and, if not N_W, the finger's width; a row may hold several islands
+ROWS = [("n", 0.15, ["R" * R_FINGERS]), ("lvt", 0.15, ["C" * C_FINGERS, "T" * T_FINGERS]),
+        ("n", 1.0, ["I", "D", "B"]), ("n", 1.0, ["A", "N"]), ("n", 6.0, ["Z"], 1.0),
+        ("p", 0.35, ["S" * S_FINGERS, "P"]), ("p", 0.35, ["V" * V_FINGERS, "Q"]), ("p", 0.35, ["GE"]),
+        ("plvt", 0.35, ["U" * U_FINGERS])]
 # res_high_po banks, bottom to top: kit width, dummy strips each side, and the resistors in series along the
 # bank as segment length, segments and ends; the strips of a bank are joined at alternate ends
 # XRA and XRB in near-equal strips, so that their ratio rests on counts
 BANKS = [(5.73, 0, [(0.8, 1, ("IREF", "VB"))]),             # XRVB
          (0.35, 1, [(8.5, 6, ("IREF", "VCAS")),             # XRA, 51 um
-                    (8.425, 4, ("VCAS", "DIVIDER"))])]      # XRB, 33.7 um
+                    (8.425, 4, ("VCAS", "DIVIDER"))]),      # XRB, 33.7 um
+         *[(0.35, 1, [(8.5, 6, ("STI", "VST")),             # XRA2A-D, each as XRA
+                      (8.425, 4, ("VST", "DIVST"))])]       # XRB2A-D, each as XRB
+           * 4]
 # met3 spines, left to right after the inner nets; VCAS last, so that its met2 band to the right-hand cells
 # crosses no other net's track
-PINS = ["IREF", "EN", "DIVIDER", "VB", "VDD", "VCAS"]
-UP = ["VB", "VDD", "VCAS"]                        # up to the top edge
-DOWN = ["IREF", "EN", "DIVIDER", "VB", "VCAS"]    # down to the bottom edge
-PROBED = ["OFF"]                                  # inner nets whose spines the core labels
+PINS = ["IREF", "GLO", "EN", "DIVIDER", "VB", "VDD", "VST", "VCAS"]
+UP = ["VB", "VDD", "VST", "VCAS"]                                # up to the top edge
+DOWN = ["IREF", "GLO", "EN", "DIVIDER", "VB", "VST", "VCAS"]     # down to the bottom edge
+PROBED = ["OFF", "HOLD"]                                         # inner nets whose spines the core labels
 
 SD = 0.30           # source and drain strips
 BAR = (0.30, 0.70)  # gate bar, from the diff's edge
@@ -145,8 +159,8 @@ def row(c, x, y, w, l, islands, kind, sink=None):
             k = end + 1
         x0 += n * pitch + SD + ISLAND_GAP
     right = x0 - ISLAND_GAP
-    c.rect("psdm" if kind == "p" else "nsdm", x - 0.135, y - 0.135, right + 0.135, y + w + 0.135)
-    if kind == "lvt":
+    c.rect("psdm" if kind in ("p", "plvt") else "nsdm", x - 0.135, y - 0.135, right + 0.135, y + w + 0.135)
+    if kind in ("lvt", "plvt"):
         c.rect("lvtn", x - 0.18, y - 0.18, right + 0.18, y + w + 0.18)
     for side, found in bars.items():
         if found:
@@ -227,20 +241,25 @@ def draw(layout, labelled=False):
     which reach the top edge (VB, VDD, VCAS) or the bottom edge (the others, and VB and VCAS); OFF on its spine;
     VSS on met2 along the bottom edge."""
     c = Canvas(layout, "towba_bias")
-    tracks, dummies, y, width = [], [], BAR[1], 0.0
-    for k, (kind, l, islands) in enumerate(ROWS):
+    tracks, dummies, y, width, well = [], [], BAR[1], 0.0, None
+    for k, (kind, l, islands, *finger) in enumerate(ROWS):
+        w = finger[0] if finger else N_W
         # the replica's sources go straight down to the ring, under the VSS pin
-        found, right = row(c, 0.0, y, N_W, l, islands, kind, ("VSS", -CLEAR - RING / 2) if k == 0 else None)
+        found, right = row(c, 0.0, y, w, l, islands, kind, ("VSS", -CLEAR - RING / 2) if k == 0 else None)
         tracks += [(net, *band) for net, band in found.items()]
         width = max(width, right)
-        top = y + N_W + BAR[1]
-        if kind == "p":
+        top = y + w + BAR[1]
+        if kind in ("p", "plvt"):
             tap_y = top + TAP_GAP
             tap = well_tap(c, 0.0, right, tap_y)
             c.cuts("via", tap.left + 0.1, tap.bottom + 0.085, tap.right - 0.1, tap.top - 0.085)
             tracks.append(("VDD", tap.bottom, tap.top, tap.left))
-            c.rect("nwell", -WELL, y - WELL, right + WELL, tap.top + WELL)
+            # one well for neighbouring rows
+            c.rect("nwell", -WELL, y - WELL if well is None else well, right + WELL, tap.top + WELL)
+            well = tap.top + WELL
             top = tap.top + WELL - BAR[1]
+        else:
+            well = None
         y = top + BAR[1] + ROW_GAP
     y += 1.2 - BAR[1] - ROW_GAP
     for r_w, count, resistors in BANKS:

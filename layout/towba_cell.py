@@ -16,9 +16,11 @@ SOURCE_LICONS = 4
 BUS_IN = 0.45             # cascode buses reach this far in over the diff
 PAD = 0.59                # two mcons
 
-W = 33.5                  # the MIM's 32 um plus its plate and 0.5 clear each side
-H = 41.3                  # 0.5 clear north of the plate's tabs
-XC = W / 2
+HALF = 33.5               # the MIM's 32 um plus its plate and 0.5 clear each side
+W = 2 * HALF              # cascode half, steering half
+H = 42.8                  # 0.5 clear north of the plate's tabs
+XC = HALF / 2
+XS = HALF + XC            # steering half's centre
 
 # damping resistor, in two halves: two licon rows a head, about 8 ohm with its contacts
 RD_W = 17.5
@@ -29,6 +31,8 @@ RF_W = 1.41
 RF_HEAD = 2.08
 
 CAPM = (0.75, 6.5, 32.75, 38.5)
+BANDS = 38.2              # met1 crossings from here over the VCAS and VST bands
+STACKS = 41.4             # stacks up from the crossings
 
 
 def insert(c, layer, region):
@@ -171,6 +175,56 @@ def high_po_resistor(c, x, y):
     return heads
 
 
+def damping(c, xc, islands, fingers):
+    # damping resistor: two halves beside xc, under the band's north edge; their ground heads via up into the
+    # band, their damp heads into met2 islands under the bottom plate's south extension, ground fingers between
+    for x1 in (xc - 0.75 - 0.3 - RD_W / 2, xc + 0.75 + 0.3):
+        x2 = x1 + RD_W / 2
+        low, high = generic_resistor(c, x1, x2, 3.21, RD_L)
+        c.cuts("via", low.left + 0.06, low.bottom + 0.085, low.right - 0.06, low.top - 0.085)
+        count = int((RD_W / 2 - 1.2) / 3.0) + 1
+        start = (x1 + x2) / 2 - (count * 1.2 + (count - 1) * 1.8) / 2
+        for k in range(count):
+            i1 = start + k * 3.0
+            islands += box(i1, 4.8, i1 + 1.2, 6.45)
+            c.cuts("via2", i1 + 0.1, 5.75, i1 + 1.1, 6.35)
+            c.cuts("via", i1 + 0.06, high.bottom + 0.085, i1 + 1.14, high.top - 0.085)
+            if k:
+                fingers.append(i1 - 0.9)
+
+
+def mim(c, x0):
+    # capm in a met3 bottom plate that reaches south over the damp islands; returns the met4 top plate
+    x1, y1, x2, y2 = CAPM
+    x1, x2 = x1 + x0, x2 + x0
+    c.rect("capm", x1, y1, x2, y2)
+    c.rect("met3", x1 - 0.14, 5.65, x2 + 0.14, y2 + 0.14)
+    c.cuts("via3", x1 + 0.265, y1 + 0.265, x2 - 0.265, y2 - 0.265)
+    return c.rect("met4", x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2)
+
+
+def ring(c, x1, x2, y1, y2, between=()):
+    # substrate ties around a half's transistors
+    for y in (y1, y2) + tuple(between):
+        tap(c, x1, y, x2, y + 0.3, (x1 + 0.6, y, x2 - 0.6, y + 0.3))
+    for x in (x1, x2 - 0.3):
+        tap(c, x, y1, x + 0.3, y2 + 0.3, (x, y1 + 0.12, x + 0.3, y2 + 0.18))
+
+
+def jumper(c, x0, y0, gap, north):
+    # a row's sources under a column's gap join their neighbours on met1
+    half = CG_FINGERS // 2
+    near = [x0 + k * PITCH for k in range(0, half + 1, 2) if gap[0] < x0 + k * PITCH + 0.28 < gap[1] + 0.26]
+    y1, y2 = (y0 + FINGER - BUS_IN, y0 + FINGER - 0.05) if north else (y0 + 0.05, y0 + BUS_IN)
+    c.rect("met1", near[0] - PITCH * 2, y1, near[-1] + PITCH * 2 + SD, y2)
+
+
+def crossing(c, x1, x2, top):
+    # over the VCAS and VST bands on met1, then up
+    c.rect("met1", x1, BANDS, x2, STACKS)
+    c.via_stack("met1", top, x1, STACKS, x2, STACKS + 0.9)
+
+
 def draw(layout, labelled=False):
     c = Canvas(layout, "towba_cell")
     pins = {}
@@ -186,24 +240,11 @@ def draw(layout, labelled=False):
     strap = c.rect("met5", 0, 1.3, W, 10.3)
     pins["VSS"] = [("met2", band), ("met5", strap)]
 
-    # damping resistor: two halves beside the gate column, under the band's north edge;
-    # their ground heads via up into the band
+    # damping resistors of both gates, XRD beside the gate column and XRDS the same under the steering half
     islands = db.Region()
     fingers = []
-    for x1 in (column[0] - 0.3 - RD_W / 2, column[1] + 0.3):
-        x2 = x1 + RD_W / 2
-        low, high = generic_resistor(c, x1, x2, 3.21, RD_L)
-        c.cuts("via", low.left + 0.06, low.bottom + 0.085, low.right - 0.06, low.top - 0.085)
-        # damp islands: met2 pads under the bottom plate's south extension, ground fingers between
-        count = int((RD_W / 2 - 1.2) / 3.0) + 1
-        start = (x1 + x2) / 2 - (count * 1.2 + (count - 1) * 1.8) / 2
-        for k in range(count):
-            i1 = start + k * 3.0
-            islands += box(i1, 4.8, i1 + 1.2, 6.45)
-            c.cuts("via2", i1 + 0.1, 5.75, i1 + 1.1, 6.35)
-            c.cuts("via", i1 + 0.06, high.bottom + 0.085, i1 + 1.14, high.top - 0.085)
-            if k:
-                fingers.append(i1 - 0.9)
+    damping(c, XC, islands, fingers)
+    damping(c, XS, islands, fingers)
     insert(c, "met2", islands)
 
     # common source, its gate fed at both bars through a met1 ring
@@ -211,16 +252,18 @@ def draw(layout, labelled=False):
     y0c = 8.0
     nets = ["low"] + ["low" if k % 2 else "high" for k in range(1, CS_FINGERS + 2)] + ["low"]
     xr = cs_row(c, x0c, y0c, nets)
-    ring = (x0c - 0.7, xr + 0.7)
+    ring_cs = (x0c - 0.7, xr + 0.7)
     for yb in (y0c - 0.65, y0c + FINGER + 0.3):
-        gate_line(c, ring[0], ring[1], yb)
-    c.rect("met1", ring[0], y0c - 0.65, ring[0] + 0.4, y0c + FINGER + 0.65)
-    c.rect("met1", ring[1] - 0.4, y0c - 0.65, ring[1], y0c + FINGER + 0.65)
+        gate_line(c, ring_cs[0], ring_cs[1], yb)
+    c.rect("met1", ring_cs[0], y0c - 0.65, ring_cs[0] + 0.4, y0c + FINGER + 0.65)
+    c.rect("met1", ring_cs[1] - 0.4, y0c - 0.65, ring_cs[1], y0c + FINGER + 0.65)
     c.rect("met1", column[0], 0.4, column[1], y0c - 0.3)
 
-    # ground: the band, fingers between the islands, the source half of the CS
-    ground = box(x0c, 4.5, xr, y0c + 0.715) - islands.sized(300)
-    insert(c, "met2", ground)
+    # ground: the band, fingers between the islands, the source half of the CS; under the steering half the
+    # fingers only reach its ring
+    ty1 = y0c - 1.4
+    ground = box(x0c, 4.5, xr, y0c + 0.715) + box(XS - XC + x0c, 4.5, XS - XC + xr, ty1 + 0.5)
+    insert(c, "met2", ground - islands.sized(300))
 
     # cascode: two rows of 50 sharing the middle gate bar, drains facing it and sources the outer bars, so that
     # no drain metal runs beside mid metal but a row's two buses, 1.1 apart
@@ -237,6 +280,27 @@ def draw(layout, labelled=False):
     c.rect("met1", cg[0], y0a - 0.65, cg[0] + 0.4, y0b + FINGER + 0.65)
     c.rect("met1", cg[1] - 0.4, y0a - 0.65, cg[1], y0b + FINGER + 0.65)
 
+    # steering device: five rows of 50 under the second MIM, the lowest level with the cascode's lower row;
+    # pairs share a middle gate bar with their drains, sources face across the gaps between pairs
+    ys = [y0a, y0b]
+    ys += [ys[-1] + FINGER + 1.7, ys[-1] + FINGER + 1.7 + FINGER + 0.95]
+    ys += [ys[-1] + FINGER + 1.7]
+    x0s = x0a + HALF
+    vcolumn = (XS - 0.75, XS + 0.75)
+    vgap = (vcolumn[0] - 0.5, vcolumn[1] + 0.5)   # the VDD column passes the sources of every row above the first
+    for k, y in enumerate(ys):
+        drain_north = k % 2 == 0
+        xsr = cascode_row(c, x0s, y, drain_north=drain_north, south_bar=k != 1 and k != 3, bare=vgap if k else (0, 0))
+        if k:
+            jumper(c, x0s, y, vgap, north=not drain_north)
+    sg = (x0s - 0.7, xsr + 0.7)
+    bars = [ys[0] - 0.65, ys[0] + FINGER + 0.3, ys[1] + FINGER + 0.3, ys[2] - 0.65, ys[2] + FINGER + 0.3,
+            ys[3] + FINGER + 0.3, ys[4] - 0.65, ys[4] + FINGER + 0.3]
+    for yb in bars:
+        gate_line(c, sg[0], sg[1], yb)
+    c.rect("met1", sg[0], bars[0], sg[0] + 0.4, bars[-1] + 0.35)
+    c.rect("met1", sg[1] - 0.4, bars[0], sg[1], bars[-1] + 0.35)
+
     # mid: the CS drains to the lower row's sources, and up both sides to the upper row's sources
     west = (cg[0], cg[0] + 0.7)
     east = (cg[1] - 0.7, cg[1])
@@ -247,25 +311,36 @@ def draw(layout, labelled=False):
     mid += box(east[0], y0a - 0.8, east[1], top)
     mid += box(west[0], y0b + FINGER - BUS_IN, gap[0], top)
     mid += box(gap[1], y0b + FINGER - BUS_IN, east[1], top)
+    # on to the steering device at both source levels of the cascode, up its sides, and between its pairs
+    mid += box(east[0], y0a - 0.8, sg[1], y0a + BUS_IN)
+    mid += box(east[0], y0b + FINGER - BUS_IN, sg[0] + 0.7, top)
+    for x1, x2 in ((sg[0], sg[0] + 0.7), (sg[1] - 0.7, sg[1])):
+        mid += box(x1, y0a - 0.8, x2, ys[4] + BUS_IN)
+    for lower, upper in ((ys[1], ys[2]), (ys[3], ys[4])):
+        mid += box(sg[0], lower + FINGER - BUS_IN, vgap[0], upper + BUS_IN)
+        mid += box(vgap[1], lower + FINGER - BUS_IN, sg[1], upper + BUS_IN)
     insert(c, "met2", mid)
     pins["MID"] = [("met2", dbu_box(x0c, y0c + 1.295, xr, y0a - 0.8))]
-    # the upper row's sources under the gap join their neighbours on met1
-    near = [x0a + k * PITCH for k in range(0, half + 1, 2) if gap[0] < x0a + k * PITCH + 0.28 < gap[1] + 0.26]
-    c.rect("met1", near[0] - PITCH * 2, y0b + FINGER - BUS_IN, near[-1] + PITCH * 2 + SD, y0b + FINGER - 0.05)
+    jumper(c, x0a, y0b, gap, north=True)
 
     # drain: both rows' buses beside the middle bar, joined by the column that takes them north
     drain = box(x0a + 0.47, y0a + FINGER - BUS_IN, xa - 0.47, y0a + FINGER)
     drain += box(x0a + 0.47, y0b, xa - 0.47, y0b + BUS_IN)
-    drain += box(column[0], y0a + FINGER - BUS_IN, column[1], 38.2)
+    drain += box(column[0], y0a + FINGER - BUS_IN, column[1], BANDS)
     insert(c, "met2", drain)
 
-    # substrate ties around the transistors, tied to the ground fingers
-    t1, t2 = 1.0, W - 1.0
-    ty1, ty2 = y0c - 1.4, y0b + FINGER + 1.0
-    for y in (ty1, ty2, y0a - 1.3):
-        tap(c, t1, y, t2, y + 0.3, (t1 + 0.6, y, t2 - 0.6, y + 0.3))
-    for x in (t1, t2 - 0.3):
-        tap(c, x, ty1, x + 0.3, ty2 + 0.3, (x, ty1 + 0.12, x + 0.3, ty2 + 0.18))
+    # VDD: the steering drains the same way, the last row's at its north end
+    vdd = box(vcolumn[0], y0a + FINGER - BUS_IN, vcolumn[1], BANDS)
+    for lower, upper in ((ys[0], ys[1]), (ys[2], ys[3])):
+        vdd += box(x0s + 0.47, lower + FINGER - BUS_IN, xsr - 0.47, lower + FINGER)
+        vdd += box(x0s + 0.47, upper, xsr - 0.47, upper + BUS_IN)
+    vdd += box(x0s + 0.47, ys[4] + FINGER - BUS_IN, xsr - 0.47, ys[4] + FINGER)
+    insert(c, "met2", vdd)
+
+    # substrate ties around each half's transistors, tied to the ground fingers
+    ty2 = y0b + FINGER + 1.0
+    ring(c, 1.0, HALF - 1.0, ty1, ty2, between=[y0a - 1.3])
+    ring(c, HALF + 1.0, W - 1.0, ty1, ys[4] + FINGER + 1.0)
     for xm in fingers:
         x1 = xm - 0.4
         c.cuts("mcon", x1, ty1, x1 + 0.8, ty1 + 0.3)
@@ -275,8 +350,8 @@ def draw(layout, labelled=False):
     # cascode gate: a trunk up each side to a tab of the top plate, the feed resistor beside the west one
     trunk = (cg[0] - 2.5, cg[0] + 0.4)          # under 3 um: no wide-metal spacing
     trunk_east = (cg[1] - 0.4, cg[1] + 2.5)
-    c.via_stack("met1", "met2", trunk[0], y0b + FINGER + 0.3, trunk[1], 38.2)
-    c.via_stack("met1", "met2", trunk_east[0], y0b + 2.4, trunk_east[1], 38.2)
+    c.via_stack("met1", "met2", trunk[0], y0b + FINGER + 0.3, trunk[1], BANDS)
+    c.via_stack("met1", "met2", trunk_east[0], y0b + 2.4, trunk_east[1], BANDS)
     c.rect("met1", trunk[0], y0b + FINGER + 0.3, trunk_east[1], y0b + FINGER + 0.65)
     rf = high_po_resistor(c, 6.0, 35.0)
     c.rect("met1", trunk[0], rf[0][1], rf[0][2], rf[0][3])
@@ -284,30 +359,47 @@ def draw(layout, labelled=False):
     c.cuts("via", x1 + 0.06, y1 + 0.085, x2 - 0.06, y2 - 0.085)
     c.rect("met2", x1, y1, x2, 38.5)
 
-    # vcas band under the plate's north edge; cascode gate and drain cross it on met1
-    vcas = c.rect("met2", 0, 38.5, W, 39.55)
-    pins["VCAS"] = [("met2", vcas)]
-    c.via_stack("met1", "met2", column[0], 37.8, column[1], 38.2)
-    for x1, x2 in (trunk, column, trunk_east):
-        c.rect("met1", x1, 38.2, x2, 39.9)
-    for x1, x2 in (trunk, trunk_east):
-        c.via_stack("met1", "met4", x1, 39.9, x2, 40.8)
-        c.rect("met4", x1, CAPM[3] - 0.2, x2, 40.8)
-    c.via_stack("met1", "met4", XC - 1.5, 39.9, XC + 1.5, 40.8)
-    pins["D"] = [("met4", c.rect("met4", XC - 1.5, 39.9, XC + 1.5, H))]
+    # steering gate: the same, its feed from the VST band crossing the VCAS band on met1
+    top_s = ys[4] + FINGER + 0.3
+    trunk_s = (sg[0] - 2.5, sg[0] + 0.4)
+    trunk_s_east = (sg[1] - 0.4, sg[1] + 2.5)
+    for x1, x2 in (trunk_s, trunk_s_east):
+        c.via_stack("met1", "met2", x1, top_s, x2, BANDS)
+    c.rect("met1", trunk_s[0], top_s, trunk_s_east[1], top_s + 0.35)
+    rfs = high_po_resistor(c, HALF + 6.0, 35.0)
+    c.rect("met1", trunk_s[0], rfs[0][1], rfs[0][2], rfs[0][3])
+    x1, y1, x2, y2 = rfs[1]
+    c.rect("met1", x1, y1, x2, 41.0)
+    c.cuts("via", x1 + 0.06, 40.035, x2 - 0.06, 40.915)
 
-    # mim: capm in a met3 bottom plate that reaches south over the damp islands
-    x1, y1, x2, y2 = CAPM
-    c.rect("capm", x1, y1, x2, y2)
-    c.rect("met3", x1 - 0.14, 5.65, x2 + 0.14, y2 + 0.14)
-    pins["CG"] = [("met4", c.rect("met4", x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2))]
-    c.cuts("via3", x1 + 0.265, y1 + 0.265, x2 - 0.265, y2 - 0.265)
+    # vcas and vst bands under the plates' north edge; gates, drain and VDD cross them on met1
+    vcas = c.rect("met2", 0, 38.5, W, 39.55)
+    vst = c.rect("met2", 0, 39.95, W, 41.0)
+    pins["VCAS"] = [("met2", vcas)]
+    pins["VST"] = [("met2", vst)]
+    for one in (column, vcolumn):
+        c.via_stack("met1", "met2", one[0], BANDS - 0.4, one[1], BANDS)
+    for x1, x2 in (trunk, trunk_east, trunk_s, trunk_s_east):
+        crossing(c, x1, x2, "met4")
+        c.rect("met4", x1, CAPM[3] - 0.2, x2, STACKS + 0.9)
+    c.rect("met1", column[0], BANDS, column[1], STACKS)
+    c.via_stack("met1", "met4", XC - 1.5, STACKS, XC + 1.5, STACKS + 0.9)
+    pins["D"] = [("met4", c.rect("met4", XC - 1.5, STACKS, XC + 1.5, H))]
+    c.rect("met1", vcolumn[0], BANDS, vcolumn[1], STACKS)
+    c.via_stack("met1", "met3", XS - 1.5, STACKS, XS + 1.5, STACKS + 0.9)
+    pins["VDD"] = [("met3", c.rect("met3", XS - 1.5, STACKS, XS + 1.5, H))]
+
+    # the two MIMs
+    pins["CG"] = [("met4", mim(c, 0.0))]
+    pins["SG"] = [("met4", mim(c, HALF))]
 
     if labelled:
         c.label("met4", "G", XC, 0.6)
-        c.label("met4", "D", XC, 40.4)
+        c.label("met4", "D", XC, H - 0.5)
         c.label("met2", "VSS", 1.0, 3.0)
         c.label("met2", "VCAS", 1.0, 39.0)
+        c.label("met2", "VST", 1.0, 40.5)
+        c.label("met3", "VDD", XS, H - 0.5)
         c.label("met2", "MID", XC, y0c + 3.0)
     return c.cell, pins
 

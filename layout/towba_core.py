@@ -11,7 +11,8 @@ from sky130 import Canvas, write
 # left half from the line end inwards, right half from the middle outwards
 LEFT = [("xc3", "GL3", "DL1"), ("xc2", "GL2", "DL2"), ("xc1", "GL1", "DL3")]
 RIGHT = [("xc4", "GR1", "DR3"), ("xc5", "GR2", "DR2"), ("xc6", "GR3", "DR1")]
-PROBED = {"xc1": ["MID"], "xc3": ["MID", "CG"], "xc6": ["MID", "CG"]}
+PROBED = {"xc1": ["MID", "SG"], "xc2": ["SG"], "xc3": ["MID", "CG", "SG"], "xc4": ["SG"], "xc5": ["SG"],
+          "xc6": ["MID", "CG", "SG"]}
 
 CAP = 100.0             # VB and VDD decoupling, 20 pF a plate
 VCAS_CAP = 70.0
@@ -19,7 +20,8 @@ DIVIDER_CAP = 16.0      # the bias's divider node, below the VB strap
 SLOT = CAP + 2.0        # decap cell with its bottom-plate margin
 SLOT_GAP = 2.0
 STRAP = 5.0             # VB and VDD straps, met3
-BIAS_GAP = 6.0          # cells to bias, room for the VCAS bridge
+BIAS_GAP = 6.0          # cells to bias, room for the VCAS and VST bridges
+CENTRE = 76.0           # the row's and the bias's middle: the VCAS plate above and the divider's below must fit
 TERM_GAP = 4.0          # terminations to cells and straps
 BANK_GAP = 6.0          # banks to terminations, room for the rings' ground stacks
 STACK = 3.0             # via stacks up to the met5 ground
@@ -59,9 +61,10 @@ def draw(layout):
     bank = 2 * SLOT + SLOT_GAP
     height = bank
 
-    # the row on the banks' middle, the VCAS plate above it in the middle
-    vcas_band = box_of(cell_pins, "VCAS", "met2")
-    row_y = (bank - ch) / 2 - 2 * STRAP
+    # the row and the bias on one middle, the straps clear of the taller, the VCAS plate above in the middle
+    bands = {net: box_of(cell_pins, net, "met2") for net in ("VCAS", "VST")}
+    span = max(ch, bh)
+    row_y = CENTRE - ch / 2
     row_top = row_y + ch
     term_x = bank + BANK_GAP
     cells_x = term_x + tw + TERM_GAP
@@ -69,8 +72,8 @@ def draw(layout):
     right_x = bias_x + bw + BIAS_GAP
     width = right_x + 3 * cw + TERM_GAP + tw + BANK_GAP + bank
     mid = width / 2
-    vb_y = row_y - TERM_GAP - STRAP
-    vdd_y = row_top + TERM_GAP
+    vb_y = CENTRE - span / 2 - 2 * TERM_GAP - STRAP      # room for the bias's ground stack
+    vdd_y = CENTRE + span / 2 + TERM_GAP
 
     # cells
     slots = {}
@@ -84,36 +87,41 @@ def draw(layout):
         d = moved(box_of(cell_pins, "D", "met4"), x, row_y)
         pin(c, "met4", g, gate)
         pin(c, "met4", d, drain)
+        # VDD up to the strap
+        v = moved(box_of(cell_pins, "VDD", "met3"), x, row_y)
+        c.rect("met3", v.left, v.bottom, v.right, vdd_y + 1.0)
         for net in PROBED.get(name, []):
             layer, one = cell_pins[net][0]
             pin(c, layer, moved(one, x, row_y), f"{name}_{net.lower()}")
 
     # bias in the middle
-    bias_y = row_y + (ch - bh) / 2
+    bias_y = CENTRE - bh / 2
     c.place(bias, bias_x, bias_y)
     spine = {net: moved(box_of(bias_pins, net, "met3"), bias_x, bias_y)
-             for net in ("IREF", "EN", "DIVIDER", "VB", "VCAS", "VDD", "OFF")}
+             for net in ("IREF", "GLO", "EN", "DIVIDER", "VB", "VCAS", "VST", "VDD", "OFF", "HOLD")}
     pin(c, "met3", spine["OFF"], "xbias_off")
+    pin(c, "met3", spine["HOLD"], "xbias_hold")
 
-    # VCAS: the bands of both halves meet the bias spine; the left one bridges over the bias on met4
-    band = moved(vcas_band, 0, row_y)
+    # VCAS and VST: the bands of both halves meet their bias spines, bridging over the bias on met4
     left_end = cells_x + 3 * cw
-    # the stack keeps 1.2 um from the cell's MIM bottom plate
-    c.rect("met2", left_end - 0.5, band.bottom, left_end + 4.0, band.top)
-    c.via_stack("met2", "met4", left_end + 2.0, band.bottom, left_end + 4.0, band.top)
-    c.rect("met4", left_end + 2.0, band.bottom, spine["VCAS"].right, band.top)
-    c.via_stack("met3", "met4", spine["VCAS"].left, band.bottom, spine["VCAS"].right, band.top)
-    c.rect("met2", spine["VCAS"].left, band.bottom, right_x + 0.5, band.top)
-    c.via_stack("met2", "met3", spine["VCAS"].left, band.bottom, spine["VCAS"].right, band.top)
-    c.label("met4", "VCAS", left_end + 3.0, band.center().y)
+    for net, one in bands.items():
+        band = moved(one, 0, row_y)
+        # the stacks keep 1.2 um from the cells' MIM bottom plates
+        c.rect("met2", left_end - 0.5, band.bottom, left_end + 4.0, band.top)
+        c.via_stack("met2", "met4", left_end + 2.0, band.bottom, left_end + 4.0, band.top)
+        c.rect("met2", right_x - 4.0, band.bottom, right_x + 0.5, band.top)
+        c.via_stack("met2", "met4", right_x - 4.0, band.bottom, right_x - 2.0, band.top)
+        c.rect("met4", left_end + 2.0, band.bottom, right_x - 2.0, band.top)
+        c.via_stack("met3", "met4", spine[net].left, band.bottom, spine[net].right, band.top)
+        c.label("met4", net, left_end + 3.0, band.center().y)
 
     # VB: the spine down to the strap, which reaches both gate terminations and the VB plates
     c.rect("met3", spine["VB"].left, vb_y, spine["VB"].right, spine["VB"].bottom + 0.5)
     c.rect("met3", bank - 1.0, vb_y, width - bank + 1.0, vb_y + STRAP)
     c.label("met3", "VB", spine["VB"].center().x, vb_y + STRAP / 2)
 
-    # IREF and EN out to the south edge on met4, over the VB strap
-    for net in ("IREF", "EN"):
+    # IREF, GLO and EN out to the south edge on met4, over the VB strap
+    for net in ("IREF", "GLO", "EN"):
         line = spine[net]
         c.via_stack("met3", "met4", line.left, line.bottom, line.right, line.bottom + 1.0)
         c.rect("met4", line.left, 0, line.right, line.bottom + 1.0)
@@ -178,9 +186,10 @@ def draw(layout):
     span = VCAS_CAP + 2.0
     plate_y = vdd_y + STRAP + 2.0
     c.place(small, spine["VCAS"].center().x - span / 2, plate_y)
-    # from the left band's via stack, which sits near the spine's top
+    # from the spine's top, above the bands' bridges
     up = spine["VCAS"]
-    c.rect("met4", up.left, band.bottom, up.right, plate_y + 0.8)
+    c.via_stack("met3", "met4", up.left, up.top - 1.0, up.right, up.top)
+    c.rect("met4", up.left, up.top - 1.0, up.right, plate_y + 0.8)
     c.via_stack("met3", "met4", up.left, plate_y + 0.2, up.right, plate_y + 0.8)
 
     # one ground plane on met5 over everything

@@ -9,9 +9,10 @@
     I(x) <+ ddt((l)*V(x)) + `M_TWO_PI*fq*(l)/q*V(x) - V(a, b)
 
 // cascode cell between a gate tap and a drain tap, about its operating point
+// in low gain the steering device takes 1 - share of the cell's current before the drain tap
 `define CELL(g, d) \
     I(g) <+ ddt(cin*V(g)); \
-    I(d) <+ ddt(cout*V(d)) + drain_current(V(g), V(d), gm, imax, i0, gout, vhead, vknee)
+    I(d) <+ ddt(cout*V(d)) + share*drain_current(V(g), V(d), gm, imax, i0, gout, vhead, vknee)
 
 module towba(in, out);
     inout in, out;
@@ -30,6 +31,9 @@ module towba(in, out);
     parameter real vknee = 0.15 from (0:inf);
     parameter real cin = 140f from [0:inf);
     parameter real cout = 120f from [0:inf);
+
+    // gain mode: the drain line's share of the cell's current, 1 in high gain
+    parameter real share = 1 from (0:1];
 
     // terminations
     parameter real rgl = 100 from (0:inf);

@@ -6,15 +6,15 @@
 .subckt conv_core IREF GT G1 G2 G3 G4 G5 G6 D1 D2 D3 D4 D5 D6 DT VDD VSS
 
 * cells, straight through
-XC1 G1 D1 VCAS VSS towba_cell
-XC2 G2 D2 VCAS VSS towba_cell
-XC3 G3 D3 VCAS VSS towba_cell
-XC4 G4 D4 VCAS VSS towba_cell
-XC5 G5 D5 VCAS VSS towba_cell
-XC6 G6 D6 VCAS VSS towba_cell
+XC1 G1 D1 VCAS VST VDD VSS towba_cell
+XC2 G2 D2 VCAS VST VDD VSS towba_cell
+XC3 G3 D3 VCAS VST VDD VSS towba_cell
+XC4 G4 D4 VCAS VST VDD VSS towba_cell
+XC5 G5 D5 VCAS VST VDD VSS towba_cell
+XC6 G6 D6 VCAS VST VDD VSS towba_cell
 
 * always on
-XBIAS IREF VDD VB VCAS VDD VSS towba_bias
+XBIAS IREF VDD VSS VB VCAS VST VDD VSS towba_bias
 
 * gate termination, 50 ohm to VB: eight 400-ohm strips
 XRG1 GT VB VSS sky130_fd_pr__res_high_po_2p85 l=2.27

@@ -1,6 +1,6 @@
 * towba_bias: cascode mirror, VB from the reference current and VCAS between VB and the supply
 
-.subckt towba_bias IREF EN VB VCAS VDD VSS
+.subckt towba_bias IREF EN GLO VB VCAS VST VDD VSS
 
 * fixed reference: IREF is 1.15 mA at every corner, eight CS fingers' worth
 * a PTAT one (I x T / 300.15 K) gave ss_hot only 0.4 dB more S21, since the devices are velocity-saturated,
@@ -47,5 +47,50 @@ XMIP OFF EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1
 * the drain current's fall, and a VCAS pull-down of its own collapsed MID under a swinging drain
 XMPR IREF OFF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 + ad=0.6 as=0.6 pd=4.6 ps=4.6
+
+* low-gain steering gate VST: VCAS when GLO and EN are high, else VSS
+* hold: a NAND of GLO and EN, high while the steering devices are to stay off
+XGN1 HOLD GLO GS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
++ ad=0.6 as=0.6 pd=4.6 ps=4.6
+XGN2 GS EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
++ ad=0.6 as=0.6 pd=4.6 ps=4.6
+XGP1 HOLD GLO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1
++ ad=0.6 as=0.6 pd=4.6 ps=4.6
+XGP2 HOLD EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1
++ ad=0.6 as=0.6 pd=4.6 ps=4.6
+
+* steering gate VST: a second divider, drawn as XRA and XRB, between the same IREF node and the supply
+* with both ends switched, so VST sits at VCAS to a few mV at every corner and follows VDD as VCAS does.
+* A switch from VCAS itself would share the cells' 12 pF of cascode decoupling with the six steering gates'
+* 14 pF: VCAS would fall by half and recover in about a microsecond through the divider.
+* The gates charge through the divider's 4.4 kohm, tau about 60 ns; the drain-line current then changes over
+* 255 ns (10-90 %) as GLO rises and 103 ns as it falls (glo_change, schematic, ff_cold).
+XSN STEER HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
++ ad=0.6 as=0.6 pd=4.6 ps=4.6
+XSP STEER HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1
++ ad=0.6 as=0.6 pd=4.6 ps=4.6
+* lower end: a transmission gate, both halves low-vt, since IREF sits 1 V up: a plain nfet's body effect
+* left it off at ss_cold, with VST 0.26 V above VCAS; the divider's 44 uA must cross it in a few mV
+XSI IREF STEER STI VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=10
++ ad=3 as=3.6 pd=23 ps=27.6
+XSIP IREF HOLD STI VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=20
++ ad=6 as=6.6 pd=46 ps=50.6
+* four strips each of XRA and XRB in parallel: the same ratio, and a quarter of the time constant, so that
+* the gain settles within a microsecond; a single pair took 2 us
+XRA2A STI VST VSS sky130_fd_pr__res_high_po_0p35 l=51
+XRA2B STI VST VSS sky130_fd_pr__res_high_po_0p35 l=51
+XRA2C STI VST VSS sky130_fd_pr__res_high_po_0p35 l=51
+XRA2D STI VST VSS sky130_fd_pr__res_high_po_0p35 l=51
+XRB2A VST DIVST VSS sky130_fd_pr__res_high_po_0p35 l=33.7
+XRB2B VST DIVST VSS sky130_fd_pr__res_high_po_0p35 l=33.7
+XRB2C VST DIVST VSS sky130_fd_pr__res_high_po_0p35 l=33.7
+XRB2D VST DIVST VSS sky130_fd_pr__res_high_po_0p35 l=33.7
+* upper end: half the cut's width, about 200 ohm, 3 % of the four XRB2 strips
+XSS DIVST HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=20
++ ad=6 as=6.6 pd=46 ps=50.6
+
+* pull-down, weak: the steering current dies in VST's first 0.3 V of fall, which at l = 2 took 43 ns
+XPD VST HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1
++ ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 .ends towba_bias

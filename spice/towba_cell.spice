@@ -1,6 +1,6 @@
 * towba_cell: cascode gain cell of the distributed amplifier
 
-.subckt towba_cell G D VCAS VSS
+.subckt towba_cell G D VCAS VST VDD VSS
 
 * common source: 40 fingers of 2 um at 5.75 mA
 * 25 mS at ss_hot covers the low terminations there; wider devices cut off sooner under the 0.22 V gate
@@ -22,5 +22,18 @@ XCD CG DAMP sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * 5.9 ohm of contacts and heads (resistance extraction), so 8.1 ohm in silicon; a 5 x 0.8 um resistor with one
 * contact row an end is about 38 ohm. The kit's model drops r, so capacitance-only runs see the body alone.
 XRD DAMP VSS sky130_fd_pr__res_generic_po w=17.5 l=0.8 r=5.9
+
+* low-gain steering: the cascode's own low-vt 2 um finger at 2.5 times its width, drain on VDD
+* with its gate at VCAS both share MID at one current density: 20 log 3.5 = 10.9 dB, and the cascode's
+* output resistance, no longer multiplied up by a high-impedance MID, loads the drain line for the rest:
+* 11.4-13.0 dB over the locked corners (three times read 12.3-13.9); gate at VSS, off, its junction on MID
+* drawn as five rows of 50, each ending on source strips
+XST VDD SG MID VSS sky130_fd_pr__nfet_01v8_lvt w=500 l=0.15 nf=250
++ ad=75 as=78 pd=575 ps=598
+
+* steering gate: fed from VST through 1.2 kohm, held by its own decoupling through a damping resistor
+XRFS VST SG VSS sky130_fd_pr__res_high_po_1p41 l=4.11
+XCDS SG DAMPS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XRDS DAMPS VSS sky130_fd_pr__res_generic_po w=17.5 l=0.8 r=5.9
 
 .ends towba_cell

@@ -3,20 +3,20 @@
 .include towba_cell.spice
 .include towba_bias.spice
 
-.subckt towba_core IREF EN GTL GL3 GL2 GL1 GR1 GR2 GR3 GTR DTL DL3 DL2 DL1 DR1 DR2 DR3 DTR VDD VSS
+.subckt towba_core IREF EN GLO GTL GL3 GL2 GL1 GR1 GR2 GR3 GTR DTL DL3 DL2 DL1 DR1 DR2 DR3 DTR VDD VSS
 
 * cells, cross-connected
 * gate tap k drives drain tap 4-k of its own half, so every path sees three line delays
-XC1 GL1 DL3 VCAS VSS towba_cell
-XC2 GL2 DL2 VCAS VSS towba_cell
-XC3 GL3 DL1 VCAS VSS towba_cell
-XC4 GR1 DR3 VCAS VSS towba_cell
-XC5 GR2 DR2 VCAS VSS towba_cell
-XC6 GR3 DR1 VCAS VSS towba_cell
+XC1 GL1 DL3 VCAS VST VDD VSS towba_cell
+XC2 GL2 DL2 VCAS VST VDD VSS towba_cell
+XC3 GL3 DL1 VCAS VST VDD VSS towba_cell
+XC4 GR1 DR3 VCAS VST VDD VSS towba_cell
+XC5 GR2 DR2 VCAS VST VDD VSS towba_cell
+XC6 GR3 DR1 VCAS VST VDD VSS towba_cell
 
 * bias
 * the replica's source is drawn on the cells' own ground, so shared ground drop does not move their current
-XBIAS IREF EN VB VCAS VDD VSS towba_bias
+XBIAS IREF EN GLO VB VCAS VST VDD VSS towba_bias
 
 * gate terminations, 100 ohm to VB
 * four 400-ohm strips in parallel: the contact head makes a single 100-ohm strip too short to draw

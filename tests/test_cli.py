@@ -57,6 +57,7 @@ def test_sp(capsys, amplifier):
     assert list(figures) == [
         "s21_min_db",
         "s21_max_db",
+        "s21_ripple_db",
         "s11_max_db",
         "s22_max_db",
         "mu_min",
@@ -68,6 +69,7 @@ def test_sp(capsys, amplifier):
     assert figures["s21_3g_db"] == pytest.approx(7.9588 - 0.3743, abs=1e-3)
     assert figures["s21_min_db"] == figures["s21_3g_db"]
     assert figures["s21_max_db"] == pytest.approx(7.9588 - 0.0004, abs=1e-3)
+    assert figures["s21_ripple_db"] == pytest.approx(0.3743 - 0.0004, abs=1e-3)
     assert figures["s11_max_db"] == pytest.approx(-15.2288, abs=1e-3)
     assert figures["s22_max_db"] == pytest.approx(-9.9794, abs=1e-3)
     assert figures["mu_min"] > 1
@@ -83,7 +85,7 @@ def test_sp_band_and_frequency(capsys, amplifier):
 def test_sp_plot(capsys, amplifier, tmp_path):
     png = tmp_path / "amplifier.png"
     status, figures, _ = run(capsys, "sp", amplifier, "--plot", png)
-    assert status == 0 and len(figures) == 8
+    assert status == 0 and len(figures) == 9
     width, height = struct.unpack(">II", png.read_bytes()[16:24])
     assert (width, height) == (800, 500)
 

@@ -63,6 +63,11 @@ def project(tmp_path):
         s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1] = 0.1, 0.01, 4, 0.1
         (run / "sp" / corner).mkdir(parents=True)
         touchstone.write(run / "sp" / corner / "towba.s2p", frequency, s)
+        # low gain: S21 1, 0 dB, and S22 0.2, -13.98 dB
+        low = s.copy()
+        low[:, 1, 0], low[:, 1, 1] = 1, 0.2
+        (run / "sp" / f"{corner}_glo_1.8").mkdir(parents=True)
+        touchstone.write(run / "sp" / f"{corner}_glo_1.8" / "towba.s2p", frequency, low)
         # power-down: S21 0.04, -28 dB
         (run / "off_sp" / corner).mkdir(parents=True)
         touchstone.write(run / "off_sp" / corner / "towba.s2p", frequency, s / 100)
@@ -77,10 +82,10 @@ def project(tmp_path):
     return tmp_path
 
 
-def generate(project):
+def generate(project, *options):
     return datasheet.main([
         str(project / "datasheet.toml"), str(project / "run"), str(project / "doc"), str(project / "curves.md"),
-        "--locked", str(project / "locked.toml"), "--command", "make datasheet",
+        "--locked", str(project / "locked.toml"), "--command", "make datasheet", *options,
     ])
 
 
@@ -92,7 +97,7 @@ def png_size(path):
 
 def test_known_data(project):
     assert generate(project) == 0
-    for name in ("towba_sparameters.png", "towba_noise_figure.png", "towba_gain_drive.png"):
+    for name in ("towba_sparameters.png", "towba_sparameters_lg.png", "towba_noise_figure.png", "towba_gain_drive.png"):
         path = project / "doc" / name
         assert png_size(path) == (600, 400)
         assert path.stat().st_size < 100_000
@@ -100,6 +105,11 @@ def test_known_data(project):
     assert "`make datasheet`" in text
     assert "| S21 at 1 GHz (dB) | 12.04 | 12.04 |" in text
     assert "| S11, greatest 0.1-3 GHz (dB) | -20.00 | -20.00 |" in text
+    low_gain = text[text.index("## S-parameters in low gain"):text.index("## Noise figure")]
+    assert "| S21 at 1 GHz (dB) | 0.00 | 0.00 |" in low_gain
+    assert "| S22, greatest 0.1-3 GHz (dB) | -13.98 | -13.98 |" in low_gain
+    assert "](doc/towba_sparameters_lg.png)" in low_gain
+    assert "| S21 at 1 GHz (dB) | 12.04 | 12.04 |" in text[: text.index("## S-parameters in low gain")]
     assert "| NF at 3 GHz (dB) | 3.01 | 3.01 |" in text
     assert "| -3 | 11.40 | 0.60 | 13.70 | 0.30 |" in text
     assert "tt: small-signal gain 12.00 dB; 1 dB compression input -1.5 dBm" in text
@@ -109,6 +119,21 @@ def test_known_data(project):
 
 def test_title_names_view_and_corners():
     assert datasheet.titled("Noise figure", ["tt", "ss_hot"]) == "Noise figure, extracted layout: tt, ss_hot"
+    assert datasheet.titled("S-parameters", ["tt"], "schematic") == "S-parameters, schematic: tt"
+
+
+def test_run_file_of_a_setting():
+    assert datasheet.run_file("run", "sp", "tt", "towba.s2p", {"glo": 1.8}).parts[-2] == "tt_glo_1.8"
+    assert datasheet.run_file("run", "sp", "tt", "towba.s2p").parts[-2] == "tt"
+
+
+def test_schematic_view(project):
+    path = project / "run" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace(",configured", ",schematic"))
+    assert generate(project) == 2
+    assert generate(project, "--view", "schematic") == 0
+    assert "the towba_core schematic" in " ".join(header(project / "doc" / "towba_lg_tt.s2p"))
+    assert "the towba_core schematic" in (project / "curves.md").read_text()
 
 
 def truncate_touchstone(project):
@@ -190,10 +215,11 @@ def test_touchstone_files(project, monkeypatch):
     monkeypatch.chdir(project)
     assert datasheet.main(["datasheet.toml", "run", "doc", "curves.md", "--locked", "locked.toml"]) == 0
     assert sorted(path.name for path in (project / "doc").glob("*.s2p")) == [
-        "towba_ff_cold.s2p", "towba_off_ff_cold.s2p", "towba_off_tt.s2p", "towba_tt.s2p"
+        "towba_ff_cold.s2p", "towba_lg_ff_cold.s2p", "towba_lg_tt.s2p", "towba_off_ff_cold.s2p", "towba_off_tt.s2p",
+        "towba_tt.s2p",
     ]
     lines = header(project / "doc" / "towba_ff_cold.s2p")
-    assert lines[0] == "TOWBA towba_amp two-port, S-parameters, mode: on, 1.15 mA into IREF"
+    assert lines[0] == "TOWBA towba_amp two-port, S-parameters, mode: on in high gain, GLO low, 1.15 mA into IREF"
     text = " ".join(lines)
     for part in ("capacitance only", "line inductors (Q 10 at 2 GHz)", "220 nH drain choke", "1 nF DC blocks"):
         assert part in text
@@ -205,9 +231,9 @@ def test_touchstone_files(project, monkeypatch):
     assert "10 MHz to 20 GHz, 84 points" in lines
     assert lines[-1] == "written by make datasheet from datasheet.toml, bench sp"
     assert str(project) not in (project / "doc" / "towba_tt.s2p").read_text()
-    assert "- [towba_tt.s2p](doc/towba_tt.s2p): on, 1.15 mA into IREF, tt, 10 MHz to 20 GHz" in (
-        project / "curves.md"
-    ).read_text()
+    listed = (project / "curves.md").read_text()
+    assert "- [towba_tt.s2p](doc/towba_tt.s2p): on in high gain, GLO low, 1.15 mA into IREF, tt, 10 MHz to 20 GHz" in listed
+    assert "- [towba_lg_tt.s2p](doc/towba_lg_tt.s2p): on in low gain, GLO high, 1.15 mA into IREF, tt," in listed
 
     written = touchstone.read(project / "doc" / "towba_ff_cold.s2p")
     source = touchstone.read(project / "run" / "spec" / "sp" / "ff_cold" / "towba.s2p")
@@ -225,4 +251,13 @@ def test_touchstone_modes(project):
     assert header(project / "doc" / "towba_off_tt.s2p")[0].endswith("mode: power-down, EN low and no current into IREF")
     assert header(project / "doc" / "towba_off_tt.s2p")[-1].endswith("bench off_sp")
     assert touchstone.read(project / "doc" / "towba_off_tt.s2p")[1][0, 1, 0] == pytest.approx(0.04)
-    assert header(project / "doc" / "towba_tt.s2p")[0].endswith("mode: on, 1.15 mA into IREF")
+    assert header(project / "doc" / "towba_tt.s2p")[0].endswith("mode: on in high gain, GLO low, 1.15 mA into IREF")
+    assert header(project / "doc" / "towba_lg_tt.s2p")[0].endswith("mode: on in low gain, GLO high, 1.15 mA into IREF")
+    assert header(project / "doc" / "towba_lg_tt.s2p")[-1].endswith("bench sp")
+    assert touchstone.read(project / "doc" / "towba_lg_tt.s2p")[1][0, 1, 0] == pytest.approx(1)
+
+
+def test_missing_low_gain_run_refuses(project):
+    (project / "run" / "spec" / "sp" / "ff_cold_glo_1.8" / "towba.s2p").unlink()
+    assert generate(project) == 2
+    assert not (project / "doc").exists()

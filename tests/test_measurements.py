@@ -38,6 +38,7 @@ def test_sp_defaults(tmp_path):
     figures = measurements.sp_figures(path)
     assert figures["s21_1g_db"] == pytest.approx(12.0412, abs=1e-4)
     assert figures["s11_max_db"] == pytest.approx(-20, abs=1e-9)
+    assert figures["s21_ripple_db"] == pytest.approx(0, abs=1e-9)
     assert measurements.sp_figures(path, band=(0.1e9, 3e9), mu_band=(10e6, 20e9), at=1e9) == figures
 
 

@@ -191,7 +191,7 @@ def test_amplifier_leaves_the_core_to_the_netlist(tmp_path):
     text = (tmp_path / "towba_amp.spice").read_text()
     assert "towba_core.spice" not in text
     assert f".include {model.BENCHES / 'parts.spice'}" in text
-    assert ".subckt towba_amp IN OUT IREF EN VDD VSS" in text
+    assert ".subckt towba_amp IN OUT IREF EN GLO VDD VSS" in text
 
 
 def test_bench_without_signoff_fails(monkeypatch, capsys):
@@ -205,3 +205,76 @@ def test_drive_at_twice_the_gain_fails():
     drives = [(time, gate, drain, 2 * current) for time, gate, drain, current in both_loads(LIMITS)]
     with pytest.raises(MeasurementError, match="first step"):
         model.fit_limits(drives, CELL)
+
+
+def test_drain_share_of_a_quarter():
+    high = admittances()[1]
+    assert model.drain_share(high, 0.25 * high) == pytest.approx(0.25, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "factor, message",
+    [
+        (1.2, "not less than all"),
+        (-0.25, "turns by"),
+        (0.25j, "turns by"),
+        (0, "in low gain"),
+        (complex(np.nan, 0), "in low gain"),
+    ],
+)
+def test_drain_share_out_of_reach_fails(factor, message):
+    high = admittances()[1]
+    with pytest.raises(MeasurementError, match=message):
+        model.drain_share(high, factor * high)
+
+
+def high_gain_card():
+    y11, y21, y22 = admittances()
+    cell = model.small_signal(y11, y21, y22)
+    gout = cell["gout_tap"] - model.knee_conductance(CELL["i0"], LIMITS["vhead"], LIMITS["vknee"])
+    return {**cell, **LIMITS, "y21": y21, "i0": CELL["i0"], "gout": gout, "share": 1.0}
+
+
+def test_low_gain_cell_holds_the_taps():
+    # a quarter of the current, a tap conductance ten times as high and less drain capacitance
+    parameters = high_gain_card()
+    y11, y21, _ = admittances()
+    y22 = 10 * CELL["gout_tap"] + 1j * OMEGA * 95e-15
+    low = model.low_gain_cell(parameters, y11, 0.25 * y21, y22)
+    assert low["share"] == pytest.approx(0.25, rel=1e-9)
+    assert low["cout"] == pytest.approx(95e-15, rel=1e-9)
+    assert {name: low[name] for name in ("gm", "imax", "i0", "vhead", "vknee")} == {
+        name: parameters[name] for name in ("gm", "imax", "i0", "vhead", "vknee")
+    }
+    # the law's tap conductance, scaled by the share, is the measured one
+    law = (low["gm"], low["imax"], low["i0"], low["gout"], low["vhead"], low["vknee"])
+    step = 1e-6
+    go = low["share"] * (model.drain_current(0.0, step, *law) - model.drain_current(0.0, -step, *law)) / (2 * step)
+    assert go == pytest.approx(10 * CELL["gout_tap"], rel=1e-6)
+    assert parameters["share"] == 1.0
+
+
+def test_low_gain_tap_under_the_knee_fails():
+    # a knee 0.3 V under the drain adds 2.8 mS at rest, more than the low-gain tap's 0.08 mS over the share
+    parameters = {**high_gain_card(), "vhead": 0.3}
+    y11, y21, _ = admittances()
+    y22 = 0.1 * CELL["gout_tap"] + 1j * OMEGA * 95e-15
+    with pytest.raises(MeasurementError, match="knee"):
+        model.low_gain_cell(parameters, y11, 0.25 * y21, y22)
+
+
+def test_card_names_the_mode():
+    parameters = {name: 1.0 for name in model.PARAMETERS}
+    text = model.card({**parameters, "share": 0.3}, "low gain", "towba_fit_lg")
+    assert ".model towba_fit_lg towba" in text.splitlines()
+    assert "+ share=0.3" in text.splitlines()
+    assert ".model towba_fit towba" in model.card(parameters, "high gain").splitlines()
+
+
+def test_deck_sets_the_mode_after_the_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n.param glo=0\n")
+    bench = tmp_path / "bench.spice"
+    bench.write_text("TOWBA bench\n.param glo=0\nVGLO glo 0 {glo}\n")
+    lines = model.deck(bench, header, tmp_path / "cells.spice", model.LOW_GAIN).splitlines()
+    assert lines[-2:] == [".param glo=0", ".param glo=1.8"]

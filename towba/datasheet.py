@@ -14,6 +14,11 @@ from towba.crossings import corner_table, records
 from towba.errors import MeasurementError
 
 VIEW = "extracted layout"
+# what each view is, as the Touchstone files and the table say, and how signoff's values.csv names its netlist
+VIEWS = {
+    "extracted layout": ("configured", "the drawn towba_core extracted by Magic with capacitance only"),
+    "schematic": ("schematic", "the towba_core schematic, spice/towba_core.spice, with no wire loads"),
+}
 BAND = (0.1e9, 3e9)
 SWEEP = (10e6, 20e9)
 SPOTS = (0.1e9, 1e9, 3e9)
@@ -24,10 +29,18 @@ SPEC_DRIVE_DBM = -3.0
 SMALL_SIGNAL_SPREAD_DB = 0.01
 CORNER_KEYS = ("process", "vdd", "temp", "res", "cap")
 COLOURS = ("black", "tab:red", "tab:blue", "tab:green", "tab:purple", "tab:orange")
-# bench, file prefix, mode: towba_amp's two-port at each corner as PREFIX_CORNER.s2p
+# bench, its settings beside the corner, file prefix, mode: towba_amp's two-port at each corner as
+# PREFIX_CORNER.s2p; the low-gain runs are those of the rows that carry at = {glo = 1.8}
+LOW_GAIN = {"glo": 1.8}
 TWO_PORTS = (
-    ("sp", "towba", "on, 1.15 mA into IREF"),
-    ("off_sp", "towba_off", "power-down, EN low and no current into IREF"),
+    ("sp", {}, "towba", "on in high gain, GLO low, 1.15 mA into IREF"),
+    ("sp", LOW_GAIN, "towba_lg", "on in low gain, GLO high, 1.15 mA into IREF"),
+    ("off_sp", {}, "towba_off", "power-down, EN low and no current into IREF"),
+)
+# S-parameter curves: file prefix of the two-ports, picture, title, limit lines (dB)
+SPARAMETER_CURVES = (
+    ("towba", "towba_sparameters.png", "S-parameters", (8, -8)),
+    ("towba_lg", "towba_sparameters_lg.png", "S-parameters in low gain", (-8,)),
 )
 TWO_PORT_RUN_FILE = "towba.s2p"
 PIXELS = (600, 400)
@@ -93,15 +106,15 @@ def drive_plan(config):
 # run folders
 
 
-def values(run):
-    """Every figure of a signoff sim folder by row and place, all from the configured netlists."""
+def values(run, view=VIEW):
+    """Every figure of a signoff sim folder by row and place, all from the view's netlists."""
     checked = records(run)
     if not checked:
         raise MeasurementError(f"{Path(run) / 'spec' / 'values.csv'}: no figures")
     found = {}
     for at, row, where, value, netlist in checked:
-        if netlist != "configured":
-            raise MeasurementError(f"{at}: {row} comes from the {netlist}, not the {VIEW}")
+        if netlist != VIEWS[view][0]:
+            raise MeasurementError(f"{at}: {row} comes from the {netlist}, not the {view}")
         if (row, where) in found:
             raise MeasurementError(f"{at}: {row} at {where} appears twice")
         found[row, where] = value
@@ -122,29 +135,33 @@ def place(where):
     return corner, level
 
 
-def run_file(run, bench, corner, name):
-    return Path(run) / "spec" / bench / corner / name
+def run_file(run, bench, corner, name, settings=None):
+    """A file of one run: signoff names its folder CORNER, or CORNER_NAME_VALUE for each setting."""
+    folder = corner + "".join(f"_{key}_{float(value)}" for key, value in (settings or {}).items())
+    return Path(run) / "spec" / bench / folder / name
 
 
 # data
 
 
-def sparameter_data(two_ports):
-    """The on state's S-parameters by corner, from the two-ports already read."""
+def sparameter_data(two_ports, prefix):
+    """One mode's S-parameters by corner, from the two-ports already read."""
     found = {}
-    for bench, _, corner, frequency, s in two_ports.values():
-        if bench == "sp":
+    for name, (_, _, corner, frequency, s) in two_ports.items():
+        if name == f"{prefix}_{corner['name']}.s2p":
             sparams.band(frequency, frequency, *SWEEP)
             found[corner["name"]] = (frequency, s)
+    if not found:
+        raise MeasurementError(f"no two-ports {prefix}_CORNER.s2p")
     return found
 
 
 def two_port_data(run, corner_list, modes):
     """Each mode's S-parameters at each corner, with the corner, by file name."""
     found = {}
-    for bench, prefix, mode in modes:
+    for bench, settings, prefix, mode in modes:
         for corner in corner_list:
-            frequency, s = touchstone.read(run_file(run, bench, corner["name"], TWO_PORT_RUN_FILE))
+            frequency, s = touchstone.read(run_file(run, bench, corner["name"], TWO_PORT_RUN_FILE, settings))
             found[f"{prefix}_{corner['name']}.s2p"] = (bench, mode, corner, frequency, s)
     return found
 
@@ -230,8 +247,8 @@ def rendered(figure, name):
     return png
 
 
-def titled(view, names):
-    return f"{view}, {VIEW}: {', '.join(names)}"
+def titled(title, names, view=VIEW):
+    return f"{title}, {view}: {', '.join(names)}"
 
 
 def colour(index):
@@ -241,11 +258,11 @@ def colour(index):
 # views
 
 
-def sparameter_curve(data):
+def sparameter_curve(data, name="towba_sparameters.png", title="S-parameters", limits=(8, -8), view=VIEW):
     names = list(data)
-    figure, axes = canvas(titled("S-parameters", names))
+    figure, axes = canvas(titled(title, names, view))
     axes.axvspan(*(edge / 1e9 for edge in BAND), color="0.92", zorder=0)
-    for level in (8, -8):
+    for level in limits:
         axes.axhline(level, color="0.5", linestyle="--", linewidth=0.7)
     styles = (((1, 0), "S21", "-"), ((0, 0), "S11", "--"), ((1, 1), "S22", ":"))
     for index, (corner, (frequency, s)) in enumerate(data.items()):
@@ -277,12 +294,12 @@ def sparameter_curve(data):
         ("S11, greatest 0.1-3 GHz (dB)", [edges[c][1] for c in names]),
         ("S22, greatest 0.1-3 GHz (dB)", [edges[c][2] for c in names]),
     ]
-    return Curve("towba_sparameters.png", "S-parameters", rendered(figure, "S-parameters"), table(names, rows))
+    return Curve(name, title, rendered(figure, title), table(names, rows))
 
 
-def noise_curve(data):
+def noise_curve(data, view=VIEW):
     names = list(data)
-    figure, axes = canvas(titled("Noise figure, 290 K", names))
+    figure, axes = canvas(titled("Noise figure, 290 K", names, view))
     axes.axhline(8, color="0.5", linestyle="--", linewidth=0.7)
     axes.text(0.15, 8.15, "limit at 1 GHz", fontsize=7, color="0.35", va="bottom")
     for index, (corner, (frequency, figure_db, _, _)) in enumerate(data.items()):
@@ -301,9 +318,9 @@ def noise_curve(data):
     return Curve("towba_noise_figure.png", "Noise figure, referred to 290 K", png, table(names, rows))
 
 
-def drive_curve(levels, data, order):
+def drive_curve(levels, data, order, view=VIEW):
     names = list(data)
-    figure, axes = canvas(titled("Gain against drive at 2 GHz", names))
+    figure, axes = canvas(titled("Gain against drive at 2 GHz", names, view))
     axes.axvline(SPEC_DRIVE_DBM, color="0.5", linestyle=":", linewidth=0.7)
     spec = int(np.argmin(np.abs(levels - SPEC_DRIVE_DBM)))
     for corner, (gain, compression, small_signal) in data.items():
@@ -344,11 +361,11 @@ def hertz(value):
     return f"{value:g} Hz"
 
 
-def two_port_header(config, bench, mode, corner, frequency, command):
+def two_port_header(config, bench, mode, corner, frequency, command, view=VIEW):
     """The '!' lines of a Touchstone file: what it is, where and how it was made."""
     return [
         f"TOWBA towba_amp two-port, S-parameters, mode: {mode}",
-        "the drawn towba_core extracted by Magic with capacitance only, with the bench's line inductors",
+        f"{VIEWS[view][1]}, with the bench's line inductors",
         "(Q 10 at 2 GHz), 220 nH drain choke and 1 nF DC blocks",
         "50-ohm ports: port 1 IN, port 2 OUT",
         f"corner {corner['name']}: process {corner['process']}, supply {corner['vdd']} V, "
@@ -367,13 +384,14 @@ def table(names, rows):
 # record
 
 
-def markdown(config, corner_list, curves, pictures, output, command, two_ports=()):
+def markdown(config, corner_list, curves, pictures, output, command, two_ports=(), view=VIEW):
     lines = [
         "# Datasheet curves",
         "",
-        f"Written by `{command}`, from one `signoff sim` run of `{config}`: the drawn core,",
-        "extracted by Magic with capacitance only, in the bench parts, at the locked corners. The noise",
-        "figure is referred to 290 K at every corner; gain against drive is the compression bench's transient.",
+        f"Written by `{command}`, from one `signoff sim` run of `{config}`: {VIEWS[view][1]},",
+        "in the bench parts, at the locked corners, in high gain (GLO low) unless a section says low gain",
+        "(GLO high). The noise figure is referred to 290 K at every corner; gain against drive is the",
+        "compression bench's transient.",
         "",
     ]
     lines += corner_table(corner_list, "corner")
@@ -392,7 +410,7 @@ def markdown(config, corner_list, curves, pictures, output, command, two_ports=(
     return "\n".join(lines)
 
 
-def build(config, locked, run, pictures, output, command):
+def build(config, locked, run, pictures, output, command, view=VIEW):
     corner_list = corners(config, locked)
     names = [corner["name"] for corner in corner_list]
     levels, drive_corners = drive_plan(config)
@@ -401,19 +419,20 @@ def build(config, locked, run, pictures, output, command):
         raise MeasurementError(f"{config}: drive corners {sorted(unknown)} are not corners")
 
     # every input read and checked before anything is drawn
-    figures = values(run)
+    figures = values(run, view)
     two_ports = two_port_data(run, corner_list, TWO_PORTS)
-    sp = sparameter_data(two_ports)
+    sp = {prefix: sparameter_data(two_ports, prefix) for prefix, *_ in SPARAMETER_CURVES}
     nf = noise_data(run, names)
     drive = drive_data(figures, levels, drive_corners)
 
-    curves = [sparameter_curve(sp), noise_curve(nf), drive_curve(levels, drive, names)]
-    text = markdown(config, corner_list, curves, pictures, output, command, two_ports)
+    curves = [sparameter_curve(sp[prefix], *rest, view=view) for prefix, *rest in SPARAMETER_CURVES]
+    curves += [noise_curve(nf, view), drive_curve(levels, drive, names, view)]
+    text = markdown(config, corner_list, curves, pictures, output, command, two_ports, view)
     Path(pictures).mkdir(parents=True, exist_ok=True)
     for curve in curves:
         (Path(pictures) / curve.name).write_bytes(curve.png)
     for name, (bench, mode, corner, frequency, s) in two_ports.items():
-        header = two_port_header(config, bench, mode, corner, frequency, command)
+        header = two_port_header(config, bench, mode, corner, frequency, command, view)
         touchstone.write(Path(pictures) / name, frequency, s, header)
     Path(output).write_text(text)
     return curves
@@ -427,9 +446,15 @@ def main(argv=None):
     parser.add_argument("output", help="the markdown table")
     parser.add_argument("--locked", default="signoff/towba.limits.toml")
     parser.add_argument("--command", default="make datasheet")
+    parser.add_argument(
+        "--view", choices=list(VIEWS), default=VIEW, help="the netlist that every figure must come from"
+    )
     arguments = parser.parse_args(argv)
     try:
-        build(arguments.config, arguments.locked, arguments.run, arguments.pictures, arguments.output, arguments.command)
+        build(
+            arguments.config, arguments.locked, arguments.run, arguments.pictures, arguments.output,
+            arguments.command, arguments.view,
+        )
     except (MeasurementError, OSError) as error:
         print("error:", " ".join(str(error).split()), file=sys.stderr)
         return 2

@@ -28,14 +28,17 @@ def checked(figures):
 
 
 def sp_figures(path, band=BAND, mu_band=MU_BAND, at=1e9):
-    """Band edges, stability and S21 at one frequency and at 3 GHz of a 2-port Touchstone file."""
+    """Band edges, ripple, stability and S21 at one frequency and at 3 GHz of a 2-port Touchstone file."""
     frequency, s = touchstone.read(path)
     s11, s21, s22 = s[:, 0, 0], s[:, 1, 0], s[:, 1, 1]
     low, high = band
     mu_min, mu_frequency = sparams.least_mu(frequency, s, *mu_band)
+    s21_min = sparams.least_db(frequency, s21, low, high)[0]
+    s21_max = sparams.greatest_db(frequency, s21, low, high)[0]
     return checked({
-        "s21_min_db": sparams.least_db(frequency, s21, low, high)[0],
-        "s21_max_db": sparams.greatest_db(frequency, s21, low, high)[0],
+        "s21_min_db": s21_min,
+        "s21_max_db": s21_max,
+        "s21_ripple_db": s21_max - s21_min,
         "s11_max_db": sparams.greatest_db(frequency, s11, low, high)[0],
         "s22_max_db": sparams.greatest_db(frequency, s22, low, high)[0],
         "mu_min": mu_min,

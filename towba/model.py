@@ -27,8 +27,12 @@ FIT_RMS_DB = 0.2
 FIRST_STEP_DB = 0.5
 THIRD_ORDER_DB = 0.5
 FLOOR = 1e-5
+# GLO as signoff's low-gain rows set it; both modes are set explicitly, whatever the run's own glo
+HIGH_GAIN = {"glo": 0}
+LOW_GAIN = {"glo": 1.8}
+LOW_GAIN_FOLDER = "low_gain"
 
-PARAMETERS = ("gm", "imax", "i0", "gout", "vhead", "vknee", "cin", "cout", "rgl", "rgr", "rdl", "rdr")
+PARAMETERS = ("gm", "imax", "i0", "gout", "vhead", "vknee", "cin", "cout", "share", "rgl", "rgr", "rdl", "rdr")
 TERMINATIONS = {
     "rgl": "r_gate_left_ohm",
     "rgr": "r_gate_right_ohm",
@@ -63,6 +67,33 @@ def small_signal(y11, y21, y22, frequency=SMALL_SIGNAL):
     if not abs(np.angle(y21)) < math.pi / 6:
         raise MeasurementError(f"Y21 {y21:.4g} S is no transconductance into the drain tap")
     return {"gm": abs(y21), "cin": y11.imag / omega, "cout": y22.imag / omega, "gout_tap": y22.real}
+
+
+def drain_share(high, low):
+    """The drain line's share of the cell's signal current in low gain, from the Y-parameters of both
+    modes: the ratio of the transconductances into the drain tap."""
+    for mode, y21 in (("high", high), ("low", low)):
+        if not (np.isfinite(y21) and abs(y21) > 0):
+            raise MeasurementError(f"Y21 in {mode} gain is {y21:.4g} S")
+    if not abs(np.angle(low / high)) < math.pi / 6:
+        raise MeasurementError(f"Y21 turns by {math.degrees(np.angle(low / high)):.0f} degrees between the modes")
+    share = abs(low) / abs(high)
+    if not 0 < share < 1:
+        raise MeasurementError(f"the drain line takes {share:.3g} of the cell's current in low gain, not less than all")
+    return float(share)
+
+
+def low_gain_cell(parameters, y11, y21, y22):
+    """The high-gain card's parameters in low gain: the drain line's share of the cell's current, and the
+    taps' capacitances and output conductance from cell 3's Y-parameters with GLO high. The steering
+    device shares MID with the cascode, which then holds the tap less firmly: the tap conductance rises
+    about tenfold, which the share alone would scale down instead."""
+    taps = small_signal(y11, y21, y22)
+    share = drain_share(parameters["y21"], y21)
+    gout = taps["gout_tap"] / share - knee_conductance(parameters["i0"], parameters["vhead"], parameters["vknee"])
+    if not gout > 0:
+        raise MeasurementError(f"the knee takes more than the low-gain tap's output conductance ({gout:.3g} S left)")
+    return {**parameters, "share": share, "cin": taps["cin"], "cout": taps["cout"], "gout": gout}
 
 
 def windows(time, step=STEP, settle=SETTLE):
@@ -156,18 +187,19 @@ def oip3_dbm(time, output, frequencies, start, stop, load=LOAD):
     return intercept_dbm(two_tone_dbm(time, output, frequencies, start, stop, load))
 
 
-def card(parameters, comment):
-    lines = [f"* {comment}", ".model towba_fit towba"]
+def card(parameters, comment, name="towba_fit"):
+    lines = [f"* {comment}", f".model {name} towba"]
     lines += [f"+ {name}={parameters[name]:.6g}" for name in PARAMETERS]
     return "\n".join(lines) + "\n"
 
 
 # simulation
-def deck(bench, header, netlist):
+def deck(bench, header, netlist, mode=None):
     """A bench with the corner's header and the netlist after its title, and the header's parameters
-    again at its end, so that they override the bench's own (signoff's order)."""
+    again at its end, so that they override the bench's own (signoff's order); a mode's parameters last."""
     lines = table.text(bench).splitlines()
     parameters = [line for line in table.text(header).splitlines() if line.lower().startswith(".param")]
+    parameters += [f".param {name}={value:g}" for name, value in (mode or {}).items()]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:], *parameters, ""])
 
 
@@ -226,13 +258,21 @@ def compression_db(folder, tran, ac):
     )["comp_db"]
 
 
-def fit(folder, header, netlist):
-    log = simulate(folder, "cell", deck(BENCHES / "model_cell.spice", header, netlist))
+def cell_run(folder, header, netlist, mode):
+    """Cell 3's block simulation in one gain mode: its printed levels and its Y-parameters."""
+    log = simulate(folder, "cell", deck(BENCHES / "model_cell.spice", header, netlist, mode))
     names = ["cell_current", "gate_level", "drain_level"]
     names += [f"{y}_{part}" for y in ("y11", "y21", "y22") for part in ("re", "im")]
     values = printed(log, names)
-    y11, y21, y22 = (complex(values[f"{y}_re"], values[f"{y}_im"]) for y in ("y11", "y21", "y22"))
+    admittances = tuple(complex(values[f"{y}_re"], values[f"{y}_im"]) for y in ("y11", "y21", "y22"))
+    return log, values, admittances
+
+
+def fit(folder, header, netlist):
+    """The high-gain card, towba_fit, from cell 3 and the terminations."""
+    log, values, (y11, y21, y22) = cell_run(folder, header, netlist, HIGH_GAIN)
     cell = small_signal(y11, y21, y22)
+    cell["y21"] = y21
     cell["i0"] = values["cell_current"]
     if not cell["i0"] > 0:
         raise MeasurementError(f"{log}: cell current {cell['i0']:g} A not positive")
@@ -248,9 +288,9 @@ def fit(folder, header, netlist):
         ))
     limits = fit_limits(drives, cell)
 
-    log = simulate(folder, "termination", deck(BENCHES / "termination.spice", header, netlist))
+    log = simulate(folder, "termination", deck(BENCHES / "termination.spice", header, netlist, HIGH_GAIN))
     resistances = printed(log, list(TERMINATIONS.values()))
-    parameters = {**cell, **limits}
+    parameters = {**cell, **limits, "share": 1.0}
     for name, figure in TERMINATIONS.items():
         if not resistances[figure] > 0:
             raise MeasurementError(f"{log}: {figure} = {resistances[figure]:g}")
@@ -260,19 +300,43 @@ def fit(folder, header, netlist):
     return parameters
 
 
+def fit_low_gain(folder, header, netlist, parameters):
+    """The low-gain card, towba_fit_lg, added to towba_fit.spice: the high-gain card with the drain line's
+    share of the cell's current from cell 3's block simulation rerun with GLO high."""
+    low = folder / LOW_GAIN_FOLDER
+    low.mkdir(exist_ok=True)
+    log, _, (y11, y21, y22) = cell_run(low, header, netlist, LOW_GAIN)
+    try:
+        low_gain = low_gain_cell(parameters, y11, y21, y22)
+    except MeasurementError as error:
+        raise MeasurementError(f"{log}: {error}") from None
+    comment = "the same in low gain: the drain line's share and the taps from cell 3 with GLO high"
+    with open(folder / "towba_fit.spice", "a") as handle:
+        handle.write(card(low_gain, comment, "towba_fit_lg"))
+    return low_gain
+
+
 def bench(folder, header, netlist):
     folder, header, netlist = Path(folder).resolve(), Path(header).resolve(), Path(netlist).resolve()
     amplifier(folder)
 
-    # transistors, small signal
-    simulate(folder, "transistor_sp", deck(BENCHES / "sp.spice", header, netlist))
+    low = folder / LOW_GAIN_FOLDER
+    low.mkdir(exist_ok=True)
+    amplifier(low)
+
+    # transistors, small signal in both modes
+    simulate(folder, "transistor_sp", deck(BENCHES / "sp.spice", header, netlist, HIGH_GAIN))
     transistor_s21 = measurements.sp_figures(folder / "towba.s2p")["s21_1g_db"]
+    simulate(low, "transistor_sp", deck(BENCHES / "sp.spice", header, netlist, LOW_GAIN))
+    transistor_s21_lg = measurements.sp_figures(low / "towba.s2p")["s21_1g_db"]
 
     parameters = fit(folder, header, netlist)
+    share = fit_low_gain(folder, header, netlist, parameters)["share"]
 
     # model
     log = simulate(folder, "model", table.text(BENCHES / "model.spice"))
-    model_s21 = printed(log, ["s21_1g_db"])["s21_1g_db"]
+    model = printed(log, ["s21_1g_db", "s21_lg_1g_db"])
+    model_s21, model_s21_lg = model["s21_1g_db"], model["s21_lg_1g_db"]
     model_comp = compression_db(folder, "model_tran.txt", "model_ac.txt")
     two_tones = table.read(folder / "model_tones.txt")
     time = table.column(two_tones, "time")
@@ -288,7 +352,7 @@ def bench(folder, header, netlist):
         )
 
     # transistors, compression
-    simulate(folder, "transistor_compression", deck(BENCHES / "compression.spice", header, netlist))
+    simulate(folder, "transistor_compression", deck(BENCHES / "compression.spice", header, netlist, HIGH_GAIN))
     transistor_comp = compression_db(folder, "tran.txt", "ac.txt")
 
     figures = {
@@ -299,6 +363,10 @@ def bench(folder, header, netlist):
         "transistor_comp_db": transistor_comp,
         "model_oip3_1g_dbm": intercepts[0],
         "fit_rms_db": parameters["fit_rms_db"],
+        "s21_lg_1g_error_db": abs(model_s21_lg - transistor_s21_lg),
+        "model_s21_lg_1g_db": model_s21_lg,
+        "transistor_s21_lg_1g_db": transistor_s21_lg,
+        "drain_share_lg": share,
     }
     return measurements.checked(figures)
 

@@ -1,0 +1,94 @@
+TOWBA gain-mode changes at full drive: GLO rising or falling with -3 dBm at 2 GHz on
+
+.include towba_amp.spice
+.param vdd=1.8
+
+VDD vdd 0 {vdd}
+
+* GLO from a state: rise=1 starts in high gain and raises GLO at 20 ns, rise=0 starts in low gain and
+* lowers it; 1 ns edges through 1 kohm. final=1 holds GLO at its end state, for the operating point after
+.param rise=1
+.param final=0
+.param glo_start={abs(1 - rise - final)*vdd}
+VGSRC gsrc 0 pwl(0 {glo_start} 20n {glo_start} 21n {rise*vdd})
+RGLO gsrc glo 1k
+IREF vdd iref dc 1.15m
+
+XDUT in out iref vdd glo vdd 0 towba_amp
+
+* -3 dBm available: 0.4472 V peak open-circuit behind 50 ohm
+VS src 0 dc 0 sin(0 0.4472 2g)
+RS src in 50
+RL out 0 50
+
+.save v(vdd) v(glo) v(iref) v(out) v(xdut.dm) v(xdut.dl1) v(xdut.dr1) v(xdut.gl3) v(xdut.gr3)
++ v(xdut.xcore.xc3_mid) v(xdut.xcore.xc6_mid) v(xdut.xcore.xc3_cg) v(xdut.xcore.xc6_cg)
++ v(xdut.xcore.xc3_sg) v(xdut.xcore.xc6_sg) v(xdut.xcore.vst) v(xdut.xcore.xbias_hold)
++ v(xdut.xcore.vb) v(xdut.xcore.vcas) i(vdd) i(l.xdut.xchoke.l1)
+
+.control
+op
+let op_vcas = v(xdut.xcore.vcas)
+let op_vst = v(xdut.xcore.vst)
+let op_line_start_ma = i(l.xdut.xchoke.l1)*1000
+print op_vcas op_vst op_line_start_ma
+
+tran 30p 1.2u 0 30p
+
+* cells 3 and 6, beside the output: cascode, common source and steering device
+let cg3_vds = v(xdut.dl1) - v(xdut.xcore.xc3_mid)
+let cg6_vds = v(xdut.dr1) - v(xdut.xcore.xc6_mid)
+let cg3_vgd = abs(v(xdut.dl1) - v(xdut.xcore.xc3_cg))
+let cg6_vgd = abs(v(xdut.dr1) - v(xdut.xcore.xc6_cg))
+let cg3_vgs = abs(v(xdut.xcore.xc3_cg) - v(xdut.xcore.xc3_mid))
+let cg6_vgs = abs(v(xdut.xcore.xc6_cg) - v(xdut.xcore.xc6_mid))
+let cs3_vds = abs(v(xdut.xcore.xc3_mid))
+let cs6_vds = abs(v(xdut.xcore.xc6_mid))
+let cs3_vgs = abs(v(xdut.gl3))
+let cs6_vgs = abs(v(xdut.gr3))
+let cs3_vgd = abs(v(xdut.xcore.xc3_mid) - v(xdut.gl3))
+let cs6_vgd = abs(v(xdut.xcore.xc6_mid) - v(xdut.gr3))
+let st3_vds = abs(v(vdd) - v(xdut.xcore.xc3_mid))
+let st6_vds = abs(v(vdd) - v(xdut.xcore.xc6_mid))
+let st3_vgs = abs(v(xdut.xcore.xc3_sg) - v(xdut.xcore.xc3_mid))
+let st6_vgs = abs(v(xdut.xcore.xc6_sg) - v(xdut.xcore.xc6_mid))
+let st3_vgd = abs(v(vdd) - v(xdut.xcore.xc3_sg))
+let st6_vgd = abs(v(vdd) - v(xdut.xcore.xc6_sg))
+
+* the steering switch: its upper end and pull-down see HOLD against VST and the supply
+let switch_vgs = abs(v(vdd) - v(xdut.xcore.xbias_hold))
+let pulldown_vds = abs(v(xdut.xcore.vst))
+let pulldown_vgd = abs(v(xdut.xcore.xbias_hold) - v(xdut.xcore.vst))
+
+set peaks = ( cg3_vds cg6_vds cg3_vgd cg6_vgd cg3_vgs cg6_vgs cs3_vds cs6_vds cs3_vgs cs6_vgs cs3_vgd cs6_vgd )
+set peaks = ( $peaks st3_vds st6_vds st3_vgs st6_vgs st3_vgd st6_vgd switch_vgs pulldown_vds pulldown_vgd )
+let device_peak_v = 0
+foreach probe $peaks
+  meas tran {$probe}_peak max $probe
+  let peak = {$probe}_peak
+  if peak > device_peak_v
+    let device_peak_v = peak
+  end
+end
+print device_peak_v
+
+* the drain line's current under the drive, 10 to 90 % of its change from its level before the edge
+* to its level with the drive in the end state, held for the last 100 ns of a run that settles
+let line_ma = i(l.xdut.xchoke.l1)*1000
+meas tran line_start_ma avg line_ma from=10n to=20n
+meas tran line_end_ma avg line_ma from=1.1u to=1.2u
+let line_10 = line_start_ma + 0.1*(line_end_ma - line_start_ma)
+let line_90 = line_start_ma + 0.9*(line_end_ma - line_start_ma)
+meas tran line_t10 when line_ma=line_10 td=20n cross=1
+meas tran line_t90 when line_ma=line_90 td=20n cross=1
+let line_ramp_ns = (line_t90 - line_t10)*1e9
+let glo_settle_ns = (line_t90 - 20n)*1e9
+print line_start_ma line_end_ma line_ramp_ns glo_settle_ns
+
+* the end state's own operating point, without the drive: how far the run's end is from it
+alterparam final=1
+reset
+op
+let op_line_end_ma = i(l.xdut.xchoke.l1)*1000
+print op_line_end_ma
+.endc

@@ -106,7 +106,8 @@ The S-parameters at typical, written as Touchstone to `build/towba_tt.s2p` with 
     make sparameters
 
 `make datasheet` writes towba_amp's two-port at each locked corner, from the extracted core, as Touchstone
-files in `doc/` (`doc/towba_tt.s2p`, `doc/towba_ss_hot.s2p`, ...), whose `!` lines say what each holds.
+files in `doc/` (`doc/towba_tt.s2p`, `doc/towba_ss_hot.s2p`, ...; `doc/towba_lg_tt.s2p` and so on in low
+gain, `doc/towba_off_tt.s2p` and so on in power-down), whose `!` lines say what each holds.
 
 The LEF abstract of towba_core, written by Magic from the drawn core into `lef/towba_core.lef`, which
 signoff's lef check holds to the layout and its rebuilt check to a fresh build:
@@ -135,9 +136,9 @@ configuration in `signoff/`, and the pending list):
 
 | block | schematic | layout | ports |
 |---|---|---|---|
-| towba_cell | `spice/towba_cell.spice` | `layout/towba_cell.py` | G D VCAS VSS |
-| towba_bias | `spice/towba_bias.spice` | `layout/towba_bias.py` | IREF EN VB VCAS VDD VSS |
-| towba_core | `spice/towba_core.spice` | `layout/towba_core.py` (with `towba_termination.py`, `towba_decap.py`) | IREF EN GTL GL3 GL2 GL1 GR1 GR2 GR3 GTR DTL DL3 DL2 DL1 DR1 DR2 DR3 DTR VDD VSS |
+| towba_cell | `spice/towba_cell.spice` | `layout/towba_cell.py` | G D VCAS VST VDD VSS |
+| towba_bias | `spice/towba_bias.spice` | `layout/towba_bias.py` | IREF EN GLO VB VCAS VST VDD VSS |
+| towba_core | `spice/towba_core.spice` | `layout/towba_core.py` (with `towba_termination.py`, `towba_decap.py`) | IREF EN GLO GTL GL3 GL2 GL1 GR1 GR2 GR3 GTR DTL DL3 DL2 DL1 DR1 DR2 DR3 DTR VDD VSS |
 | conv_core | `spice/conv_core.spice` | none (reference) | IREF GT G1 G2 G3 G4 G5 G6 D1 D2 D3 D4 D5 D6 DT VDD VSS |
 | bench parts | `benches/parts.spice` | none | line_inductor, rf_choke, dc_block |
 | towba_amp | `benches/towba_amp.spice` | none | IN OUT IREF EN VDD VSS |
@@ -165,9 +166,15 @@ between the halves, the terminations at the row's ends with a dummy strip each s
 decoupling in four 100 um MIM banks at the ends and the VCAS decoupling above the bias. A met5 ground
 plane covers the core, and every ground (cell sources, replica source, MIM top plates, tap rings) stacks
 up to it in place. The bias's power-down devices sit in its own rows, the pfets in an n-well on VDD, and
-the divider node's 0.5 pF MIM below the VB strap; EN leaves on met4 at the south edge beside IREF. VB,
-VCAS, the MID of cells 1, 3 and 6, the cascode gates of cells 3 and 6 and the bias's OFF and DIVIDER are
-labelled in the top cell for the benches' probes. `make layout-png` draws `doc/towba_core_layout.png` and
+the divider node's 0.5 pF MIM below the VB strap; EN leaves on met4 at the south edge beside IREF, and
+GLO between them. The cell is drawn in two halves of one MIM's width, 67 x 42.8 um: the cascode half as
+before, and the steering half with the steering device in five rows of 50 under its gate's own MIM, its
+sources joined to MID on met2 at both source levels of the cascode, its drains up a column to a met3 VDD pin
+that the core takes to its strap; the VST band runs beside the VCAS band and is bridged over the bias on
+met4 as VCAS is. The bias draws the steering gate's switches in rows of their own and XRA2 and XRB2 as a
+second bank above the first, of the same strips. VB, VCAS, VST, the MID of cells 1, 3 and 6, the cascode
+gates of cells 3 and 6, every cell's steering gate and the bias's OFF, DIVIDER and HOLD are labelled in the
+top cell for the benches' probes. `make layout-png` draws `doc/towba_core_layout.png` and
 `doc/towba_cell_layout.png`.
 
 ![drawn core](doc/towba_core_layout.png)

@@ -33,6 +33,7 @@ and VDD. An inverter and two switches in the bias power the core down (see Power
 |---|---|---|---|
 | IREF | analog input | met4, south edge | reference current, 1.15 mA sunk into the pin from a source returned to VDD |
 | EN | digital input, 1.8 V CMOS | met4, south edge | high to operate, low for power-down; static |
+| GLO | digital input, 1.8 V CMOS | | high for low gain, low for high gain; static (see Gain modes) |
 | GTL, GTR | analog | met2, west and east ends | gate-line ends; each carries its 100-ohm termination to VB |
 | GL3, GL2, GL1, GR1, GR2, GR3 | analog | met4, south edge of the cell row | gate taps of cells 3, 2, 1, 4, 5, 6 |
 | DL1, DL2, DL3, DR3, DR2, DR1 | analog | met4, north edge of the cell row | drain taps, each facing its own cell's gate tap |
@@ -91,6 +92,23 @@ current falls. The mode-change transient starts in power-down at ff_cold with th
 raises EN at 10 ns, lowers it at 1.5 us and ends 150 ns later; its greatest voltage, 1.916 V, lies across
 the inverter's pfet as its output dips 26 mV below ground while EN falls, and the cascode of cell 3
 reaches 1.901 V late in the enable, when VCAS lags the current.
+
+## Gain modes
+
+GLO high turns each cell's steering device on: a low-vt device of 2.5 times the cascode's width, its
+drain on VDD and its source on MID, whose gate the bias holds at VCAS while GLO and EN are both high and
+at VSS otherwise. It takes about three quarters of the cell's signal current away from the drain line; the
+common-source devices and the input match stay as they are. The figures below are of the schematic core
+(`signoff sim signoff/towba.toml sp --at glo=0,1.8 --schematic` and the datasheet's own run), not yet of
+the extracted layout.
+
+| parameter | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| S21 at 1 GHz, high gain (dB) | 12.47 | 9.87 | 13.87 | 14.85 |
+| S21 at 1 GHz, low gain (dB) | 0.43 | -1.54 | 1.83 | 1.77 |
+| S11 in low gain, greatest 0.1-3 GHz (dB) | -13.84 | -12.56 | -14.37 | -14.32 |
+| S22 in low gain, greatest 0.1-3 GHz (dB) | -13.10 | -13.21 | -14.49 | -11.37 |
+| GLO switching time (ns) | | | | |
 
 ## Results
 
@@ -159,11 +177,13 @@ at ff_cold).
 
 All from the extracted core, made by `make datasheet` (table in datasheet/curves.md) on the circuits of
 run B. The same run writes towba_amp's S-parameters at each locked corner, 10 MHz to 23.7 GHz, as
-Touchstone files beside this one, on (towba_tt.s2p, towba_ss_hot.s2p, towba_ss_cold.s2p,
-towba_ff_cold.s2p) and in power-down (towba_off_tt.s2p and so on); each file's comment lines say what it
-holds.
+Touchstone files beside this one, on in high gain (towba_tt.s2p, towba_ss_hot.s2p, towba_ss_cold.s2p,
+towba_ff_cold.s2p), on in low gain (towba_lg_tt.s2p and so on) and in power-down (towba_off_tt.s2p and so
+on); each file's comment lines say what it holds.
 
 ![S-parameters](towba_sparameters.png)
+
+![S-parameters in low gain](towba_sparameters_lg.png)
 
 ![Noise figure](towba_noise_figure.png)
 
@@ -196,6 +216,20 @@ model bench at each corner:
 The model compresses 0.05 and 0.10 dB less than the transistors at ss_cold and ff_cold, where the real
 cell's drain second harmonic exceeds what its symmetric limit gives. The figures are run B's model bench.
 
+The gain mode is the model's parameter share, the drain line's share of each cell's current: 1 in high
+gain, and in low gain the ratio of cell 3's transconductance into its drain tap with GLO high to that with
+GLO low, from the same block simulation. The low-gain card also takes the taps' capacitances and output
+conductance from that run, since the steering device loosens the cascode's hold on the drain tap (its
+conductance rises about tenfold). Its current limit and knee are the high-gain fit's, scaled by the share,
+and are not fitted in low gain. On the schematic (model bench):
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| drain line's share in low gain | 0.305 | 0.309 | 0.303 | 0.300 |
+| S21 at 1 GHz in low gain, model (dB) | 0.35 | -1.58 | 1.76 | 1.63 |
+| S21 at 1 GHz in low gain, transistors (dB) | 0.43 | -1.54 | 1.83 | 1.77 |
+| model error in low gain (dB) | 0.082 | 0.044 | 0.069 | 0.141 |
+
 ## Linearity
 
 The two-tone OIP3 is recorded on the model across the band at each corner (`make oip3`, doc/oip3.md),
@@ -225,5 +259,5 @@ in four banks at the ends of the cell row. The cell is 33.5 um x 41.3 um.
   0.72 dB lower at ss_hot (8.74 dB) than the capacitance-only figures, on the bias that took VCAS from the
   reference alone (doc/rc-record.md, not rerun since); the cause is each cell's own source and gate
   resistance. The stability and compression rows recorded with resistance extracted still held.
-- The low-gain mode is not built.
+- The low-gain mode is shown on the schematic only, until the layout with the steering devices is drawn.
 - Everything open is listed in signoff/pending.

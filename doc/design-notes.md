@@ -355,3 +355,64 @@ Cause: trapezoidal integration rings in the line inductors and the choke at the 
 tail.
 
 Fix: the off bench integrates by Gear's method; the reading settles to nanoamps.
+
+## Steering gate short of VCAS (low-gain mode)
+
+The first cut drove the six steering gates (VST) from a unity follower of VCAS: a five-transistor
+amplifier on a tail of one cell finger. With standard-vt pfet loads the step at 1 GHz was 3.4 dB at tt, VST
+157 mV below VCAS, the loads in triode (sp bench, schematic, tt, GLO 0 and 1.8). With low-vt loads at twice
+the width VST was still 11-28 mV low over the four locked corners, since the loads' drain-source voltages
+differ by 0.2 V, and the step read 10.6-12.9 dB.
+
+Cause: the systematic offset of a simple follower whose output sits 0.33 V below VDD; a plain switch from
+VCAS was not tried in simulation, because the six gates' 14 pF would share the cells' 12 pF of cascode
+decoupling and take VCAS down by half for about a microsecond.
+
+Fix: a second copy of the VCAS divider, between the same IREF node and VDD, switched at both ends: VST sits
+within 1.7 mV of VCAS at every locked corner (gain_step bench, schematic). Its lower switch, a plain nfet at
+first, left VST 260 mV high at ss_cold (body effect, with IREF 1 V up); a low-vt transmission gate
+passes it.
+
+## Low-gain step above 12 dB at equal current density
+
+With VST at VCAS and the steering device at three times the cascode's width, the step at 1 GHz read
+12.3-13.9 dB (sp bench, schematic, four locked corners), ff_cold 0.1 dB from the 14 dB bound, although the
+two devices' DC currents and gm stood at 3.06 to 1 at every corner.
+
+Cause: in low gain the steering device holds MID at a low impedance, so the cascode's output resistance is
+no longer multiplied by its gain: about 730 ohm a cell at tt, six on the drain line, more at ff_cold, where
+the short low-vt device's gds is highest. The drain line loses the extra share.
+
+Fix: the steering device at 2.5 times the cascode's width (250 fingers): 11.4-13.0 dB.
+
+## Mode switching in 2 us, and the fall in 43 ns
+
+VST charged through the divider's copy, 18 kohm, against the gates' 14 pF: the drain-line current reached
+90 % of its change 1.9 us after GLO rose, and fell in 43 ns (10-90 %) when GLO fell through a 2 um long
+pull-down (glo_change bench, schematic, ff_cold, drive on).
+
+Fix: four strips of each divider resistor in parallel (same ratio, a quarter of the resistance) and the
+pull-down at 6 um long: 255 ns (10-90 %) and 435 ns to 90 % as GLO rises, 103 ns and 124 ns as it falls.
+## Low-gain model from the share alone
+
+With the low-gain card the high-gain one with the drain line's share of the current (0.305 at tt, the
+ratio of cell 3's Y21 in both modes), the model read 2.36 dB at 1 GHz against the transistors' 0.43 dB
+(model bench, schematic, tt).
+
+Cause: in low gain the steering device shares MID with the cascode, which then holds the drain tap far
+less firmly: the tap's output conductance rises from 0.19 to 1.80 mS and its capacitance falls from 115
+to 94 fF. The share scaled the high-gain tap conductance down instead, so the model's drain line lost too
+little.
+
+Fix: the low-gain card takes the taps' capacitances and output conductance from the same low-gain cell
+run as the share. The model then reads 0.35 dB against 0.43 dB at tt and lies within 0.14 dB at the four
+corners (model bench, schematic).
+## VB shorted to ground by the bias's ground stack
+
+With the steering switches added the bias is 69.4 um tall, above the 42.8 um cell, and LVS of the core
+found VB merged with VSS (`signoff run signoff/towba_core.toml --only drc,lvs`, layout of this change).
+
+Cause: the straps were set 4 um clear of the taller block, and the via stack that takes the bias's ground
+down 4 um below it to met5 reached the VB strap on met3.
+
+Fix: the VB strap sits 8 um below the bias; LVS matched in the next run.
