@@ -38,8 +38,9 @@ set wr_vecnames
 set wr_singlescale
 wrdata ac.txt gss
 
-* one transient; the post step takes the last 16 whole cycles, 14 to 22 ns
-tran 2p 22n 0 2p
+* one transient; the post step takes the last 16 whole cycles, 14 to 22 ns;
+* a 4 ps step is 125 points a cycle at 2 GHz and 25 at its fifth harmonic
+tran 4p 22n 0 4p
 let vinc = v(src)/2
 * headroom and device voltages from node voltages: the extracted core has one device per finger
 * cells 3 and 6 sit beside the output; the peaks span the whole run, start-up included

@@ -38,8 +38,9 @@ set wr_vecnames
 set wr_singlescale
 wrdata ac.txt gss
 
-* one transient, as the compression bench; the post step takes the last 16 whole cycles, 14 to 22 ns
-tran 2p 22n 0 2p
+* one transient, as the compression bench; the post step takes the last 16 whole cycles, 14 to 22 ns;
+* a 4 ps step is 125 points a cycle at 2 GHz and 25 at its fifth harmonic
+tran 4p 22n 0 4p
 let vinc = v(src)/2
 let cg_vds = v(xdut.dl1) - v(xdut.xcore.xc3_mid)
 meas tran cs_vds_min min v(xdut.xcore.xc3_mid) from=14n to=22n

@@ -10,6 +10,9 @@ VDD vdd 0 {vdd}
 .param rise=1
 .param final=0
 .param glo_start={abs(1 - rise - final)*vdd}
+* each edge runs until its line current has settled for 100 ns: GLO rising takes about 0.45 us to its
+* 90 % point and falling about 0.15 us (schematic, ff_cold), so 0.8 us and 0.4 us
+.csparam tstop={0.4u + rise*0.4u}
 VGSRC gsrc 0 pwl(0 {glo_start} 20n {glo_start} 21n {rise*vdd})
 RGLO gsrc glo 1k
 IREF vdd iref dc 1.15m
@@ -33,7 +36,7 @@ let op_vst = v(xdut.xcore.vst)
 let op_line_start_ma = i(l.xdut.xchoke.l1)*1000
 print op_vcas op_vst op_line_start_ma
 
-tran 30p 1.2u 0 30p
+tran 30p $&tstop 0 30p
 
 * cells 3 and 6, beside the output: cascode, common source and steering device
 let cg3_vds = v(xdut.dl1) - v(xdut.xcore.xc3_mid)
@@ -76,7 +79,8 @@ print device_peak_v
 * to its level with the drive in the end state, held for the last 100 ns of a run that settles
 let line_ma = i(l.xdut.xchoke.l1)*1000
 meas tran line_start_ma avg line_ma from=10n to=20n
-meas tran line_end_ma avg line_ma from=1.1u to=1.2u
+let tsettled = tstop - 100n
+meas tran line_end_ma avg line_ma from=$&tsettled to=$&tstop
 let line_10 = line_start_ma + 0.1*(line_end_ma - line_start_ma)
 let line_90 = line_start_ma + 0.9*(line_end_ma - line_start_ma)
 meas tran line_t10 when line_ma=line_10 td=20n cross=1

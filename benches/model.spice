@@ -46,7 +46,7 @@ let gss = mag(v(out)/(v(src)/2))
 wrdata model_ac.txt gss
 
 * one transient, the compression bench's own; the measurement takes the last 16 whole cycles
-tran 2p 22n 0 2p
+tran 4p 22n 0 4p
 let vinc = v(src)/2
 wrdata model_tran.txt vinc v(out)
 
