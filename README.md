@@ -25,55 +25,76 @@ L = 1.2 nH with Q = 10 at 2 GHz
 The figures come from the drawn core (`layout/towba_core.py`), extracted by Magic with capacitance only,
 in the line inductors, choke and DC blocks of the benches; the model rows come from the Verilog-A model
 (`model/towba.va`) fitted to that extraction at each corner. They were made by run B:
-`signoff run signoff/towba.toml` on 2026-12-22 on commit f632b38, whose circuits, layout and benches are
-those of the commit that carries this table. The four corners are locked: tt (1.8 V, 27 C), ss_hot (ss,
+`signoff run signoff/towba.toml` on 2026-12-22 on commit 00af606, whose circuits, layout and benches are
+those of the commit that carries this table (its configuration has since only listed the longest
+transients first and raised the EN transient's time-out). Low-gain rows hold GLO at 1.8 V. The four corners are locked: tt (1.8 V, 27 C), ss_hot (ss,
 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and ff_cold (ff, 1.89 V,
 -40 C, high). The reference current is 1.15 mA at every corner while EN is high, and off with it.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| S21, least 0.1-3 GHz (dB) | >= 8 | 12.16 | 9.84 | 13.32 | 14.27 | met |
-| S11, greatest 0.1-3 GHz (dB) | <= -8 | -14.05 | -12.82 | -14.51 | -14.43 | met |
-| S22, greatest 0.1-3 GHz (dB) | <= -8 | -15.92 | -15.71 | -15.26 | -15.61 | met |
+| S21, least 0.1-3 GHz (dB) | >= 8 | 11.81 | 9.53 | 12.99 | 13.90 | met |
+| S11, greatest 0.1-3 GHz (dB) | <= -8 | -14.06 | -12.83 | -14.51 | -14.43 | met |
+| S22, greatest 0.1-3 GHz (dB) | <= -8 | -16.03 | -15.80 | -15.35 | -15.75 | met |
 | Rollett mu, least 10 MHz-20 GHz | > 1 | 1.170 | 1.185 | 1.157 | 1.161 | met |
-| noise figure at 1 GHz, from .noise (dB) | <= 8 | 4.73 | 5.95 | 3.75 | 3.61 | met |
-| compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.56 | 0.41 | 0.72 | 0.83 | met |
+| noise figure at 1 GHz, from .noise (dB) | <= 8 | 4.74 | 5.96 | 3.76 | 3.61 | met |
+| compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.58 | 0.42 | 0.76 | 0.86 | met |
 | total power (mW) | <= 70 at tt | 65.19 | | | | met |
-| least tone gain in a transient, 0.1, 1 and 3 GHz (dB) | >= 8 | 12.15 | 9.84 | 13.31 | 14.26 | met |
-| S21 in 20 mismatch samples, least (dB) | >= 8 | 12.05 | | | | met |
-| power in 20 mismatch samples, greatest (mW) | <= 70 | 67.58 | | | | met |
-| compression in 20 mismatch samples at ff_cold and 1.71 V, worst (dB) | <= 1 | | | | 0.905 | met |
-| antiphase kick, late over early amplitude | <= 0.01 | 9.7e-10 | 2.8e-10 | 1.0e-9 | 2.4e-9 | met |
-| cell 3's least output conductance to 20 GHz, at its drain tap (mS) | > 0 | 0.171 | 0.123 | 0.142 | 0.278 | met |
-| cascode's peak drain-source at full drive, cells 3 and 6 (V) | <= 1.95 | 1.689 | 1.553 | 1.814 | 1.820 | met |
-| the same at ss_cold with a 1.89 V supply (V) | <= 1.95 | | | 1.905 | | met |
-| the same in 20 mismatch samples at ff_cold, greatest (V) | <= 1.95 | | | | 1.841 | met |
-| supply current in power-down, 20 us after EN falls (uA) | <= 10 | 0.0014 | 0.0029 | 0.0012 | 0.0013 | met |
-| the same at ff, 85 C, 1.89 V (uA) | <= 10 | | | | 0.0057 | met |
-| S21 in power-down, greatest 0.1-3 GHz (dB) | <= -20 | -53.4 | -55.8 | -52.7 | -52.1 | met |
-| S11 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -14.22 | -12.80 | -14.77 | -14.72 | met |
-| S22 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -15.50 | -15.72 | -14.63 | -14.51 | met |
+| least tone gain in a transient, 0.1, 1 and 3 GHz (dB) | >= 8 | 11.80 | 9.52 | 12.97 | 13.89 | met |
+| S21 in 20 mismatch samples, least (dB) | >= 8 | 11.69 | | | | met |
+| power in 20 mismatch samples, greatest (mW) | <= 70 | 67.49 | | | | met |
+| compression in 20 mismatch samples at ff_cold and 1.71 V, worst (dB) | <= 1 | | | | 0.932 | met |
+| antiphase kick, late over early amplitude | <= 0.01 | 2.2e-10 | 1.4e-10 | 2.7e-10 | 3.4e-10 | met |
+| cell 3's least output conductance to 20 GHz, at its drain tap (mS) | > 0 | 0.169 | 0.121 | 0.141 | 0.277 | met |
+| cascode's peak drain-source at full drive, cells 3 and 6 (V) | <= 1.95 | 1.679 | 1.542 | 1.806 | 1.813 | met |
+| the same at ss_cold with a 1.89 V supply (V) | <= 1.95 | | | 1.895 | | met |
+| the same in 20 mismatch samples at ff_cold, greatest (V) | <= 1.95 | | | | 1.827 | met |
+| steering device's peak drain-source or drain-gate at full drive, off (V) | <= 1.95 | 1.810 | 1.718 | 1.719 | 1.903 | met |
+| supply current in power-down, 20 us after EN falls (uA) | <= 10 | 0.0043 | 0.0059 | 0.0040 | 0.0043 | met |
+| the same at ff, 85 C, 1.89 V (uA) | <= 10 | | | | 0.0077 | met |
+| S21 in power-down, greatest 0.1-3 GHz (dB) | <= -20 | -61.1 | -63.1 | -60.7 | -60.0 | met |
+| S11 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -14.22 | -12.81 | -14.77 | -14.72 | met |
+| S22 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -15.50 | -15.73 | -14.63 | -14.51 | met |
 | enable time, EN rising to a 100 MHz tone within 1 dB of the on state (us) | <= 2 | 1.35 | 1.31 | 1.49 | 1.38 | met |
 | greatest device voltage across EN falling and rising at -3 dBm (V) | <= 1.95 | | | | 1.916 | met |
-| S21 at 1 GHz, sigma of 20 mismatch samples (dB) | stretch | 0.038 | | | | recorded |
-| noise figure at 1 GHz, typical (dB) | stretch <= 6 | 4.73 | | | | met |
-| S21 at 3 GHz over the conventional reference (dB) | stretch >= 0.5 | -0.019 | | | | missed |
+| low gain: S21 at 1 GHz, high-gain less low-gain (dB) | 10 to 14 | 11.97 | 11.37 | 12.01 | 12.97 | met |
+| low gain: S21 at 1 GHz (dB) | recorded | 0.44 | -1.58 | 1.77 | 1.82 | recorded |
+| low gain: S21 ripple, greatest less least 0.1-3 GHz (dB) | <= 2 | 0.71 | 0.89 | 0.74 | 0.67 | met |
+| low gain: S11, greatest 0.1-3 GHz (dB) | <= -8 | -14.11 | -12.88 | -14.56 | -14.50 | met |
+| low gain: S22, greatest 0.1-3 GHz (dB) | <= -8 | -13.01 | -13.17 | -14.45 | -11.19 | met |
+| low gain: Rollett mu, least 10 MHz-20 GHz | > 1 | 1.223 | 1.221 | 1.207 | 1.243 | met |
+| low gain: antiphase kick, late over early amplitude | <= 0.01 | 4.1e-8 | 2.2e-8 | 5.8e-8 | 6.9e-8 | met |
+| low gain: cell 3's least output conductance to 20 GHz (mS) | > 0 | 1.757 | 1.228 | 1.591 | 2.819 | met |
+| low gain: compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.52 | 0.37 | 0.60 | 0.64 | met |
+| low gain: cascode's peak drain-source at full drive (V) | <= 1.95 | 1.143 | 1.097 | 1.205 | 1.187 | met |
+| low gain: steering device's peak at full drive (V) | <= 1.95 | 1.086 | 1.063 | 1.120 | 1.103 | met |
+| low gain: noise figure at 1 GHz (dB) | recorded | 10.24 | 12.32 | 8.54 | 8.20 | recorded |
+| greatest device voltage across GLO rising or falling at -3 dBm (V) | <= 1.95 | | | | 1.932 | met |
+| drain-line current's 10-90 % ramp as GLO falls and as it rises (ns) | >= 50 | | | | 118, 295 | met |
+| S21 at 1 GHz, sigma of 20 mismatch samples (dB) | stretch | 0.055 | | | | recorded |
+| noise figure at 1 GHz, typical (dB) | stretch <= 6 | 4.74 | | | | met |
+| S21 at 3 GHz over the conventional reference (dB) | stretch >= 0.5 | -0.125 | | | | missed |
 | gate termination (ohm) | recorded | 100.4 | 88.0 | 111.2 | 112.1 | recorded |
-| core area, bounding box (um2) | reported | 150,972 | | | | recorded |
-| model S21 at 1 GHz against the transistors (dB) | <= 0.5 | 0.063 | 0.069 | 0.056 | 0.067 | met |
-| model S21 at 1 GHz (dB) | >= 8 | 12.51 | 9.90 | 13.88 | 14.90 | met |
-| model compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.53 | 0.42 | 0.67 | 0.74 | met |
+| core area, bounding box (um2) | reported | 202,947 | | | | recorded |
+| model S21 at 1 GHz against the transistors (dB) | <= 0.5 | 0.072 | 0.076 | 0.063 | 0.078 | met |
+| model S21 at 1 GHz (dB) | >= 8 | 12.48 | 9.87 | 13.85 | 14.87 | met |
+| model S21 at 1 GHz in low gain against the transistors (dB) | <= 0.5 | 0.056 | 0.017 | 0.050 | 0.114 | met |
+| model compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.54 | 0.43 | 0.68 | 0.75 | met |
 
-The rows from the cascode's peak down to the greatest device voltage are the project's own: the kit's
-documented range for its 1.8 V devices tops at 1.95 V, and the power-down rows hold the mode of the
-datasheet's "Power-down" section. The drawn core itself is judged by run C, `signoff run
+The rows from the cascode's peak down to the GLO ramp are the project's own: the kit's documented range
+for its 1.8 V devices tops at 1.95 V, the power-down rows hold the mode of the datasheet's "Power-down"
+section, and the low-gain rows hold the mode of its "Gain modes" section with the specification's kind of
+row at every locked corner. The GLO transients run at ff_cold with the -3 dBm, 2 GHz drive on, one run
+for each edge; the 90 % point of the drain-line current comes 141 ns after GLO falls and 516 ns after it
+rises. The drawn core itself is judged by run C, `signoff run
 signoff/towba_core.toml`: zero errors in Magic's full rules and the kit's KLayout deck, an LVS match, the
 extraction that run B simulates, the LEF abstract true of the layout and equal to a fresh build, each of
 the four terminations within 85-120 ohm at every corner (88.0 to 112.1 ohm), and both planted faults
-caught. Its verdict is SIGNOFF PASS. Run B's verdict is SIGNOFF PASS too: every binding row is met at
-every corner, both its planted faults are caught, and only stretch rows miss. `signoff run --release` was
-last run before the VCAS divider and the power-down mode, and not on this design: the low-gain mode still
-stands in signoff/pending.
+caught; run C was made on commit 00af606 too. Its verdict is SIGNOFF PASS. Run B's verdict is SIGNOFF
+PASS too: every binding row is met at every corner, its three planted faults are caught (a shorted common
+source seen by the model, the divider's cut left out in power-down, and the steering device drawn at the
+cascode's width, whose step reads 7.78 dB at tt), and only stretch rows miss. `signoff run --release` was
+last run before the VCAS divider and the power-down mode, and not on this design.
 
 The stretch row against the conventional amplifier is expected to miss: with equal cells, tap capacitance
 and inductor Q, the loss per section (w0 Z C / 2Q) doubles at 100 ohm while the waves cross half as many
@@ -96,8 +117,7 @@ With wire and contact resistance extracted as well, S21 was 0.7 to 0.9 dB lower 
 figures on the earlier bias (8.74 dB at ss_hot) and every other row recorded in doc/rc-record.md held;
 the rows are judged on the capacitance-only extraction, and doc/design-notes.md has the cause. The
 drain-to-body junction of each common-gate device sees VDD plus the drain swing (2.81 V at ff_cold), and
-the datasheet says why the kit's MOS range does not cover it. The low-gain mode (cascode-gate gain
-control) is not built. Everything not yet built or met is listed in `signoff/pending`, which CI prints.
+the datasheet says why the kit's MOS range does not cover it. Everything not yet built or met is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -141,7 +161,7 @@ configuration in `signoff/`, and the pending list):
 | towba_core | `spice/towba_core.spice` | `layout/towba_core.py` (with `towba_termination.py`, `towba_decap.py`) | IREF EN GLO GTL GL3 GL2 GL1 GR1 GR2 GR3 GTR DTL DL3 DL2 DL1 DR1 DR2 DR3 DTR VDD VSS |
 | conv_core | `spice/conv_core.spice` | none (reference) | IREF GT G1 G2 G3 G4 G5 G6 D1 D2 D3 D4 D5 D6 DT VDD VSS |
 | bench parts | `benches/parts.spice` | none | line_inductor, rf_choke, dc_block |
-| towba_amp | `benches/towba_amp.spice` | none | IN OUT IREF EN VDD VSS |
+| towba_amp | `benches/towba_amp.spice` | none | IN OUT IREF EN GLO VDD VSS |
 | conv_amp | `benches/conv_amp.spice` | none | IN OUT IREF VDD VSS |
 
 The cell is a 40-finger, 80 um nfet_01v8 common-source device under a 100-finger, 200 um nfet_01v8_lvt
@@ -183,9 +203,9 @@ top cell for the benches' probes. `make layout-png` draws `doc/towba_core_layout
 
 | bench | deck | prints |
 |---|---|---|
-| sp | `benches/sp.spice` | s21_min_db s11_max_db s22_max_db mu_min s21_1g_db, and the operating point with op_power_mw |
+| sp | `benches/sp.spice` | s21_min_db s11_max_db s22_max_db mu_min s21_1g_db s21_ripple_db, and the operating point with op_power_mw |
 | noise | `benches/noise.spice` | nf_1g_db |
-| compression | `benches/compression.spice` | comp_db, the drain drift, the least CS and CG drain-source voltages of cell 3, and over the whole run cg_vds_peak (cells 3 and 6) with the CS drain-source and gate-source and the CG drain-gate peaks |
+| compression | `benches/compression.spice` | comp_db, the drain drift, the least CS and CG drain-source voltages of cell 3, and over the whole run cg_vds_peak (cells 3 and 6) with the CS drain-source and gate-source peaks, the CG drain-gate peak and st_peak_v, the peak of cell 3's steering device |
 | function | `benches/function.spice` | gain_db power_mw |
 | reference | `benches/reference.spice` | s21_3g_gain_db |
 | antiphase | `benches/antiphase.spice` | antiphase_ring_ratio |
@@ -195,8 +215,11 @@ top cell for the benches' probes. `make layout-png` draws `doc/towba_core_layout
 | off_sp | `benches/off_sp.spice` | the sp figures in power-down, s21_max_db among them |
 | enable | `benches/enable.spice` | enable_time_us, on_gain_db |
 | mode_change | `benches/mode_change.spice` | device_peak_v and each probed device's peak, across EN rising and falling at full drive |
+| gain_step | `benches/gain_step.spice` | s21_high_db s21_low_db gain_step_db at 1 GHz, and vst_offset_mv, VST less VCAS with GLO high |
+| glo_change | `benches/glo_change.spice` | device_peak_v and each probed device's peak, steering devices and switches included, line_ramp_ns and glo_settle_ns, across GLO rising or falling at full drive |
 
-Every other bench ties EN to VDD on its own instance line.
+Every other bench ties EN to VDD on its own instance line, and holds GLO at the parameter glo, 0 V unless a
+row's `at = {glo = 1.8}` runs it in low gain.
 
 Every bench prints the operating point it starts from, and its post step fails where ngspice reached that
 operating point only through its transient fallback. The planted faults are patches in `tests/faults/`,

@@ -393,6 +393,7 @@ pull-down (glo_change bench, schematic, ff_cold, drive on).
 
 Fix: four strips of each divider resistor in parallel (same ratio, a quarter of the resistance) and the
 pull-down at 6 um long: 255 ns (10-90 %) and 435 ns to 90 % as GLO rises, 103 ns and 124 ns as it falls.
+
 ## Low-gain model from the share alone
 
 With the low-gain card the high-gain one with the drain line's share of the current (0.305 at tt, the
@@ -407,6 +408,7 @@ little.
 Fix: the low-gain card takes the taps' capacitances and output conductance from the same low-gain cell
 run as the share. The model then reads 0.35 dB against 0.43 dB at tt and lies within 0.14 dB at the four
 corners (model bench, schematic).
+
 ## VB shorted to ground by the bias's ground stack
 
 With the steering switches added the bias is 69.4 um tall, above the 42.8 um cell, and LVS of the core
@@ -416,3 +418,22 @@ Cause: the straps were set 4 um clear of the taller block, and the via stack tha
 down 4 um below it to met5 reached the VB strap on met3.
 
 Fix: the VB strap sits 8 um below the bias; LVS matched in the next run.
+
+## Extracted runs three times slower with the steering devices
+
+The steering devices add 1,500 fingers, and Magic writes one device per finger: the extracted core has
+2,659 devices. The first whole `signoff run signoff/towba.toml` after the change took 374 s for the
+compression bench at tt (eight runs side by side, against 73 s for one run on one thread before), and had
+not reached the GLO and EN transients after 40 minutes; it was stopped there.
+
+Cause: the transient benches' cost grows with the device count, and the compression bench took a 2 ps
+step, 250 points a cycle at 2 GHz.
+
+Fix: ngspice's KLU solver for every run (`[spice] options`), a 4 ps step in the compression, drive and
+model benches (125 points a cycle), each GLO edge run only until its line current has settled (0.8 us
+rising, 0.4 us falling, in place of 1.2 us each), the high-gain steering peak read from the default
+compression run rather than a second one at GLO low, and the longest transients listed first so that they
+start with the first runs. On 6 ns of the compression bench at tt, extracted, two runs side by side: 164 s
+with the default solver and 2 ps, 113 s with KLU, 60 s with KLU and 4 ps, every printed peak within
+20 uV. The whole bench at tt: comp_db 0.5837 dB at 2 ps, 0.5843 dB at 4 ps with KLU, cg_vds_peak
+1.6783 V and 1.6785 V, 153 s with four runs side by side.

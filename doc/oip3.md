@@ -17,23 +17,23 @@ at 1 GHz, one transient a level from the operating point, 40 ns to settle and th
 
 | centre (GHz) | tt (dBm) | ss_hot (dBm) | ss_cold (dBm) | ff_cold (dBm) |
 |---|---|---|---|---|
-| 0.1 | 21.16 | 19.62 | 21.49 | 22.09 |
-| 0.2 | 21.33 | 19.70 | 21.66 | 22.34 |
-| 0.5 | 21.37 | 19.80 | 21.71 | 22.45 |
-| 1 | 21.39 | 19.86 | 21.73 | 22.46 |
-| 1.5 | 21.40 | 19.90 | 21.73 | 22.44 |
-| 2 | 21.43 | 19.95 | 21.72 | 22.45 |
-| 2.5 | 21.45 | 20.00 | 21.70 | 22.42 |
-| 3 | 21.45 | 20.06 | 21.67 | 22.40 |
+| 0.1 | 21.06 | 19.46 | 21.40 | 21.98 |
+| 0.2 | 21.19 | 19.59 | 21.56 | 22.24 |
+| 0.5 | 21.26 | 19.67 | 21.63 | 22.34 |
+| 1 | 21.29 | 19.70 | 21.63 | 22.34 |
+| 1.5 | 21.28 | 19.74 | 21.61 | 22.30 |
+| 2 | 21.27 | 19.78 | 21.60 | 22.27 |
+| 2.5 | 21.25 | 19.79 | 21.52 | 22.20 |
+| 3 | 21.21 | 19.83 | 21.44 | 22.13 |
 
 ## Transistors against the model
 
 | tt, 1 GHz | OIP3 (dBm) | output power a tone (dBm) |
 |---|---|---|
-| transistors, -25 dBm a tone | 21.65 | -12.57 |
-| transistors, -20 dBm a tone | 21.54 | -7.59 |
-| model, -25 dBm a tone | 21.39 | |
-| transistors less model | +0.26 | |
+| transistors, -25 dBm a tone | 21.49 | -12.61 |
+| transistors, -20 dBm a tone | 21.42 | -7.63 |
+| model, -25 dBm a tone | 21.29 | |
+| transistors less model | +0.21 | |
 
-The model's OIP3 at 1 GHz lies within 1 dB of the transistors' (+0.26 dB).
-The two levels read OIP3 within 0.12 dB of each other on the transistors, and on the model within 0.11 dB at every centre (a run fails beyond 0.5 dB): tt 0.05 dB, ss_hot 0.07 dB, ss_cold 0.05 dB, ff_cold 0.11 dB.
+The model's OIP3 at 1 GHz lies within 1 dB of the transistors' (+0.21 dB).
+The two levels read OIP3 within 0.07 dB of each other on the transistors, and on the model within 0.12 dB at every centre (a run fails beyond 0.5 dB): tt 0.05 dB, ss_hot 0.06 dB, ss_cold 0.06 dB, ff_cold 0.12 dB.
