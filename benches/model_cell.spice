@@ -7,6 +7,9 @@ VDD vdd 0 {vdd}
 
 * GLO: high gain at 0, low gain when a run sets glo to 1.8 V
 .param glo=0
+* steps=0 leaves out the stepped drive: the low-gain card takes its limits from the high-gain fit
+.param steps=1
+.csparam stepped={steps}
 VGLO glo 0 {glo}
 IREF vdd iref dc 1.15m
 
@@ -61,17 +64,19 @@ let y22_re = -real(i(vdl1))
 let y22_im = -imag(i(vdl1))
 print y12_re y12_im y22_re y22_im
 
-* stepped drive into both loads
-alter vdl1 acmag = 0
-set wr_vecnames
-set wr_singlescale
-alter rload = 25
-tran 2p 6n 0 2p
-let tap_current = -i(vdl1)
-wrdata limit.txt v(gl3) v(dl1) tap_current
+* stepped drive into both loads; a 4 ps step is 125 points a cycle at 2 GHz, as the compression bench
+if stepped > 0
+  alter vdl1 acmag = 0
+  set wr_vecnames
+  set wr_singlescale
+  alter rload = 25
+  tran 4p 6n 0 4p
+  let tap_current = -i(vdl1)
+  wrdata limit.txt v(gl3) v(dl1) tap_current
 
-alter rload = 150
-tran 2p 6n 0 2p
-let tap_current = -i(vdl1)
-wrdata swing.txt v(gl3) v(dl1) tap_current
+  alter rload = 150
+  tran 4p 6n 0 4p
+  let tap_current = -i(vdl1)
+  wrdata swing.txt v(gl3) v(dl1) tap_current
+end
 .endc

@@ -6,12 +6,11 @@ drawn core and the model (L1-L5), each time by reading the specification, the pl
 and by hand calculation. A second reading of the first plan added case S1. The two repairs B1 and B2
 came from a review of the landed schematic by simulation. A third review, of the voltage range and the
 power-down and low-gain modes, gave M1 to M5, and the review of the drawn core that led to it found the
-cascode over the kit's range (V1). M2 belongs to the low-gain mode, which is not built; it stands in
-signoff/pending.
+cascode over the kit's range (V1). M2 belongs to the low-gain mode, built since.
 Each case below held for the plan; the fix is
 what the design now does, and the last column names the test or run that covers it, with its figure.
 
-Run B is ``signoff run signoff/towba.toml`` (2026-12-22, commit f632b38) on the drawn core, extracted with capacitance only, at the
+Run B is ``signoff run signoff/towba.toml`` (2026-12-22, commit 00af606) on the drawn core, extracted with capacitance only, at the
 four locked corners (tt, ss_hot, ss_cold, ff_cold), with the model fitted to it at each corner: the run
 behind the README's results table. Run C is
 ``signoff run signoff/towba_core.toml`` (drc, lvs, pex, the termination rows and the planted faults).
@@ -35,15 +34,15 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - serious
      - Headroom budgeted at the high-gain corners; low-vt cascode 2.5 times the CS width; VCAS set from
        the reference current above the replica; fixed reference chosen by simulation.
-     - Compression bench at every corner (run B): 0.41 to 0.83 dB, worst at ff_cold; least CS drain
-       0.401 V (ss_cold) and least CG drain-source 0.168 V (ff_cold) over the window. Crossings: every
+     - Compression bench at every corner (run B): 0.42 to 0.86 dB, worst at ff_cold; least CS drain
+       0.403 V (ss_cold) and least CG drain-source 0.186 V (ff_cold) over the window. Crossings: every
        row met at all six crossings (doc/crossings.md).
    * - R2
      - The S21 budget at ss_hot left out the low terminations on the gate line and the cascodes' drain
        loading, so 23 mS a cell gave about 8.4 dB, not 9.
      - serious
      - gm of 25 mS a cell at ss_hot, from a wider CS device at the same current.
-     - sp bench at ss_hot (run B): 9.84 dB, 1.84 dB over the limit.
+     - sp bench at ss_hot (run B): 9.53 dB, 1.53 dB over the limit.
    * - R3
      - The choke and the DC block settle over 9 and 44 ns, and the drive's rectified current sags the
        drain line, so a 20 ns transient never reaches steady state.
@@ -67,7 +66,7 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - Plan corrected; the stretch row is expected to print unmet. The reference is the same cells,
        bias and decoupling with a 50-ohm line, kept as a schematic whose wire loads are the drawn core's
        measured tap wiring.
-     - Reference bench at tt (run B), extracted TOWBA against the schematic reference: -0.019 dB at
+     - Reference bench at tt (run B), extracted TOWBA against the schematic reference: -0.125 dB at
        3 GHz against the +0.5 dB stretch row, printed unmet.
    * - R6
      - ngspice makes resistor noise at the circuit temperature, so the noise figure at the hot and cold
@@ -75,7 +74,7 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - serious
      - Noiseless source and load, 4 k T0 Rs added in the measurement, sparse solver.
      - Unit test of a matched 6 dB pad at 85 C (``tests/test_noise.py``): 6.726 dB against
-       10 log(1 + 3 x 358.15/290). Noise bench (run B): 4.73 dB tt, 5.95 dB ss_hot.
+       10 log(1 + 3 x 358.15/290). Noise bench (run B): 4.74 dB tt, 5.96 dB ss_hot.
    * - R7
      - Capacitance-only extraction hides common ground resistance, which degenerates six cells at once.
      - serious
@@ -90,7 +89,8 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - Port mu cannot see one middle cell oscillate above the lines' cut-off.
      - minor
      - Each cell's output conductance checked to 20 GHz, now on the extracted core through its drain tap.
-     - Cell bench at every corner (run B): least 0.123 mS (ss_hot); mu at least 1.157 (ss_cold).
+     - Cell bench at every corner (run B): least 0.121 mS (ss_hot), 1.228 mS in low gain; mu at least
+       1.157 (ss_cold), 1.207 in low gain.
    * - R9
      - The power budget's arithmetic was wrong.
      - minor
@@ -106,7 +106,7 @@ Unit tests are those of ``tests/``, run by ``make test``.
        port-driven transient sees them, and an oscillating amplifier could meet every row.
      - serious
      - Antiphase kick of every tap at every corner, with a row on the decay of its ringing.
-     - Antiphase bench (run B): late over early at most 2.4e-9 (ff_cold). On the first drawn core it grew
+     - Antiphase bench (run B): late over early at most 3.4e-10 (ff_cold), 6.9e-8 in low gain. On the first drawn core it grew
        (8.6 at ss_cold), which the row caught; doc/design-notes.md has the cause and fix.
    * - B1
      - Bias mismatch: the one-finger replica set all six cells, so 20 samples at tt spanned 32.4 to
@@ -114,15 +114,16 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - serious
      - Eight-finger replica of the cells' own finger and a VCAS taken as VB plus the reference current
        through 230 ohm, with no separate branch; reference 1.15 mA.
-     - Row power_mismatch (run B): 63.0 to 67.6 mW over 20 samples at tt; S21 sigma 0.038 dB (row
+     - Row power_mismatch (run B): 62.7 to 67.5 mW over 20 samples at tt; S21 sigma 0.055 dB (row
        s21_spread).
    * - B2
      - Compression at the crossings: 0.88 dB at ff, -40 C, 1.71 V, and 1.11 dB in a mismatch sample there;
        1.04 dB at ss_cold in mismatch.
      - serious
      - The bias repair of B1, which took MID's spread from 35 mV to about 3 mV.
-     - Row compression_crossing_mismatch (run B): worst of 20 samples 0.905 dB at ff_cold and 1.71 V.
-       doc/mismatch-record.md: worst of 20 samples 0.748 dB at ss_cold and 0.859 dB at ff_cold.
+     - Row compression_crossing_mismatch (run B): worst of 20 samples 0.932 dB at ff_cold and 1.71 V.
+       doc/mismatch-record.md, made before the steering devices: worst of 20 samples 0.748 dB at
+       ss_cold and 0.859 dB at ff_cold.
    * - L1
      - The benches were written for the hierarchical schematic: device probes and subcircuit node names
        vanish in the flat extracted core, the cell bench stayed a schematic, and the reference would
@@ -159,9 +160,10 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - The cell's current limit and drain knee are fitted from 2 GHz runs of the extracted core driven
        through cell 3's gate tap, its drain tap loaded by 25 and by 150 ohm; the model bench prints the
        model's compression beside the transistors'.
-     - Model bench (run B): model against transistor compression 0.53/0.56 dB tt, 0.42/0.41 ss_hot,
-       0.67/0.72 ss_cold, 0.74/0.83 ff_cold. doc/oip3.md: the model's OIP3 at 1 GHz at tt 21.4 dBm
-       against 21.7 dBm from a transistor two-tone run on the extracted core.
+     - Model bench (run B): model against transistor compression 0.54/0.58 dB tt, 0.43/0.42 ss_hot,
+       0.68/0.76 ss_cold, 0.75/0.86 ff_cold. doc/oip3.md (``make datasheet``, commit 00af606): the
+       model's OIP3 at 1 GHz at tt 21.3 dBm against 21.5 dBm from a transistor two-tone run on the
+       extracted core.
    * - L5
      - CI time grows far past 30 minutes once extracted.
      - serious
@@ -181,8 +183,8 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - XRVB of 104 ohm: the reference charges the 1.08 nF in about 1 us and the replica's diode stops it
        at its own level; the noise figure and S11 at 100 MHz barely move (6.19 dB and -13.80 dB at tt on
        the schematic).
-     - Row enable_time at every corner (run B): 1.31 to 1.49 us, worst at ss_cold, about 105 s of CPU a
-       corner.
+     - Row enable_time at every corner (run B): 1.31 to 1.49 us, worst at ss_cold, about 320 s a corner
+       beside seven other runs.
    * - M3
      - Mode changes in a few ns kick the choke past the voltage budget with the drive on.
      - serious
@@ -190,10 +192,14 @@ Unit tests are those of ``tests/``, run by ``make test``.
        through XRVB and VCAS through XRA behind it, so the cascodes hold MID while the current falls over
        about 0.5 us; on enabling, the reference charges VB from ground at about 1 V/us while VCAS leads.
        The steepest change is the reference's own 10 ns fall, 0.42 mA/ns at tt on the schematic (a 36 mA
-       ramp over 90 ns).
+       ramp over 90 ns). GLO moves the steering gates through the divider copy's resistance against
+       their 14 pF, and the pull-down is 6 um long, so the drain-line current ramps over 100 ns or more
+       both ways.
      - Row mode_change_peak at ff_cold (run B): greatest device voltage across EN rising and falling at
-       -3 dBm, 1.916 V (the inverter's pfet as EN falls), the cascode 1.901 V late in the enable; about
-       615 s of CPU.
+       -3 dBm, 1.916 V (the inverter's pfet as EN falls), the cascode 1.895 V just after EN falls; 1,570 s
+       for the run. Rows glo_change_peak and glo_change_ramp at ff_cold (run B), one run an edge:
+       1.932 V as GLO falls (the steering switch's gate-source) and 1.922 V as it rises; the drain-line
+       current's 10-90 % ramp 118 ns falling and 295 ns rising.
    * - V1
      - At ff_cold and the specification's -3 dBm drive the common-gate device of cell 3 saw 2.02 V from
        drain to source (drain tap 2.79 V, MID 0.77 V), and 2.06 V at ss, -40 C, 1.89 V, over the 1.95 V
@@ -202,18 +208,19 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - VCAS = 0.4 VB + 0.6 VDD from a 48 and 32 kohm divider between the reference pin and VDD, and the
        replica's cascode on the same VCAS, so MID rises with the supply; four attempts are recorded in
        doc/design-notes.md.
-     - Row cascode_peak at every corner (run B): 1.553 to 1.820 V, worst at ff_cold; row
-       cascode_peak_crossing at ss_cold on 1.89 V: 1.905 V; doc/crossings.md: at most 1.839 V.
+     - Row cascode_peak at every corner (run B): 1.542 to 1.813 V, worst at ff_cold; row
+       cascode_peak_crossing at ss_cold on 1.89 V: 1.895 V; doc/crossings.md, made before the steering
+       devices: at most 1.839 V.
    * - M4
      - The cascode-peak row held only the nominal sample: samples spread about +/-20 mV, so a nominal
        1.93 V would pass while one sample sat at 1.95 V; only cell 3's side was probed.
      - serious
-     - The nominal peak aimed at 1.90 V or less (1.820 V at ff_cold); cells 3 and 6 both probed, cell 6's
+     - The nominal peak aimed at 1.90 V or less (1.813 V at ff_cold); cells 3 and 6 both probed, cell 6's
        MID and the cascode gates of cells 3 and 6 labelled in the top cell.
-     - Row cascode_peak_mismatch (run B): 20 samples at ff_cold, 1.801 to 1.841 V.
+     - Row cascode_peak_mismatch (run B): 20 samples at ff_cold, 1.789 to 1.827 V.
    * - M5
      - "Every terminal pair within 1.95 V" took in the common-gate device's drain-to-body junction, whose
-       drain is the drain tap at VDD plus the swing (2.81 V at ff_cold), which no bias change moves.
+       drain is the drain tap at VDD plus the swing (2.79 V at ff_cold), which no bias change moves.
      - minor
      - The budget is the kit's MOS range (drain-source, gate-source, gate-drain, body-source) for every
        device; the drain-to-body junctions and the resistor bodies are named outside it, with the reason.
@@ -223,5 +230,11 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - Steering by a harder-driven narrow device splits the DC current, not the signal, so the low-gain
        step would be about 3 dB and swing widely with the supply.
      - serious
-     - Not built yet: the low-gain mode (steering by width alone) is a pending item.
-     - signoff/pending, row low_gain_mode.
+     - Steering by width alone: beside each cascode the cascode's own low-vt 2 um finger at 2.5 times
+       its width, drain on VDD, gate switched between VST (a copy of VCAS, within 1.7 mV of it) and VSS,
+       one current density. Not 3 times: with MID held low the cascode's output resistance loads the
+       drain line, and 3 times read 12.3-13.9 dB on the schematic (doc/design-notes.md).
+     - Row lg_gain_step at every corner (run B): 11.97 dB tt, 11.37 ss_hot, 12.01 ss_cold, 12.97 ff_cold,
+       within 10-14 dB; the low-gain rows of the specification's kind (ripple, S11, S22, mu, antiphase,
+       cell, compression, device peaks) all met. Planted fault: the steering device at the cascode's
+       width in schematic and layout reads 7.18 to 8.80 dB and fails the row.

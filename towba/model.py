@@ -31,6 +31,8 @@ FLOOR = 1e-5
 HIGH_GAIN = {"glo": 0}
 LOW_GAIN = {"glo": 1.8}
 LOW_GAIN_FOLDER = "low_gain"
+# cell 3 in low gain without its stepped drive: the low-gain card scales the high-gain limits by the share
+LOW_GAIN_CELL = {**LOW_GAIN, "steps": 0}
 
 PARAMETERS = ("gm", "imax", "i0", "gout", "vhead", "vknee", "cin", "cout", "share", "rgl", "rgr", "rdl", "rdr")
 TERMINATIONS = {
@@ -305,7 +307,7 @@ def fit_low_gain(folder, header, netlist, parameters):
     share of the cell's current from cell 3's block simulation rerun with GLO high."""
     low = folder / LOW_GAIN_FOLDER
     low.mkdir(exist_ok=True)
-    log, _, (y11, y21, y22) = cell_run(low, header, netlist, LOW_GAIN)
+    log, _, (y11, y21, y22) = cell_run(low, header, netlist, LOW_GAIN_CELL)
     try:
         low_gain = low_gain_cell(parameters, y11, y21, y22)
     except MeasurementError as error:

@@ -25,7 +25,9 @@ Each cell is a 40-finger, 80 um nfet_01v8 common-source device under a 200 um nf
 device, at 5.75 mA. The common-gate device's gate is fed from VCAS through 1.2 kohm and held by 2 pF
 returned to ground through 8.1 ohm. The mirror's replica is eight fingers of the cells' own 2 um finger
 under a 28-finger low-vt cascode; VCAS = 0.4 VB + 0.6 VDD comes from a divider between the reference pin
-and VDD. An inverter and two switches in the bias power the core down (see Power-down).
+and VDD. An inverter and two switches in the bias power the core down (see Power-down). Beside each
+cascode a steering device of 2.5 times its width, its drain on VDD, takes most of the cell's signal
+current in low gain (see Gain modes).
 
 ## Pins
 
@@ -33,7 +35,7 @@ and VDD. An inverter and two switches in the bias power the core down (see Power
 |---|---|---|---|
 | IREF | analog input | met4, south edge | reference current, 1.15 mA sunk into the pin from a source returned to VDD |
 | EN | digital input, 1.8 V CMOS | met4, south edge | high to operate, low for power-down; static |
-| GLO | digital input, 1.8 V CMOS | | high for low gain, low for high gain; static (see Gain modes) |
+| GLO | digital input, 1.8 V CMOS | met4, south edge | high for low gain, low for high gain; changes with the signal on (see Gain modes) |
 | GTL, GTR | analog | met2, west and east ends | gate-line ends; each carries its 100-ohm termination to VB |
 | GL3, GL2, GL1, GR1, GR2, GR3 | analog | met4, south edge of the cell row | gate taps of cells 3, 2, 1, 4, 5, 6 |
 | DL1, DL2, DL3, DR3, DR2, DR1 | analog | met4, north edge of the cell row | drain taps, each facing its own cell's gate tap |
@@ -76,10 +78,10 @@ above VDD (tt, schematic).
 
 | parameter | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| supply current in power-down, 20 us after EN falls (nA) | <= 10,000 | 1.4 | 2.9 | 1.2 | 1.3 (5.7 at 85 C) |
-| S21 in power-down, greatest 0.1-3 GHz (dB) | <= -20 | -53.4 | -55.8 | -52.7 | -52.1 |
-| S11 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -14.22 | -12.80 | -14.77 | -14.72 |
-| S22 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -15.50 | -15.72 | -14.63 | -14.51 |
+| supply current in power-down, 20 us after EN falls (nA) | <= 10,000 | 4.3 | 5.9 | 4.0 | 4.3 (7.7 at 85 C) |
+| S21 in power-down, greatest 0.1-3 GHz (dB) | <= -20 | -61.1 | -63.1 | -60.7 | -60.0 |
+| S11 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -14.22 | -12.81 | -14.77 | -14.72 |
+| S22 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -15.50 | -15.73 | -14.63 | -14.51 |
 | enable time, EN rising to a 100 MHz tone within 1 dB of its on-state gain (us) | <= 2 | 1.35 | 1.31 | 1.49 | 1.38 |
 | greatest device voltage across EN falling and rising at -3 dBm (V) | <= 1.95 | | | | 1.916 |
 
@@ -90,56 +92,76 @@ the last 10 ns period whose gain lies more than 1 dB from the on state's, which 
 on-state operating point of the same deck gives. The disable takes about 0.5 us, over which the cells'
 current falls. The mode-change transient starts in power-down at ff_cold with the -3 dBm, 2 GHz drive on,
 raises EN at 10 ns, lowers it at 1.5 us and ends 150 ns later; its greatest voltage, 1.916 V, lies across
-the inverter's pfet as its output dips 26 mV below ground while EN falls, and the cascode of cell 3
-reaches 1.901 V late in the enable, when VCAS lags the current.
+the inverter's pfet as its output dips below ground while EN falls, and the cascode of cell 3 reaches
+1.895 V just after EN falls. In power-down the steering gates are held at ground as well.
 
 ## Gain modes
 
-GLO high turns each cell's steering device on: a low-vt device of 2.5 times the cascode's width, its
-drain on VDD and its source on MID, whose gate the bias holds at VCAS while GLO and EN are both high and
-at VSS otherwise. It takes about three quarters of the cell's signal current away from the drain line; the
-common-source devices and the input match stay as they are. The figures below are of the schematic core
-(`signoff sim signoff/towba.toml sp --at glo=0,1.8 --schematic` and the datasheet's own run), not yet of
-the extracted layout.
+GLO high turns each cell's steering device on: a low-vt device of 2.5 times the cascode's width (250 of
+its 2 um fingers), its drain on VDD and its source on MID. Its gate is VST, which the bias takes from a
+switched copy of the VCAS divider, within 1.7 mV of VCAS while GLO and EN are both high, and pulls to VSS
+otherwise. At one current density the two devices share MID's signal current by width, so the steering
+devices take about seven tenths of it from the drain line (the model's fitted share of the drain line is
+0.305 to 0.311). The common-source devices and the input match stay as they are; the supply current is
+38.3 mA in low gain against 36.2 mA in high gain (tt, operating point). The figures are run B's (see
+Results), on the extracted core with GLO at 1.8 V; the GLO transients run at ff_cold with the -3 dBm,
+2 GHz drive on, one run for each edge.
 
-| parameter | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| S21 at 1 GHz, high gain (dB) | 12.47 | 9.87 | 13.87 | 14.85 |
-| S21 at 1 GHz, low gain (dB) | 0.43 | -1.54 | 1.83 | 1.77 |
-| S11 in low gain, greatest 0.1-3 GHz (dB) | -13.84 | -12.56 | -14.37 | -14.32 |
-| S22 in low gain, greatest 0.1-3 GHz (dB) | -13.10 | -13.21 | -14.49 | -11.37 |
-| GLO switching time (ns) | | | | |
+| parameter | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| S21 at 1 GHz, high gain (dB) | | 12.40 | 9.80 | 13.78 | 14.79 |
+| S21 at 1 GHz, low gain (dB) | | 0.44 | -1.58 | 1.77 | 1.82 |
+| gain step at 1 GHz, high less low (dB) | 10 to 14 | 11.97 | 11.37 | 12.01 | 12.97 |
+| S21 ripple in low gain, greatest less least 0.1-3 GHz (dB) | <= 2 | 0.71 | 0.89 | 0.74 | 0.67 |
+| S11 in low gain, greatest 0.1-3 GHz (dB) | <= -8 | -14.11 | -12.88 | -14.56 | -14.50 |
+| S22 in low gain, greatest 0.1-3 GHz (dB) | <= -8 | -13.01 | -13.17 | -14.45 | -11.19 |
+| Rollett mu in low gain, least 10 MHz-20 GHz | > 1 | 1.223 | 1.221 | 1.207 | 1.243 |
+| cell 3's least output conductance to 20 GHz, low gain (mS) | > 0 | 1.757 | 1.228 | 1.591 | 2.819 |
+| odd-mode kick in low gain, late over early amplitude | <= 0.01 | 4.1e-8 | 2.2e-8 | 5.8e-8 | 6.9e-8 |
+| compression in low gain at 2 GHz, -3 dBm available (dB) | <= 1 | 0.52 | 0.37 | 0.60 | 0.64 |
+| noise figure at 1 GHz in low gain (dB) | recorded | 10.24 | 12.32 | 8.54 | 8.20 |
+| greatest device voltage across GLO falling, rising (V) | <= 1.95 | | | | 1.932, 1.922 |
+| drain-line current's 10-90 % ramp, GLO falling, rising (ns) | >= 50 | | | | 118, 295 |
+| GLO switching time, edge to 90 % of the drain-line current's change, falling, rising (ns) | | | | | 141, 516 |
+
+The noise figure rises in low gain because the gate line's terminations and the common-source devices
+are unchanged while the gain falls by 12 dB. The switching time is set on purpose: the drain line's DC
+current changes by about 26 mA (38 to 12 mA at ff_cold with the drive on), and over 100 ns or more the
+choke's kick stays small. The greatest voltage of a GLO edge is the steering switch's gate-source as its
+drive HOLD dips below ground when GLO falls (1.932 V); as GLO rises it is the pull-down's gate-drain
+(1.922 V). The steering devices' own peaks are in Device voltages.
 
 ## Results
 
-The table comes from run B, `signoff run signoff/towba.toml` on the commit that carries it: the drawn
+The table comes from run B, `signoff run signoff/towba.toml` on 2026-12-22 on commit 00af606, whose
+circuits, layout and benches are those of the commit that carries it: the drawn
 core extracted by Magic with capacitance only, in the external parts, at the four locked corners. The
 corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss,
 1.71 V, -40 C, high) and ff_cold (ff, 1.89 V, -40 C, high).
 
 | parameter | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21, least 0.1-3 GHz (dB) | >= 8 | 12.16 | 9.84 | 13.32 | 14.27 |
-| S11, greatest 0.1-3 GHz (dB) | <= -8 | -14.05 | -12.82 | -14.51 | -14.43 |
-| S22, greatest 0.1-3 GHz (dB) | <= -8 | -15.92 | -15.71 | -15.26 | -15.61 |
+| S21, least 0.1-3 GHz (dB) | >= 8 | 11.81 | 9.53 | 12.99 | 13.90 |
+| S11, greatest 0.1-3 GHz (dB) | <= -8 | -14.06 | -12.83 | -14.51 | -14.43 |
+| S22, greatest 0.1-3 GHz (dB) | <= -8 | -16.03 | -15.80 | -15.35 | -15.75 |
 | Rollett mu, least 10 MHz-20 GHz | > 1 | 1.170 | 1.185 | 1.157 | 1.161 |
-| noise figure at 1 GHz, from .noise (dB) | <= 8 | 4.73 | 5.95 | 3.75 | 3.61 |
-| compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.56 | 0.41 | 0.72 | 0.83 |
+| noise figure at 1 GHz, from .noise (dB) | <= 8 | 4.74 | 5.96 | 3.76 | 3.61 |
+| compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.58 | 0.42 | 0.76 | 0.86 |
 | total power (mW) | <= 70 at tt | 65.19 | | | |
-| least tone gain in a transient, 0.1, 1 and 3 GHz (dB) | >= 8 | 12.15 | 9.84 | 13.31 | 14.26 |
-| odd-mode kick, late over early amplitude | <= 0.01 | 9.7e-10 | 2.8e-10 | 1.0e-9 | 2.4e-9 |
-| cell 3's least output conductance to 20 GHz (mS) | > 0 | 0.171 | 0.123 | 0.142 | 0.278 |
+| least tone gain in a transient, 0.1, 1 and 3 GHz (dB) | >= 8 | 11.80 | 9.52 | 12.97 | 13.89 |
+| odd-mode kick, late over early amplitude | <= 0.01 | 2.2e-10 | 1.4e-10 | 2.7e-10 | 3.4e-10 |
+| cell 3's least output conductance to 20 GHz (mS) | > 0 | 0.169 | 0.121 | 0.141 | 0.277 |
 | gate termination (ohm) | recorded | 100.4 | 88.0 | 111.2 | 112.1 |
 
-In 20 fixed-seed mismatch samples at tt the least S21 is 12.05 dB, its sigma at 1 GHz 0.038 dB and the
-greatest power 67.6 mW. Compression in 20 samples is at most 0.91 dB at ff_cold with a 1.71 V supply
-(run B), 0.75 dB at ss_cold and 0.86 dB at ff_cold (doc/mismatch-record.md). Every row also holds at the
-six corner crossings of doc/crossings.md; that record and the mismatch record were made before the
-power-down devices were added, whose switches are off while EN is high.
+In 20 fixed-seed mismatch samples at tt the least S21 is 11.69 dB, its sigma at 1 GHz 0.055 dB and the
+greatest power 67.5 mW. Compression in 20 samples is at most 0.93 dB at ff_cold with a 1.71 V supply
+(run B); doc/mismatch-record.md read 0.75 dB at ss_cold and 0.86 dB at ff_cold on an earlier circuit.
+Every row also held at the six corner crossings of doc/crossings.md; that record and the mismatch record
+were made before the power-down devices and the steering devices were added, and were not rerun since.
 
-Stretch rows: the noise figure at 1 GHz at tt is 4.77 dB against 6 dB (met). S21 at 3 GHz against a
+Stretch rows: the noise figure at 1 GHz at tt is 4.74 dB against 6 dB (met). S21 at 3 GHz against a
 conventional six-cell distributed amplifier of the same cells, bias, decoupling and inductor Q is
--0.02 dB against the +0.5 dB stretch (missed); the reference is a schematic whose wire loads are the
+-0.13 dB against the +0.5 dB stretch (missed); the reference is a schematic whose wire loads are the
 drawn core's tap wiring. With equal cells, tap capacitance and inductor Q, the loss per section doubles
 at 100 ohm while the waves cross half as many sections, so both amplifiers lose the same.
 
@@ -153,30 +175,37 @@ from node voltages of the extracted core, run B, cells 3 and 6 (beside the outpu
 
 | device and voltage (V) | tt | ss_hot | ss_cold | ff_cold | ss_cold at 1.89 V |
 |---|---|---|---|---|---|
-| common-gate, drain-source | 1.689 | 1.553 | 1.814 | 1.820 | 1.905 |
-| common-gate, drain-gate (cell 3) | 1.039 | 0.829 | 1.074 | 1.257 | 1.163 |
-| common-source, drain-source | 0.865 | 0.750 | 0.745 | 0.994 | 0.849 |
-| common-source, gate-source | 1.227 | 1.263 | 1.297 | 1.191 | 1.291 |
-| drain tap DL1, peak | 2.553 | 2.303 | 2.559 | 2.814 | 2.753 |
+| common-gate, drain-source | 1.679 | 1.542 | 1.806 | 1.813 | 1.895 |
+| common-gate, drain-gate (cell 3) | 1.024 | 0.814 | 1.060 | 1.243 | 1.148 |
+| common-source, drain-source | 0.855 | 0.744 | 0.733 | 0.980 | 0.837 |
+| common-source, gate-source | 1.227 | 1.262 | 1.297 | 1.192 | 1.291 |
+| steering device, off: drain-source or drain-gate (cell 3) | 1.810 | 1.718 | 1.719 | 1.903 | 1.899 |
+| drain tap DL1, peak | 2.534 | 2.286 | 2.538 | 2.793 | 2.733 |
+| low gain: common-gate, drain-source | 1.143 | 1.097 | 1.205 | 1.187 | |
+| low gain: steering device, drain-source or drain-gate (cell 3) | 1.086 | 1.063 | 1.120 | 1.103 | |
+| low gain: common-source, drain-source | 0.858 | 0.777 | 0.731 | 0.940 | |
+| low gain: drain tap DL1, peak | 2.000 | 1.873 | 1.935 | 2.123 | |
 
-In 20 mismatch samples at ff_cold the common-gate device's peak is 1.80 to 1.84 V. The common-gate
+The steering device's peak in high gain is its drain-gate voltage, VDD over a grounded gate, plus the
+supply's ripple. In 20 mismatch samples at ff_cold the common-gate device's peak is 1.79 to 1.83 V. The common-gate
 device's source is MID, at most 1.0 V, so its body-source voltage stays within -1.0 V; the common-source
 device's source and body are both ground. The bias devices carry DC alone in the on state (the replica
 and its cascode under 1.1 V, the divider's cut pfet about 0.01 V from drain to source), and across EN
 falling and rising with the drive on at ff_cold every probed device, the inverter, the cut and the
-pull-down among them, stays within 1.92 V (Power-down).
+pull-down among them, stays within 1.92 V (Power-down), and across GLO falling and rising, the steering
+devices, their switch and pull-down among them, within 1.94 V (Gain modes).
 
 Two stresses lie outside that range and are not MOS voltages. The common-gate device's drain is the drain
 tap, whose DC level is VDD, and its body is ground, so its drain-to-body junction sees VDD plus the swing,
-2.81 V at ff_cold; the kit states no range for a junction in its MOS range, and no bias change can move a
+2.79 V at ff_cold; the kit states no range for a junction in its MOS range, and no bias change can move a
 drain that sits on VDD. The drain terminations' resistor bodies sit on the same node. The peaks are read
 over the first 22 ns of drive, which lies about 7 mV under the settled peak (an 80 ns run of the schematic
 at ff_cold).
 
 ## Curves
 
-All from the extracted core, made by `make datasheet` (table in datasheet/curves.md) on the circuits of
-run B. The same run writes towba_amp's S-parameters at each locked corner, 10 MHz to 23.7 GHz, as
+All from the extracted core, made by `make datasheet` (table in datasheet/curves.md) on commit 00af606,
+the circuits of run B. The same run writes towba_amp's S-parameters at each locked corner, 10 MHz to 23.7 GHz, as
 Touchstone files beside this one, on in high gain (towba_tt.s2p, towba_ss_hot.s2p, towba_ss_cold.s2p,
 towba_ff_cold.s2p), on in low gain (towba_lg_tt.s2p and so on) and in power-down (towba_off_tt.s2p and so
 on); each file's comment lines say what it holds.
@@ -193,7 +222,7 @@ filtered; the specification bounds it at 1 GHz.
 
 ![Gain against drive at 2 GHz](towba_gain_drive.png)
 
-Compression reaches 1 dB at about -0.8 dBm available input at tt and -2.4 dBm at ff_cold.
+Compression reaches 1 dB at about -1.0 dBm available input at tt and -2.5 dBm at ff_cold.
 
 ## Behavioural model
 
@@ -206,14 +235,14 @@ model bench at each corner:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| S21 at 1 GHz, model (dB) | 12.51 | 9.90 | 13.88 | 14.90 |
-| S21 at 1 GHz, transistors (dB) | 12.44 | 9.84 | 13.82 | 14.83 |
-| model error, limit 0.5 dB (dB) | 0.063 | 0.069 | 0.056 | 0.067 |
-| compression at 2 GHz, -3 dBm available, model (dB) | 0.53 | 0.42 | 0.67 | 0.74 |
-| compression at 2 GHz, -3 dBm available, transistors (dB) | 0.56 | 0.41 | 0.72 | 0.83 |
-| OIP3 at 1 GHz, model (dBm) | 21.4 | 19.9 | 21.7 | 22.5 |
+| S21 at 1 GHz, model (dB) | 12.48 | 9.87 | 13.85 | 14.87 |
+| S21 at 1 GHz, transistors (dB) | 12.40 | 9.80 | 13.78 | 14.79 |
+| model error, limit 0.5 dB (dB) | 0.072 | 0.076 | 0.063 | 0.078 |
+| compression at 2 GHz, -3 dBm available, model (dB) | 0.54 | 0.43 | 0.68 | 0.75 |
+| compression at 2 GHz, -3 dBm available, transistors (dB) | 0.58 | 0.42 | 0.76 | 0.86 |
+| OIP3 at 1 GHz, model (dBm) | 21.3 | 19.7 | 21.6 | 22.3 |
 
-The model compresses 0.05 and 0.10 dB less than the transistors at ss_cold and ff_cold, where the real
+The model compresses 0.07 and 0.11 dB less than the transistors at ss_cold and ff_cold, where the real
 cell's drain second harmonic exceeds what its symmetric limit gives. The figures are run B's model bench.
 
 The gain mode is the model's parameter share, the drain line's share of each cell's current: 1 in high
@@ -221,28 +250,29 @@ gain, and in low gain the ratio of cell 3's transconductance into its drain tap 
 GLO low, from the same block simulation. The low-gain card also takes the taps' capacitances and output
 conductance from that run, since the steering device loosens the cascode's hold on the drain tap (its
 conductance rises about tenfold). Its current limit and knee are the high-gain fit's, scaled by the share,
-and are not fitted in low gain. On the schematic (model bench):
+and are not fitted in low gain. From run B's model bench, on the extracted core:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| drain line's share in low gain | 0.305 | 0.309 | 0.303 | 0.300 |
-| S21 at 1 GHz in low gain, model (dB) | 0.35 | -1.58 | 1.76 | 1.63 |
-| S21 at 1 GHz in low gain, transistors (dB) | 0.43 | -1.54 | 1.83 | 1.77 |
-| model error in low gain (dB) | 0.082 | 0.044 | 0.069 | 0.141 |
+| drain line's share in low gain | 0.309 | 0.311 | 0.305 | 0.306 |
+| S21 at 1 GHz in low gain, model (dB) | 0.38 | -1.59 | 1.72 | 1.70 |
+| S21 at 1 GHz in low gain, transistors (dB) | 0.44 | -1.58 | 1.77 | 1.82 |
+| model error in low gain, limit 0.5 dB (dB) | 0.056 | 0.017 | 0.050 | 0.114 |
 
 ## Linearity
 
 The two-tone OIP3 is recorded on the model across the band at each corner (`make oip3`, doc/oip3.md),
-two tones 10 MHz apart at -25 dBm available each. It lies between 19.6 dBm (ss_hot, 0.1 GHz) and
-22.5 dBm (ff_cold), nearly flat across the band. One transistor run at 1 GHz at tt on the extracted core
-reads 21.7 dBm against the model's 21.4 dBm.
+two tones 10 MHz apart at -25 dBm available each. It lies between 19.5 dBm (ss_hot, 0.1 GHz) and
+22.3 dBm (ff_cold), nearly flat across the band. One transistor run at 1 GHz at tt on the extracted core
+reads 21.5 dBm against the model's 21.3 dBm (made by `make datasheet` on commit 00af606).
 
 ![OIP3 against frequency](towba_oip3.png)
 
 ## Area
 
-The drawn core's bounding box is 733 um x 206 um (150,972 um2), most of it the 140 pF of MIM decoupling
-in four banks at the ends of the cell row. The cell is 33.5 um x 41.3 um.
+The drawn core's bounding box is 942 um x 215 um (202,947 um2), most of it the 140 pF of MIM decoupling
+in four banks at the ends of the cell row. The cell is 67 um x 42.8 um: the cascode half and the steering
+half, each under its gate's own 2 pF MIM.
 
 ![Drawn core](towba_core_layout.png)
 
@@ -259,5 +289,7 @@ in four banks at the ends of the cell row. The cell is 33.5 um x 41.3 um.
   0.72 dB lower at ss_hot (8.74 dB) than the capacitance-only figures, on the bias that took VCAS from the
   reference alone (doc/rc-record.md, not rerun since); the cause is each cell's own source and gate
   resistance. The stability and compression rows recorded with resistance extracted still held.
-- The low-gain mode is shown on the schematic only, until the layout with the steering devices is drawn.
+- The GLO transients and the EN transients run at ff_cold alone, the corner of the widest swing and
+  the highest supply; the doc/crossings.md and doc/mismatch-record.md records predate the steering
+  devices.
 - Everything open is listed in signoff/pending.

@@ -432,8 +432,10 @@ step, 250 points a cycle at 2 GHz.
 Fix: ngspice's KLU solver for every run (`[spice] options`), a 4 ps step in the compression, drive and
 model benches (125 points a cycle), each GLO edge run only until its line current has settled (0.8 us
 rising, 0.4 us falling, in place of 1.2 us each), the high-gain steering peak read from the default
-compression run rather than a second one at GLO low, and the longest transients listed first so that they
-start with the first runs. On 6 ns of the compression bench at tt, extracted, two runs side by side: 164 s
+compression run rather than a second one at GLO low, the longest transients listed first so that they
+start with the first runs, and in the model bench cell 3's stepped drive at 4 ps and left out of the
+low-gain fit, which takes its limits from the high-gain one (the model bench at tt: 8.3 minutes before,
+4.6 after; model compression 0.5441 and 0.5439 dB). On 6 ns of the compression bench at tt, extracted, two runs side by side: 164 s
 with the default solver and 2 ps, 113 s with KLU, 60 s with KLU and 4 ps, every printed peak within
 20 uV. The whole bench at tt: comp_db 0.5837 dB at 2 ps, 0.5843 dB at 4 ps with KLU, cg_vds_peak
 1.6783 V and 1.6785 V, 153 s with four runs side by side.
