@@ -28,6 +28,8 @@ XRD DAMP VSS sky130_fd_pr__res_generic_po w=17.5 l=0.8 r=5.9
 * output resistance, no longer multiplied up by a high-impedance MID, loads the drain line for the rest:
 * 11.4-13.0 dB over the locked corners (three times read 12.3-13.9); gate at VSS, off, its junction on MID
 * drawn as five rows of 50, each ending on source strips
+* its source junctions load MID: MID's pole falls from 52 GHz (a copy of the cell without it) to 25 GHz
+* with it off and 36 GHz on (benches/mid_pole.spice, schematic, tt), above the 10 GHz the margins need
 XST VDD SG MID VSS sky130_fd_pr__nfet_01v8_lvt w=500 l=0.15 nf=250
 + ad=75 as=78 pd=575 ps=598
 

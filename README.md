@@ -218,6 +218,10 @@ top cell for the benches' probes. `make layout-png` draws `doc/towba_core_layout
 | gain_step | `benches/gain_step.spice` | s21_high_db s21_low_db gain_step_db at 1 GHz, and vst_offset_mv, VST less VCAS with GLO high |
 | glo_change | `benches/glo_change.spice` | device_peak_v and each probed device's peak, steering devices and switches included, line_ramp_ns and glo_settle_ns, across GLO rising or falling at full drive |
 
+`benches/mid_pole.spice`, run by hand with plain ngspice on the schematic cell at tt, prints MID's pole:
+25.0 GHz with the steering device off and 36.2 GHz with it on, against 52 GHz for a copy of the cell
+without it.
+
 Every other bench ties EN to VDD on its own instance line, and holds GLO at the parameter glo, 0 V unless a
 row's `at = {glo = 1.8}` runs it in low gain.
 
