@@ -10,7 +10,7 @@ cascode over the kit's range (V1). M2 belongs to the low-gain mode, built since.
 Each case below held for the plan; the fix is
 what the design now does, and the last column names the test or run that covers it, with its figure.
 
-Run B is ``signoff run signoff/towba.toml`` (2026-12-22, commit 00af606) on the drawn core, extracted with capacitance only, at the
+Run B is ``signoff run signoff/towba.toml`` (``.ci/run`` on a clean clone of commit b3a5027, 2026-12-22) on the drawn core, extracted with capacitance only, at the
 four locked corners (tt, ss_hot, ss_cold, ff_cold), with the model fitted to it at each corner: the run
 behind the README's results table. Run C is
 ``signoff run signoff/towba_core.toml`` (drc, lvs, pex, the termination rows and the planted faults).
@@ -143,8 +143,10 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - Run C's faults: three-strip terminations (schematic and layout) fail the termination rows
        (149 ohm at ff_cold); standard-vt cascode (layout alone) fails lvs. Run B's fault: a 30-finger
        common-source device (schematic and layout) takes the model's S21, fitted to cell 3, below the
-       8 dB of row model_s21 (7.57 dB at ss_hot); the divider's cut pfet left out (schematic and layout)
-       takes the power-down current over row off_current's 10 uA (16.7 to 20.6 uA at the four corners).
+       8 dB of row model_s21 (7.53 dB at ss_hot); the divider's cut pfet left out (schematic and layout)
+       takes the power-down current over row off_current's 10 uA (16.7 to 20.6 uA at the four corners);
+       the steering device at the cascode's width (schematic and layout) takes the low-gain step under
+       row lg_gain_step's 10 dB (7.18 to 8.80 dB).
    * - L3
      - The cascode gate's 8-ohm damping is about 38 ohm in silicon once its poly contacts count.
      - serious
@@ -160,7 +162,7 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - The cell's current limit and drain knee are fitted from 2 GHz runs of the extracted core driven
        through cell 3's gate tap, its drain tap loaded by 25 and by 150 ohm; the model bench prints the
        model's compression beside the transistors'.
-     - Model bench (run B): model against transistor compression 0.54/0.58 dB tt, 0.43/0.42 ss_hot,
+     - Model bench (run B): model against transistor compression 0.54/0.58 dB tt, 0.44/0.42 ss_hot,
        0.68/0.76 ss_cold, 0.75/0.86 ff_cold. doc/oip3.md (``make datasheet``, commit 00af606): the
        model's OIP3 at 1 GHz at tt 21.3 dBm against 21.5 dBm from a transistor two-tone run on the
        extracted core.
@@ -171,10 +173,15 @@ Unit tests are those of ``tests/``, run by ``make test``.
        the supply spread comes from the sp bench's samples; only the binding crossing is sampled in CI,
        the cold corners by ``make mismatch-record``; faults aimed at the op-point termination bench and
        lvs.
-     - CI time printed at the end of ``.ci/run``: 1410 s on 8 cores for a fresh clone of commit d63c643,
-       with the model bench, two sampled compression rows, the power-down benches (the mode-change
-       transient alone about 615 s on one thread) and the four faults; one extracted compression transient
-       took 73 s on one thread.
+     - CI time printed at the end of ``.ci/run``: 2788 s on 8 cores for a clean clone of commit b3a5027
+       (run B), over the 30-minute aim, which is unmet and stands in signoff/pending as row ci_time. The
+       steering devices brought the extracted core from about 960 to 2,659 devices; the EN transient
+       alone took 1,812 s and the planted model fault 621 s. Before them: 1410 s for commit d63c643 and
+       1784 s for commit ac56f7a. Cuts made with the mode (doc/design-notes.md): KLU and a 4 ps step took
+       an extracted compression run from 374 s to about 165 s beside seven others; each GLO edge runs
+       only as long as it settles; listing the longest transients first took the spec phase from 2952 s
+       to 2060 s; the model fit at 4 ps and without its stepped drive in low gain took the model fault
+       from 946 s to 621 s.
    * - M1
      - The enable-time budget left out the 1 nF input block: VB charges it through the gate terminations
        with its own 80 pF, so XRVB's 1.2 kohm gave a 1.3 us time constant; 4.0 us to the 1 dB point at tt
@@ -183,7 +190,7 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - XRVB of 104 ohm: the reference charges the 1.08 nF in about 1 us and the replica's diode stops it
        at its own level; the noise figure and S11 at 100 MHz barely move (6.19 dB and -13.80 dB at tt on
        the schematic).
-     - Row enable_time at every corner (run B): 1.31 to 1.49 us, worst at ss_cold, about 320 s a corner
+     - Row enable_time at every corner (run B): 1.31 to 1.49 us, worst at ss_cold, about 335 s a corner
        beside seven other runs.
    * - M3
      - Mode changes in a few ns kick the choke past the voltage budget with the drive on.
@@ -196,7 +203,7 @@ Unit tests are those of ``tests/``, run by ``make test``.
        their 14 pF, and the pull-down is 6 um long, so the drain-line current ramps over 100 ns or more
        both ways.
      - Row mode_change_peak at ff_cold (run B): greatest device voltage across EN rising and falling at
-       -3 dBm, 1.916 V (the inverter's pfet as EN falls), the cascode 1.895 V just after EN falls; 1,570 s
+       -3 dBm, 1.916 V (the inverter's pfet as EN falls), the cascode 1.895 V just after EN falls; 1,812 s
        for the run. Rows glo_change_peak and glo_change_ramp at ff_cold (run B), one run an edge:
        1.932 V as GLO falls (the steering switch's gate-source) and 1.922 V as it rises; the drain-line
        current's 10-90 % ramp 118 ns falling and 295 ns rising.

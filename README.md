@@ -25,9 +25,9 @@ L = 1.2 nH with Q = 10 at 2 GHz
 The figures come from the drawn core (`layout/towba_core.py`), extracted by Magic with capacitance only,
 in the line inductors, choke and DC blocks of the benches; the model rows come from the Verilog-A model
 (`model/towba.va`) fitted to that extraction at each corner. They were made by run B:
-`signoff run signoff/towba.toml` on 2026-12-22 on commit 00af606, whose circuits, layout and benches are
-those of the commit that carries this table (its configuration has since only listed the longest
-transients first and raised the EN transient's time-out). Low-gain rows hold GLO at 1.8 V. The four corners are locked: tt (1.8 V, 27 C), ss_hot (ss,
+`signoff run signoff/towba.toml` as `.ci/run` ran it on a clean clone of commit b3a5027 on 2026-12-22,
+whose circuits, layout and benches are those of the commit that carries this table. Low-gain rows hold
+GLO at 1.8 V. The four corners are locked: tt (1.8 V, 27 C), ss_hot (ss,
 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and ff_cold (ff, 1.89 V,
 -40 C, high). The reference current is 1.15 mA at every corner while EN is high, and off with it.
 
@@ -79,7 +79,7 @@ transients first and raised the EN transient's time-out). Low-gain rows hold GLO
 | model S21 at 1 GHz against the transistors (dB) | <= 0.5 | 0.072 | 0.076 | 0.063 | 0.078 | met |
 | model S21 at 1 GHz (dB) | >= 8 | 12.48 | 9.87 | 13.85 | 14.87 | met |
 | model S21 at 1 GHz in low gain against the transistors (dB) | <= 0.5 | 0.056 | 0.017 | 0.050 | 0.114 | met |
-| model compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.54 | 0.43 | 0.68 | 0.75 | met |
+| model compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.54 | 0.44 | 0.68 | 0.75 | met |
 
 The rows from the cascode's peak down to the GLO ramp are the project's own: the kit's documented range
 for its 1.8 V devices tops at 1.95 V, the power-down rows hold the mode of the datasheet's "Power-down"
@@ -90,7 +90,7 @@ rises. The drawn core itself is judged by run C, `signoff run
 signoff/towba_core.toml`: zero errors in Magic's full rules and the kit's KLayout deck, an LVS match, the
 extraction that run B simulates, the LEF abstract true of the layout and equal to a fresh build, each of
 the four terminations within 85-120 ohm at every corner (88.0 to 112.1 ohm), and both planted faults
-caught; run C was made on commit 00af606 too. Its verdict is SIGNOFF PASS. Run B's verdict is SIGNOFF
+caught; run C is the same CI run's. Its verdict is SIGNOFF PASS. Run B's verdict is SIGNOFF
 PASS too: every binding row is met at every corner, its three planted faults are caught (a shorted common
 source seen by the model, the divider's cut left out in power-down, and the steering device drawn at the
 cascode's width, whose step reads 7.78 dB at tt), and only stretch rows miss. `signoff run --release` was
@@ -107,8 +107,11 @@ corner crossings, `make crossings`), `doc/mismatch-record.md` (compression in 20
 ss_cold and ff_cold, `make mismatch-record`), `doc/rc-record.md` (resistance extraction against
 capacitance only, `make rc-record`), `doc/oip3.md` (the model's two-tone OIP3 across the band with one
 transistor run against it, `make oip3`) and the datasheet's curves and Touchstone files (`make
-datasheet`). The crossings and the mismatch record were made on the circuits of commit 6e21141, with the
-VCAS divider and before the power-down devices, whose switches are off in the on state; doc/rc-record.md was made before either change, on the bias that took VCAS from the reference alone. The
+datasheet`). The datasheet's curves, its Touchstone files and doc/oip3.md were made on commit 00af606,
+with the steering devices (its model fit then took a 2 ps step; the model's compression moved by at most
+0.0003 dB with the 4 ps step since). The crossings and the mismatch record were made on the circuits of
+commit 6e21141, with the VCAS divider and before the power-down and steering devices, and were not rerun;
+doc/rc-record.md was made before either change, on the bias that took VCAS from the reference alone. The
 datasheet is `doc/datasheet.md`.
 
 Not signed off: the cascode-gate damping resistor's contacts (5.9 ohm of its 8.1 ohm) are stated in the
@@ -140,6 +143,8 @@ configuration in `signoff/`, and the pending list):
     make check
 
 `bash .ci/run` installs what the check needs (the Python packages into `.venv`) and then runs `make check`.
+On a clean clone of commit b3a5027 it took 2788 s on 8 cores, over the specification's 30-minute aim; the
+row ci_time of `signoff/pending` says why and what was tried.
 
 ## Tools
 

@@ -133,7 +133,7 @@ drive HOLD dips below ground when GLO falls (1.932 V); as GLO rises it is the pu
 
 ## Results
 
-The table comes from run B, `signoff run signoff/towba.toml` on 2026-12-22 on commit 00af606, whose
+The table comes from run B, `signoff run signoff/towba.toml` in CI on 2026-12-22 on commit b3a5027, whose
 circuits, layout and benches are those of the commit that carries it: the drawn
 core extracted by Magic with capacitance only, in the external parts, at the four locked corners. The
 corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss,
@@ -238,7 +238,7 @@ model bench at each corner:
 | S21 at 1 GHz, model (dB) | 12.48 | 9.87 | 13.85 | 14.87 |
 | S21 at 1 GHz, transistors (dB) | 12.40 | 9.80 | 13.78 | 14.79 |
 | model error, limit 0.5 dB (dB) | 0.072 | 0.076 | 0.063 | 0.078 |
-| compression at 2 GHz, -3 dBm available, model (dB) | 0.54 | 0.43 | 0.68 | 0.75 |
+| compression at 2 GHz, -3 dBm available, model (dB) | 0.54 | 0.44 | 0.68 | 0.75 |
 | compression at 2 GHz, -3 dBm available, transistors (dB) | 0.58 | 0.42 | 0.76 | 0.86 |
 | OIP3 at 1 GHz, model (dBm) | 21.3 | 19.7 | 21.6 | 22.3 |
 

@@ -439,3 +439,10 @@ low-gain fit, which takes its limits from the high-gain one (the model bench at 
 with the default solver and 2 ps, 113 s with KLU, 60 s with KLU and 4 ps, every printed peak within
 20 uV. The whole bench at tt: comp_db 0.5837 dB at 2 ps, 0.5843 dB at 4 ps with KLU, cg_vds_peak
 1.6783 V and 1.6785 V, 153 s with four runs side by side.
+
+Still open: `.ci/run` on a clean clone of commit b3a5027 took 2788 s on 8 cores, over the 30-minute aim.
+The EN transient alone took 1,812 s (1.65 us at full drive, 30 ps steps) and sets the spec phase's
+length, and the planted model fault took 621 s after it. A steering device of 5 um fingers at the same
+width (100 a cell) would leave about 1,760 devices; on the schematic it read a 12.2-13.5 dB step, against
+11.4-13.0 dB for the 2 um finger, because the wider finger's threshold differs; it is not drawn
+(signoff/pending, ci_time).
