@@ -119,7 +119,7 @@ schematic's r parameter, which the kit's model drops, so capacitance-only runs s
 With wire and contact resistance extracted as well, S21 was 0.7 to 0.9 dB lower than the capacitance-only
 figures on the earlier bias (8.74 dB at ss_hot) and every other row recorded in doc/rc-record.md held;
 the rows are judged on the capacitance-only extraction, and doc/design-notes.md has the cause. The
-drain-to-body junction of each common-gate device sees VDD plus the drain swing (2.81 V at ff_cold), and
+drain-to-body junction of each common-gate device sees VDD plus the drain swing (2.79 V at ff_cold), and
 the datasheet says why the kit's MOS range does not cover it. Everything not yet built or met is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
@@ -184,6 +184,15 @@ through XRVB's 104 ohm and VCAS through XRA after it, so that the cells turn off
 cascodes still hold MID, and a pfet that cuts the VCAS divider from VDD. The lines stay terminated. On
 enabling, the reference charges VB's 80 pF and the 1 nF input block in about 1 us, the replica stopping it
 at its own level, and VCAS rises ahead of VB. The conventional reference ties its bias's EN to VDD.
+
+GLO (1.8 V CMOS, high for low gain) turns on each cell's steering device: 250 fingers of the cascode's own
+low-vt 2 um finger, 2.5 times its width, drain on VDD, source on MID, so that the two share MID's signal
+current by width at one current density and the drain line keeps about three tenths of it. The bias
+drives the steering gates (VST) from a copy of the VCAS divider, four strips of each resistor in parallel,
+switched at the reference end by a low-vt transmission gate and cut from VDD by a pfet; a NAND of GLO and
+EN with an inverter drives the switches, and a 6 um long pull-down holds VST at ground otherwise. VST
+sits within 1.7 mV of VCAS, and the copy's resistance against the gates' capacitance ramps the drain-line
+current over 100 ns or more at either edge. The conventional reference ties GLO to ground.
 
 The drawn core (`make layout`, into `build/layout/towba_core.gds`) places one drawn cell six times in a
 row, each gate tap on the row's south edge facing its own drain tap on the north edge, with the bias

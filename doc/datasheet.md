@@ -279,7 +279,7 @@ half, each under its gate's own 2 pF MIM.
 ## Not signed off
 
 - The common-gate devices' drain-to-body junctions and the drain terminations' resistor bodies see VDD
-  plus the drain swing (2.81 V at ff_cold); they lie outside the kit's MOS range, as Device voltages
+  plus the drain swing (2.79 V at ff_cold); they lie outside the kit's MOS range, as Device voltages
   says. No lifetime or reliability check was run.
 - The noise figure is an estimate from .noise of the extracted core, as the specification allows.
 - The cascode-gate damping resistor's contacts (5.9 of its 8.1 ohm) are stated in the schematic's r
