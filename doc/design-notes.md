@@ -446,3 +446,15 @@ length, and the planted model fault took 621 s after it. A steering device of 5 
 width (100 a cell) would leave about 1,760 devices; on the schematic it read a 12.2-13.5 dB step, against
 11.4-13.0 dB for the 2 um finger, because the wider finger's threshold differs; it is not drawn
 (signoff/pending, ci_time).
+
+## Planted-fault patches out of step with their files
+
+Twice a planted fault stopped applying, which fails the faults check. The divider-cut patch failed in a
+full run after the bias was redrawn with four divider banks. The steering-width patch failed in
+`.ci/run` on a clean clone of commit c347efb, after two comment lines were added above the steering
+device (signoff/towba.toml, faults: "1 out of 1 hunk FAILED").
+
+Cause: a patch carries three lines of context, and each edit near the patched lines changed them.
+
+Fix: both patches regenerated from the current files; every patch in tests/faults was checked with
+`git apply --check` against the commit that carries them.
