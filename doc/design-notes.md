@@ -429,7 +429,8 @@ not reached the GLO and EN transients after 40 minutes; it was stopped there.
 Cause: the transient benches' cost grows with the device count, and the compression bench took a 2 ps
 step, 250 points a cycle at 2 GHz.
 
-Fix: ngspice's KLU solver for every run (`[spice] options`), a 4 ps step in the compression, drive and
+Fix: ngspice's KLU solver for every run but the noise benches, which keep the sparse solver that .noise
+needs (`[spice] options`), a 4 ps step in the compression, drive and
 model benches (125 points a cycle), each GLO edge run only until its line current has settled (0.8 us
 rising, 0.4 us falling, in place of 1.2 us each), the high-gain steering peak read from the default
 compression run rather than a second one at GLO low, the longest transients listed first so that they
