@@ -1,4 +1,4 @@
-TOWBA mode changes at full drive: EN falling and rising with -3 dBm at 2 GHz on
+TOWBA mode changes at full drive: EN rising or falling with -3 dBm at 2 GHz on
 
 .include towba_amp.spice
 .param vdd=1.8
@@ -9,11 +9,17 @@ VDD vdd 0 {vdd}
 .param glo=0
 VGLO glo 0 {glo}
 
-* from power-down, EN rises at 10 ns and falls at 1.5 us, through 1 kohm with 1 ns edges; the reference
-* follows it over 10 ns
-VEN ensrc 0 pwl(0 0 10n 0 11n {vdd} 1.5u {vdd} 1.501u 0)
+* EN from a state: rise=1 starts in power-down and raises EN at 10 ns, rise=0 starts on and lowers it at
+* 150 ns, after 17 choke time constants at full drive; 1 ns edges through 1 kohm, the reference following
+* over 10 ns. Each edge runs on until its stress has passed: the enable to its on state, 1.5 us, and the
+* fall for 150 ns, in which the drain current falls fastest, the rest of the fall only lowering the stress
+.param rise=1
+.param edge={10n + (1 - rise)*140n}
+.csparam tstop={0.3u + rise*1.2u}
+.csparam settled_from={(1 - rise)*50n + rise*1.4u}
+VEN ensrc 0 pwl(0 {(1 - rise)*vdd} {edge} {(1 - rise)*vdd} {edge + 1n} {rise*vdd})
 REN ensrc en 1k
-IREF vdd iref pwl(0 0 10n 0 20n 1.15m 1.5u 1.15m 1.51u 0)
+IREF vdd iref pwl(0 {(1 - rise)*1.15m} {edge} {(1 - rise)*1.15m} {edge + 10n} {rise*1.15m})
 
 XDUT in out iref en glo vdd 0 towba_amp
 
@@ -34,9 +40,8 @@ let op_vcas = v(xdut.xcore.vcas)
 let op_mid = v(xdut.xcore.xc3_mid)
 print op_supply_ma op_vb op_vcas op_mid
 
-* the run stops 150 ns after EN falls: the drain current falls fastest in its first 50 ns, and the rest of
-* the fall only lowers the stress. 30 ps a step reads the peaks within 2 mV of 2 ps
-tran 30p 1.65u 0 30p
+* 30 ps a step reads the peaks within 2 mV of 2 ps
+tran 30p $&tstop 0 30p
 
 * cells 3 and 6, beside the output
 let cg3_vds = v(xdut.dl1) - v(xdut.xcore.xc3_mid)
@@ -75,7 +80,8 @@ foreach probe $peaks
 end
 print device_peak_v
 
-* how far the enable had gone when EN fell
+* the on state's supply, before EN falls or at the end of the enable
 let supply_ma = -i(vdd)*1000
-meas tran supply_before_fall_ma avg supply_ma from=1.4u to=1.5u
+let settled_to = settled_from + 100n
+meas tran supply_on_ma avg supply_ma from=$&settled_from to=$&settled_to
 .endc

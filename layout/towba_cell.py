@@ -5,14 +5,17 @@ import klayout.db as db
 from sky130 import Canvas, dbu_box, standalone
 
 CS_FINGERS = 40
-CG_FINGERS = 100          # two rows
+CG_FINGERS = 40           # two rows
+ST_FINGERS = 100          # two rows
 PITCH = 0.45
 SD = 0.30                 # source and drain strip
-FINGER = 2.0
+FINGER = 2.0              # common source, the mirror's unit
+WIDE = 5.0                # cascode and steering device, one width so that their split holds
 BAR = 0.35                # gate bar, 0.30 off the diff
-SLOTS = 6                 # licons a full strip holds
-DRAIN_LICONS = 3          # cascode strips, contacted at one end only
-SOURCE_LICONS = 4
+SLOTS = 14                # licons a full wide strip holds
+SLOT_PITCH = (WIDE - 0.3) / (SLOTS - 1)
+DRAIN_LICONS = 10         # wide strips, each contacted from its own end
+SOURCE_LICONS = 10
 BUS_IN = 0.45             # cascode buses reach this far in over the diff
 PAD = 0.59                # two mcons
 
@@ -43,21 +46,21 @@ def box(x1, y1, x2, y2):
     return db.Region(dbu_box(x1, y1, x2, y2).to_itype(0.001))
 
 
-def fingers(c, x0, y0, n, active, south_bar=True, north_bar=True):
+def fingers(c, x0, y0, n, active, south_bar=True, north_bar=True, width=FINGER):
     # diff, its implant and n poly fingers; the active ones joined by gate bars with a licon each, the others
     # (dummies) stopping short of the south bar; with a bar off, fingers reach 0.30 past the diff to a
     # neighbour's bar. returns the diff's right edge
     right = x0 + n * PITCH + SD
-    c.rect("diff", x0, y0, right, y0 + FINGER)
-    c.rect("nsdm", x0 - 0.135, y0 - 0.135, right + 0.135, y0 + FINGER + 0.135)
+    c.rect("diff", x0, y0, right, y0 + width)
+    c.rect("nsdm", x0 - 0.135, y0 - 0.135, right + 0.135, y0 + width + 0.135)
     first = x0 + active[0] * PITCH + SD
     last = x0 + active[-1] * PITCH + SD + 0.15
     south = y0 - 0.30 - BAR
-    north = y0 + FINGER + 0.30
+    north = y0 + width + 0.30
     for g in range(n):
         x = x0 + g * PITCH + SD
         bottom = (south if south_bar else y0 - 0.30) if g in active else y0 - 0.13
-        top = north + BAR if north_bar else y0 + FINGER + 0.30
+        top = north + BAR if north_bar else y0 + width + 0.30
         c.rect("poly", x, bottom, x + 0.15, top)
     for yb, on in ((south, south_bar), (north, north_bar)):
         if not on:
@@ -99,13 +102,13 @@ def cs_row(c, x0, y0, nets):
     return right
 
 
-def cascode_row(c, x0, y0, drain_north, south_bar=True, bare=(0, 0)):
-    # drain and source strips contacted at opposite ends of the finger: their li then faces along a sixth of
-    # it, which keeps the coupling across the cascode low. each strip's met1 pad and via sit at its contacted
-    # end, under its own bus. bare: no source via whose cut falls in this x range
-    n = CG_FINGERS // 2
-    right = fingers(c, x0, y0, n, range(n), south_bar=south_bar)
-    c.rect("lvtn", x0 - 0.18, y0 - 0.18, right + 0.18, y0 + FINGER + 0.18)
+def cascode_row(c, x0, y0, n, drain_north, south_bar=True, bare=(0, 0)):
+    # drain and source strips contacted from opposite ends of the finger: their li then faces along 2 um of
+    # the 5, which keeps the coupling across the cascode low, and no strip runs more than 1.3 um of diffusion
+    # past its last licon. each strip's met1 pad and via sit at its contacted end, under its own bus.
+    # bare: no source via whose cut falls in this x range
+    right = fingers(c, x0, y0, n, range(n), south_bar=south_bar, width=WIDE)
+    c.rect("lvtn", x0 - 0.18, y0 - 0.18, right + 0.18, y0 + WIDE + 0.18)
     for k in range(n + 1):
         xs = x0 + k * PITCH
         drain = k % 2 == 1
@@ -113,15 +116,15 @@ def cascode_row(c, x0, y0, drain_north, south_bar=True, bare=(0, 0)):
         count = DRAIN_LICONS if drain else SOURCE_LICONS
         slots = range(SLOTS - count, SLOTS) if north_end else range(count)
         for i in slots:
-            y = y0 + 0.065 + i * 0.34
+            y = y0 + 0.065 + i * SLOT_PITCH
             c.rect("licon", xs + 0.065, y, xs + 0.235, y + 0.17)
-        lo = max(y0 + 0.065 + slots[0] * 0.34 - 0.08, y0 - 0.015)
-        hi = min(y0 + 0.065 + slots[-1] * 0.34 + 0.25, y0 + FINGER + 0.015)
+        lo = max(y0 + 0.065 + slots[0] * SLOT_PITCH - 0.08, y0 - 0.015)
+        hi = min(y0 + 0.065 + slots[-1] * SLOT_PITCH + 0.25, y0 + WIDE + 0.015)
         c.rect("li", xs + 0.065, lo, xs + 0.235, hi)
-        m1, m2 = (y0 + FINGER - 0.05 - PAD, y0 + FINGER - 0.05) if north_end else (y0 + 0.05, y0 + 0.05 + PAD)
+        m1, m2 = (y0 + WIDE - 0.05 - PAD, y0 + WIDE - 0.05) if north_end else (y0 + 0.05, y0 + 0.05 + PAD)
         c.cuts("mcon", xs + 0.065, m1 + 0.03, xs + 0.235, m2 - 0.03)
         c.rect("met1", xs, m1, xs + SD, m2)
-        v1, v2 = (y0 + FINGER - BUS_IN + 0.055, m2 - 0.085) if north_end else (m1 + 0.085, y0 + BUS_IN - 0.055)
+        v1, v2 = (y0 + WIDE - BUS_IN + 0.055, m2 - 0.085) if north_end else (m1 + 0.085, y0 + BUS_IN - 0.055)
         if drain or not bare[0] < xs + 0.28 < bare[1] + 0.26:
             c.cuts("via", xs + 0.075, v1, xs + 0.225, v2)
     return right
@@ -211,11 +214,10 @@ def ring(c, x1, x2, y1, y2, between=()):
         tap(c, x, y1, x + 0.3, y2 + 0.3, (x, y1 + 0.12, x + 0.3, y2 + 0.18))
 
 
-def jumper(c, x0, y0, gap, north):
+def jumper(c, x0, y0, n, gap, north):
     # a row's sources under a column's gap join their neighbours on met1
-    half = CG_FINGERS // 2
-    near = [x0 + k * PITCH for k in range(0, half + 1, 2) if gap[0] < x0 + k * PITCH + 0.28 < gap[1] + 0.26]
-    y1, y2 = (y0 + FINGER - BUS_IN, y0 + FINGER - 0.05) if north else (y0 + 0.05, y0 + BUS_IN)
+    near = [x0 + k * PITCH for k in range(0, n + 1, 2) if gap[0] < x0 + k * PITCH + 0.28 < gap[1] + 0.26]
+    y1, y2 = (y0 + WIDE - BUS_IN, y0 + WIDE - 0.05) if north else (y0 + 0.05, y0 + BUS_IN)
     c.rect("met1", near[0] - PITCH * 2, y1, near[-1] + PITCH * 2 + SD, y2)
 
 
@@ -265,82 +267,72 @@ def draw(layout, labelled=False):
     ground = box(x0c, 4.5, xr, y0c + 0.715) + box(XS - XC + x0c, 4.5, XS - XC + xr, ty1 + 0.5)
     insert(c, "met2", ground - islands.sized(300))
 
-    # cascode: two rows of 50 sharing the middle gate bar, drains facing it and sources the outer bars, so that
+    # cascode: two rows of 20 sharing the middle gate bar, drains facing it and sources the outer bars, so that
     # no drain metal runs beside mid metal but a row's two buses, 1.1 apart
     half = CG_FINGERS // 2
     x0a = XC - (half * PITCH + SD) / 2
     y0a = y0c + 4.3
-    y0b = y0a + FINGER + 0.95
+    y0b = y0a + WIDE + 0.95
+    top = y0b + WIDE
     gap = (column[0] - 0.5, column[1] + 0.5)       # the drain column passes the upper row's source bus
-    xa = cascode_row(c, x0a, y0a, drain_north=True)
-    cascode_row(c, x0a, y0b, drain_north=False, south_bar=False, bare=gap)
+    xa = cascode_row(c, x0a, y0a, half, drain_north=True)
+    cascode_row(c, x0a, y0b, half, drain_north=False, south_bar=False, bare=gap)
     cg = (x0a - 0.7, xa + 0.7)
-    for yb in (y0a - 0.65, y0a + FINGER + 0.3, y0b + FINGER + 0.3):
+    for yb in (y0a - 0.65, y0a + WIDE + 0.3, top + 0.3):
         gate_line(c, cg[0], cg[1], yb)
-    c.rect("met1", cg[0], y0a - 0.65, cg[0] + 0.4, y0b + FINGER + 0.65)
-    c.rect("met1", cg[1] - 0.4, y0a - 0.65, cg[1], y0b + FINGER + 0.65)
+    c.rect("met1", cg[0], y0a - 0.65, cg[0] + 0.4, top + 0.65)
+    c.rect("met1", cg[1] - 0.4, y0a - 0.65, cg[1], top + 0.65)
 
-    # steering device: five rows of 50 under the second MIM, the lowest level with the cascode's lower row;
-    # pairs share a middle gate bar with their drains, sources face across the gaps between pairs
-    ys = [y0a, y0b]
-    ys += [ys[-1] + FINGER + 1.7, ys[-1] + FINGER + 1.7 + FINGER + 0.95]
-    ys += [ys[-1] + FINGER + 1.7]
-    x0s = x0a + HALF
+    # steering device: two rows of 50 under the second MIM, level with the cascode's, drawn the same way
+    per_row = ST_FINGERS // 2
+    x0s = XS - (per_row * PITCH + SD) / 2
     vcolumn = (XS - 0.75, XS + 0.75)
-    vgap = (vcolumn[0] - 0.5, vcolumn[1] + 0.5)   # the VDD column passes the sources of every row above the first
-    for k, y in enumerate(ys):
-        drain_north = k % 2 == 0
-        xsr = cascode_row(c, x0s, y, drain_north=drain_north, south_bar=k != 1 and k != 3, bare=vgap if k else (0, 0))
-        if k:
-            jumper(c, x0s, y, vgap, north=not drain_north)
+    vgap = (vcolumn[0] - 0.5, vcolumn[1] + 0.5)   # the VDD column passes the upper row's source bus
+    xsr = cascode_row(c, x0s, y0a, per_row, drain_north=True)
+    cascode_row(c, x0s, y0b, per_row, drain_north=False, south_bar=False, bare=vgap)
+    jumper(c, x0s, y0b, per_row, vgap, north=True)
     sg = (x0s - 0.7, xsr + 0.7)
-    bars = [ys[0] - 0.65, ys[0] + FINGER + 0.3, ys[1] + FINGER + 0.3, ys[2] - 0.65, ys[2] + FINGER + 0.3,
-            ys[3] + FINGER + 0.3, ys[4] - 0.65, ys[4] + FINGER + 0.3]
-    for yb in bars:
+    for yb in (y0a - 0.65, y0a + WIDE + 0.3, top + 0.3):
         gate_line(c, sg[0], sg[1], yb)
-    c.rect("met1", sg[0], bars[0], sg[0] + 0.4, bars[-1] + 0.35)
-    c.rect("met1", sg[1] - 0.4, bars[0], sg[1], bars[-1] + 0.35)
+    c.rect("met1", sg[0], y0a - 0.65, sg[0] + 0.4, top + 0.65)
+    c.rect("met1", sg[1] - 0.4, y0a - 0.65, sg[1], top + 0.65)
 
     # mid: the CS drains to the lower row's sources, and up both sides to the upper row's sources
     west = (cg[0], cg[0] + 0.7)
     east = (cg[1] - 0.7, cg[1])
-    top = y0b + FINGER
     mid = box(x0c, y0c + 1.295, xr, y0a - 0.8)
     mid += box(west[0], y0a - 0.8, east[1], y0a + BUS_IN)
     mid += box(west[0], y0a - 0.8, west[1], top)
     mid += box(east[0], y0a - 0.8, east[1], top)
-    mid += box(west[0], y0b + FINGER - BUS_IN, gap[0], top)
-    mid += box(gap[1], y0b + FINGER - BUS_IN, east[1], top)
-    # on to the steering device at both source levels of the cascode, up its sides, and between its pairs
+    mid += box(west[0], top - BUS_IN, gap[0], top)
+    mid += box(gap[1], top - BUS_IN, east[1], top)
+    # on to the steering device at both source levels of the cascode, and up its sides
     mid += box(east[0], y0a - 0.8, sg[1], y0a + BUS_IN)
-    mid += box(east[0], y0b + FINGER - BUS_IN, sg[0] + 0.7, top)
+    mid += box(east[0], top - BUS_IN, sg[0] + 0.7, top)
     for x1, x2 in ((sg[0], sg[0] + 0.7), (sg[1] - 0.7, sg[1])):
-        mid += box(x1, y0a - 0.8, x2, ys[4] + BUS_IN)
-    for lower, upper in ((ys[1], ys[2]), (ys[3], ys[4])):
-        mid += box(sg[0], lower + FINGER - BUS_IN, vgap[0], upper + BUS_IN)
-        mid += box(vgap[1], lower + FINGER - BUS_IN, sg[1], upper + BUS_IN)
+        mid += box(x1, y0a - 0.8, x2, top)
+    mid += box(sg[0], top - BUS_IN, vgap[0], top)
+    mid += box(vgap[1], top - BUS_IN, sg[1], top)
     insert(c, "met2", mid)
     pins["MID"] = [("met2", dbu_box(x0c, y0c + 1.295, xr, y0a - 0.8))]
-    jumper(c, x0a, y0b, gap, north=True)
+    jumper(c, x0a, y0b, half, gap, north=True)
 
     # drain: both rows' buses beside the middle bar, joined by the column that takes them north
-    drain = box(x0a + 0.47, y0a + FINGER - BUS_IN, xa - 0.47, y0a + FINGER)
+    drain = box(x0a + 0.47, y0a + WIDE - BUS_IN, xa - 0.47, y0a + WIDE)
     drain += box(x0a + 0.47, y0b, xa - 0.47, y0b + BUS_IN)
-    drain += box(column[0], y0a + FINGER - BUS_IN, column[1], BANDS)
+    drain += box(column[0], y0a + WIDE - BUS_IN, column[1], BANDS)
     insert(c, "met2", drain)
 
-    # VDD: the steering drains the same way, the last row's at its north end
-    vdd = box(vcolumn[0], y0a + FINGER - BUS_IN, vcolumn[1], BANDS)
-    for lower, upper in ((ys[0], ys[1]), (ys[2], ys[3])):
-        vdd += box(x0s + 0.47, lower + FINGER - BUS_IN, xsr - 0.47, lower + FINGER)
-        vdd += box(x0s + 0.47, upper, xsr - 0.47, upper + BUS_IN)
-    vdd += box(x0s + 0.47, ys[4] + FINGER - BUS_IN, xsr - 0.47, ys[4] + FINGER)
+    # VDD: the steering drains the same way
+    vdd = box(vcolumn[0], y0a + WIDE - BUS_IN, vcolumn[1], BANDS)
+    vdd += box(x0s + 0.47, y0a + WIDE - BUS_IN, xsr - 0.47, y0a + WIDE)
+    vdd += box(x0s + 0.47, y0b, xsr - 0.47, y0b + BUS_IN)
     insert(c, "met2", vdd)
 
     # substrate ties around each half's transistors, tied to the ground fingers
-    ty2 = y0b + FINGER + 1.0
+    ty2 = top + 1.0
     ring(c, 1.0, HALF - 1.0, ty1, ty2, between=[y0a - 1.3])
-    ring(c, HALF + 1.0, W - 1.0, ty1, ys[4] + FINGER + 1.0)
+    ring(c, HALF + 1.0, W - 1.0, ty1, ty2)
     for xm in fingers:
         x1 = xm - 0.4
         c.cuts("mcon", x1, ty1, x1 + 0.8, ty1 + 0.3)
@@ -350,9 +342,9 @@ def draw(layout, labelled=False):
     # cascode gate: a trunk up each side to a tab of the top plate, the feed resistor beside the west one
     trunk = (cg[0] - 2.5, cg[0] + 0.4)          # under 3 um: no wide-metal spacing
     trunk_east = (cg[1] - 0.4, cg[1] + 2.5)
-    c.via_stack("met1", "met2", trunk[0], y0b + FINGER + 0.3, trunk[1], BANDS)
-    c.via_stack("met1", "met2", trunk_east[0], y0b + 2.4, trunk_east[1], BANDS)
-    c.rect("met1", trunk[0], y0b + FINGER + 0.3, trunk_east[1], y0b + FINGER + 0.65)
+    c.via_stack("met1", "met2", trunk[0], top + 0.3, trunk[1], BANDS)
+    c.via_stack("met1", "met2", trunk_east[0], top + 0.4, trunk_east[1], BANDS)
+    c.rect("met1", trunk[0], top + 0.3, trunk_east[1], top + 0.65)
     rf = high_po_resistor(c, 6.0, 35.0)
     c.rect("met1", trunk[0], rf[0][1], rf[0][2], rf[0][3])
     x1, y1, x2, y2 = rf[1]
@@ -360,7 +352,7 @@ def draw(layout, labelled=False):
     c.rect("met2", x1, y1, x2, 38.5)
 
     # steering gate: the same, its feed from the VST band crossing the VCAS band on met1
-    top_s = ys[4] + FINGER + 0.3
+    top_s = top + 0.3
     trunk_s = (sg[0] - 2.5, sg[0] + 0.4)
     trunk_s_east = (sg[1] - 0.4, sg[1] + 2.5)
     for x1, x2 in (trunk_s, trunk_s_east):
