@@ -56,8 +56,17 @@ sparameters: venv layout model
 	cp build/signoff/towba.sim.sp/spec/sp/tt/towba.s2p build/towba_tt.s2p
 	$(PYTHON) -m towba plot build/towba_tt.s2p build/towba_tt_sparameters.png
 
+# both configurations side by side, each one's report printed whole when it ends, then the summed
+# simulation time of their run folders
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+.PHONY: $(SIGNOFF_RUNS)
+
 signoff: venv layout model build/lef/towba_core.lef
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; $(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) -O $(SIGNOFF_RUNS) || status=1; \
+	  echo; $(PYTHON) -m towba.cost $(CONFIGS:signoff/%.toml=build/signoff/%) || status=1; exit $$status
+
+$(SIGNOFF_RUNS): signoff-%:
+	signoff run signoff/$*.toml
 
 pending:
 	@echo "signoff/pending:"

@@ -441,12 +441,43 @@ with the default solver and 2 ps, 113 s with KLU, 60 s with KLU and 4 ps, every 
 20 uV. The whole bench at tt: comp_db 0.5837 dB at 2 ps, 0.5843 dB at 4 ps with KLU, cg_vds_peak
 1.6783 V and 1.6785 V, 153 s with four runs side by side.
 
-Still open: `.ci/run` on a clean clone of commit b3a5027 took 2788 s on 8 cores, over the 30-minute aim.
-The EN transient alone took 1,812 s (1.65 us at full drive, 30 ps steps) and sets the spec phase's
-length, and the planted model fault took 621 s after it. A steering device of 5 um fingers at the same
-width (100 a cell) would leave about 1,760 devices; on the schematic it read a 12.2-13.5 dB step, against
-11.4-13.0 dB for the 2 um finger, because the wider finger's threshold differs; it is not drawn
-(signoff/pending, ci_time).
+`.ci/run` on a clean clone of commit b3a5027 still took 2788 s on 8 cores, over the 30-minute aim. The EN
+transient alone took 1,812 s (1.65 us at full drive, 30 ps steps) and set the spec phase's length, and
+the planted model fault took 621 s after it. The next entry has the fix.
+
+## CI over 30 minutes with 2 um cascode and steering fingers
+
+With the cascode and the steering device drawn in 2 um fingers (100 and 250 a cell) the extracted core had
+2,659 devices, and `.ci/run` took 2788 s on 8 cores (clean clone of commit b3a5027).
+
+Cause: Magic writes one device per finger, and every transient's cost grows with the device count. The
+EN transient ran both edges in one 1.65 us run, the longest single run of CI.
+
+Fix: both devices drawn in 5 um fingers, 40 and 100 a cell in two rows each, so that their split holds
+(one finger width for both); the extracted core has 1,399 devices. Each strip is contacted from its own end
+over 10 of its 14 licon slots, so that no strip runs more than 1.3 um of unsilicided diffusion past its
+last licon while drain and source li face along 2 um, as on the 2 um finger. The EN transient runs each
+edge on its own: the enable from power-down for 1.5 us, as before, and the fall from the on state's
+operating point after 150 ns of drive. One compression run at tt took 78 s beside two others (185 s
+beside seven on the 2 um core); the EN rise 692 s and the fall 148 s at ff_cold beside other runs.
+
+The wider finger's gate poly adds resistance in series with the cascode gate's decoupling, which the kit's
+models (rgatemod = 0) and the capacitance-only extraction never show. Contacted at both gate bars, the
+cascode's 40 fingers add 48.2 ohm/sq x 5 um / (12 x 0.15 um x 40) = 3.3 ohm and their 80 licons 1.9 ohm,
+so the damping in silicon is 2.2 ohm of body, 5.9 ohm of contacts and heads and 5.3 ohm of gate: 13.4 ohm,
+against 8.1 ohm plus 1.3 ohm of gate for the 2 um fingers. The steering device's 100 fingers add 2.1 ohm
+to its own damping (10.2 ohm). The schematic's r carries all but the body. Antiphase and cell stability
+were run at it on the extracted core at ff_cold in both modes, with r added to the 24 damping halves of a
+copy of the netlist that `signoff sim` wrote (scratch): antiphase ratio 3.1e-10 and 6.7e-8 (low gain), cell
+conductance 0.232 and 2.18 mS, the same as with the body alone. With 30 ohm in place of 13.4 ohm the
+figures did not move (3.0e-10, 0.231 mS), so this cell, with its steering device on MID, has at least
+30 ohm of damping budget shown stable; the 24 GHz ring of an earlier entry came from an earlier cell.
+
+MID's pole moved with the finger (benches/mid_pole.spice, schematic, tt): 44 GHz for a copy of the cell
+without the steering device, 22.4 GHz with it off and 28.6 GHz on, against 52, 25.0 and 36.2 GHz with 2 um
+fingers. With the dampings' old r the 5 um cell reads 22.5 and 31.2 GHz, so the finger itself costs
+2.5 GHz off and 5 GHz on, and the gate resistance now stated the rest. It stays above the 10 GHz that the
+margins need.
 
 ## Planted-fault patches out of step with their files
 
