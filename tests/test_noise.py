@@ -63,3 +63,12 @@ def test_pad_in_ngspice_at_85_c(tmp_path):
     expected = 10 * math.log10(1 + 3 * 358.15 / 290)
     assert expected == pytest.approx(6.726, abs=1e-3)
     assert noise.noise_figure_at(tmp_path / "pad_noise.txt") == pytest.approx(expected, abs=0.02)
+
+
+def test_noise_factor_of_a_series_source():
+    # F = 1 + inoise^2 / (4 k T0 Rs) for the source's resistance, whatever its reactance
+    inoise = math.sqrt(4 * BOLTZMANN * 290 * 30)
+    assert noise.noise_factor(inoise, 30.0) == pytest.approx(2.0)
+    assert np.allclose(noise.noise_factor([inoise, inoise], np.array([30.0, 60.0])), [2.0, 1.5])
+    with pytest.raises(MeasurementError, match="-5 ohm not positive"):
+        noise.noise_factor([inoise, inoise], np.array([30.0, -5.0]))

@@ -7,18 +7,26 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 
 
-def noise_figure_db(inoise_v_per_rthz, rs=50.0):
-    """Noise figure of an amplifier whose bench source and load resistors are noiseless.
+def noise_factor(inoise_v_per_rthz, rs=50.0):
+    """Noise factor of an amplifier whose bench source and load resistors are noiseless.
 
-    inoise is the input-referred density in V/sqrt(Hz), referred to the source voltage.
+    inoise is the input-referred density in V/sqrt(Hz), referred to the source voltage, and rs the
+    source's resistance, the real part of its impedance: the form holds for a series source of any
+    reactance. Both may be arrays of one shape.
     """
     inoise = np.asarray(inoise_v_per_rthz, dtype=float)
-    if not rs > 0:
-        raise MeasurementError(f"source resistance {rs:g} ohm not positive")
+    resistance = np.asarray(rs, dtype=float)
+    bad = ~(np.isfinite(resistance) & (resistance > 0))
+    if bad.any():
+        raise MeasurementError(f"source resistance {float(resistance[bad].flat[0]):g} ohm not positive")
     if not np.isfinite(inoise).all() or (inoise < 0).any():
         raise MeasurementError("input noise density must be finite and not negative")
-    factor = 1 + inoise**2 / (4 * BOLTZMANN * T0 * rs)
-    return 10 * np.log10(factor)
+    return 1 + inoise**2 / (4 * BOLTZMANN * T0 * resistance)
+
+
+def noise_figure_db(inoise_v_per_rthz, rs=50.0):
+    """Noise figure in dB of noise_factor's amplifier."""
+    return 10 * np.log10(noise_factor(inoise_v_per_rthz, rs))
 
 
 def noise_figure_at(path, frequency=1e9, rs=50.0):
