@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from towba import noiseparams
+from towba.__main__ import main
 from towba.errors import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -250,3 +251,33 @@ def test_garbled_table(name, fault):
     with pytest.raises(MeasurementError, match=fault) as error:
         noiseparams.fit_table(CASES / name)
     assert name in str(error.value)
+
+
+def figures(capsys, *argv):
+    status = main(["noiseparams", *map(str, argv)])
+    out, err = capsys.readouterr()
+    return status, dict(line.split(" = ") for line in out.splitlines()), err
+
+
+def test_command(capsys):
+    status, printed, err = figures(capsys, CASES / "noise_params_pad.txt")
+    assert status == 0 and err == ""
+    for label in ("100mhz", "200mhz", "500mhz", "1g", "1500mhz", "2g", "2500mhz", "3g"):
+        for name in (
+            f"nfmin_{label}_db", f"gamma_opt_mag_{label}", f"gamma_opt_deg_{label}", f"rn_{label}_ohm",
+            f"rn_{label}", f"fit_rank_{label}", f"fit_condition_{label}", f"fit_residual_{label}_db",
+        ):
+            assert name in printed
+    nfmin_db, gamma_opt, rn = pad_parameters(1e9)
+    assert float(printed["nfmin_1g_db"]) == pytest.approx(nfmin_db, abs=1e-4)
+    assert float(printed["gamma_opt_deg_1g"]) == pytest.approx(math.degrees(np.angle(gamma_opt)), abs=1e-3)
+    assert float(printed["rn_1g_ohm"]) == pytest.approx(rn, rel=1e-5)
+    assert printed["fit_rank_min"] == "4" and printed["fit_frequencies"] == "8"
+    assert float(printed["fit_residual_max_db"]) < 1e-6
+
+
+@pytest.mark.parametrize("name", ["noise_params_ring.txt", "noise_params_bench_error.txt", "no_such_table.txt"])
+def test_command_refuses(capsys, name):
+    status, printed, err = figures(capsys, CASES / name)
+    assert status == 2 and printed == {}
+    assert err.startswith("error: ") and err.count("\n") == 1

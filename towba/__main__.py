@@ -22,6 +22,10 @@ def noise_figure(arguments):
     return measurements.noise_figure(arguments.file, at=arguments.at, rs=arguments.rs, name=arguments.name)
 
 
+def noise_parameters(arguments):
+    return measurements.noise_parameters(arguments.file)
+
+
 def tone_gains(arguments):
     return measurements.tone_gains(
         arguments.file,
@@ -85,6 +89,10 @@ def parser():
     command.add_argument("--rs", type=float, default=50.0, metavar="OHMS")
     command.add_argument("--name")
     command.set_defaults(run=noise_figure)
+
+    command = commands.add_parser("noiseparams", help="noise parameters from the noise-parameter bench's table")
+    command.add_argument("file")
+    command.set_defaults(run=noise_parameters)
 
     command = commands.add_parser("tones", help="gain of each tone of a transient")
     command.add_argument("file")

@@ -1,7 +1,7 @@
 import math
 import re
 
-from towba import noise, sparams, table, tones, touchstone
+from towba import noise, noiseparams, sparams, table, tones, touchstone
 from towba.errors import MeasurementError
 
 BAND = (0.1e9, 3e9)
@@ -53,6 +53,33 @@ def noise_figure(path, at=1e9, rs=50.0, name=None):
     if not re.fullmatch(r"\w+", name):
         raise MeasurementError(f"figure name {name!r} is not a single word")
     return checked({name: noise.noise_figure_at(path, at, rs)})
+
+
+def noise_parameters(path):
+    """NFmin, Gamma_opt, Rn and the fit's rank, condition number and residual at each frequency of the
+    noise-parameter bench's table, and the band's worst of each."""
+    fits = noiseparams.fit_table(path)
+    figures = {}
+    for fit in fits:
+        at = label(fit.frequency)
+        figures.update({
+            f"nfmin_{at}_db": fit.nfmin_db,
+            f"gamma_opt_mag_{at}": fit.gamma_opt_mag,
+            f"gamma_opt_deg_{at}": fit.gamma_opt_deg,
+            f"rn_{at}_ohm": fit.rn_ohm,
+            f"rn_{at}": fit.rn,
+            f"fit_rank_{at}": fit.rank,
+            f"fit_condition_{at}": fit.condition,
+            f"fit_residual_{at}_db": fit.residual_db,
+        })
+    figures.update({
+        "nfmin_max_db": max(fit.nfmin_db for fit in fits),
+        "fit_rank_min": min(fit.rank for fit in fits),
+        "fit_condition_max": max(fit.condition for fit in fits),
+        "fit_residual_max_db": max(fit.residual_db for fit in fits),
+        "fit_frequencies": len(fits),
+    })
+    return checked(figures)
 
 
 def tone_gains(path, input_column, output_column, freqs, start, stop):
