@@ -119,9 +119,10 @@ layout-png: venv layout
 
 # the datasheet's curves from the extracted core, outside CI; the table is datasheet/curves.md, beside it
 # towba_amp's two-port at each locked corner as doc/towba_CORNER.s2p, doc/towba_lg_CORNER.s2p in low gain
-# and doc/towba_off_CORNER.s2p in power-down, and the layout pictures and the OIP3 record come with it
+# and doc/towba_off_CORNER.s2p in power-down, the first two with the noise parameters of noise_params, and
+# the layout pictures and the OIP3 record come with it
 DATASHEET_CONFIG := datasheet/towba_datasheet.toml
-DATASHEET_BENCHES := sp off_sp noise noise_sweep drive
+DATASHEET_BENCHES := sp off_sp noise noise_sweep noise_params drive
 
 datasheet: venv layout model layout-png oip3
 	signoff sim $(DATASHEET_CONFIG) $(DATASHEET_BENCHES) --samples 0 -j $(JOBS) --out build/datasheet/run

@@ -1,11 +1,15 @@
 import math
+import shutil
 import struct
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from towba import datasheet, touchstone
+from towba import datasheet, noiseparams, touchstone
 from towba.errors import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
 
 BOLTZMANN = 1.380649e-23
 LEVELS = (-20, -10, -3, 0)
@@ -42,6 +46,18 @@ COMPRESSION = {"tt": (0.0, 0.2, 0.6, 1.4), "ff_cold": (0.0, 0.1, 0.3, 0.5)}
 SMALL_SIGNAL = {"tt": 12.0, "ff_cold": 14.0}
 
 
+def noise_parameter_table(path, scale=1.0, name="noise_params_pad.txt"):
+    """The bench's table of the pad case, its input noise scaled by scale: Rn and Fmin - 1 go as its square."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = (CASES / name).read_text().splitlines()
+    rows = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        fields[-1] = f"{float(fields[-1]) * scale:.9e}"
+        rows.append(" " + "  ".join(fields) + " ")
+    path.write_text("\n".join(rows) + "\n")
+
+
 def noise_table(path, frequencies, density):
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = [" frequency       inoise_spectrum"]
@@ -74,6 +90,9 @@ def project(tmp_path):
         # the source's own noise alone: 3.01 dB
         noise_table(run / "noise_sweep" / corner / "noise.txt", np.linspace(0.1e9, 3e9, 59), source)
         noise_table(run / "noise" / corner / "noise.txt", [1e9], source)
+        # noise parameters: the pad in high gain, and twice its input noise in low gain
+        noise_parameter_table(run / "noise_params" / corner / "noise_params.txt")
+        noise_parameter_table(run / "noise_params" / f"{corner}_glo_1.8" / "noise_params.txt", 2.0)
         for level, compression in zip(LEVELS, COMPRESSION[corner]):
             where = f"{corner} pavail_dbm={float(level)}"
             records.append(f"drive_gain,{where},{SMALL_SIGNAL[corner] - compression},dB,configured")
@@ -152,6 +171,26 @@ def nan_noise(project):
     path.write_text("\n".join(lines) + "\n")
 
 
+def drop_low_gain_noise_parameters(project):
+    (project / "run" / "spec" / "noise_params" / "ff_cold_glo_1.8" / "noise_params.txt").unlink()
+
+
+def ring_noise_parameters(project):
+    shutil.copy(CASES / "noise_params_ring.txt", project / "run" / "spec" / "noise_params" / "tt" / "noise_params.txt")
+
+
+def bench_error_noise_parameters(project):
+    path = project / "run" / "spec" / "noise_params" / "tt_glo_1.8" / "noise_params.txt"
+    shutil.copy(CASES / "noise_params_bench_error.txt", path)
+
+
+def short_band_noise_parameters(project):
+    path = project / "run" / "spec" / "noise_params" / "tt" / "noise_params.txt"
+    lines = path.read_text().splitlines()
+    # the 3 GHz sources dropped
+    path.write_text("\n".join(lines[:-6]) + "\n")
+
+
 def louder_spot(project):
     noise_table(project / "run" / "spec" / "noise" / "tt" / "noise.txt", [1e9], 1e-9)
 
@@ -176,6 +215,10 @@ def other_corners(project):
         drop_noise,
         nan_noise,
         louder_spot,
+        drop_low_gain_noise_parameters,
+        ring_noise_parameters,
+        bench_error_noise_parameters,
+        short_band_noise_parameters,
         edit_values("drive_gain,tt pavail_dbm=-3.0,11.4", "drive_gain,tt pavail_dbm=-3.0,nan"),
         edit_values("drive_compression,ff_cold pavail_dbm=0.0,", "drive_compression,ff_cold pavail_dbm=1.0,"),
         edit_values("drive_gain,tt pavail_dbm=-20.0,", "drive_gain,tt pavail_dbm=-3,"),
@@ -261,3 +304,44 @@ def test_missing_low_gain_run_refuses(project):
     (project / "run" / "spec" / "sp" / "ff_cold_glo_1.8" / "towba.s2p").unlink()
     assert generate(project) == 2
     assert not (project / "doc").exists()
+
+
+def test_noise_parameter_blocks(project):
+    assert generate(project) == 0
+    fits = noiseparams.fit_table(project / "run" / "spec" / "noise_params" / "tt" / "noise_params.txt")
+    high = touchstone.read_noise(project / "doc" / "towba_tt.s2p")
+    low = touchstone.read_noise(project / "doc" / "towba_lg_tt.s2p")
+    assert np.allclose(high.frequency, [1e8, 2e8, 5e8, 1e9, 1.5e9, 2e9, 2.5e9, 3e9], rtol=1e-12)
+    assert np.allclose(high.nfmin_db, [fit.nfmin_db for fit in fits], rtol=1e-10)
+    assert np.allclose(high.gamma_opt, [fit.gamma_opt for fit in fits], rtol=1e-10)
+    assert np.allclose(high.rn, [fit.rn_ohm / 50 for fit in fits], rtol=1e-10)
+    # low gain's table is the pad's with twice the input noise: four times Rn, the same Gamma_opt
+    assert np.allclose(low.rn, 4 * high.rn, rtol=1e-6)
+    assert np.allclose(low.gamma_opt, high.gamma_opt, atol=1e-6)
+    assert np.allclose(10 ** (low.nfmin_db / 10) - 1, 4 * (10 ** (high.nfmin_db / 10) - 1), rtol=1e-6)
+    # power-down has none; the S-parameters read back as before
+    with pytest.raises(MeasurementError, match="no noise-parameter block"):
+        touchstone.read_noise(project / "doc" / "towba_off_tt.s2p")
+    assert touchstone.read(project / "doc" / "towba_tt.s2p")[0].size == 84
+
+    lines = header(project / "doc" / "towba_lg_ff_cold.s2p")
+    assert "noise parameters at 8 frequencies, 100 MHz to 3 GHz, bench noise_params:" in lines
+    assert not any("noise parameters" in line for line in header(project / "doc" / "towba_off_ff_cold.s2p"))
+    listed = (project / "curves.md").read_text()
+    assert "1.15 mA into IREF, tt, 10 MHz to 20 GHz, with noise parameters at 8 frequencies from 100 MHz to 3 GHz" in listed
+
+
+# scikit-rf divides NaN by NaN outside the block's band
+@pytest.mark.filterwarnings("ignore:invalid value encountered:RuntimeWarning")
+def test_scikit_rf_reads_the_datasheet_noise_block(project):
+    import skrf
+
+    assert generate(project) == 0
+    network = skrf.Network(str(project / "doc" / "towba_tt.s2p"))
+    fits = noiseparams.fit_table(project / "run" / "spec" / "noise_params" / "tt" / "noise_params.txt")
+    # 0.1, 1 and 3 GHz are S-parameter points as well
+    for fit in (fits[0], fits[3], fits[-1]):
+        index = int(np.flatnonzero(np.isclose(network.f, fit.frequency, rtol=1e-9))[0])
+        assert network.nfmin_db[index] == pytest.approx(fit.nfmin_db, abs=1e-9)
+        assert network.g_opt[index] == pytest.approx(fit.gamma_opt, abs=1e-9)
+        assert network.rn[index] == pytest.approx(fit.rn_ohm, rel=1e-9)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from towba import noise, sparams, touchstone
+from towba import noise, noiseparams, sparams, touchstone
 from towba.crossings import corner_table, records
 from towba.errors import MeasurementError
 
@@ -43,6 +43,10 @@ SPARAMETER_CURVES = (
     ("towba_lg", "towba_sparameters_lg.png", "S-parameters in low gain", (-8,)),
 )
 TWO_PORT_RUN_FILE = "towba.s2p"
+# the two-ports that carry a noise-parameter block: file prefix, and the noise bench's settings in that mode
+NOISE_BENCH = "noise_params"
+NOISE_RUN_FILE = "noise_params.txt"
+NOISE_MODES = (("towba", {}), ("towba_lg", LOW_GAIN))
 PIXELS = (600, 400)
 DPI = 100
 LARGEST_PNG = 100_000
@@ -163,6 +167,28 @@ def two_port_data(run, corner_list, modes):
         for corner in corner_list:
             frequency, s = touchstone.read(run_file(run, bench, corner["name"], TWO_PORT_RUN_FILE, settings))
             found[f"{prefix}_{corner['name']}.s2p"] = (bench, mode, corner, frequency, s)
+    return found
+
+
+def noise_parameter_data(run, corner_list, modes=NOISE_MODES):
+    """Each noise mode's fitted noise parameters at each corner, as a Touchstone block, by file name."""
+    found = {}
+    for prefix, settings in modes:
+        for corner in corner_list:
+            fits = noiseparams.fit_table(run_file(run, NOISE_BENCH, corner["name"], NOISE_RUN_FILE, settings))
+            frequency = np.array([fit.frequency for fit in fits])
+            # the block spans the band and no more, where the fit's sources were set
+            if not (math.isclose(frequency[0], BAND[0]) and math.isclose(frequency[-1], BAND[1])):
+                raise MeasurementError(
+                    f"{prefix} at {corner['name']}: noise parameters from {hertz(frequency[0])} to "
+                    f"{hertz(frequency[-1])}, not the band {hertz(BAND[0])} to {hertz(BAND[1])}"
+                )
+            found[f"{prefix}_{corner['name']}.s2p"] = touchstone.Noise(
+                frequency,
+                np.array([fit.nfmin_db for fit in fits]),
+                np.array([fit.gamma_opt for fit in fits]),
+                np.array([fit.rn for fit in fits]),
+            )
     return found
 
 
@@ -361,9 +387,9 @@ def hertz(value):
     return f"{value:g} Hz"
 
 
-def two_port_header(config, bench, mode, corner, frequency, command, view=VIEW):
+def two_port_header(config, bench, mode, corner, frequency, command, view=VIEW, noise_block=None):
     """The '!' lines of a Touchstone file: what it is, where and how it was made."""
-    return [
+    lines = [
         f"TOWBA towba_amp two-port, S-parameters, mode: {mode}",
         f"{VIEWS[view][1]}, with the bench's line inductors",
         "(Q 10 at 2 GHz), 220 nH drain choke and 1 nF DC blocks",
@@ -372,8 +398,14 @@ def two_port_header(config, bench, mode, corner, frequency, command, view=VIEW):
         f"temperature {corner['temp']} C, resistors {corner.get('res', 'typical')}, "
         f"capacitors {corner.get('cap', 'typical')}",
         f"{hertz(frequency[0])} to {hertz(frequency[-1])}, {frequency.size} points",
-        f"written by {command} from {os.path.relpath(config)}, bench {bench}",
     ]
+    if noise_block is not None:
+        lines += [
+            f"noise parameters at {noise_block.frequency.size} frequencies, {hertz(noise_block.frequency[0])} to "
+            f"{hertz(noise_block.frequency[-1])}, bench {NOISE_BENCH}:",
+            "fitted to .noise at six source impedances a frequency, NFmin referred to 290 K",
+        ]
+    return lines + [f"written by {command} from {os.path.relpath(config)}, bench {bench}"]
 
 
 def table(names, rows):
@@ -384,7 +416,7 @@ def table(names, rows):
 # record
 
 
-def markdown(config, corner_list, curves, pictures, output, command, two_ports=(), view=VIEW):
+def markdown(config, corner_list, curves, pictures, output, command, two_ports=(), view=VIEW, noise_blocks=None):
     lines = [
         "# Datasheet curves",
         "",
@@ -403,9 +435,14 @@ def markdown(config, corner_list, curves, pictures, output, command, two_ports=(
         lines += ["## Touchstone files", "", "towba_amp's two-port at each corner, 50 ohm, real and imaginary:", ""]
         for name, (bench, mode, corner, frequency, _) in two_ports.items():
             link = os.path.relpath(Path(pictures) / name, Path(output).parent)
-            lines.append(
-                f"- [{name}]({link}): {mode}, {corner['name']}, {hertz(frequency[0])} to {hertz(frequency[-1])}"
-            )
+            line = f"- [{name}]({link}): {mode}, {corner['name']}, {hertz(frequency[0])} to {hertz(frequency[-1])}"
+            block = (noise_blocks or {}).get(name)
+            if block is not None:
+                line += (
+                    f", with noise parameters at {block.frequency.size} frequencies from "
+                    f"{hertz(block.frequency[0])} to {hertz(block.frequency[-1])}"
+                )
+            lines.append(line)
         lines.append("")
     return "\n".join(lines)
 
@@ -423,17 +460,19 @@ def build(config, locked, run, pictures, output, command, view=VIEW):
     two_ports = two_port_data(run, corner_list, TWO_PORTS)
     sp = {prefix: sparameter_data(two_ports, prefix) for prefix, *_ in SPARAMETER_CURVES}
     nf = noise_data(run, names)
+    noise_blocks = noise_parameter_data(run, corner_list)
     drive = drive_data(figures, levels, drive_corners)
 
     curves = [sparameter_curve(sp[prefix], *rest, view=view) for prefix, *rest in SPARAMETER_CURVES]
     curves += [noise_curve(nf, view), drive_curve(levels, drive, names, view)]
-    text = markdown(config, corner_list, curves, pictures, output, command, two_ports, view)
+    text = markdown(config, corner_list, curves, pictures, output, command, two_ports, view, noise_blocks)
     Path(pictures).mkdir(parents=True, exist_ok=True)
     for curve in curves:
         (Path(pictures) / curve.name).write_bytes(curve.png)
     for name, (bench, mode, corner, frequency, s) in two_ports.items():
-        header = two_port_header(config, bench, mode, corner, frequency, command, view)
-        touchstone.write(Path(pictures) / name, frequency, s, header)
+        block = noise_blocks.get(name)
+        header = two_port_header(config, bench, mode, corner, frequency, command, view, block)
+        touchstone.write(Path(pictures) / name, frequency, s, header, noise=block)
     Path(output).write_text(text)
     return curves
 
