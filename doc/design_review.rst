@@ -6,7 +6,9 @@ drawn core and the model (L1-L5), each time by reading the specification, the pl
 and by hand calculation. A second reading of the first plan added case S1. The two repairs B1 and B2
 came from a review of the landed schematic by simulation. A third review, of the voltage range and the
 power-down and low-gain modes, gave M1 to M5, and the review of the drawn core that led to it found the
-cascode over the kit's range (V1). M2 belongs to the low-gain mode, built since.
+cascode over the kit's range (V1). M2 belongs to the low-gain mode, built since. A fourth review, of
+the records on the final circuits and the integrator's linearity and noise views, gave N1 to N5, of which
+the table holds N5, the noise-parameter fit.
 Each case below held for the plan; the fix is
 what the design now does, and the last column names the test or run that covers it, with its figure.
 
@@ -245,3 +247,15 @@ Unit tests are those of ``tests/``, run by ``make test``.
        within 10-14 dB; the low-gain rows of the specification's kind (ripple, S11, S22, mu, antiphase,
        cell, compression, device peaks) all met. Planted fault: the steering device at the cascode's
        width in schematic and layout reads 7.18 to 8.80 dB and fails the row.
+   * - N5
+     - The noise-parameter fit is singular for natural source sets: five points on a ring of constant
+       abs(Gamma_s), resistors alone, or 50 ohm with series reactances all lie on one circle or line of
+       the admittance plane, and fixed L and C crowd the points together at the band edges.
+     - serious
+     - Gamma_s = 0 and five points off any one circle, each a series R with an L or C valued at its own
+       frequency, at eight frequencies from 0.1 to 3 GHz; the fit prints its rank, condition number and
+       residual, and refuses a rank under 4, a condition number over 1000 or a residual over 0.01 dB.
+     - tests/test_noiseparams.py: a correlated two-port and the bench deck run on a pad, both of closed
+       form, recovered within 1e-5 at the bench's own set; rings, a line of resistors and 50 ohm with
+       reactances refused at rank 3. noise_params at tt on the extracted core (doc/datasheet.md, "Noise
+       parameters"): rank 4, condition number 20.9, largest residual 1.6e-10 dB in both modes.

@@ -231,6 +231,16 @@ top cell for the benches' probes. `make layout-png` draws `doc/towba_core_layout
 | mode_change | `benches/mode_change.spice` | device_peak_v and each probed device's peak, across EN rising and falling at full drive |
 | gain_step | `benches/gain_step.spice` | s21_high_db s21_low_db gain_step_db at 1 GHz, and vst_offset_mv, VST less VCAS with GLO high |
 | glo_change | `benches/glo_change.spice` | device_peak_v and each probed device's peak, steering devices and switches included, line_ramp_ns and glo_settle_ns, across GLO rising or falling at full drive |
+| noise_params | `benches/noise_params.spice` | at each of its eight frequencies nfmin_FREQ_db, gamma_opt_mag_FREQ, gamma_opt_deg_FREQ, rn_FREQ_ohm and the fit's fit_rank_FREQ, fit_condition_FREQ and fit_residual_FREQ_db; nfmin_max_db and the fit's worst rank, condition number and residual |
+
+The noise-parameter bench runs .noise at six source impedances at each of 0.1, 0.2, 0.5, 1, 1.5, 2, 2.5
+and 3 GHz: Gamma_s = 0, 0.3 at 0 and 90 degrees, 0.5 at 135 and 200 degrees and 0.4 at 300 degrees, each
+a noiseless series resistor with a series inductor or capacitor valued for its frequency, since fixed
+elements would crowd the points together at the band edges. `python -m towba noiseparams` fits F Gs,
+linear in (Gs, Gs^2 + Bs^2, Bs, 1), by least squares at each frequency, and refuses a source set of rank
+under 4 or a condition number over 1000 (five points on one circle or line of the admittance plane make
+the fit singular; the bench's set gives 20.9) and a largest residual over 0.01 dB. The bench runs in the
+datasheet's configuration in both modes, not in CI; doc/datasheet.md has its figures at tt.
 
 `benches/mid_pole.spice`, run by hand with plain ngspice on the schematic cell at tt, prints MID's pole:
 25.0 GHz with the steering device off and 36.2 GHz with it on, against 52 GHz for a copy of the cell

@@ -224,6 +224,31 @@ filtered; the specification bounds it at 1 GHz.
 
 Compression reaches 1 dB at about -1.0 dBm available input at tt and -2.5 dBm at ff_cold.
 
+## Noise parameters
+
+At tt on the extracted core, from `signoff sim datasheet/towba_datasheet.toml noise_params --corner tt
+--samples 0 -j 2`, run on 2026-12-23 on the bench, fit and circuits of commit 7fc60e4. NFmin is referred
+to a 290 K source, Gamma_opt to 50 ohm.
+
+| frequency (GHz) | NFmin (dB) | Gamma_opt | Rn (ohm) | low gain: NFmin (dB) | Gamma_opt | Rn (ohm) |
+|---|---|---|---|---|---|---|
+| 0.1 | 6.01 | 0.222 at 149.7 deg | 33.1 | 12.80 | 0.169 at 86.2 deg | 258.3 |
+| 0.2 | 5.31 | 0.275 at 170.8 deg | 22.5 | 11.75 | 0.095 at 114.5 deg | 175.3 |
+| 0.5 | 4.55 | 0.338 at -177.2 deg | 15.6 | 10.54 | 0.080 at 155.9 deg | 122.0 |
+| 1 | 4.19 | 0.370 at -169.1 deg | 13.4 | 10.21 | 0.084 at 171.2 deg | 110.3 |
+| 1.5 | 4.04 | 0.381 at -162.3 deg | 13.2 | 10.13 | 0.088 at 177.3 deg | 107.5 |
+| 2 | 3.95 | 0.386 at -155.9 deg | 13.8 | 10.12 | 0.091 at -178.4 deg | 106.4 |
+| 2.5 | 3.90 | 0.386 at -149.6 deg | 14.8 | 10.12 | 0.094 at -174.6 deg | 105.9 |
+| 3 | 3.86 | 0.383 at -143.5 deg | 16.2 | 10.13 | 0.097 at -170.8 deg | 105.8 |
+
+Each frequency's fit has rank 4, a condition number of 20.9 and a largest residual of 1.6e-10 dB or less.
+The bench's own 50-ohm source reads 4.742 dB at 1 GHz in high gain and 10.238 dB in low gain, against
+the noise bench's 4.74 and 10.24 dB in run B. In high gain the optimum source lies below 50 ohm (about
+23 ohm at 1 GHz), so a 50-ohm source costs 0.56 dB at 1 GHz; in low gain it sits near 50 ohm and Rn is
+eight times higher. `make datasheet` writes these parameters, at every corner, into the high- and
+low-gain Touchstone files after their S-parameters; the files now in doc/ were written before the bench
+and hold none.
+
 ## Behavioural model
 
 model/towba.va holds the two lines as lumped sections with the inductors' loss, six cells each a
@@ -281,7 +306,8 @@ half, each under its gate's own 2 pF MIM.
 - The common-gate devices' drain-to-body junctions and the drain terminations' resistor bodies see VDD
   plus the drain swing (2.79 V at ff_cold); they lie outside the kit's MOS range, as Device voltages
   says. No lifetime or reliability check was run.
-- The noise figure is an estimate from .noise of the extracted core, as the specification allows.
+- The noise figure is an estimate from .noise of the extracted core, as the specification allows. The
+  noise parameters were run at tt alone, and the Touchstone files hold no noise block yet.
 - The cascode-gate damping resistor's contacts (5.9 of its 8.1 ohm) are stated in the schematic's r
   parameter, which the kit's model drops, so capacitance-only runs simulate its 2.2 ohm body; the
   resistance record (doc/rc-record.md) holds the stability rows with the contacts.
