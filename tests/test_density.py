@@ -207,3 +207,26 @@ def test_a_seed_off_the_metal_or_an_empty_box_fails(tmp_path):
         density.judge(drawing, [Metal("bus", "met2", Seed("met2", 1, 1), db.DBox(0, 0, 30, 4), "x",
                                       Current("drain"))], {"cell": 1.0})
 
+
+def test_the_core_command_fails_on_a_gds_without_the_core(tmp_path, capsys):
+    path = write(tmp_path / "wide.gds", [("met2", 0, 0, 30, 4)])
+    assert density.main([str(path), "--cell-ma", "7.5"]) == 2
+    assert "no label DL1" in capsys.readouterr().err
+
+
+LOG = """cg_vds_peak         =  1.812983e+00 at=  2.194440e-08
+cell3_drain_ma      =  6.638891e+00 from=  1.400000e-08 to=  2.200000e-08
+drain_sum_ma        =  3.978209e+01 from=  1.400000e-08 to=  2.200000e-08
+steering_sum_ma     =  8.623541e-03 from=  1.400000e-08 to=  2.200000e-08
+"""
+
+
+def test_run_currents_from_a_compression_log(tmp_path):
+    (tmp_path / "run.log").write_text(LOG)
+    found = density.run_currents(tmp_path)
+    assert found == {"cell3_drain_ma": 6.638891, "drain_sum_ma": 39.78209, "steering_sum_ma": 0.008623541}
+    (tmp_path / "run.log").write_text(LOG.replace("steering_sum_ma", "steering"))
+    with pytest.raises(MeasurementError, match="0 values of steering_sum_ma"):
+        density.run_currents(tmp_path)
+    with pytest.raises(MeasurementError, match="no such file"):
+        density.run_currents(tmp_path / "absent")

@@ -1,11 +1,13 @@
 import importlib.util
 import math
+import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from towba.errors import MeasurementError
+from towba.errors import MeasurementError, Parser, report
 
 # the kit's average-current limits at Tj = 90 C (DCCURRENTDENSITY AVERAGE); it gives li1 and licon none
 LIMITS_SOURCE = "the technology LEF of the SkyWater sky130_fd_sc_hd standard cell library, nominal corner"
@@ -463,3 +465,376 @@ def least(rows):
     row = min(held, key=lambda one: one.ratio)
     return row.ratio, row.name
 
+
+def extent(drawing, seed, layer, box, what):
+    """The bounding box in um of the net's shapes on a layer inside box."""
+    drawing.need(layer, what)
+    region = drawing.shapes(seed, layer, what) & db.Region(drawing.ibox(box))
+    if region.is_empty():
+        raise MeasurementError(f"{what}: no {layer} of the net in {box}")
+    return drawing.dbox(region.bbox())
+
+
+def crossing_box(drawing, seed, cut, box, what):
+    """The bounding box of the net's crossings on a cut layer with a cut in box."""
+    found = drawing.crossings(seed, cut, box, what)
+    if not found:
+        raise MeasurementError(f"{what}: no {cut} crossing of the net in {box}")
+    union = db.DBox()
+    for crossing in found:
+        union += crossing.box
+    return union
+
+
+def device(drawing, seed, box, what):
+    """The bounding box of the diff under the net's li strips inside box, with the strips' overhang."""
+    drawing.need("diff", what)
+    strips = drawing.shapes(seed, "li", what) & db.Region(drawing.ibox(box))
+    diff = (drawing.layer("diff") & db.Region(drawing.ibox(box))).interacting(strips)
+    if diff.is_empty():
+        raise MeasurementError(f"{what}: no diff under the net's li strips in {box}")
+    return grown(drawing.dbox(diff.bbox()), 0.1, 0.1)
+
+
+def grown(box, dx, dy=0.0):
+    return db.DBox(box.left - dx, box.bottom - dy, box.right + dx, box.top + dy)
+
+
+def fingers_in(drawing, seed, box, what):
+    """The fingers that the net's strips inside box serve."""
+    strips = drawing.strips(seed, box, what)
+    total = sum(drawing.fingers(strip) for strip in strips)
+    if total == 0:
+        raise MeasurementError(f"{what}: the net's strips in {box} serve no finger")
+    return total
+
+
+def strip_rows(drawing, seed, box, what):
+    """The net's li strips inside box in rows, from the bottom up: each row's bounding box."""
+    strips = sorted(drawing.strips(seed, box, what), key=lambda strip: strip.bbox().center().y)
+    if not strips:
+        raise MeasurementError(f"{what}: no li strips of the net in {box}")
+    rows, gap = [], 1.0 / drawing.dbu
+    for strip in strips:
+        if rows and strip.bbox().center().y - rows[-1][-1].bbox().center().y < gap:
+            rows[-1].append(strip)
+        else:
+            rows.append([strip])
+    boxes = []
+    for row in rows:
+        union = db.Box()
+        for strip in row:
+            union += strip.bbox()
+        boxes.append(drawing.dbox(union))
+    return boxes
+
+
+def widest_band(drawing, seed, layer, what):
+    """The y range of the net's widest horizontal run on a layer: a strap."""
+    region = drawing.shapes(seed, layer, what)
+    box = region.bbox()
+    levels = sorted({point.y for polygon in region.each() for point in polygon.each_point_hull()})
+    widths = []
+    for a, b in zip(levels, levels[1:]):
+        line = (a + b) // 2
+        widths.append(((region & db.Region(db.Box(box.left, line, box.right, line + 1))).area(), a, b))
+    if not widths:
+        raise MeasurementError(f"{what}: no {layer} of the net")
+    widest = max(width for width, _, _ in widths)
+    band = [(a, b) for width, a, b in widths if width >= widest / 2]
+    return min(a for a, _ in band) * drawing.dbu, max(b for _, b in band) * drawing.dbu
+
+
+def instance_at(drawing, x, y, what):
+    """The name and bounding box of the cell placed in the top cell at a point."""
+    point = db.DPoint(x, y)
+    for name, box in drawing.placements:
+        if box.contains(point):
+            return name, box
+    raise MeasurementError(f"{what}: no cell placed at ({x:g}, {y:g})")
+
+
+def pads(prefix, seed, box, current, via=True):
+    """A device's contacted strips on one net: the via and mcon crossings, each met1 pad, the li strips."""
+    found = [Cuts(f"{prefix} pads: via", "via", seed, box, current)] if via else []
+    return found + [Cuts(f"{prefix} pads: mcon", "mcon", seed, box, current),
+                    Metal(f"{prefix} pads: met1", "met1", seed, box, "y", current, each=True),
+                    Strips(f"{prefix} strips: li", seed, box, current)]
+
+
+def device_path(drawing, prefix, seed, device_box, cell, stack_cut, whole, finger):
+    """A device's buses and met2 column up through one via row under the bands and a met1 column to the
+    via stack of its pin, the stack being the net's stack_cut crossings in the cell."""
+    stack = crossing_box(drawing, seed, stack_cut, cell, prefix)
+    under = grown(stack, 0.5, 0.5)
+    row = db.DBox(cell.left, device_box.top, cell.right, stack.bottom)
+    crossing = crossing_box(drawing, seed, "via", row, prefix)
+    column = extent(drawing, seed, "met2", db.DBox(cell.left, device_box.top, cell.right, crossing.top), prefix)
+    sections = []
+    if stack_cut == "via3":
+        sections += [Cuts(f"{prefix}: via3 under the pin", "via3", seed, stack, whole),
+                     Metal(f"{prefix}: met3 under the pin", "met3", seed, under, "y", whole)]
+    sections += [Cuts(f"{prefix}: via2 under the pin", "via2", seed, stack, whole),
+                 Metal(f"{prefix}: met2 under the pin", "met2", seed, under, "y", whole),
+                 Cuts(f"{prefix}: via under the pin", "via", seed, stack, whole),
+                 Metal(f"{prefix}: met1 from the via row to the pin", "met1", seed,
+                       db.DBox(under.left, device_box.top, under.right, under.top), "y", whole),
+                 Cuts(f"{prefix}: via row under the VCAS and VST bands", "via", seed, row, whole),
+                 Metal(f"{prefix}: met2 column", "met2", seed,
+                       db.DBox(column.left, device_box.bottom, column.right, crossing.top), "y", finger,
+                       taps=Taps(feed=crossing.top, box=device_box))]
+    for k, band in enumerate(strip_rows(drawing, seed, device_box, prefix), 1):
+        sections.append(Metal(f"{prefix}: met2 bus of row {k}", "met2", seed,
+                              db.DBox(device_box.left - 1.0, band.bottom, device_box.right + 1.0, band.top), "x",
+                              finger, taps=Taps(feed=column.center().x, box=band)))
+    return sections, stack, column
+
+
+def cell_sections(drawing, labels, cell_name, cell):
+    """Cell 3's paths: its drain, the steering device's VDD, MID and its ground."""
+    drain, mid, vdd, ground = (Seed(*labels[text]) for text in ("DL1", "xc3_mid", "VDD", "VSS"))
+    cascode = device(drawing, drain, cell, "cell 3 cascode")
+    steering = device(drawing, vdd, cell, "cell 3 steering device")
+    cs = device(drawing, ground, cell, "cell 3 common source")
+    per_cascode = Current("drain", 1 / fingers_in(drawing, drain, cascode, "cell 3 cascode"), True)
+    per_steering = Current("steering", 1 / fingers_in(drawing, vdd, steering, "cell 3 steering device"), True)
+    per_cs = Current("finger", 1, True)
+    split = (cascode.right + steering.left) / 2
+    sections = []
+
+    # drain, from pin D down to the cascode's drain strips
+    pin = extent(drawing, drain, "met4", cell, "cell 3 pin D")
+    sections.append(Metal("cell 3 drain: met4 pin D", "met4", drain, pin, "y", Current("drain")))
+    found, _, drain_column = device_path(drawing, "cell 3 drain", drain, cascode, cell, "via3", Current("drain"),
+                                         per_cascode)
+    sections += found + pads("cell 3 cascode drain", drain, cascode, per_cascode)
+
+    # the steering device's VDD, from its drain strips up to the met3 pin and on to the strap
+    found, stack, _ = device_path(drawing, "cell 3 steering VDD", vdd, steering, cell, "via2",
+                                  Current("steering"), per_steering)
+    sections += found + pads("cell 3 steering drain", vdd, steering, per_steering)
+    strap = widest_band(drawing, vdd, "met3", "VDD strap")
+    sections.append(Metal("cell 3 steering VDD: met3 pin up to the strap", "met3", vdd,
+                          db.DBox(stack.left - 0.5, stack.bottom, stack.right + 0.5, strap[0]), "y",
+                          Current("steering")))
+
+    # MID, from the common source's drains to the cascode's and the steering device's sources
+    sections += pads("cell 3 CS drain", mid, cs, per_cs)
+    sections += [Metal("cell 3 MID: met2 over the CS", "met2", mid,
+                       db.DBox(cell.left, cs.top, split, cascode.bottom), "y", Current("cell")),
+                 Metal("cell 3 MID: met2 up the cascode half", "met2", mid,
+                       db.DBox(cell.left, cascode.bottom, split, cascode.top), "y", per_cascode,
+                       taps=Taps(feed=cascode.bottom, box=cascode))]
+    # the rows above the lowest take their sources' current along a bus from its outer ends
+    gap = drain_column.center().x
+    for k, band in enumerate(strip_rows(drawing, mid, cascode, "cell 3 MID")[1:], 2):
+        sections += [Metal(f"cell 3 MID: met2 source bus of row {k}, west", "met2", mid,
+                           db.DBox(cell.left, band.bottom, gap, band.top), "x", per_cascode,
+                           taps=Taps(feed=cell.left, box=db.DBox(band.left, band.bottom, gap, band.top))),
+                     Metal(f"cell 3 MID: met2 source bus of row {k}, east", "met2", mid,
+                           db.DBox(gap, band.bottom, split, band.top), "x", per_cascode,
+                           taps=Taps(feed=split, box=db.DBox(gap, band.bottom, band.right, band.top)))]
+    sections += [Metal("cell 3 MID: met2 across to the steering half", "met2", mid,
+                       db.DBox(cascode.right, cell.bottom, steering.left, cell.top), "x", Current("steering")),
+                 Metal("cell 3 MID: met2 up the steering half", "met2", mid,
+                       db.DBox(split, cascode.bottom, cell.right, steering.top), "y", per_steering,
+                       taps=Taps(feed=cascode.bottom, box=steering))]
+    sections += pads("cell 3 cascode source", mid, cascode, per_cascode)
+    sections += pads("cell 3 steering source", mid, steering, per_steering)
+
+    # ground, from the common source's sources down to met5
+    sections += pads("cell 3 CS source", ground, cs, per_cs)
+    ground_stack = crossing_box(drawing, ground, "via4", cell, "cell 3 ground")
+    source_vias = crossing_box(drawing, ground, "via", cs, "cell 3 ground")
+    sections.append(Metal("cell 3 ground: met2 under the CS", "met2", ground,
+                          db.DBox(cs.left, ground_stack.top, cs.right, source_vias.bottom), "y", Current("cell")))
+    for cut in ("via2", "via3", "via4"):
+        sections.append(Cuts(f"cell 3 ground: {cut} up to met5", cut, ground, ground_stack, Current("cell")))
+
+    # the VDD strap, fed at its label, each cell's steering current joining it at the cell's VDD stack
+    joins = tuple((crossing_box(drawing, vdd, "via2", box, "VDD strap").center().x, 0.0)
+                  for name, box in drawing.placements if name == cell_name)
+    top = drawing.dbox(drawing.top.bbox())
+    sections.append(Metal("VDD strap: met3", "met3", vdd, db.DBox(top.left, strap[0], top.right, strap[1]), "x",
+                          Current("steering"), taps=Taps(feed=vdd.x, points=joins)))
+    return sections, fingers_in(drawing, mid, cs, "cell 3 common source")
+
+
+def bias_sections(drawing, labels, bias):
+    """The bias's IREF from its pin to the replica cascode's drains, X, and the replica's ground."""
+    iref, ground = Seed(*labels["IREF"]), Seed(*labels["VSS"])
+    whole = drawing.dbox(drawing.top.bbox())
+    pin = extent(drawing, iref, "met4", whole, "bias IREF")
+    spine = extent(drawing, iref, "met3", whole, "bias IREF")
+    islands = [drawing.dbox(polygon.bbox()) for polygon in
+               (drawing.layer("diff") & db.Region(drawing.ibox(bias))).each()]
+    if not islands:
+        raise MeasurementError(f"{drawing.path}: no diff in the bias")
+    # the replica is the lowest row; its cascode, the island with the most IREF strips
+    replica = grown(min(islands, key=lambda island: island.bottom), 0.1, 0.1)
+    mirror = grown(max(islands, key=lambda island: len(drawing.strips(iref, grown(island, 0.1, 0.1), "bias"))),
+                   0.1, 0.1)
+    iref_net = drawing.net(iref, "bias IREF").cluster_id
+    ground_net = drawing.net(ground, "bias ground").cluster_id
+    x = None
+    for polygon in (drawing.layer("li") & db.Region(drawing.ibox(replica))).each():
+        point = inside_point(polygon)
+        seed = Seed("li", point.x * drawing.dbu, point.y * drawing.dbu)
+        if drawing.net(seed, "bias X").cluster_id not in (iref_net, ground_net):
+            x = seed
+            break
+    if x is None:
+        raise MeasurementError(f"{drawing.path}: the replica has no strip off ground and IREF")
+    per_replica = Current("iref", 1 / fingers_in(drawing, x, replica, "bias replica"), True)
+    per_mirror = Current("iref", 1 / fingers_in(drawing, iref, mirror, "bias replica cascode"), True)
+    current = Current("iref")
+    track = extent(drawing, iref, "met2", db.DBox(mirror.left, mirror.bottom, spine.right, mirror.top), "bias IREF")
+    sections = [Metal("bias IREF: met4 from the pin", "met4", iref, pin, "y", current),
+                Cuts("bias IREF: via3 to its spine", "via3", iref, pin, current),
+                Metal("bias IREF: met3 spine", "met3", iref, spine, "y", current),
+                Cuts("bias IREF: via2 from the spine to the replica cascode's track", "via2", iref,
+                     db.DBox(spine.left, track.bottom, spine.right, track.top), current),
+                Metal("bias IREF: met2 track to the replica cascode", "met2", iref,
+                      db.DBox(mirror.left, track.bottom, spine.right, track.top), "x", per_mirror,
+                      taps=Taps(feed=spine.center().x, box=mirror))]
+    sections += pads("bias IREF: replica cascode drain", iref, mirror, per_mirror)
+
+    x_spine = extent(drawing, x, "met3", bias, "bias X")
+    sections += [Metal("bias X: met3 spine", "met3", x, x_spine, "y", current),
+                 Cuts("bias X: via2 between the spine and the tracks", "via2", x, x_spine, current)]
+    for name, island, share in (("the replica", replica, per_replica), ("the replica cascode", mirror, per_mirror)):
+        band = extent(drawing, x, "met2", db.DBox(island.left, island.bottom, x_spine.right, island.top), "bias X")
+        sections.append(Metal(f"bias X: met2 track to {name}", "met2", x,
+                              db.DBox(island.left, band.bottom, x_spine.right, band.top), "x", share,
+                              taps=Taps(feed=x_spine.center().x, box=island)))
+    sections += pads("bias X: replica drain", x, replica, per_replica)
+    sections += pads("bias X: replica cascode source", x, mirror, per_mirror)
+
+    # the replica's sources run down on met1 into the ring, whose vias take them to the VSS pin
+    sections += pads("bias ground: replica source", ground, replica, per_replica, via=False)
+    near = db.DBox(bias.left - 10.0, bias.bottom - 10.0, bias.right, bias.bottom + 1.0)
+    stack = crossing_box(drawing, ground, "via4", near, "bias ground")
+    sections += [Cuts("bias ground: via from the ring to the VSS pin", "via", ground,
+                      db.DBox(replica.left, bias.bottom, replica.right, replica.bottom), current),
+                 Metal("bias ground: met2 VSS pin to its stack", "met2", ground,
+                       db.DBox(stack.left, stack.bottom, replica.right, replica.bottom), "x", current)]
+    for cut in ("via2", "via3", "via4"):
+        sections.append(Cuts(f"bias ground: {cut} up to met5", cut, ground, stack, current))
+    return sections
+
+
+def core_sections(drawing):
+    """The DC paths of cell 3 and the bias in the drawn core, found from the top cell's labels and the nets
+    they name: cell 3 is the cell placed under the DL1 label, the bias the one under xbias_off. Returns
+    the sections, cell 3's bounding box and its common source's finger count."""
+    labels = drawing.labels()
+    for text in ("DL1", "xc3_mid", "VDD", "VSS", "IREF", "xbias_off"):
+        if text not in labels:
+            raise MeasurementError(f"{drawing.path}: no label {text} in the top cell")
+    cell_name, cell = instance_at(drawing, *labels["DL1"][1:], "cell 3")
+    sections, cs_fingers = cell_sections(drawing, labels, cell_name, cell)
+    _, bias = instance_at(drawing, *labels["xbias_off"][1:], "bias")
+    sections += bias_sections(drawing, labels, bias)
+    return sections, cell, cs_fingers
+
+
+RUN_FIGURES = ("cell3_drain_ma", "drain_sum_ma", "steering_sum_ma")
+NUMBER = r"[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?"
+
+
+def run_currents(folder):
+    """The mean currents that the compression bench printed in a run folder's run.log, in mA."""
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    text = path.read_text(encoding="latin-1")
+    found = {}
+    for name in RUN_FIGURES:
+        matches = re.findall(rf"^\s*{name}\s*=\s*({NUMBER})(?=\s|$)", text, re.MULTILINE)
+        if len(matches) != 1:
+            raise MeasurementError(f"{path}: {len(matches)} values of {name}")
+        found[name] = float(matches[0])
+    if found["drain_sum_ma"] <= 0:
+        raise MeasurementError(f"{path}: drain_sum_ma is {found['drain_sum_ma']}")
+    return found
+
+
+def currents_table(arguments, cs_fingers):
+    """The named currents of the sections, and the lines that say where they came from."""
+    notes = []
+    drain = arguments.cell_ma
+    steering = arguments.steering_ma
+    if arguments.run:
+        run = run_currents(arguments.run)
+        if drain is None:
+            drain = run["cell3_drain_ma"]
+            notes.append(f"cell 3's drain current from {arguments.run}: the mean over the compression window")
+        if steering is None:
+            # the core joins every cell's VDD on one strap: cell 3's own share is scaled from the six cells'
+            steering = drain * max(run["steering_sum_ma"], 0.0) / run["drain_sum_ma"]
+            notes.append("cell 3's steering current estimated as its drain current times the six steering "
+                         "devices' sum over the six drains")
+    if drain is None:
+        raise MeasurementError("give --cell-ma or --run")
+    steering = 0.0 if steering is None else steering
+    finger = arguments.finger_ma if arguments.finger_ma is not None else (drain + steering) / cs_fingers
+    table = {"drain": drain, "steering": steering, "cell": drain + steering, "finger": finger,
+             "iref": arguments.iref_ma}
+    for name, value in table.items():
+        if not math.isfinite(value) or value < 0:
+            raise MeasurementError(f"current {name} is {value} mA")
+    return table, notes
+
+
+def number_text(value):
+    if value is None:
+        return "none"
+    if math.isinf(value):
+        return "no current"
+    return f"{value:.3g}"
+
+
+def print_table(rows):
+    print("| section | layer | limit (mA) | current (mA) | ratio | as drawn |")
+    print("|---|---|---|---|---|---|")
+    for row in rows:
+        print(f"| {row.name} | {row.layer} | {number_text(row.limit)} | {row.current:.3g} | "
+              f"{number_text(row.ratio)} | {row.drawn} |")
+
+
+def parser():
+    top = Parser(prog="python -m towba.density",
+                 description="Current density of cell 3's and the bias's DC paths in the drawn core")
+    top.add_argument("gds")
+    top.add_argument("--cell-ma", type=float, metavar="MA", help="cell 3's mean drain current, at pin D")
+    top.add_argument("--finger-ma", type=float, metavar="MA",
+                     help="one common-source finger's current; the cell's current over its fingers if left out")
+    top.add_argument("--steering-ma", type=float, metavar="MA", help="cell 3's steering device's VDD current; 0 if left out")
+    top.add_argument("--iref-ma", type=float, default=1.15, metavar="MA", help="the bias's reference current")
+    top.add_argument("--run", metavar="DIR", help="a compression run folder whose run.log gives the currents")
+    return top
+
+
+def main(argv=None):
+    def work():
+        arguments = parser().parse_args(argv)
+        drawing = Drawing(arguments.gds)
+        sections, cell, cs_fingers = core_sections(drawing)
+        currents, notes = currents_table(arguments, cs_fingers)
+        rows, (ratio, name) = judge(drawing, sections, currents)
+        print(f"average limits at 90 C from {LIMITS_SOURCE}; li1 and licon have none there; its RMS limits (mA/um: "
+              + ", ".join(f"{layer} {value:g}" for layer, value in RMS_LIMIT_MA_PER_UM.items())
+              + ") are stated, not held")
+        print(f"cell 3 placed at ({cell.left:g}, {cell.bottom:g}); currents (mA): "
+              + ", ".join(f"{key} {value:.4g}" for key, value in currents.items()))
+        for note in notes:
+            print(note)
+        print_table(rows)
+        print(f"least ratio at: {name}")
+        return {"density_ratio_min": ratio}
+
+    return report(work)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
