@@ -21,6 +21,8 @@ RL out 0 50
 .save v(src) v(out) v(xdut.dm) v(xdut.dl1) v(xdut.dr1) v(xdut.gl3) v(xdut.gr3) v(xdut.xcore.xc3_mid)
 + v(xdut.xcore.xc6_mid) v(xdut.xcore.xc3_cg) v(xdut.xcore.vb) v(xdut.xcore.vcas) i(vdd)
 + v(vdd) v(xdut.xcore.xc3_sg)
++ i(l.xdut.xlines.xld1.l1) i(l.xdut.xlines.xld3.l1) i(l.xdut.xlines.xld4.l1) i(l.xdut.xlines.xld8.l1)
++ i(l.xdut.xchoke.l1)
 
 .control
 op
@@ -65,5 +67,15 @@ let st3_vds = v(vdd) - v(xdut.xcore.xc3_mid)
 let st3_vgd = v(vdd) - v(xdut.xcore.xc3_sg)
 let st_peak = (st3_vds + st3_vgd)/2 + abs(st3_vds - st3_vgd)/2
 meas tran st_peak_v max st_peak
+* mean currents over the window for the current-density check, from bench-level inductors: cell 3's drain
+* is the current into DL1 from its two line sections; the core joins every cell's VDD and the bias's on one
+* strap, so only the six steering devices' sum can be had, as the core's VDD pin (supply less choke and the
+* reference's 1.15 mA, with the bias's own few tens of uA) less the drain terminations' currents into the line
+let cell3_drain = (i(l.xdut.xlines.xld3.l1) - i(l.xdut.xlines.xld4.l1))*1000
+let drain_sum = (i(l.xdut.xchoke.l1) + i(l.xdut.xlines.xld1.l1) - i(l.xdut.xlines.xld8.l1))*1000
+let steering_sum = (-i(vdd) - i(l.xdut.xchoke.l1) - 1.15m - i(l.xdut.xlines.xld1.l1) + i(l.xdut.xlines.xld8.l1))*1000
+meas tran cell3_drain_ma avg cell3_drain from=14n to=22n
+meas tran drain_sum_ma avg drain_sum from=14n to=22n
+meas tran steering_sum_ma avg steering_sum from=14n to=22n
 wrdata tran.txt vinc v(out) v(xdut.dm)
 .endc
