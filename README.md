@@ -219,7 +219,7 @@ top cell for the benches' probes. `make layout-png` draws `doc/towba_core_layout
 |---|---|---|
 | sp | `benches/sp.spice` | s21_min_db s11_max_db s22_max_db mu_min s21_1g_db s21_ripple_db, and the operating point with op_power_mw |
 | noise | `benches/noise.spice` | nf_1g_db |
-| compression | `benches/compression.spice` | comp_db, the drain drift, the least CS and CG drain-source voltages of cell 3, and over the whole run cg_vds_peak (cells 3 and 6) with the CS drain-source and gate-source peaks, the CG drain-gate peak and st_peak_v, the peak of cell 3's steering device |
+| compression | `benches/compression.spice` | comp_db, the drain drift, the least CS and CG drain-source voltages of cell 3, and over the whole run cg_vds_peak (cells 3 and 6) with the CS drain-source and gate-source peaks, the CG drain-gate peak and st_peak_v, the peak of cell 3's steering device; cell3_drain_ma, drain_sum_ma and steering_sum_ma, mean currents over the compression window |
 | function | `benches/function.spice` | gain_db power_mw |
 | reference | `benches/reference.spice` | s21_3g_gain_db |
 | antiphase | `benches/antiphase.spice` | antiphase_ring_ratio |
@@ -236,6 +236,12 @@ top cell for the benches' probes. `make layout-png` draws `doc/towba_core_layout
 25.0 GHz with the steering device off and 36.2 GHz with it on, against 52 GHz for a copy of the cell
 without it.
 
+The compression bench's mean currents come from bench-level inductors alone: cell3_drain_ma is the current
+into DL1 from its two line sections, drain_sum_ma that of all six drains, and steering_sum_ma the current
+into the core's VDD pin less the drain terminations' share, which is the six steering devices' sum with the
+bias's own tens of uA. The core joins every cell's VDD on one strap, so cell 3's own steering current
+cannot be had without a probe inside the core.
+
 Every other bench ties EN to VDD on its own instance line, and holds GLO at the parameter glo, 0 V unless a
 row's `at = {glo = 1.8}` runs it in low gain.
 
@@ -243,3 +249,30 @@ Every bench prints the operating point it starts from, and its post step fails w
 operating point only through its transient fallback. The planted faults are patches in `tests/faults/`,
 listed in `signoff/towba_core.toml`. Design history is in `doc/design-notes.md`; the design review and
 the run that shows each finding mended are in `doc/design_review.rst`.
+
+## Current density
+
+`python -m towba.density build/layout/towba_core.gds --cell-ma 7.5 --finger-ma 0.1875` reads the drawn
+core and prints, for each DC section of cell 3 and the bias, the kit's average-current limit at 90 C (the
+technology LEF of the sky130_fd_sc_hd library, nominal corner), the current that crosses the section and
+their ratio, and last `density_ratio_min`. `--run` takes the currents from a compression run's folder
+instead; cell 3's steering current is then its drain current scaled by the six steering devices' sum over
+the six drains, unless `--steering-ma` gives it. li1 and licon have no limit in that file: their rows give
+each strip's current and licons as drawn. The RMS limits are stated and not held.
+
+The check follows each net from the top cell's labels (DL1 for cell 3's drain, xc3_mid, VDD, VSS, IREF, and
+xbias_off for the bias) and finds each device as the diff under its net's strips, so that a redrawn cell
+keeps its sections. Cuts are counted per crossing, the cuts that join one pair of shapes; metal is the
+least summed width of the net's shapes on a line across the flow, swept along the section. A pad is held
+against the fingers it serves (a dummy serves none), a bus or column against the taps beyond the line, a
+stack against the whole cell, and the VDD strap is taken as fed at its label with each cell's steering
+current joining at its pin.
+
+On the core of commit 26ffdfd at 7.5 mA a cell (the full-drive mean at ff_cold) the least ratio is 0.155,
+at the 4-cut via row under the VCAS and VST bands. The D pin's via, via2 and via3 arrays, the 1.5 um drain
+column and its met1, the 0.45 um drain and MID buses, the two vias that take six of the cascode's source
+strips into MID, the bias's single via2 cuts on IREF and X and its IREF via3 pair fail too. `signoff sim`
+of the compression bench at ff_cold alone, with no mismatch samples, read 6.64 mA for cell 3 at ff_cold in
+high gain (least ratio 0.175) and, in low gain, 1.80 mA with about 5.38 mA of steering current (least ratio
+0.216, at the steering device's 4-cut row); the other corners and the 20 samples were not run. No project
+row holds the ratio yet.
