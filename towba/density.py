@@ -148,6 +148,7 @@ class Drawing:
             raise MeasurementError(f"{path}: the cell {self.top.name} holds no shapes")
         self.dbu = self.layout.dbu
         self.placements = [(instance.cell.name, instance.dbbox()) for instance in self.top.each_inst()]
+        self.texts = self.top_labels()
         # flat: a net inside a placed cell would otherwise come back in that cell's coordinates
         self.top.flatten(True)
         self.present = set()
@@ -216,7 +217,10 @@ class Drawing:
         return self.flat[key]
 
     def labels(self):
-        """Text labels of the top cell: text -> (metal, x, y) in um."""
+        """Text labels of the top cell, not of the cells placed in it: text -> (metal, x, y) in um."""
+        return dict(self.texts)
+
+    def top_labels(self):
         found = {}
         for metal, (number, datatype) in LABEL_LAYERS.items():
             index = self.layout.find_layer(number, datatype)
