@@ -1,4 +1,7 @@
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -212,6 +215,24 @@ def test_the_core_command_fails_on_a_gds_without_the_core(tmp_path, capsys):
     path = write(tmp_path / "wide.gds", [("met2", 0, 0, 30, 4)])
     assert density.main([str(path), "--cell-ma", "7.5"]) == 2
     assert "no label DL1" in capsys.readouterr().err
+
+
+def test_the_drawn_core_gives_every_path(tmp_path, capsys):
+    # the core drawn by its own script, as make layout draws it
+    root = Path(__file__).resolve().parents[1]
+    gds = tmp_path / "towba_core.gds"
+    subprocess.run([sys.executable, str(root / "layout" / "towba_core.py"), str(gds)], check=True, cwd=root)
+    assert density.main([str(gds), "--cell-ma", "7.5", "--finger-ma", str(7.5 / 40), "--steering-ma", "5"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1].startswith("density_ratio_min = ")
+    table = [line for line in lines if line.startswith("| ") and not line.startswith("| section")]
+    for prefix in ("cell 3 drain: via row under", "cell 3 steering VDD: via row under", "cell 3 MID:",
+                   "cell 3 CS source pads: via", "cell 3 ground: via4", "bias IREF: via2", "bias X: via2",
+                   "bias ground: via4", "VDD strap: met3"):
+        assert any(line.startswith(f"| {prefix}") for line in table), prefix
+    for line in table:
+        fields = [field.strip() for field in line.strip("|").split("|")]
+        assert fields[4] == "none" if fields[1] == "li" else float(fields[4]) > 0
 
 
 LOG = """cg_vds_peak         =  1.812983e+00 at=  2.194440e-08
