@@ -22,8 +22,9 @@ c1: GL1 -> DL3   c2: GL2 -> DL2   c3: GL3 -> DL1   (c4-c6 the mirror image)
 ```
 
 Each cell is a 40-finger, 80 um nfet_01v8 common-source device under a 200 um nfet_01v8_lvt common-gate
-device, at 5.75 mA. The common-gate device's gate is fed from VCAS through 1.2 kohm and held by 2 pF
-returned to ground through 8.1 ohm. The mirror's replica is eight fingers of the cells' own 2 um finger
+device of 40 fingers of 5 um, at 5.75 mA. The common-gate device's gate is fed from VCAS through 1.2 kohm
+and held by 2 pF returned to ground through 13.4 ohm in silicon: 2.2 ohm of resistor body, 5.9 ohm of its
+contacts and 5.3 ohm of the common-gate device's own gate poly and contacts. The mirror's replica is eight fingers of the cells' own 2 um finger
 under a 28-finger low-vt cascode; VCAS = 0.4 VB + 0.6 VDD comes from a divider between the reference pin
 and VDD. An inverter and two switches in the bias power the core down (see Power-down). Beside each
 cascode a steering device of 2.5 times its width, its drain on VDD, takes most of the cell's signal
@@ -78,51 +79,53 @@ above VDD (tt, schematic).
 
 | parameter | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| supply current in power-down, 20 us after EN falls (nA) | <= 10,000 | 4.3 | 5.9 | 4.0 | 4.3 (7.7 at 85 C) |
-| S21 in power-down, greatest 0.1-3 GHz (dB) | <= -20 | -61.1 | -63.1 | -60.7 | -60.0 |
+| supply current in power-down, 20 us after EN falls (nA) | <= 10,000 | 2.0 | 3.6 | 1.8 | 1.9 (4.6 at 85 C) |
+| S21 in power-down, greatest 0.1-3 GHz (dB) | <= -20 | -59.3 | -61.7 | -59.5 | -57.8 |
 | S11 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -14.22 | -12.81 | -14.77 | -14.72 |
-| S22 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -15.50 | -15.73 | -14.63 | -14.51 |
-| enable time, EN rising to a 100 MHz tone within 1 dB of its on-state gain (us) | <= 2 | 1.35 | 1.31 | 1.49 | 1.38 |
-| greatest device voltage across EN falling and rising at -3 dBm (V) | <= 1.95 | | | | 1.916 |
+| S22 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -15.48 | -15.70 | -14.61 | -14.49 |
+| enable time, EN rising to a 100 MHz tone within 1 dB of its on-state gain (us) | <= 2 | 1.35 | 1.30 | 1.48 | 1.39 |
+| greatest device voltage across EN rising, falling at -3 dBm (V) | <= 1.95 |  |  |  | 1.913, 1.916 |
 
-The figures come from run B (see Results), on the extracted core. The off current is read at the end of
+The figures come from run D (see Results), on the extracted core. The off current is read at the end of
 a 20 us transient after EN falls, at every locked corner and at ff, 85 C, 1.89 V with high resistors. The
 enable time runs from EN rising through half its swing, with the reference following it, to the end of
 the last 10 ns period whose gain lies more than 1 dB from the on state's, which an ac analysis at the
 on-state operating point of the same deck gives. The disable takes about 0.5 us, over which the cells'
-current falls. The mode-change transient starts in power-down at ff_cold with the -3 dBm, 2 GHz drive on,
-raises EN at 10 ns, lowers it at 1.5 us and ends 150 ns later; its greatest voltage, 1.916 V, lies across
-the inverter's pfet as its output dips below ground while EN falls, and the cascode of cell 3 reaches
-1.895 V just after EN falls. In power-down the steering gates are held at ground as well.
+current falls. The mode-change transients run at ff_cold with the -3 dBm, 2 GHz drive on, one run an
+edge: the rise starts in power-down, raises EN at 10 ns and ends at 1.5 us; the fall starts in the on
+state, lowers EN at 150 ns and ends 150 ns later. The greatest voltage as EN rises, 1.913 V, is the
+cascode's drain-source of cells 3 and 6 as the cells come on; as EN falls, 1.916 V, it lies across the
+inverter's pfet as its output dips below ground. In power-down the steering gates are held at ground as well.
 
 ## Gain modes
 
-GLO high turns each cell's steering device on: a low-vt device of 2.5 times the cascode's width (250 of
-its 2 um fingers), its drain on VDD and its source on MID. Its gate is VST, which the bias takes from a
+GLO high turns each cell's steering device on: a low-vt device of 2.5 times the cascode's width (100 of
+its 5 um fingers), its drain on VDD and its source on MID. Its gate is VST, which the bias takes from a
 switched copy of the VCAS divider, within 1.7 mV of VCAS while GLO and EN are both high, and pulls to VSS
 otherwise. At one current density the two devices share MID's signal current by width, so the steering
 devices take about seven tenths of it from the drain line (the model's fitted share of the drain line is
-0.305 to 0.311). The common-source devices and the input match stay as they are; the supply current is
-38.3 mA in low gain against 36.2 mA in high gain (tt, operating point). The figures are run B's (see
+0.304 to 0.310). The common-source devices and the input match stay as they are; the supply current is
+38.4 mA in low gain against 36.3 mA in high gain (tt, operating point), 69.2 mW against the
+specification's 70 mW, which no row holds in low gain yet (signoff/pending). The figures are run D's (see
 Results), on the extracted core with GLO at 1.8 V; the GLO transients run at ff_cold with the -3 dBm,
 2 GHz drive on, one run for each edge.
 
 | parameter | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 1 GHz, high gain (dB) | | 12.40 | 9.80 | 13.78 | 14.79 |
-| S21 at 1 GHz, low gain (dB) | | 0.44 | -1.58 | 1.77 | 1.82 |
-| gain step at 1 GHz, high less low (dB) | 10 to 14 | 11.97 | 11.37 | 12.01 | 12.97 |
-| S21 ripple in low gain, greatest less least 0.1-3 GHz (dB) | <= 2 | 0.71 | 0.89 | 0.74 | 0.67 |
+| S21 at 1 GHz, high gain (dB) |  | 12.43 | 9.84 | 13.83 | 14.83 |
+| S21 at 1 GHz, low gain (dB) |  | 0.54 | -1.62 | 1.77 | 2.44 |
+| gain step at 1 GHz, high less low (dB) | 10 to 14 | 11.89 | 11.46 | 12.07 | 12.39 |
+| S21 ripple in low gain, greatest less least 0.1-3 GHz (dB) | <= 2 | 0.69 | 0.89 | 0.71 | 0.68 |
 | S11 in low gain, greatest 0.1-3 GHz (dB) | <= -8 | -14.11 | -12.88 | -14.56 | -14.50 |
-| S22 in low gain, greatest 0.1-3 GHz (dB) | <= -8 | -13.01 | -13.17 | -14.45 | -11.19 |
-| Rollett mu in low gain, least 10 MHz-20 GHz | > 1 | 1.223 | 1.221 | 1.207 | 1.243 |
-| cell 3's least output conductance to 20 GHz, low gain (mS) | > 0 | 1.757 | 1.228 | 1.591 | 2.819 |
-| odd-mode kick in low gain, late over early amplitude | <= 0.01 | 4.1e-8 | 2.2e-8 | 5.8e-8 | 6.9e-8 |
-| compression in low gain at 2 GHz, -3 dBm available (dB) | <= 1 | 0.52 | 0.37 | 0.60 | 0.64 |
-| noise figure at 1 GHz in low gain (dB) | recorded | 10.24 | 12.32 | 8.54 | 8.20 |
-| greatest device voltage across GLO falling, rising (V) | <= 1.95 | | | | 1.932, 1.922 |
-| drain-line current's 10-90 % ramp, GLO falling, rising (ns) | >= 50 | | | | 118, 295 |
-| GLO switching time, edge to 90 % of the drain-line current's change, falling, rising (ns) | | | | | 141, 516 |
+| S22 in low gain, greatest 0.1-3 GHz (dB) | <= -8 | -13.28 | -13.03 | -14.34 | -12.74 |
+| Rollett mu in low gain, least 10 MHz-20 GHz | > 1 | 1.219 | 1.222 | 1.208 | 1.225 |
+| cell 3's least output conductance to 20 GHz, low gain (mS) | > 0 | 1.655 | 1.275 | 1.617 | 2.185 |
+| odd-mode kick in low gain, late over early amplitude | <= 0.01 | 3.9e-08 | 2.0e-08 | 5.5e-08 | 6.3e-08 |
+| compression in low gain at 2 GHz, -3 dBm available (dB) | <= 1 | 0.53 | 0.37 | 0.60 | 0.73 |
+| noise figure at 1 GHz in low gain (dB) | recorded | 9.93 | 12.24 | 8.37 | 7.50 |
+| greatest device voltage across GLO falling, rising (V) | <= 1.95 |  |  |  | 1.932, 1.922 |
+| drain-line current's 10-90 % ramp, GLO falling, rising (ns) | >= 50 |  |  |  | 114, 288 |
+| GLO switching time, edge to 90 % of the drain-line current's change, falling, rising (ns) |  |  |  |  | 136, 510 |
 
 The noise figure rises in low gain because the gate line's terminations and the common-source devices
 are unchanged while the gain falls by 12 dB. The switching time is set on purpose: the drain line's DC
@@ -133,35 +136,33 @@ drive HOLD dips below ground when GLO falls (1.932 V); as GLO rises it is the pu
 
 ## Results
 
-The table comes from run B, `signoff run signoff/towba.toml` in CI on 2026-12-22 on commit b3a5027, whose
-circuits, layout and benches are those of the commit that carries it: the drawn
-core extracted by Magic with capacitance only, in the external parts, at the four locked corners. The
-corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss,
-1.71 V, -40 C, high) and ff_cold (ff, 1.89 V, -40 C, high).
+The table comes from run D, `.ci/run` on a clean clone of commit 6fa27ca on 2026-12-23, whose circuits,
+layout and benches are those of the commit that carries it: the drawn core extracted by Magic with
+capacitance only, in the external parts, at the four locked corners. The corners are tt (1.8 V, 27 C),
+ss_hot (ss, 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and ff_cold
+(ff, 1.89 V, -40 C, high).
 
 | parameter | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21, least 0.1-3 GHz (dB) | >= 8 | 11.81 | 9.53 | 12.99 | 13.90 |
-| S11, greatest 0.1-3 GHz (dB) | <= -8 | -14.06 | -12.83 | -14.51 | -14.43 |
-| S22, greatest 0.1-3 GHz (dB) | <= -8 | -16.03 | -15.80 | -15.35 | -15.75 |
-| Rollett mu, least 10 MHz-20 GHz | > 1 | 1.170 | 1.185 | 1.157 | 1.161 |
-| noise figure at 1 GHz, from .noise (dB) | <= 8 | 4.74 | 5.96 | 3.76 | 3.61 |
-| compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.58 | 0.42 | 0.76 | 0.86 |
-| total power (mW) | <= 70 at tt | 65.19 | | | |
-| least tone gain in a transient, 0.1, 1 and 3 GHz (dB) | >= 8 | 11.80 | 9.52 | 12.97 | 13.89 |
-| odd-mode kick, late over early amplitude | <= 0.01 | 2.2e-10 | 1.4e-10 | 2.7e-10 | 3.4e-10 |
-| cell 3's least output conductance to 20 GHz (mS) | > 0 | 0.169 | 0.121 | 0.141 | 0.277 |
+| S21, least 0.1-3 GHz (dB) | >= 8 | 11.90 | 9.62 | 13.09 | 14.07 |
+| S11, greatest 0.1-3 GHz (dB) | <= -8 | -14.06 | -12.83 | -14.51 | -14.44 |
+| S22, greatest 0.1-3 GHz (dB) | <= -8 | -15.98 | -15.76 | -15.32 | -15.55 |
+| Rollett mu, least 10 MHz-20 GHz | > 1 | 1.170 | 1.185 | 1.157 | 1.159 |
+| noise figure at 1 GHz, from .noise (dB) | <= 8 | 4.74 | 5.95 | 3.75 | 3.61 |
+| compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.58 | 0.41 | 0.74 | 0.88 |
+| total power (mW) | <= 70 at tt | 65.34 |  |  |  |
+| least tone gain in a transient, 0.1, 1 and 3 GHz (dB) | >= 8 | 11.89 | 9.62 | 13.08 | 14.06 |
+| odd-mode kick, late over early amplitude | <= 0.01 | 1.9e-10 | 1.1e-10 | 2.3e-10 | 2.8e-10 |
+| cell 3's least output conductance to 20 GHz (mS) | > 0 | 0.162 | 0.123 | 0.143 | 0.232 |
 | gate termination (ohm) | recorded | 100.4 | 88.0 | 111.2 | 112.1 |
 
-In 20 fixed-seed mismatch samples at tt the least S21 is 11.69 dB, its sigma at 1 GHz 0.055 dB and the
-greatest power 67.5 mW. Compression in 20 samples is at most 0.93 dB at ff_cold with a 1.71 V supply
-(run B); doc/mismatch-record.md read 0.75 dB at ss_cold and 0.86 dB at ff_cold on an earlier circuit.
-Every row also held at the six corner crossings of doc/crossings.md; that record and the mismatch record
-were made before the power-down devices and the steering devices were added, and were not rerun since.
+In 20 fixed-seed mismatch samples at tt the least S21 is 11.80 dB, its sigma at 1 GHz 0.065 dB and the
+greatest power 67.6 mW. Compression in 20 samples is at most 0.96 dB at ff_cold with a 1.71 V supply
+(run D). The records made outside CI are listed under Records.
 
 Stretch rows: the noise figure at 1 GHz at tt is 4.74 dB against 6 dB (met). S21 at 3 GHz against a
 conventional six-cell distributed amplifier of the same cells, bias, decoupling and inductor Q is
--0.13 dB against the +0.5 dB stretch (missed); the reference is a schematic whose wire loads are the
+-0.07 dB against the +0.5 dB stretch (missed); the reference is a schematic whose wire loads are the
 drawn core's tap wiring. With equal cells, tap capacitance and inductor Q, the loss per section doubles
 at 100 ohm while the waves cross half as many sections, so both amplifiers lose the same.
 
@@ -171,23 +172,23 @@ The kit's documented range for its 1.8 V NMOS and PMOS devices (SkyWater PDK doc
 Details") is 1.95 V for the drain-source and gate-source voltages, with the body from +0.3 V to -1.95 V
 against the source; the gate-drain voltage is held to the same 1.95 V. Every MOS device of the core stays
 within it at the specification's -3 dBm drive at 2 GHz. Peaks over the whole 22 ns compression transient
-from node voltages of the extracted core, run B, cells 3 and 6 (beside the output):
+from node voltages of the extracted core, run D, cells 3 and 6 (beside the output):
 
 | device and voltage (V) | tt | ss_hot | ss_cold | ff_cold | ss_cold at 1.89 V |
 |---|---|---|---|---|---|
-| common-gate, drain-source | 1.679 | 1.542 | 1.806 | 1.813 | 1.895 |
-| common-gate, drain-gate (cell 3) | 1.024 | 0.814 | 1.060 | 1.243 | 1.148 |
-| common-source, drain-source | 0.855 | 0.744 | 0.733 | 0.980 | 0.837 |
+| common-gate, drain-source | 1.676 | 1.531 | 1.788 | 1.828 | 1.876 |
+| common-gate, drain-gate (cell 3) | 1.028 | 0.819 | 1.067 | 1.246 | 1.154 |
+| common-source, drain-source | 0.862 | 0.760 | 0.758 | 0.967 | 0.863 |
 | common-source, gate-source | 1.227 | 1.262 | 1.297 | 1.192 | 1.291 |
-| steering device, off: drain-source or drain-gate (cell 3) | 1.810 | 1.718 | 1.719 | 1.903 | 1.899 |
-| drain tap DL1, peak | 2.534 | 2.286 | 2.538 | 2.793 | 2.733 |
-| low gain: common-gate, drain-source | 1.143 | 1.097 | 1.205 | 1.187 | |
-| low gain: steering device, drain-source or drain-gate (cell 3) | 1.086 | 1.063 | 1.120 | 1.103 | |
-| low gain: common-source, drain-source | 0.858 | 0.777 | 0.731 | 0.940 | |
-| low gain: drain tap DL1, peak | 2.000 | 1.873 | 1.935 | 2.123 | |
+| steering device, off: drain-source or drain-gate (cell 3) | 1.809 | 1.718 | 1.719 | 1.902 | 1.899 |
+| drain tap DL1, peak | 2.538 | 2.291 | 2.546 | 2.795 | 2.739 |
+| low gain: common-gate, drain-source | 1.136 | 1.083 | 1.182 | 1.191 |  |
+| low gain: steering device, drain-source or drain-gate (cell 3) | 1.079 | 1.048 | 1.099 | 1.110 |  |
+| low gain: common-source, drain-source | 0.867 | 0.791 | 0.754 | 0.942 |  |
+| low gain: drain tap DL1, peak | 2.002 | 1.873 | 1.935 | 2.131 |  |
 
 The steering device's peak in high gain is its drain-gate voltage, VDD over a grounded gate, plus the
-supply's ripple. In 20 mismatch samples at ff_cold the common-gate device's peak is 1.79 to 1.83 V. The common-gate
+supply's ripple. In 20 mismatch samples at ff_cold the common-gate device's peak is 1.80 to 1.85 V. The common-gate
 device's source is MID, at most 1.0 V, so its body-source voltage stays within -1.0 V; the common-source
 device's source and body are both ground. The bias devices carry DC alone in the on state (the replica
 and its cascode under 1.1 V, the divider's cut pfet about 0.01 V from drain to source), and across EN
@@ -260,29 +261,29 @@ model bench at each corner:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| S21 at 1 GHz, model (dB) | 12.48 | 9.87 | 13.85 | 14.87 |
-| S21 at 1 GHz, transistors (dB) | 12.40 | 9.80 | 13.78 | 14.79 |
-| model error, limit 0.5 dB (dB) | 0.072 | 0.076 | 0.063 | 0.078 |
-| compression at 2 GHz, -3 dBm available, model (dB) | 0.54 | 0.44 | 0.68 | 0.75 |
-| compression at 2 GHz, -3 dBm available, transistors (dB) | 0.58 | 0.42 | 0.76 | 0.86 |
-| OIP3 at 1 GHz, model (dBm) | 21.3 | 19.7 | 21.6 | 22.3 |
+| S21 at 1 GHz, model (dB) | 12.50 | 9.91 | 13.90 | 14.90 |
+| S21 at 1 GHz, transistors (dB) | 12.43 | 9.84 | 13.83 | 14.83 |
+| model error, limit 0.5 dB (dB) | 0.070 | 0.075 | 0.063 | 0.071 |
+| compression at 2 GHz, -3 dBm available, model (dB) | 0.54 | 0.42 | 0.67 | 0.77 |
+| compression at 2 GHz, -3 dBm available, transistors (dB) | 0.58 | 0.41 | 0.74 | 0.88 |
+| OIP3 at 1 GHz, model (dBm) | 21.4 | 19.9 | 21.8 | 22.4 |
 
 The model compresses 0.07 and 0.11 dB less than the transistors at ss_cold and ff_cold, where the real
-cell's drain second harmonic exceeds what its symmetric limit gives. The figures are run B's model bench.
+cell's drain second harmonic exceeds what its symmetric limit gives. The figures are run D's model bench.
 
 The gain mode is the model's parameter share, the drain line's share of each cell's current: 1 in high
 gain, and in low gain the ratio of cell 3's transconductance into its drain tap with GLO high to that with
 GLO low, from the same block simulation. The low-gain card also takes the taps' capacitances and output
 conductance from that run, since the steering device loosens the cascode's hold on the drain tap (its
 conductance rises about tenfold). Its current limit and knee are the high-gain fit's, scaled by the share,
-and are not fitted in low gain. From run B's model bench, on the extracted core:
+and are not fitted in low gain. From run D's model bench, on the extracted core:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| drain line's share in low gain | 0.309 | 0.311 | 0.305 | 0.306 |
-| S21 at 1 GHz in low gain, model (dB) | 0.38 | -1.59 | 1.72 | 1.70 |
-| S21 at 1 GHz in low gain, transistors (dB) | 0.44 | -1.58 | 1.77 | 1.82 |
-| model error in low gain, limit 0.5 dB (dB) | 0.056 | 0.017 | 0.050 | 0.114 |
+| drain line's share in low gain | 0.308 | 0.310 | 0.304 | 0.309 |
+| S21 at 1 GHz in low gain, model (dB) | 0.49 | -1.64 | 1.71 | 2.36 |
+| S21 at 1 GHz in low gain, transistors (dB) | 0.54 | -1.62 | 1.77 | 2.44 |
+| model error in low gain, limit 0.5 dB (dB) | 0.050 | 0.020 | 0.051 | 0.081 |
 
 ## Linearity
 
@@ -292,6 +293,82 @@ two tones 10 MHz apart at -25 dBm available each. It lies between 19.5 dBm (ss_h
 reads 21.5 dBm against the model's 21.3 dBm (made by `make datasheet` on commit 00af606).
 
 ![OIP3 against frequency](towba_oip3.png)
+
+## Current density
+
+The kit's average-current limits at Tj = 90 C, from the technology LEF of its sky130_fd_sc_hd library
+(nominal corner), are 0.36 mA a cut for mcon, 0.29 for via, 0.48 for via2 and via3 and 2.49 for via4,
+and 2.8 mA per um of width for met1 and met2, 6.8 for met3 and met4 and 10.17 for met5. The same file
+gives no limit for li1 or licon, so each li1 strip's current and licon count are stated as drawn. Its
+RMS limits (met1 and met2 6.1 mA/um, met3 and met4 14.9, met5 22.34) are stated and not held; about
+8 mA RMS needs 1.3 um of met1 against 2.3 um for the mean, so they do not bind the cell paths.
+
+`python -m towba.density GDS --run DIR` reads the drawn core and prints, for each DC section of cell 3
+and the bias, the limit, the current that crosses it and their ratio, and last `density_ratio_min`. It
+follows each net from the top cell's labels (DL1 for cell 3's drain, xc3_mid, VDD, VSS, IREF, and
+xbias_off for the bias) and finds each device as the diff under its net's strips. Cuts are counted per
+crossing, the cuts that join one pair of shapes, and metal is the least summed width of the net's shapes
+on a line across the flow, swept along the section. A pad is held against the fingers it serves, a bus
+or column against the taps beyond the line, a stack against the whole cell. The currents are the
+compression bench's means over its window at the specification's drive: cell3_drain_ma, the current
+into DL1 from its two line sections, and steering_sum_ma, the current into the core's VDD pin less the
+drain terminations' share; the core joins every cell's VDD on one strap, so cell 3's steering current is
+that sum scaled by its share of the six drains. `--cell-ma` and `--steering-ma` give them by hand.
+
+The drawn core does not meet these limits, and no row holds them yet (signoff/pending). On the GDS of
+commit 6fa27ca with the currents of run D's compression runs at ff_cold (6.63 mA into cell 3's drain in
+high gain; 1.84 mA of drain and 5.32 mA of steering current in low gain) and 1.15 mA of reference:
+
+| section | limit (mA) | current (mA) | ratio |
+|---|---|---|---|
+| cell 3 drain: 4-cut via row under the VCAS and VST bands | 1.16 | 6.63 | 0.175 |
+| steering VDD, low gain: 4-cut via row under the bands | 1.16 | 5.32 | 0.218 |
+| cell 3 cascode source pads under the drain column's gap: via | 0.58 | 1.66 | 0.35 |
+| bias IREF and X: single via2 cuts | 0.48 | 1.15 | 0.417 |
+| cell 3 drain: 1.5 um met1 and met2 column | 4.2 | 6.63 | 0.634 |
+| cell 3 MID: 0.45 um met2 source buses of the upper row | 1.26 | 1.66 | 0.76 |
+| cell 3 drain: 0.45 um met2 bus of the lower row | 1.3 | 1.66 | 0.786 |
+| cell 3 drain: 18 vias under pin D | 5.22 | 6.63 | 0.787 |
+| steering VDD, low gain: 1.5 um column and its met1 | 4.2 | 5.32 | 0.789 |
+| bias IREF: two via3 cuts to its spine | 0.96 | 1.15 | 0.835 |
+| cell 3 cascode drain pads: one via a strip | 0.29 | 0.331 | 0.875 |
+
+At tt the least ratio is 0.185 at the same via row. The ground paths, the common-source pads and the VDD
+strap pass. The 5 um fingers raised each cascode strip's current to two fingers' 0.33 mA, which its
+single pad via no longer carries.
+
+## Records
+
+Made outside CI, each by its make target on the extracted core; none has yet been made again on the
+circuits of run D (signoff/pending):
+
+| record | target | circuits it was made on |
+|---|---|---|
+| doc/crossings.md, each block's shortest bench at the six corner crossings | `make crossings` | commit 6e21141: the VCAS divider, before the power-down and steering devices |
+| doc/mismatch-record.md, compression in 20 samples at ss_cold and ff_cold | `make mismatch-record` | commit 6e21141 |
+| doc/rc-record.md, wire and contact resistance against capacitance only | `make rc-record` | the bias that took VCAS from the reference alone |
+| doc/oip3.md, the model's two-tone OIP3 and one transistor run | `make oip3` | commit 00af606, 2 um cascode and steering fingers |
+| Touchstone files and curves | `make datasheet` | commit 00af606 |
+
+The conventional reference's wire loads (28 fF a gate tap, 30 fF a drain tap, 7 fF a line end) were
+measured on the drawn core before its steering half was drawn.
+
+## Cost of verification
+
+`.ci/run` took 1374 s on 8 cores for run D, and the simulations of its two `signoff run`s summed to
+145.3 minutes (`python -m towba.cost`, from the run folders, which CI prints); spread over two cores
+that sum comes to about 75 minutes of CI's 120, an estimate that no 2-core run has checked. The extracted core holds 1,399 devices, one a finger, since the cascode
+and the steering device are drawn in 5 um fingers (40 and 100 a cell). The longest run is the EN rise at
+ff_cold, 1.5 us at 30 ps steps, 854 s; 30 ps reads the EN transient's peaks within 2 mV of a 2 ps step,
+and the compression bench's 4 ps step within 20 uV of 2 ps on 6 ns at tt (doc/design-notes.md).
+
+The wider finger's gate poly adds to the cascode gate's damping, which the kit's models (rgatemod = 0)
+and the capacitance-only extraction never show: with both gate bars contacted, R_sheet W / (12 L n) is
+3.3 ohm for the cascode's 40 fingers of 5 um and its 80 gate licons add 1.9 ohm, so the damping in silicon
+is 13.4 ohm; the steering device's is 10.2 ohm. The schematic's r of each damping resistor carries all
+of it but the body. Antiphase and cell stability at ff_cold, both modes, on a copy of the extracted
+netlist with that r added, read as with the body alone (3.1e-10 and 0.232 mS in high gain), and did not
+move with 30 ohm in its place, which bounds the damping budget shown stable.
 
 ## Area
 
@@ -308,14 +385,14 @@ half, each under its gate's own 2 pF MIM.
   says. No lifetime or reliability check was run.
 - The noise figure is an estimate from .noise of the extracted core, as the specification allows. The
   noise parameters were run at tt alone, and the Touchstone files hold no noise block yet.
-- The cascode-gate damping resistor's contacts (5.9 of its 8.1 ohm) are stated in the schematic's r
-  parameter, which the kit's model drops, so capacitance-only runs simulate its 2.2 ohm body; the
-  resistance record (doc/rc-record.md) holds the stability rows with the contacts.
+- The cascode-gate damping resistor's contacts and the gate poly of the wide fingers (11.2 of its 13.4
+  ohm) are stated in the schematic's r parameter; Magic writes no r, so capacitance-only runs simulate
+  its 2.2 ohm body. Stability at the full value is shown by a scratch run (Cost of verification).
 - With wire and contact resistance extracted as well, S21 was 0.93 dB lower at ss_cold and ff_cold and
   0.72 dB lower at ss_hot (8.74 dB) than the capacitance-only figures, on the bias that took VCAS from the
-  reference alone (doc/rc-record.md, not rerun since); the cause is each cell's own source and gate
+  reference alone (doc/rc-record.md, not made again since); the cause is each cell's own source and gate
   resistance. The stability and compression rows recorded with resistance extracted still held.
 - The GLO transients and the EN transients run at ff_cold alone, the corner of the widest swing and
-  the highest supply; the doc/crossings.md and doc/mismatch-record.md records predate the steering
-  devices.
+  the highest supply.
+- The drawn core's DC paths exceed the kit's current-density limits (Current density).
 - Everything open is listed in signoff/pending.

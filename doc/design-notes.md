@@ -458,8 +458,11 @@ Fix: both devices drawn in 5 um fingers, 40 and 100 a cell in two rows each, so 
 over 10 of its 14 licon slots, so that no strip runs more than 1.3 um of unsilicided diffusion past its
 last licon while drain and source li face along 2 um, as on the 2 um finger. The EN transient runs each
 edge on its own: the enable from power-down for 1.5 us, as before, and the fall from the on state's
-operating point after 150 ns of drive. One compression run at tt took 78 s beside two others (185 s
-beside seven on the 2 um core); the EN rise 692 s and the fall 148 s at ff_cold beside other runs.
+operating point after 150 ns of drive. The enable runs beside the long transients, and the two
+configurations side by side. One compression run at tt took 78 s beside two others (185 s beside seven
+on the 2 um core). `.ci/run` on a clean clone of commit 6fa27ca took 1374 s, the EN rise at ff_cold
+854 s of it, and the simulations summed to 145.3 minutes; every row held, the figures within a few
+hundredths of a dB of the 2 um core's (README, run D).
 
 The wider finger's gate poly adds resistance in series with the cascode gate's decoupling, which the kit's
 models (rgatemod = 0) and the capacitance-only extraction never show. Contacted at both gate bars, the
