@@ -54,7 +54,9 @@ CLEAR = 1.0         # ring to its contents
 WELL = 0.5          # nwell past the pfet diff and its tap
 TAP_GAP = 0.4       # top gate bar to the n-tap
 TAP_H = 0.6
-SPINE_W, SPINE_PITCH = 0.6, 1.2
+SPINE_W, SPINE_GAP = 0.6, 0.6
+# the reference's 1.15 mA crosses from each track to its spine through three via2 cuts, 1.44 mA
+WIDE_SPINES = {"IREF": 1.4, "X": 1.4}
 HEAD, SLOT_PITCH = 2.08, 0.71
 
 
@@ -280,7 +282,11 @@ def draw(layout, labelled=False):
         if net != "VSS" and net not in nets:
             nets.append(net)
     nets = [net for net in nets if net not in PINS] + [net for net in PINS if net in nets]
-    spine_x = {net: ring[2].right + 0.8 + k * SPINE_PITCH for k, net in enumerate(nets)}
+    spine_w = {net: WIDE_SPINES.get(net, SPINE_W) for net in nets}
+    spine_x, x = {}, ring[2].right + 0.8
+    for net in nets:
+        spine_x[net] = x
+        x += spine_w[net] + SPINE_GAP
     extent = {}
     for net, y1, y2, left in tracks:
         if net == "VSS":
@@ -288,8 +294,8 @@ def draw(layout, labelled=False):
             c.cuts("via", ring[2].left + 0.085, y1 + 0.085, ring[2].right - 0.085, y2 - 0.085)
             continue
         sx = spine_x[net]
-        c.rect("met2", left, y1, sx + SPINE_W, y2)
-        c.via_stack("met2", "met3", sx, y1, sx + SPINE_W, y2)
+        c.rect("met2", left, y1, sx + spine_w[net], y2)
+        c.via_stack("met2", "met3", sx, y1, sx + spine_w[net], y2)
         lo, hi = extent.get(net, (y1, y2))
         extent[net] = (min(lo, y1), max(hi, y2))
 
@@ -302,7 +308,7 @@ def draw(layout, labelled=False):
         lo, hi = extent[net]
         lo = box.bottom if net in DOWN else lo
         hi = box.top if net in UP else hi
-        spine = c.rect("met3", spine_x[net], lo, spine_x[net] + SPINE_W, hi)
+        spine = c.rect("met3", spine_x[net], lo, spine_x[net] + spine_w[net], hi)
         if net in PINS or net in PROBED:
             pins[net] = [("met3", spine)]
 

@@ -16,8 +16,9 @@ SLOTS = 14                # licons a full wide strip holds
 SLOT_PITCH = (WIDE - 0.3) / (SLOTS - 1)
 DRAIN_LICONS = 10         # wide strips, each contacted from its own end
 SOURCE_LICONS = 10
-BUS_IN = 0.45             # cascode buses reach this far in over the diff
-PAD = 0.59                # two mcons
+BUS_IN = 0.75             # wide-strip buses reach this far in over the diff: two vias a pad
+PAD = 0.85                # two mcons and two vias
+COLUMN = 1.5              # half the drain and VDD columns' width: 8.4 mA of met1 and met2
 
 HALF = 33.5               # the MIM's 32 um plus its plate and 0.5 clear each side
 W = 2 * HALF              # cascode half, steering half
@@ -218,7 +219,13 @@ def jumper(c, x0, y0, n, gap, north):
     # a row's sources under a column's gap join their neighbours on met1
     near = [x0 + k * PITCH for k in range(0, n + 1, 2) if gap[0] < x0 + k * PITCH + 0.28 < gap[1] + 0.26]
     y1, y2 = (y0 + WIDE - BUS_IN, y0 + WIDE - 0.05) if north else (y0 + 0.05, y0 + BUS_IN)
-    c.rect("met1", near[0] - PITCH * 2, y1, near[-1] + PITCH * 2 + SD, y2)
+    x1, x2 = near[0] - PITCH * 6, near[-1] + PITCH * 6 + SD
+    c.rect("met1", x1, y1, x2, y2)
+    # and the jumper's own vias into the source bus, between the pads outside the gap
+    for k in range(1, n + 1, 2):
+        xs = x0 + k * PITCH
+        if x1 < xs and xs + SD < x2 and not gap[0] - 0.3 < xs + 0.15 < gap[1] + 0.3:
+            c.cuts("via", xs + 0.075, y1 + 0.055 + 0.03, xs + 0.225, y2 - 0.085)
 
 
 def crossing(c, x1, x2, top):
@@ -260,6 +267,7 @@ def draw(layout, labelled=False):
     c.rect("met1", ring_cs[0], y0c - 0.65, ring_cs[0] + 0.4, y0c + FINGER + 0.65)
     c.rect("met1", ring_cs[1] - 0.4, y0c - 0.65, ring_cs[1], y0c + FINGER + 0.65)
     c.rect("met1", column[0], 0.4, column[1], y0c - 0.3)
+    column = (XC - COLUMN, XC + COLUMN)
 
     # ground: the band, fingers between the islands, the source half of the CS; under the steering half the
     # fingers only reach its ring
@@ -286,7 +294,7 @@ def draw(layout, labelled=False):
     # steering device: two rows of 50 under the second MIM, level with the cascode's, drawn the same way
     per_row = ST_FINGERS // 2
     x0s = XS - (per_row * PITCH + SD) / 2
-    vcolumn = (XS - 0.75, XS + 0.75)
+    vcolumn = (XS - COLUMN, XS + COLUMN)
     vgap = (vcolumn[0] - 0.5, vcolumn[1] + 0.5)   # the VDD column passes the upper row's source bus
     xsr = cascode_row(c, x0s, y0a, per_row, drain_north=True)
     cascode_row(c, x0s, y0b, per_row, drain_north=False, south_bar=False, bare=vgap)
@@ -317,16 +325,15 @@ def draw(layout, labelled=False):
     pins["MID"] = [("met2", dbu_box(x0c, y0c + 1.295, xr, y0a - 0.8))]
     jumper(c, x0a, y0b, half, gap, north=True)
 
-    # drain: both rows' buses beside the middle bar, joined by the column that takes them north
-    drain = box(x0a + 0.47, y0a + WIDE - BUS_IN, xa - 0.47, y0a + WIDE)
-    drain += box(x0a + 0.47, y0b, xa - 0.47, y0b + BUS_IN)
+    # drain: one bus over both rows' drain pads and the middle bar between them, and the column that takes
+    # it north
+    drain = box(x0a + 0.47, y0a + WIDE - BUS_IN, xa - 0.47, y0b + BUS_IN)
     drain += box(column[0], y0a + WIDE - BUS_IN, column[1], BANDS)
     insert(c, "met2", drain)
 
     # VDD: the steering drains the same way
     vdd = box(vcolumn[0], y0a + WIDE - BUS_IN, vcolumn[1], BANDS)
-    vdd += box(x0s + 0.47, y0a + WIDE - BUS_IN, xsr - 0.47, y0a + WIDE)
-    vdd += box(x0s + 0.47, y0b, xsr - 0.47, y0b + BUS_IN)
+    vdd += box(x0s + 0.47, y0a + WIDE - BUS_IN, xsr - 0.47, y0b + BUS_IN)
     insert(c, "met2", vdd)
 
     # substrate ties around each half's transistors, tied to the ground fingers
@@ -370,15 +377,15 @@ def draw(layout, labelled=False):
     pins["VCAS"] = [("met2", vcas)]
     pins["VST"] = [("met2", vst)]
     for one in (column, vcolumn):
-        c.via_stack("met1", "met2", one[0], BANDS - 0.4, one[1], BANDS)
+        c.via_stack("met1", "met2", one[0], BANDS - 2.0, one[1], BANDS)
     for x1, x2 in (trunk, trunk_east, trunk_s, trunk_s_east):
         crossing(c, x1, x2, "met4")
         c.rect("met4", x1, CAPM[3] - 0.2, x2, STACKS + 0.9)
     c.rect("met1", column[0], BANDS, column[1], STACKS)
-    c.via_stack("met1", "met4", XC - 1.5, STACKS, XC + 1.5, STACKS + 0.9)
+    c.via_stack("met1", "met4", XC - 1.5, STACKS, XC + 1.5, H)
     pins["D"] = [("met4", c.rect("met4", XC - 1.5, STACKS, XC + 1.5, H))]
     c.rect("met1", vcolumn[0], BANDS, vcolumn[1], STACKS)
-    c.via_stack("met1", "met3", XS - 1.5, STACKS, XS + 1.5, STACKS + 0.9)
+    c.via_stack("met1", "met3", XS - 1.5, STACKS, XS + 1.5, H)
     pins["VDD"] = [("met3", c.rect("met3", XS - 1.5, STACKS, XS + 1.5, H))]
 
     # the two MIMs

@@ -120,11 +120,12 @@ def draw(layout):
     c.rect("met3", bank - 1.0, vb_y, width - bank + 1.0, vb_y + STRAP)
     c.label("met3", "VB", spine["VB"].center().x, vb_y + STRAP / 2)
 
-    # IREF, GLO and EN out to the south edge on met4, over the VB strap
+    # IREF, GLO and EN out to the south edge on met4, over the VB strap; 2 um of stack gives IREF's
+    # 1.15 mA five via3 cuts
     for net in ("IREF", "GLO", "EN"):
         line = spine[net]
-        c.via_stack("met3", "met4", line.left, line.bottom, line.right, line.bottom + 1.0)
-        c.rect("met4", line.left, 0, line.right, line.bottom + 1.0)
+        c.via_stack("met3", "met4", line.left, line.bottom, line.right, line.bottom + 2.0)
+        c.rect("met4", line.left, 0, line.right, line.bottom + 2.0)
         c.label("met4", net, line.center().x, 0.5)
 
     # the divider node's MIM below the VB strap, right of EN, reached on met4 at its top margin

@@ -45,20 +45,21 @@ XCVC1 VSS VCAS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XCVD1 VSS VDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XCVD2 VSS VDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* estimated wire loads: the tap wiring measured on the drawn towba_core, whose cells these are
-* gate taps 28 fF, drain taps 30 fF, line ends 7 fF
+* estimated wire loads: the tap wiring measured on the drawn towba_core, whose cells these are, as the sum
+* of the extracted wiring capacitance on GL1, DL1 and GTL with 5 um cascode and steering fingers
+* gate taps 28 fF, drain taps 31 fF, line ends 7 fF
 CWG1 G1 VSS 28f
 CWG2 G2 VSS 28f
 CWG3 G3 VSS 28f
 CWG4 G4 VSS 28f
 CWG5 G5 VSS 28f
 CWG6 G6 VSS 28f
-CWD1 D1 VSS 30f
-CWD2 D2 VSS 30f
-CWD3 D3 VSS 30f
-CWD4 D4 VSS 30f
-CWD5 D5 VSS 30f
-CWD6 D6 VSS 30f
+CWD1 D1 VSS 31f
+CWD2 D2 VSS 31f
+CWD3 D3 VSS 31f
+CWD4 D4 VSS 31f
+CWD5 D5 VSS 31f
+CWD6 D6 VSS 31f
 CWGT GT VSS 7f
 CWDT DT VSS 7f
 .ends conv_core

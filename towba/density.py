@@ -571,7 +571,9 @@ def device_path(drawing, prefix, seed, device_box, cell, stack_cut, whole, finge
     via stack of its pin, the stack being the net's stack_cut crossings in the cell."""
     stack = crossing_box(drawing, seed, stack_cut, cell, prefix)
     under = grown(stack, 0.5, 0.5)
-    row = db.DBox(cell.left, device_box.top, cell.right, stack.bottom)
+    # the row ends below every cut of the pin's stack, whose via may reach lower than its upper cuts
+    bottom = min([stack.bottom] + [found.box.bottom for found in drawing.crossings(seed, "via", under, prefix)])
+    row = db.DBox(cell.left, device_box.top, cell.right, bottom - 0.01)
     crossing = crossing_box(drawing, seed, "via", row, prefix)
     column = extent(drawing, seed, "met2", db.DBox(cell.left, device_box.top, cell.right, crossing.top), prefix)
     sections = []
