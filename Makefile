@@ -3,7 +3,7 @@ CONFIG := signoff/towba.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv test layout lef model oip3 layout-png datasheet mismatch-record rc-record sp noise compression function reference antiphase cell termination off off_sp enable mode_change sparameters signoff pending check crossings clean
+.PHONY: all venv test layout lef model oip3 density-record layout-png datasheet mismatch-record rc-record sp noise compression function reference antiphase cell termination off off_sp enable mode_change sparameters signoff pending check crossings clean
 
 all: check
 
@@ -147,3 +147,18 @@ oip3: venv layout model
 	signoff sim $(OIP3_CONFIG) oip3_model oip3_transistor --samples 0 -j $(JOBS) --out build/oip3/run
 	$(PYTHON) -m towba.oip3 record $(OIP3_CONFIG) build/oip3/run doc/oip3.md doc \
 	  --locked signoff/towba.limits.toml --command "make oip3"
+
+# the current density of every DC section at ff_cold's full-drive mean currents in both modes, outside
+# CI, which holds only the least ratio; the table is doc/current-density.md
+DENSITY_RUN := build/records/density/spec/compression
+
+density-record: venv layout model
+	rm -rf build/records/density
+	signoff sim $(CONFIG) compression --corner ff_cold --samples 0 -j $(JOBS) --out build/records/density
+	set -e; { echo "# Current density at ff_cold"; echo; \
+	  echo "Written by make density-record: python -m towba.density on build/layout/towba_core.gds with the mean currents"; \
+	  echo "of the compression bench at ff_cold, extracted core, at the specification's drive."; echo; \
+	  echo "## High gain"; echo; $(PYTHON) -m towba.density build/layout/towba_core.gds --run $(DENSITY_RUN)/ff_cold --iref-ma 1.15; echo; \
+	  echo "## Low gain"; echo; $(PYTHON) -m towba.density build/layout/towba_core.gds --run $(DENSITY_RUN)/ff_cold_glo_1.8 --iref-ma 1.15; \
+	} > build/records/current-density.md
+	cp build/records/current-density.md doc/current-density.md

@@ -493,3 +493,34 @@ Cause: a patch carries three lines of context, and each edit near the patched li
 
 Fix: both patches regenerated from the current files; every patch in tests/faults was checked with
 `git apply --check` against the commit that carries them.
+
+## DC paths over the kit's current-density limits
+
+Read from the drawn GDS by `python -m towba.density` at run D's full-drive mean currents at ff_cold
+(6.63 mA into cell 3's drain in high gain, 5.32 mA into its steering device in low gain, 1.15 mA of
+reference), eleven sections of the core fell short of the kit's average-current limits at 90 C (technology
+LEF of sky130_fd_sc_hd): the least ratio of limit to current was 0.175, at the row of 4 vias where the
+drain column steps from met2 to met1 under the VCAS and VST bands, and 0.218 at the steering device's
+same row in low gain. The 1.5 um drain and VDD columns, the 0.45 um drain and MID buses, the 18 vias
+under pin D, the single via of each cascode strip's pad, the two vias that took the sources under the
+drain column's gap into MID, and the bias's single via2 cuts on IREF and X and its two IREF via3 cuts
+were short too.
+
+Cause: each crossing was drawn for its shape, not its current. A via stack drawn over a 0.4 um tall box
+holds one row of cuts whatever the column's width, and the 5 um fingers doubled each strip's current to
+0.33 mA against one via's 0.29 mA.
+
+Fix: the drain and VDD columns 3 um wide, stepping from met2 to met1 through a full array over 2 um of
+the column (54 vias) and up to the pins through stacks over 1.4 um (36 vias, 21 via2 and via3 cuts); one
+met2 drain bus over both rows' drain pads and the middle gate bar between them, and the buses reaching
+0.75 um over the diff, so that each pad takes two vias; the jumper under the drain column's gap
+extended to three source pads each side, with vias of its own between them; the bias's IREF and X spines
+1.4 um wide (three via2 cuts a track) and IREF's via3 stack 2 um tall (five cuts). The drain and MID buses
+stay 3.5 um apart within a row. The least ratio is now 1.13 at ff_cold in both modes (the bias's 0.47 um
+met2 tracks on X and IREF), the cell's own least 1.18 (MID up the cascode half), and every row still held
+at ff_cold and ss_hot (`signoff sim`, both modes). The drain tap's wiring capacitance, summed over the
+extracted wiring capacitors on DL1, rose from 25.0 to 31.2 fF; S21 at ss_hot fell from 9.62 to 9.59 dB.
+
+The check itself first failed on the mended cell ("the metal breaks"): the via row it looks for under
+the bands is bounded by the pin's stack, and the taller stack's vias reach below its via3 cuts, so the
+stack's own vias were taken into the row. The row now ends below every cut of the stack.
