@@ -524,3 +524,14 @@ extracted wiring capacitors on DL1, rose from 25.0 to 31.2 fF; S21 at ss_hot fel
 The check itself first failed on the mended cell ("the metal breaks"): the via row it looks for under
 the bands is bounded by the pin's stack, and the taller stack's vias reach below its via3 cuts, so the
 stack's own vias were taken into the row. The row now ends below every cut of the stack.
+
+## LEF abstract out of step with the redrawn bias
+
+`.ci/run` on a clean clone of commit ee4fe1e failed signoff/towba_core.toml's lef and rebuilt checks: the
+pins IREF, EN, GLO and GR1 lay off their nets' metal and a wire outside the abstract's size.
+
+Cause: the bias's wider IREF and X spines moved every spine to their right and widened the core by
+0.8 um, and `make lef` was not run again, so lef/towba_core.lef still described the earlier drawing.
+
+Fix: `make lef`; the rebuilt and lef checks then passed (`signoff run signoff/towba_core.toml --only
+lef,rebuilt`).
