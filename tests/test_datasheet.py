@@ -40,10 +40,25 @@ name = "drive_compression"
 figure = "drive.comp_db"
 corners = ["tt", "ff_cold"]
 at = {pavail_dbm = [-20, -10, -3, 0]}
+
+[[spec]]
+name = "drive_gain_lg"
+figure = "drive.gain_ls_db"
+corners = ["tt", "ff_cold"]
+at = {glo = 1.8, pavail_dbm = [-20, -10, -3, 0]}
+
+[[spec]]
+name = "drive_compression_lg"
+figure = "drive.comp_db"
+corners = ["tt", "ff_cold"]
+at = {glo = 1.8, pavail_dbm = [-20, -10, -3, 0]}
 """
-# compression at the levels: 1 dB is crossed halfway from -3 to 0 dBm at tt
+# compression at the levels: 1 dB is crossed halfway from -3 to 0 dBm at tt, never at ff_cold
 COMPRESSION = {"tt": (0.0, 0.2, 0.6, 1.4), "ff_cold": (0.0, 0.1, 0.3, 0.5)}
 SMALL_SIGNAL = {"tt": 12.0, "ff_cold": 14.0}
+# low gain: 1 dB three quarters of the way from -3 to 0 dBm at tt, and at -3 dBm exactly at ff_cold
+COMPRESSION_LOW = {"tt": (0.0, 0.1, 0.4, 1.2), "ff_cold": (0.0, 0.3, 1.0, 1.6)}
+SMALL_SIGNAL_LOW = {"tt": 0.5, "ff_cold": 1.0}
 
 
 def noise_parameter_table(path, scale=1.0, name="noise_params_pad.txt"):
@@ -97,6 +112,10 @@ def project(tmp_path):
             where = f"{corner} pavail_dbm={float(level)}"
             records.append(f"drive_gain,{where},{SMALL_SIGNAL[corner] - compression},dB,configured")
             records.append(f"drive_compression,{where},{compression},dB,configured")
+        for level, compression in zip(LEVELS, COMPRESSION_LOW[corner]):
+            where = f"{corner} glo=1.8 pavail_dbm={float(level)}"
+            records.append(f"drive_gain_lg,{where},{SMALL_SIGNAL_LOW[corner] - compression},dB,configured")
+            records.append(f"drive_compression_lg,{where},{compression},dB,configured")
     (run / "values.csv").write_text("\n".join(records) + "\n")
     return tmp_path
 
@@ -130,9 +149,18 @@ def test_known_data(project):
     assert "](doc/towba_sparameters_lg.png)" in low_gain
     assert "| S21 at 1 GHz (dB) | 12.04 | 12.04 |" in text[: text.index("## S-parameters in low gain")]
     assert "| NF at 3 GHz (dB) | 3.01 | 3.01 |" in text
-    assert "| -3 | 11.40 | 0.60 | 13.70 | 0.30 |" in text
-    assert "tt: small-signal gain 12.00 dB; 1 dB compression input -1.5 dBm" in text
-    assert "ff_cold: small-signal gain 14.00 dB; 1 dB compression input not reached at 0 dBm" in text
+    drive = text[text.index("## Gain against drive"):text.index("## Touchstone files")]
+    high, low = drive[drive.index("High gain:"):drive.index("Low gain:")], drive[drive.index("Low gain:"):]
+    assert "| -3 | 11.40 | 0.60 | 13.70 | 0.30 |" in high
+    assert "| -3 | 0.10 | 0.40 | 0.00 | 1.00 |" in low
+    # output P1dB is the input's plus the gain there, small-signal less 1 dB
+    assert "| high gain | tt | 12.00 | -1.5 | 11.00 | 9.5 |" in drive
+    assert "| high gain | ff_cold | 14.00 | not reached by 0 dBm |  | not reached |" in drive
+    assert "| low gain | tt | 0.50 | -0.8 | -0.50 | -1.2 |" in drive
+    assert "| low gain | ff_cold | 1.00 | -3.0 | 0.00 | -3.0 |" in drive
+    assert "- high gain: least input P1dB -1.5 dBm at tt, least output P1dB 9.5 dBm at tt" in drive
+    assert "- low gain: least input P1dB -3.0 dBm at ff_cold, least output P1dB -3.0 dBm at ff_cold" in drive
+    assert "ends at 0 dBm and is not extrapolated" in drive
     assert "](doc/towba_gain_drive.png)" in text
 
 
@@ -223,6 +251,10 @@ def other_corners(project):
         edit_values("drive_compression,ff_cold pavail_dbm=0.0,", "drive_compression,ff_cold pavail_dbm=1.0,"),
         edit_values("drive_gain,tt pavail_dbm=-20.0,", "drive_gain,tt pavail_dbm=-3,"),
         edit_values("0.0,dB,configured", "0.0,dB,schematic"),
+        # a low-gain row run in high gain, and a high-gain row run in low gain
+        edit_values("drive_gain_lg,tt glo=1.8 pavail_dbm=-3.0", "drive_gain_lg,tt pavail_dbm=-3.0"),
+        edit_values("drive_compression,ff_cold pavail_dbm=0.0", "drive_compression,ff_cold glo=1.8 pavail_dbm=0.0"),
+        edit_values("drive_compression_lg,ff_cold glo=1.8 pavail_dbm=0.0,", "drive_compression_lg,ff_cold glo=1.8,"),
         edit_values("row,where,value,unit,netlist", "row,value,unit"),
         other_corners,
     ],
@@ -239,6 +271,62 @@ def test_missing_run(project):
     (project / "run" / "spec" / "values.csv").unlink()
     assert generate(project) == 2
     assert not (project / "doc").exists()
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ('name = "drive_gain_lg"', 'name = "drive_gain_low"', "no row drive_gain_lg"),
+        ("at = {glo = 1.8, pavail_dbm = [-20, -10, -3, 0]}\n\n", "at = {pavail_dbm = [-20, -10, -3, 0]}\n\n",
+         "drive_gain_lg is set to the bench's own settings, not glo = 1.8 for low gain"),
+        ("at = {pavail_dbm = [-20, -10, -3, 0]}\n\n[[spec]]\nname = \"drive_compression\"",
+         "at = {glo = 0, pavail_dbm = [-20, -10, -3, 0]}\n\n[[spec]]\nname = \"drive_compression\"",
+         "drive_gain is set to glo = 0, not the bench's own settings for high gain"),
+        ("glo = 1.8, pavail_dbm = [-20, -10, -3, 0]}\n\n[[spec]]\nname = \"drive_compression_lg\"",
+         "glo = 1.8, pavail_dbm = [-20, -10, -3, 3]}\n\n[[spec]]\nname = \"drive_compression_lg\"",
+         "rows drive_gain and drive_gain_lg differ"),
+        ("glo = 1.8, pavail_dbm", "glo = [0, 1.8], pavail_dbm", "is not one number"),
+    ],
+)
+def test_drive_plan_refuses(project, capsys, old, new, message):
+    path = project / "datasheet.toml"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    assert generate(project) == 2
+    assert message in capsys.readouterr().err
+    assert not (project / "doc").exists()
+
+
+def test_place():
+    assert datasheet.place("tt glo=1.8 pavail_dbm=-3.0") == ("tt", -3.0, {"glo": 1.8})
+    assert datasheet.place("ff_cold pavail_dbm=0.0 glo=1.8") == ("ff_cold", 0.0, {"glo": 1.8})
+    assert datasheet.place("tt") == ("tt", None, {})
+    with pytest.raises(MeasurementError, match="not a number"):
+        datasheet.place("tt pavail_dbm=high")
+
+
+def test_known_compression_curve():
+    # third-order compression grows with input power in mW: 1 dB at -1 dBm, 12 dB small-signal gain
+    levels = np.arange(-20.0, 6.01, 0.5)
+    compression = 10 * np.log10(1 + (10 ** 0.1 - 1) * 10 ** ((levels + 1) / 10))
+    point = datasheet.compression_point(levels, 12.0 - compression, compression)
+    assert point[0] == pytest.approx(-1.0, abs=0.02)
+    assert point[1] == pytest.approx(-1.0 + 11.0, abs=0.03)
+    # the same curve cut off at -1.5 dBm is marked, never extrapolated
+    short = levels <= -1.5
+    assert datasheet.compression_point(levels[short], 12.0 - compression[short], compression[short]) is None
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_point_either_order(reverse):
+    # the least input and the least output lie at different corners; one corner never reaches 1 dB
+    points = {"tt": (-1.0, 10.2), "ff_cold": (-2.5, 10.9), "ss_hot": None}
+    if reverse:
+        points = dict(reversed(points.items()))
+    assert datasheet.least_point(points, 0) == ("ff_cold", (-2.5, 10.9))
+    assert datasheet.least_point(points, 1) == ("tt", (-1.0, 10.2))
+    assert datasheet.least_point({"tt": None, "ff_cold": None}, 0) is None
 
 
 def test_input_1db():
@@ -345,3 +433,9 @@ def test_scikit_rf_reads_the_datasheet_noise_block(project):
         assert network.nfmin_db[index] == pytest.approx(fit.nfmin_db, abs=1e-9)
         assert network.g_opt[index] == pytest.approx(fit.gamma_opt, abs=1e-9)
         assert network.rn[index] == pytest.approx(fit.rn_ohm, rel=1e-9)
+
+
+def test_project_drive_plan():
+    levels, corners = datasheet.drive_plan(Path(__file__).parent.parent / "datasheet" / "towba_datasheet.toml")
+    assert corners == ("tt", "ff_cold")
+    assert levels[0] == -20 and levels[-1] == 6 and -3 in levels

@@ -24,7 +24,6 @@ SWEEP = (10e6, 20e9)
 SPOTS = (0.1e9, 1e9, 3e9)
 SPOT_AGREEMENT_DB = 0.01
 DRIVE = "pavail_dbm"
-DRIVE_ROWS = ("drive_gain", "drive_compression")
 SPEC_DRIVE_DBM = -3.0
 SMALL_SIGNAL_SPREAD_DB = 0.01
 CORNER_KEYS = ("process", "vdd", "temp", "res", "cap")
@@ -32,6 +31,12 @@ COLOURS = ("black", "tab:red", "tab:blue", "tab:green", "tab:purple", "tab:orang
 # bench, its settings beside the corner, file prefix, mode: towba_amp's two-port at each corner as
 # PREFIX_CORNER.s2p; the low-gain runs are those of the rows that carry at = {glo = 1.8}
 LOW_GAIN = {"glo": 1.8}
+# gain mode, its gain and compression rows of the drive bench, its settings beside the drive level,
+# and its marker and line style in the curve
+DRIVE_MODES = (
+    ("high gain", ("drive_gain", "drive_compression"), {}, ("o", "-")),
+    ("low gain", ("drive_gain_lg", "drive_compression_lg"), LOW_GAIN, ("s", "--")),
+)
 TWO_PORTS = (
     ("sp", {}, "towba", "on in high gain, GLO low, 1.15 mA into IREF"),
     ("sp", LOW_GAIN, "towba_lg", "on in low gain, GLO high, 1.15 mA into IREF"),
@@ -87,24 +92,45 @@ def corners(config, locked):
     return ours
 
 
+def setting(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise MeasurementError(f"{where}: {value!r} is not one number")
+    return float(value)
+
+
 def drive_plan(config):
-    """Drive levels and corners of the drive rows, which must agree."""
+    """Drive levels and corners of the drive rows of both modes, which must agree, each row set for its
+    mode and nothing else beside the drive level."""
     rows = {row.get("name"): row for row in load(config).get("spec", [])}
     plans = []
-    for name in DRIVE_ROWS:
-        if name not in rows:
-            raise MeasurementError(f"{config}: no row {name}")
-        levels = rows[name].get("at", {}).get(DRIVE)
-        where = rows[name].get("corners")
-        if not levels or not where:
-            raise MeasurementError(f"{config}: row {name} names no corners or no {DRIVE} levels")
-        plans.append((tuple(sorted(float(level) for level in levels)), tuple(where)))
-    if plans[0] != plans[1]:
-        raise MeasurementError(f"{config}: rows {' and '.join(DRIVE_ROWS)} differ in levels or corners")
-    levels, where = plans[0]
+    for mode, names, settings, _ in DRIVE_MODES:
+        for name in names:
+            if name not in rows:
+                raise MeasurementError(f"{config}: no row {name}")
+            at = dict(rows[name].get("at", {}))
+            levels = at.pop(DRIVE, None)
+            where = rows[name].get("corners")
+            if not levels or not where or not isinstance(levels, list):
+                raise MeasurementError(f"{config}: row {name} names no corners or no list of {DRIVE} levels")
+            given = {key: setting(value, f"{config}: row {name}, {key}") for key, value in at.items()}
+            if given != settings:
+                raise MeasurementError(
+                    f"{config}: row {name} is set to {described(given)}, not {described(settings)} for {mode}"
+                )
+            levels = tuple(sorted(setting(level, f"{config}: row {name}, {DRIVE}") for level in levels))
+            plans.append((name, levels, tuple(where)))
+    first, *others = plans
+    for name, levels, where in others:
+        if (levels, where) != first[1:]:
+            raise MeasurementError(f"{config}: rows {first[0]} and {name} differ in levels or corners")
+    _, levels, where = first
     if len(levels) < 2 or not any(math.isclose(level, SPEC_DRIVE_DBM) for level in levels):
         raise MeasurementError(f"{config}: the drive levels need two or more, {SPEC_DRIVE_DBM:g} dBm among them")
     return np.array(levels), where
+
+
+def described(settings):
+    return ", ".join(f"{key} = {value:g}" for key, value in settings.items()) or "the bench's own settings"
 
 
 # run folders
@@ -126,17 +152,24 @@ def values(run, view=VIEW):
 
 
 def place(where):
-    """Corner and drive level of a place such as 'tt pavail_dbm=-3.0'."""
-    corner, *settings = where.split()
-    level = None
-    for setting in settings:
-        name, sep, number = setting.partition("=")
-        if sep and name == DRIVE:
-            try:
-                level = float(number)
-            except ValueError:
+    """Corner, drive level and the other settings of a place such as 'tt glo=1.8 pavail_dbm=-3.0'."""
+    corner, *words = where.split()
+    level, settings = None, {}
+    for word in words:
+        name, sep, number = word.partition("=")
+        if not sep:
+            continue
+        try:
+            value = float(number)
+        except ValueError:
+            if name == DRIVE:
                 raise MeasurementError(f"place {where!r}: {number!r} is not a number") from None
-    return corner, level
+            value = number
+        if name == DRIVE:
+            level = value
+        else:
+            settings[name] = value
+    return corner, level, settings
 
 
 def run_file(run, bench, corner, name, settings=None):
@@ -209,18 +242,26 @@ def noise_data(run, names):
     return found
 
 
-def drive_data(figures, levels, names):
+def drive_data(figures, levels, names, rows=DRIVE_MODES[0][1], settings=None):
+    """Gain, compression and small-signal gain of one mode's drive rows at each corner, every level
+    present once and every run at the mode's settings."""
+    settings = settings or {}
     found = {}
     for corner in names:
         columns = []
-        for row in DRIVE_ROWS:
+        for row in rows:
             taken = {}
             for (name, where), value in figures.items():
-                at, level = place(where)
-                if name == row and at == corner and level is not None:
-                    if level in taken:
-                        raise MeasurementError(f"{row} at {corner}: {level:g} dBm appears twice")
-                    taken[level] = value
+                at, level, others = place(where)
+                if name != row or at != corner:
+                    continue
+                if level is None:
+                    raise MeasurementError(f"{row} at {where}: no {DRIVE}")
+                if others != settings:
+                    raise MeasurementError(f"{row} at {where}: not run at {described(settings)}")
+                if level in taken:
+                    raise MeasurementError(f"{row} at {corner}: {level:g} dBm appears twice")
+                taken[level] = value
             present = np.array(sorted(taken))
             if present.shape != levels.shape or not np.allclose(present, levels, rtol=0, atol=1e-9):
                 raise MeasurementError(
@@ -231,9 +272,14 @@ def drive_data(figures, levels, names):
         gain, compression = columns
         small_signal = gain + compression
         if np.ptp(small_signal) > SMALL_SIGNAL_SPREAD_DB:
-            raise MeasurementError(f"{corner}: the small-signal gain differs between drive levels")
+            raise MeasurementError(f"{rows[0]} at {corner}: the small-signal gain differs between drive levels")
         found[corner] = (gain, compression, float(np.mean(small_signal)))
     return found
+
+
+def drive_modes(figures, levels, names):
+    """drive_data of each gain mode, by mode."""
+    return {mode: drive_data(figures, levels, names, rows, settings) for mode, rows, settings, _ in DRIVE_MODES}
 
 
 def input_1db(levels, compression):
@@ -245,6 +291,26 @@ def input_1db(levels, compression):
         position = (1 - below) / (above - below)
         return float(levels[index - 1] + position * (levels[index] - levels[index - 1]))
     return None
+
+
+def compression_point(levels, gain, compression):
+    """Input and output 1 dB compression points, the output the input plus the gain there, or None
+    where the sweep ends short of 1 dB: a point beyond the sweep is not extrapolated."""
+    point = input_1db(levels, compression)
+    if point is None:
+        return None
+    return point, point + float(np.interp(point, levels, gain))
+
+
+def least_point(points, index):
+    """The corner and point of least input (index 0) or output (index 1) P1dB among the corners that
+    reach 1 dB, a tie going to the name first in alphabetical order; None if none does. A corner that
+    never reaches it lies beyond the sweep's top level, above every point reached."""
+    reached = [(point[index], corner, point) for corner, point in points.items() if point is not None]
+    if not reached:
+        return None
+    _, corner, point = min(reached)
+    return corner, point
 
 
 # pictures
@@ -345,39 +411,90 @@ def noise_curve(data, view=VIEW):
 
 
 def drive_curve(levels, data, order, view=VIEW):
-    names = list(data)
-    figure, axes = canvas(titled("Gain against drive at 2 GHz", names, view))
+    """Gain against available input power in each mode at each drive corner, with the 1 dB points."""
+    styles = {mode: style for mode, _, _, style in DRIVE_MODES}
+    names = list(dict.fromkeys(corner for corners in data.values() for corner in corners))
+    points = {
+        mode: {corner: compression_point(levels, gain, compression) for corner, (gain, compression, _) in corners.items()}
+        for mode, corners in data.items()
+    }
+    figure, axes = canvas(titled("Gain against drive at 2 GHz, both gain modes", names, view))
     axes.axvline(SPEC_DRIVE_DBM, color="0.5", linestyle=":", linewidth=0.7)
     spec = int(np.argmin(np.abs(levels - SPEC_DRIVE_DBM)))
-    for corner, (gain, compression, small_signal) in data.items():
-        tint = colour(order.index(corner))
-        axes.plot(levels, gain, "o-", color=tint, markersize=3.5, linewidth=1.2, label=corner)
-        axes.axhline(small_signal - 1, color=tint, linestyle="--", linewidth=0.7)
-        axes.plot(levels[spec], gain[spec], "s", color=tint, markersize=8, markerfacecolor="none")
-    axes.plot([], [], "--", color="0.3", linewidth=0.7, label="small-signal gain less 1 dB")
-    axes.plot([], [], "s", color="0.3", markerfacecolor="none", label=f"{SPEC_DRIVE_DBM:g} dBm, specified")
+    for mode, corners in data.items():
+        marker, style = styles[mode]
+        for corner, (gain, compression, small_signal) in corners.items():
+            tint = colour(order.index(corner))
+            axes.plot(levels, gain, marker + style, color=tint, markersize=3.5, linewidth=1.2)
+            axes.axhline(small_signal - 1, color=tint, linestyle=":", linewidth=0.7)
+            axes.plot(levels[spec], gain[spec], "D", color=tint, markersize=8, markerfacecolor="none")
+            point = points[mode][corner]
+            if point is not None:
+                axes.plot(point[0], point[1] - point[0], "x", color=tint, markersize=9, markeredgewidth=1.5)
+    corner_handles = [axes.plot([], [], color=colour(order.index(corner)), label=corner)[0] for corner in names]
+    mode_handles = [
+        axes.plot([], [], styles[mode][0] + styles[mode][1], color="0.3", markersize=3.5, label=mode)[0]
+        for mode in data
+    ]
+    mode_handles += [
+        axes.plot([], [], ":", color="0.3", linewidth=0.7, label="small-signal gain less 1 dB")[0],
+        axes.plot([], [], "x", color="0.3", markersize=7, label="1 dB compression")[0],
+        axes.plot([], [], "D", color="0.3", markerfacecolor="none", label=f"{SPEC_DRIVE_DBM:g} dBm, specified")[0],
+    ]
+    legend = axes.legend(handles=corner_handles, loc="center left", fontsize=7)
+    axes.add_artist(legend)
+    axes.legend(handles=mode_handles, loc="center right", fontsize=7)
     axes.set_xlabel("available input power (dBm)", fontsize=9)
     axes.set_ylabel("gain (dB)", fontsize=9)
-    axes.legend(loc="lower left", fontsize=7)
 
-    header = ["available input power (dBm)"]
-    for corner in names:
-        header += [f"{corner} gain (dB)", f"{corner} compression (dB)"]
-    lines = ["| " + " | ".join(header) + " |", "|---" * len(header) + "|"]
-    for index, level in enumerate(levels):
-        cells = [f"{level:g}"]
-        for corner in names:
-            gain, compression, _ = data[corner]
-            cells += [f"{gain[index]:.2f}", f"{compression[index]:.2f}"]
-        lines.append("| " + " | ".join(cells) + " |")
-    lines.append("")
-    for corner in names:
-        gain, compression, small_signal = data[corner]
-        point = input_1db(levels, compression)
-        reached = f"{point:.1f} dBm" if point is not None else f"not reached at {levels[-1]:g} dBm"
-        lines.append(f"- {corner}: small-signal gain {small_signal:.2f} dB; 1 dB compression input {reached}")
+    lines = []
+    for mode, corners in data.items():
+        header = ["available input power (dBm)"]
+        for corner in corners:
+            header += [f"{corner} gain (dB)", f"{corner} compression (dB)"]
+        lines += [f"{mode.capitalize()}:", "", "| " + " | ".join(header) + " |", "|---" * len(header) + "|"]
+        for index, level in enumerate(levels):
+            cells = [f"{level:g}"]
+            for gain, compression, _ in corners.values():
+                cells += [f"{gain[index]:.2f}", f"{compression[index]:.2f}"]
+            lines.append("| " + " | ".join(cells) + " |")
+        lines.append("")
+    lines += compression_table(levels, data, points)
     png = rendered(figure, "gain against drive")
     return Curve("towba_gain_drive.png", "Gain against drive at 2 GHz", png, lines)
+
+
+def compression_table(levels, data, points):
+    """The 1 dB compression points by mode and corner, and each mode's least."""
+    top = f"{levels[-1]:g} dBm"
+    lines = [
+        "1 dB compression points, each interpolated linearly between the two drive levels about it; the sweep",
+        f"ends at {top} and is not extrapolated, so a corner still under 1 dB there is marked not reached.",
+        "Output P1dB is input P1dB plus the gain at that drive.",
+        "",
+        "| mode | corner | small-signal gain (dB) | input P1dB (dBm) | gain at P1dB (dB) | output P1dB (dBm) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for mode, corners in data.items():
+        for corner, (_, _, small_signal) in corners.items():
+            point = points[mode][corner]
+            if point is None:
+                cells = [f"not reached by {top}", "", "not reached"]
+            else:
+                cells = [f"{point[0]:.1f}", f"{point[1] - point[0]:.2f}", f"{point[1]:.1f}"]
+            lines.append(f"| {mode} | {corner} | {small_signal:.2f} | " + " | ".join(cells) + " |")
+    lines.append("")
+    for mode in data:
+        least = [least_point(points[mode], index) for index in (0, 1)]
+        if least[0] is None:
+            lines.append(f"- {mode}: no corner reaches 1 dB by {top}")
+            continue
+        (at_input, point_input), (at_output, point_output) = least
+        lines.append(
+            f"- {mode}: least input P1dB {point_input[0]:.1f} dBm at {at_input}, "
+            f"least output P1dB {point_output[1]:.1f} dBm at {at_output}"
+        )
+    return lines
 
 
 def hertz(value):
@@ -461,7 +578,7 @@ def build(config, locked, run, pictures, output, command, view=VIEW):
     sp = {prefix: sparameter_data(two_ports, prefix) for prefix, *_ in SPARAMETER_CURVES}
     nf = noise_data(run, names)
     noise_blocks = noise_parameter_data(run, corner_list)
-    drive = drive_data(figures, levels, drive_corners)
+    drive = drive_modes(figures, levels, drive_corners)
 
     curves = [sparameter_curve(sp[prefix], *rest, view=view) for prefix, *rest in SPARAMETER_CURVES]
     curves += [noise_curve(nf, view), drive_curve(levels, drive, names, view)]

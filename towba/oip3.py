@@ -100,7 +100,7 @@ def transistor_points(figures):
     found = {}
     for (row, where), value in figures.items():
         if row in TRANSISTOR_ROWS:
-            corner, level = datasheet.place(where)
+            corner, level, _ = datasheet.place(where)
             if corner != TRANSISTOR_CORNER or level is None:
                 raise MeasurementError(f"{row} at {where}: not at {TRANSISTOR_CORNER} with a drive level")
             found.setdefault(level, {})[row] = value
