@@ -138,8 +138,9 @@ datasheet: venv layout model layout-png oip3
 	$(PYTHON) -m towba.datasheet $(DATASHEET_CONFIG) build/datasheet/run doc datasheet/curves.md \
 	  --locked signoff/towba.limits.toml --command "make datasheet"
 
-# the model's two-tone OIP3 across the band at the locked corners and one transistor run at 1 GHz, tt,
-# outside CI, gating nothing; the table is doc/oip3.md, the plot doc/towba_oip3.png
+# the model's two-tone OIP3 across the band at the locked corners and in low gain at 1 GHz, and the
+# transistors at 1 GHz, tt, in both gain modes, outside CI, gating nothing; the table is doc/oip3.md,
+# the plot doc/towba_oip3.png
 OIP3_CONFIG := records/towba_oip3.toml
 
 oip3: venv layout model

@@ -139,7 +139,13 @@ def test_model_without_signoff_fails(monkeypatch, capsys):
 # record
 
 MODEL = {"tt": 20.4, "ss_hot": 18.2}
+# the model at 1 GHz, tt and ss_hot: OIP3 in low gain, gain in high gain and in low gain
+MODEL_LOW = {"tt": 9.0, "ss_hot": 7.5}
+MODEL_GAIN = {"tt": 12.3, "ss_hot": 9.8}
+MODEL_GAIN_LOW = {"tt": 0.4, "ss_hot": -1.6}
+# OIP3 and output power a tone at each level
 TRANSISTOR = {-25: (20.9, -12.9), -20: (20.7, -7.9)}
+TRANSISTOR_LOW = {-25: (9.4, -24.6), -20: (9.3, -19.65)}
 
 
 @pytest.fixture
@@ -151,9 +157,16 @@ def project(tmp_path):
             row = oip3.MODEL_ROW.format(oip3.measurements.label(centre))
             records.append(f"{row},{corner},{level + 0.01 * index},dBm,configured")
         records.append(f"{oip3.SPREAD_ROW},{corner},0.05,dB,configured")
+        records.append(f"oip3_model_gain_1g,{corner},{MODEL_GAIN[corner]},dB,configured")
+        records.append(f"oip3_model_lg_1g,{corner},{MODEL_LOW[corner]},dBm,configured")
+        records.append(f"oip3_model_gain_lg_1g,{corner},{MODEL_GAIN_LOW[corner]},dB,configured")
+        records.append(f"oip3_model_level_spread_lg,{corner},0.04,dB,configured")
     for level, (intercept, pout) in TRANSISTOR.items():
         records.append(f"oip3_transistor_1g,tt pavail_dbm={level},{intercept},dBm,configured")
         records.append(f"oip3_transistor_pout_1g,tt pavail_dbm={level},{pout},dBm,configured")
+    for level, (intercept, pout) in TRANSISTOR_LOW.items():
+        records.append(f"oip3_transistor_1g_lg,tt glo=1.8 pavail_dbm={level},{intercept},dBm,configured")
+        records.append(f"oip3_transistor_pout_1g_lg,tt glo=1.8 pavail_dbm={level},{pout},dBm,configured")
     (tmp_path / "run" / "spec").mkdir(parents=True)
     (tmp_path / "run" / "spec" / "values.csv").write_text("\n".join(records) + "\n")
     return tmp_path
@@ -176,12 +189,25 @@ def test_record(project, capsys):
     assert "| centre (GHz) | tt (dBm) | ss_hot (dBm) |" in text
     assert "| 0.1 | 20.40 | 18.20 |" in text
     assert "| 3 | 20.47 | 18.27 |" in text
-    # the model at 1 GHz, tt, is the fourth centre: 20.43 dBm
-    assert "| transistors, -25 dBm a tone | 20.90 | -12.90 |" in text
-    assert "| transistors less model | +0.47 | |" in text
+    # the model at 1 GHz, tt, is the fourth centre: 20.43 dBm; IIP3 is OIP3 less the gain
+    assert "| high gain, transistors, -25 dBm a tone | 20.90 | -12.90 | 12.10 | 8.80 |" in text
+    assert "| high gain, transistors, -20 dBm a tone | 20.70 | -7.90 | 12.10 | 8.60 |" in text
+    assert "| high gain, model, -25 dBm a tone | 20.43 | -12.70 | 12.30 | 8.13 |" in text
+    assert "| high gain, transistors less model | +0.47 | | -0.20 | +0.67 |" in text
+    assert "| low gain, transistors, -25 dBm a tone | 9.40 | -24.60 | 0.40 | 9.00 |" in text
+    assert "| low gain, transistors, -20 dBm a tone | 9.30 | -19.65 | 0.35 | 8.95 |" in text
+    assert "| low gain, model, -25 dBm a tone | 9.00 | -24.60 | 0.40 | 8.60 |" in text
+    assert "| low gain, transistors less model | +0.40 | | +0.00 | +0.40 |" in text
+    assert "| low gain, OIP3 (dBm) | 9.00 | 7.50 |" in text
+    assert "| low gain, IIP3 (dBm) | 8.60 | 9.10 |" in text
+    assert "| high gain, IIP3 (dBm) | 8.13 | 8.43 |" in text
+    assert "In low gain the model's OIP3 at 1 GHz lies within 1 dB of the transistors' (+0.40 dB)." in text
+    assert "In low gain the two levels read OIP3 within 0.10 dB of each other on the transistors" in text
     assert "FAILURE" not in text
     assert "](towba_oip3.png)" in text
-    assert "transistor_less_model_1g_db = 0.47" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "transistor_less_model_1g_db = 0.47" in out
+    assert "transistor_less_model_lg_1g_db = 0.4" in out
 
 
 def edit(project, old, new):
@@ -195,7 +221,17 @@ def test_model_far_from_transistors_is_said(project):
     edit(project, "oip3_transistor_1g,tt pavail_dbm=-25,20.9", "oip3_transistor_1g,tt pavail_dbm=-25,23.0")
     edit(project, "oip3_transistor_1g,tt pavail_dbm=-20,20.7", "oip3_transistor_1g,tt pavail_dbm=-20,23.1")
     assert generate(project) == 0
-    assert "FAILURE: the model's OIP3 at 1 GHz is 2.57 dB under the transistors'" in (project / "oip3.md").read_text()
+    text = (project / "oip3.md").read_text()
+    assert "FAILURE: in high gain the model's OIP3 at 1 GHz is 2.57 dB under the transistors'" in text
+    assert "In low gain the model's OIP3 at 1 GHz lies within 1 dB" in text
+
+
+def test_model_far_in_low_gain_is_said(project):
+    edit(project, "oip3_model_lg_1g,tt,9.0", "oip3_model_lg_1g,tt,11.0")
+    assert generate(project) == 0
+    text = (project / "oip3.md").read_text()
+    assert "FAILURE: in low gain the model's OIP3 at 1 GHz is 1.60 dB over the transistors'" in text
+    assert "In high gain the model's OIP3 at 1 GHz lies within 1 dB" in text
 
 
 @pytest.mark.parametrize(
@@ -208,6 +244,15 @@ def test_model_far_from_transistors_is_said(project):
         ("_1g,tt pavail_dbm=-20", "_1g,tt pavail_dbm=-15", "transistor levels -25, -20, -15 dBm"),
         ("oip3_transistor_1g,tt pavail_dbm=-25", "oip3_transistor_1g,ss_hot pavail_dbm=-25", "not at tt"),
         ("dBm,configured", "dBm,schematic", "not the extracted layout"),
+        ("oip3_model_lg_1g,ss_hot", "oip3_model_lg_2g,ss_hot", "no oip3_model_lg_1g at ss_hot"),
+        ("oip3_model_gain_1g,tt", "oip3_model_gainx_1g,tt", "no oip3_model_gain_1g at tt"),
+        ("oip3_transistor_1g_lg,tt glo=1.8 pavail_dbm=-25", "oip3_transistor_1g_lg,tt pavail_dbm=-25",
+         "not run at glo = 1.8"),
+        ("oip3_transistor_1g,tt pavail_dbm=-25", "oip3_transistor_1g,tt glo=1.8 pavail_dbm=-25",
+         "not run at the bench's own settings"),
+        ("oip3_transistor_pout_1g_lg,tt glo=1.8 pavail_dbm=-20", "oip3_transistor_pout_1g_lg,tt glo=1.8 pavail_dbm=-25",
+         "appears twice"),
+        ("tt glo=1.8 pavail_dbm=-20,9.3", "tt glo=1.8 pavail_dbm=-20,10.0", "3 dB a dB"),
     ],
 )
 def test_spoilt_record_fails(project, capsys, old, new, message):
@@ -223,3 +268,35 @@ def test_missing_run_fails(project, capsys):
     assert generate(project) == 2
     assert "no such file" in capsys.readouterr().err
     assert not (project / "oip3.md").exists()
+
+
+def test_sweep_writes_the_low_gain_card_and_runs_it(tmp_path, monkeypatch):
+    # the fits and ngspice stand aside: each run writes two tones of known products, ten times weaker in low gain
+    card = {name: 1.0 for name in oip3.model.PARAMETERS}
+    monkeypatch.setattr(oip3.model, "fit", lambda *arguments: {**card, "fit_rms_db": 0.01})
+    monkeypatch.setattr(oip3.model, "fit_low_gain", lambda *arguments: {**card, "share": 0.3})
+    simulated = []
+
+    def simulate(folder, name, text):
+        simulated.append((folder, name, text))
+        centre = float(text.rsplit(".param centre=", 1)[1])
+        time, signal = two_tones(centre, PRODUCT, PRODUCT, length=210e-9, points=100_001)
+        scale = 0.1 if folder.name == oip3.model.LOW_GAIN_FOLDER else 1.0
+        write = [" time            v(lowout)       v(highout)"]
+        write += [f" {t + 190e-9:.12e}  {scale * v:.9e}  {scale * v:.9e}" for t, v in zip(time, signal)]
+        (folder / "tones.txt").write_text("\n".join(write) + "\n")
+
+    monkeypatch.setattr(oip3.model, "simulate", simulate)
+    figures = oip3.sweep(tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice")
+    low = tmp_path / oip3.model.LOW_GAIN_FOLDER
+    assert [name for _, name, _ in simulated][-1] == "oip3_lg_1g"
+    assert [folder for folder, _, _ in simulated] == [tmp_path] * len(oip3.CENTRES) + [low]
+    written = (low / "towba_fit.spice").read_text()
+    assert ".model towba_fit towba" in written and "+ share=0.3" in written
+    assert figures["oip3_1g_dbm"] == pytest.approx(EXPECTED, abs=0.01)
+    # 1 V peak into 50 ohm from -25 dBm available is 35 dB of gain; 0.1 V is 15 dB
+    assert figures["gain_1g_db"] == pytest.approx(35.0, abs=0.01)
+    assert figures["oip3_lg_1g_dbm"] == pytest.approx(EXPECTED - 20, abs=0.01)
+    assert figures["gain_lg_1g_db"] == pytest.approx(15.0, abs=0.01)
+    assert figures["level_spread_lg_db"] == pytest.approx(0, abs=1e-9)
+    assert figures["drain_share_lg"] == 0.3

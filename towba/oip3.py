@@ -18,7 +18,15 @@ AGREEMENT_DB = 1.0
 MODEL_DECK = model.BENCHES / "oip3_model.spice"
 MODEL_ROW = "oip3_model_{}"
 SPREAD_ROW = "oip3_model_level_spread"
-TRANSISTOR_ROWS = ("oip3_transistor_1g", "oip3_transistor_pout_1g")
+# gain mode; the transistor rows, OIP3 and output power a tone, and their settings beside the level; the
+# model's rows at 1 GHz, OIP3, gain and the spread between the two levels
+MODES = (
+    ("high gain", ("oip3_transistor_1g", "oip3_transistor_pout_1g"), {},
+     ("oip3_model_1g", "oip3_model_gain_1g", SPREAD_ROW)),
+    ("low gain", ("oip3_transistor_1g_lg", "oip3_transistor_pout_1g_lg"), datasheet.LOW_GAIN,
+     ("oip3_model_lg_1g", "oip3_model_gain_lg_1g", "oip3_model_level_spread_lg")),
+)
+TRANSISTOR_ROWS = MODES[0][1]
 PICTURE = "towba_oip3.png"
 
 
@@ -54,28 +62,51 @@ def agreed(intercepts, where):
 # model sweep, a command bench
 
 
+def tone_runs(folder, name, bench, centre):
+    """The model deck in folder, with the card written there, at one centre: measure() at each level."""
+    written = folder / "tones.txt"
+    written.unlink(missing_ok=True)
+    model.simulate(folder, name, f"{bench}\n.param centre={centre:g}\n")
+    if not written.exists():
+        raise MeasurementError(f"{folder / name}.spice wrote no tones.txt")
+    data = folder / f"{name}.txt"
+    os.replace(written, data)
+    run = table.read(data)
+    time = table.column(run, "time")
+    return [measure(time, table.column(run, level), centre) for level in LEVELS]
+
+
 def sweep(folder, header, netlist):
-    """Fit the model at the corner, then two tones about each centre at both levels."""
+    """Fit the model at the corner, then two tones about each centre at both levels; then the low-gain
+    card at 1 GHz."""
     folder = Path(folder).resolve()
-    parameters = model.fit(folder, Path(header).resolve(), Path(netlist).resolve())
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    parameters = model.fit(folder, header, netlist)
     bench = table.text(MODEL_DECK).rstrip("\n")
     figures, spreads = {}, []
     for centre in CENTRES:
         name = f"oip3_{measurements.label(centre)}"
-        written = folder / "tones.txt"
-        written.unlink(missing_ok=True)
-        model.simulate(folder, name, f"{bench}\n.param centre={centre:g}\n")
-        if not written.exists():
-            raise MeasurementError(f"{folder / name}.spice wrote no tones.txt")
-        data = folder / f"{name}.txt"
-        os.replace(written, data)
-        run = table.read(data)
-        time = table.column(run, "time")
-        intercepts = [measure(time, table.column(run, level), centre)["oip3_dbm"] for level in LEVELS]
+        runs = tone_runs(folder, name, bench, centre)
+        intercepts = [run["oip3_dbm"] for run in runs]
         spreads.append(agreed(intercepts, f"model at {centre / 1e9:g} GHz"))
         figures[f"{name}_dbm"] = intercepts[0]
+        if centre == TRANSISTOR_CENTRE:
+            figures["gain_1g_db"] = runs[0]["pout_dbm"] - LEVELS_DBM[0]
     figures["level_spread_db"] = max(spreads)
     figures["fit_rms_db"] = parameters["fit_rms_db"]
+
+    # the deck names one card, so the low-gain card goes under that name into a folder of its own
+    low_gain = model.fit_low_gain(folder, header, netlist, parameters)
+    low = folder / model.LOW_GAIN_FOLDER
+    low.mkdir(exist_ok=True)
+    comment = "the low-gain card, its current limit and knee the high-gain fit's scaled by the share"
+    (low / "towba_fit.spice").write_text(model.card(low_gain, comment))
+    runs = tone_runs(low, f"oip3_lg_{measurements.label(TRANSISTOR_CENTRE)}", bench, TRANSISTOR_CENTRE)
+    intercepts = [run["oip3_dbm"] for run in runs]
+    figures["oip3_lg_1g_dbm"] = intercepts[0]
+    figures["gain_lg_1g_db"] = runs[0]["pout_dbm"] - LEVELS_DBM[0]
+    figures["level_spread_lg_db"] = agreed(intercepts, "model in low gain at 1 GHz")
+    figures["drain_share_lg"] = low_gain["share"]
     return measurements.checked(figures)
 
 
@@ -95,92 +126,152 @@ def model_table(figures, names):
     return found
 
 
-def transistor_points(figures):
-    """OIP3 and tone power of the transistors by drive level, which must be the two levels at tt."""
+def model_modes(figures, names):
+    """The model at 1 GHz in each mode and corner: OIP3, gain and IIP3, and the spread of its two levels."""
+    found = {}
+    for mode, _, _, rows in MODES:
+        for corner in names:
+            missing = [row for row in rows if (row, corner) not in figures]
+            if missing:
+                raise MeasurementError(f"no {', '.join(missing)} at {corner}")
+            intercept, gain, spread = (figures[row, corner] for row in rows)
+            found[mode, corner] = {"oip3": intercept, "gain": gain, "iip3": intercept - gain, "spread": spread}
+    return found
+
+
+def transistor_points(figures, rows=TRANSISTOR_ROWS, settings=None):
+    """OIP3, tone power, gain and IIP3 of the transistors in one mode by drive level, which must be the
+    two levels at tt, each run at the mode's settings."""
+    settings = settings or {}
     found = {}
     for (row, where), value in figures.items():
-        if row in TRANSISTOR_ROWS:
-            corner, level, _ = datasheet.place(where)
+        if row in rows:
+            corner, level, others = datasheet.place(where)
             if corner != TRANSISTOR_CORNER or level is None:
                 raise MeasurementError(f"{row} at {where}: not at {TRANSISTOR_CORNER} with a drive level")
+            if others != settings:
+                raise MeasurementError(f"{row} at {where}: not run at {datasheet.described(settings)}")
+            if row in found.get(level, {}):
+                raise MeasurementError(f"{row} at {where} appears twice")
             found.setdefault(level, {})[row] = value
     levels = sorted(found)
     if len(levels) != len(LEVELS_DBM) or not np.allclose(levels, LEVELS_DBM, rtol=0, atol=1e-9):
         raise MeasurementError(
-            f"transistor levels {', '.join(f'{x:g}' for x in levels) or 'none'} dBm, "
+            f"{rows[0]}: transistor levels {', '.join(f'{x:g}' for x in levels) or 'none'} dBm, "
             f"{', '.join(map(str, LEVELS_DBM))} expected"
         )
+    points = {}
     for level in levels:
-        missing = [row for row in TRANSISTOR_ROWS if row not in found[level]]
+        missing = [row for row in rows if row not in found[level]]
         if missing:
             raise MeasurementError(f"no {', '.join(missing)} at {level:g} dBm")
-    agreed([found[level][TRANSISTOR_ROWS[0]] for level in levels], "transistors at 1 GHz")
-    return {level: found[level] for level in levels}
+        intercept, pout = found[level][rows[0]], found[level][rows[1]]
+        gain = pout - level
+        points[level] = {"oip3": intercept, "pout": pout, "gain": gain, "iip3": intercept - gain}
+    agreed([point["oip3"] for point in points.values()], f"transistors at 1 GHz, {rows[0]}")
+    return points
 
 
-def curve(names, found, transistors):
+def transistor_modes(figures):
+    return {mode: transistor_points(figures, rows, settings) for mode, rows, settings, _ in MODES}
+
+
+def curve(names, found, modes, transistors):
     frequencies = np.array(CENTRES) / 1e9
     figure, axes = datasheet.canvas(f"OIP3, model fitted to the {datasheet.VIEW}: {', '.join(names)}")
     for index, corner in enumerate(names):
         values = [found[corner, centre] for centre in CENTRES]
         axes.plot(frequencies, values, "o-", color=datasheet.colour(index), markersize=3.5, linewidth=1.2, label=corner)
-    point = transistors[LEVELS_DBM[0]][TRANSISTOR_ROWS[0]]
-    axes.plot(
-        TRANSISTOR_CENTRE / 1e9, point, "*", color=datasheet.colour(names.index(TRANSISTOR_CORNER)),
-        markersize=12, markeredgecolor="black", label=f"transistors, {TRANSISTOR_CORNER}",
-    )
-    everything = list(found.values()) + [point]
+    for index, corner in enumerate(names):
+        axes.plot(
+            TRANSISTOR_CENTRE / 1e9, modes["low gain", corner]["oip3"], "s", color=datasheet.colour(index),
+            markersize=5, markerfacecolor="none", label="model, low gain, 1 GHz" if index == 0 else None,
+        )
+    tint = datasheet.colour(names.index(TRANSISTOR_CORNER))
+    points = []
+    for mode, face in (("high gain", tint), ("low gain", "white")):
+        point = transistors[mode][LEVELS_DBM[0]]["oip3"]
+        points.append(point)
+        axes.plot(
+            TRANSISTOR_CENTRE / 1e9, point, "*", color=tint, markerfacecolor=face, markersize=12,
+            markeredgecolor="black", label=f"transistors, {TRANSISTOR_CORNER}, {mode}",
+        )
+    everything = list(found.values()) + [value["oip3"] for value in modes.values()] + points
     axes.set_xlim(0, 3.1)
     axes.set_ylim(np.floor(min(everything)) - 2, np.ceil(max(everything)) + 2)
     axes.set_xlabel("centre frequency (GHz), tones 10 MHz apart", fontsize=9)
     axes.set_ylabel("OIP3 (dBm)", fontsize=9)
-    axes.legend(loc="lower left", fontsize=7, ncol=2)
+    axes.legend(loc="center right", fontsize=7, ncol=2)
 
-    lines = ["| centre (GHz) | " + " | ".join(f"{corner} (dBm)" for corner in names) + " |"]
+    lines = ["High gain:", "", "| centre (GHz) | " + " | ".join(f"{corner} (dBm)" for corner in names) + " |"]
     lines.append("|---|" + "---|" * len(names))
     for centre in CENTRES:
         cells = " | ".join(f"{found[corner, centre]:.2f}" for corner in names)
         lines.append(f"| {centre / 1e9:g} | {cells} |")
+    lines += ["", "Both modes at 1 GHz, at the lower level:", ""]
+    lines += ["| figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    for mode, *_ in MODES:
+        for key, label in (("oip3", "OIP3 (dBm)"), ("gain", "gain (dB)"), ("iip3", "IIP3 (dBm)")):
+            cells = " | ".join(f"{modes[mode, corner][key]:.2f}" for corner in names)
+            lines.append(f"| {mode}, {label} | {cells} |")
     png = datasheet.rendered(figure, "OIP3")
     return datasheet.Curve(PICTURE, "OIP3 against frequency", png, lines)
 
 
-def comparison(names, found, transistors, spreads):
-    model_point = found[TRANSISTOR_CORNER, TRANSISTOR_CENTRE]
-    transistor_point = transistors[LEVELS_DBM[0]][TRANSISTOR_ROWS[0]]
-    difference = transistor_point - model_point
+def signed(value):
+    # no -0.00 where a difference rounds to nothing
+    return f"{round(value, 2) + 0.0:+.2f}"
+
+
+def comparison(names, modes, transistors):
     lines = [
-        f"| {TRANSISTOR_CORNER}, 1 GHz | OIP3 (dBm) | output power a tone (dBm) |",
-        "|---|---|---|",
+        f"| {TRANSISTOR_CORNER}, 1 GHz | OIP3 (dBm) | output power a tone (dBm) | gain (dB) | IIP3 (dBm) |",
+        "|---|---|---|---|---|",
     ]
-    for level, point in transistors.items():
+    differences, verdicts = {}, []
+    for mode, *_ in MODES:
+        for level, point in transistors[mode].items():
+            lines.append(
+                f"| {mode}, transistors, {level:g} dBm a tone | {point['oip3']:.2f} | {point['pout']:.2f} | "
+                f"{point['gain']:.2f} | {point['iip3']:.2f} |"
+            )
+        model_point = modes[mode, TRANSISTOR_CORNER]
+        transistor_point = transistors[mode][LEVELS_DBM[0]]
         lines.append(
-            f"| transistors, {level:g} dBm a tone | {point[TRANSISTOR_ROWS[0]]:.2f} | {point[TRANSISTOR_ROWS[1]]:.2f} |"
+            f"| {mode}, model, {LEVELS_DBM[0]} dBm a tone | {model_point['oip3']:.2f} | "
+            f"{model_point['gain'] + LEVELS_DBM[0]:.2f} | {model_point['gain']:.2f} | {model_point['iip3']:.2f} |"
         )
-    lines += [
-        f"| model, {LEVELS_DBM[0]} dBm a tone | {model_point:.2f} | |",
-        f"| transistors less model | {difference:+.2f} | |",
-        "",
-    ]
-    if abs(difference) <= AGREEMENT_DB:
+        difference = transistor_point["oip3"] - model_point["oip3"]
+        differences[mode] = difference
         lines.append(
-            f"The model's OIP3 at 1 GHz lies within {AGREEMENT_DB:g} dB of the transistors' ({difference:+.2f} dB)."
+            f"| {mode}, transistors less model | {signed(difference)} | | "
+            f"{signed(transistor_point['gain'] - model_point['gain'])} | "
+            f"{signed(transistor_point['iip3'] - model_point['iip3'])} |"
         )
-    else:
+        if abs(difference) <= AGREEMENT_DB:
+            verdicts.append(
+                f"In {mode} the model's OIP3 at 1 GHz lies within {AGREEMENT_DB:g} dB of the transistors' "
+                f"({signed(difference)} dB)."
+            )
+        else:
+            verdicts.append(
+                f"FAILURE: in {mode} the model's OIP3 at 1 GHz is {abs(difference):.2f} dB "
+                f"{'under' if difference > 0 else 'over'} the transistors', beyond {AGREEMENT_DB:g} dB; "
+                "its OIP3 in that mode is not to be relied on."
+            )
+    lines += ["", *verdicts]
+    for mode, *_ in MODES:
+        intercepts = [point["oip3"] for point in transistors[mode].values()]
+        spreads = {corner: modes[mode, corner]["spread"] for corner in names}
+        where = "at every centre" if mode == "high gain" else "at 1 GHz"
         lines.append(
-            f"FAILURE: the model's OIP3 at 1 GHz is {abs(difference):.2f} dB "
-            f"{'under' if difference > 0 else 'over'} the transistors', beyond {AGREEMENT_DB:g} dB; "
-            "its OIP3 across the band is not to be relied on."
+            f"In {mode} the two levels read OIP3 within {max(intercepts) - min(intercepts):.2f} dB of each other "
+            f"on the transistors, and on the model within {max(spreads.values()):.2f} dB {where} "
+            f"(a run fails beyond {model.THIRD_ORDER_DB:g} dB): "
+            + ", ".join(f"{corner} {spreads[corner]:.2f} dB" for corner in names)
+            + "."
         )
-    intercepts = [point[TRANSISTOR_ROWS[0]] for point in transistors.values()]
-    lines.append(
-        f"The two levels read OIP3 within {max(intercepts) - min(intercepts):.2f} dB of each other on the "
-        f"transistors, and on the model within {max(spreads.values()):.2f} dB at every centre "
-        f"(a run fails beyond {model.THIRD_ORDER_DB:g} dB): "
-        + ", ".join(f"{corner} {spreads[corner]:.2f} dB" for corner in names)
-        + "."
-    )
-    return lines, difference
+    return lines, differences
 
 
 def markdown(config, curve_, lines, output, pictures, command):
@@ -196,8 +287,13 @@ def markdown(config, curve_, lines, output, pictures, command):
         "Fundamentals and products 2f1-f2 and 2f2-f1 come from one DFT over the last 200 ns of each run (whole",
         "periods of the 10 MHz difference, of both tones and of both products), after 200 ns to settle;",
         "OIP3 = Pout + (Pout - PIM3)/2 into 50 ohm, the lower of its two sides, at the lower level.",
-        f"The transistor point is towba_amp with the extracted towba_core at {TRANSISTOR_CORNER}, with the same tones",
-        "at 1 GHz, one transient a level from the operating point, 40 ns to settle and the same 200 ns window.",
+        "In low gain (GLO high) the model is its low-gain card, run at 1 GHz alone: the drain line's share of",
+        "each cell's current and the taps' capacitances and output conductance come from cell 3 with GLO high,",
+        "while the current limit and knee are the high-gain fit's scaled by the share, not fitted in low gain.",
+        f"The transistor points are towba_amp with the extracted towba_core at {TRANSISTOR_CORNER}, in each mode, with",
+        "the same tones at 1 GHz, one transient a level from the operating point, 40 ns to settle and the same",
+        "200 ns window. The gain is the weaker tone's output power less the available power a tone, in the same",
+        "run, and IIP3 = OIP3 less that gain.",
         "",
         f"![{curve_.title}]({link})",
         "",
@@ -222,16 +318,16 @@ def record(config, locked, run, output, pictures, command):
     # every input read and checked before anything is written
     figures = datasheet.values(run)
     found = model_table(figures, names)
-    spreads = {corner: figures[SPREAD_ROW, corner] for corner in names}
-    transistors = transistor_points(figures)
-    curve_ = curve(names, found, transistors)
-    lines, difference = comparison(names, found, transistors, spreads)
+    modes = model_modes(figures, names)
+    transistors = transistor_modes(figures)
+    curve_ = curve(names, found, modes, transistors)
+    lines, differences = comparison(names, modes, transistors)
     text = markdown(config, curve_, lines, output, pictures, command)
 
     Path(pictures).mkdir(parents=True, exist_ok=True)
     (Path(pictures) / curve_.name).write_bytes(curve_.png)
     Path(output).write_text(text)
-    return found, transistors, difference
+    return found, transistors, differences
 
 
 # commands
@@ -252,10 +348,13 @@ def tones_command(arguments):
 
 
 def record_command(arguments):
-    found, transistors, difference = record(
+    _, _, differences = record(
         arguments.config, arguments.locked, arguments.folder, arguments.output, arguments.pictures, arguments.made_by
     )
-    return {"transistor_less_model_1g_db": difference}
+    return {
+        "transistor_less_model_1g_db": differences["high gain"],
+        "transistor_less_model_lg_1g_db": differences["low gain"],
+    }
 
 
 def parser():
