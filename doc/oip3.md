@@ -8,32 +8,56 @@ apart about each centre frequency, at -25 and -20 dBm available a tone from 50 o
 Fundamentals and products 2f1-f2 and 2f2-f1 come from one DFT over the last 200 ns of each run (whole
 periods of the 10 MHz difference, of both tones and of both products), after 200 ns to settle;
 OIP3 = Pout + (Pout - PIM3)/2 into 50 ohm, the lower of its two sides, at the lower level.
-The transistor point is towba_amp with the extracted towba_core at tt, with the same tones
-at 1 GHz, one transient a level from the operating point, 40 ns to settle and the same 200 ns window.
+In low gain (GLO high) the model is its low-gain card, run at 1 GHz alone: the drain line's share of
+each cell's current and the taps' capacitances and output conductance come from cell 3 with GLO high,
+while the current limit and knee are the high-gain fit's scaled by the share, not fitted in low gain.
+The transistor points are towba_amp with the extracted towba_core at tt, in each mode, with
+the same tones at 1 GHz, one transient a level from the operating point, 40 ns to settle and the same
+200 ns window. The gain is the weaker tone's output power less the available power a tone, in the same
+run, and IIP3 = OIP3 less that gain.
 
 ![OIP3 against frequency](towba_oip3.png)
 
 ## Model, per corner
 
+High gain:
+
 | centre (GHz) | tt (dBm) | ss_hot (dBm) | ss_cold (dBm) | ff_cold (dBm) |
 |---|---|---|---|---|
-| 0.1 | 21.06 | 19.46 | 21.40 | 21.98 |
-| 0.2 | 21.19 | 19.59 | 21.56 | 22.24 |
-| 0.5 | 21.26 | 19.67 | 21.63 | 22.34 |
-| 1 | 21.29 | 19.70 | 21.63 | 22.34 |
-| 1.5 | 21.28 | 19.74 | 21.61 | 22.30 |
-| 2 | 21.27 | 19.78 | 21.60 | 22.27 |
-| 2.5 | 21.25 | 19.79 | 21.52 | 22.20 |
-| 3 | 21.21 | 19.83 | 21.44 | 22.13 |
+| 0.1 | 21.08 | 19.69 | 21.58 | 22.02 |
+| 0.2 | 21.23 | 19.73 | 21.70 | 22.27 |
+| 0.5 | 21.29 | 19.82 | 21.78 | 22.36 |
+| 1 | 21.32 | 19.87 | 21.79 | 22.33 |
+| 1.5 | 21.34 | 19.89 | 21.77 | 22.31 |
+| 2 | 21.34 | 19.95 | 21.74 | 22.28 |
+| 2.5 | 21.33 | 19.96 | 21.70 | 22.27 |
+| 3 | 21.30 | 20.00 | 21.64 | 22.21 |
+
+Both modes at 1 GHz, at the lower level:
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| high gain, OIP3 (dBm) | 21.32 | 19.87 | 21.79 | 22.33 |
+| high gain, gain (dB) | 12.49 | 9.90 | 13.88 | 14.88 |
+| high gain, IIP3 (dBm) | 8.84 | 9.97 | 7.91 | 7.45 |
+| low gain, OIP3 (dBm) | 10.74 | 8.98 | 10.99 | 12.34 |
+| low gain, gain (dB) | 0.48 | -1.65 | 1.70 | 2.35 |
+| low gain, IIP3 (dBm) | 10.25 | 10.63 | 9.28 | 9.98 |
 
 ## Transistors against the model
 
-| tt, 1 GHz | OIP3 (dBm) | output power a tone (dBm) |
-|---|---|---|
-| transistors, -25 dBm a tone | 21.49 | -12.61 |
-| transistors, -20 dBm a tone | 21.42 | -7.63 |
-| model, -25 dBm a tone | 21.29 | |
-| transistors less model | +0.21 | |
+| tt, 1 GHz | OIP3 (dBm) | output power a tone (dBm) | gain (dB) | IIP3 (dBm) |
+|---|---|---|---|---|
+| high gain, transistors, -25 dBm a tone | 21.55 | -12.58 | 12.42 | 9.14 |
+| high gain, transistors, -20 dBm a tone | 21.48 | -7.61 | 12.39 | 9.09 |
+| high gain, model, -25 dBm a tone | 21.32 | -12.51 | 12.49 | 8.84 |
+| high gain, transistors less model | +0.23 | | -0.07 | +0.30 |
+| low gain, transistors, -25 dBm a tone | 11.27 | -24.47 | 0.53 | 10.74 |
+| low gain, transistors, -20 dBm a tone | 11.14 | -19.49 | 0.51 | 10.62 |
+| low gain, model, -25 dBm a tone | 10.74 | -24.52 | 0.48 | 10.25 |
+| low gain, transistors less model | +0.53 | | +0.05 | +0.49 |
 
-The model's OIP3 at 1 GHz lies within 1 dB of the transistors' (+0.21 dB).
-The two levels read OIP3 within 0.07 dB of each other on the transistors, and on the model within 0.12 dB at every centre (a run fails beyond 0.5 dB): tt 0.05 dB, ss_hot 0.06 dB, ss_cold 0.06 dB, ff_cold 0.12 dB.
+In high gain the model's OIP3 at 1 GHz lies within 1 dB of the transistors' (+0.23 dB).
+In low gain the model's OIP3 at 1 GHz lies within 1 dB of the transistors' (+0.53 dB).
+In high gain the two levels read OIP3 within 0.07 dB of each other on the transistors, and on the model within 0.08 dB at every centre (a run fails beyond 0.5 dB): tt 0.06 dB, ss_hot 0.05 dB, ss_cold 0.04 dB, ff_cold 0.08 dB.
+In low gain the two levels read OIP3 within 0.13 dB of each other on the transistors, and on the model within 0.24 dB at 1 GHz (a run fails beyond 0.5 dB): tt 0.14 dB, ss_hot 0.06 dB, ss_cold 0.15 dB, ff_cold 0.24 dB.
