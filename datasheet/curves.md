@@ -18,12 +18,12 @@ compression bench's transient.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| S21 at 0.1 GHz (dB) | 12.84 | 10.47 | 14.08 | 15.11 |
-| S21 at 1 GHz (dB) | 12.40 | 9.80 | 13.78 | 14.79 |
-| S21 at 3 GHz (dB) | 11.80 | 9.52 | 12.98 | 13.89 |
-| S21, least 0.1-3 GHz (dB) | 11.81 | 9.53 | 12.99 | 13.90 |
-| S11, greatest 0.1-3 GHz (dB) | -14.06 | -12.83 | -14.51 | -14.43 |
-| S22, greatest 0.1-3 GHz (dB) | -16.03 | -15.80 | -15.35 | -15.75 |
+| S21 at 0.1 GHz (dB) | 12.86 | 10.50 | 14.12 | 15.13 |
+| S21 at 1 GHz (dB) | 12.43 | 9.84 | 13.83 | 14.83 |
+| S21 at 3 GHz (dB) | 11.89 | 9.62 | 13.08 | 14.07 |
+| S21, least 0.1-3 GHz (dB) | 11.90 | 9.62 | 13.09 | 14.07 |
+| S11, greatest 0.1-3 GHz (dB) | -14.06 | -12.83 | -14.51 | -14.44 |
+| S22, greatest 0.1-3 GHz (dB) | -15.98 | -15.76 | -15.32 | -15.55 |
 
 ## S-parameters in low gain
 
@@ -31,12 +31,12 @@ compression bench's transient.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| S21 at 0.1 GHz (dB) | 1.06 | -0.69 | 2.22 | 2.27 |
-| S21 at 1 GHz (dB) | 0.44 | -1.58 | 1.77 | 1.82 |
-| S21 at 3 GHz (dB) | 0.35 | -1.43 | 1.48 | 1.60 |
-| S21, least 0.1-3 GHz (dB) | 0.35 | -1.58 | 1.48 | 1.60 |
+| S21 at 0.1 GHz (dB) | 1.15 | -0.73 | 2.21 | 2.89 |
+| S21 at 1 GHz (dB) | 0.54 | -1.62 | 1.77 | 2.44 |
+| S21 at 3 GHz (dB) | 0.46 | -1.45 | 1.49 | 2.20 |
+| S21, least 0.1-3 GHz (dB) | 0.46 | -1.62 | 1.50 | 2.20 |
 | S11, greatest 0.1-3 GHz (dB) | -14.11 | -12.88 | -14.56 | -14.50 |
-| S22, greatest 0.1-3 GHz (dB) | -13.01 | -13.17 | -14.45 | -11.19 |
+| S22, greatest 0.1-3 GHz (dB) | -13.28 | -13.03 | -14.34 | -12.74 |
 
 ## Noise figure, referred to 290 K
 
@@ -44,41 +44,74 @@ compression bench's transient.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| NF at 0.1 GHz (dB) | 6.21 | 7.05 | 5.30 | 5.47 |
-| NF at 1 GHz (dB) | 4.74 | 5.96 | 3.76 | 3.61 |
-| NF at 3 GHz (dB) | 4.45 | 5.66 | 3.54 | 3.30 |
-| NF, greatest 0.1-3 GHz (dB) | 6.21 | 7.05 | 5.30 | 5.47 |
-| NF at 1 GHz, spot bench (dB) | 4.74 | 5.96 | 3.76 | 3.61 |
+| NF at 0.1 GHz (dB) | 6.22 | 7.06 | 5.30 | 5.47 |
+| NF at 1 GHz (dB) | 4.74 | 5.95 | 3.75 | 3.61 |
+| NF at 3 GHz (dB) | 4.44 | 5.63 | 3.52 | 3.30 |
+| NF, greatest 0.1-3 GHz (dB) | 6.22 | 7.06 | 5.30 | 5.47 |
+| NF at 1 GHz, spot bench (dB) | 4.74 | 5.95 | 3.75 | 3.61 |
 
 ## Gain against drive at 2 GHz
 
 ![Gain against drive at 2 GHz](../doc/towba_gain_drive.png)
 
+High gain:
+
 | available input power (dBm) | tt gain (dB) | tt compression (dB) | ff_cold gain (dB) | ff_cold compression (dB) |
 |---|---|---|---|---|
-| -20 | 12.15 | 0.01 | 14.41 | 0.02 |
-| -15 | 12.13 | 0.03 | 14.38 | 0.05 |
-| -10 | 12.05 | 0.11 | 14.27 | 0.16 |
-| -6 | 11.88 | 0.28 | 14.02 | 0.41 |
-| -3 | 11.57 | 0.59 | 13.57 | 0.86 |
-| -1.5 | 11.30 | 0.86 | 13.14 | 1.28 |
-| 0 | 10.89 | 1.27 | 12.56 | 1.86 |
+| -20 | 12.20 | 0.01 | 14.51 | 0.02 |
+| -15 | 12.18 | 0.03 | 14.47 | 0.05 |
+| -10 | 12.11 | 0.11 | 14.36 | 0.16 |
+| -6 | 11.93 | 0.28 | 14.11 | 0.42 |
+| -3 | 11.63 | 0.58 | 13.64 | 0.88 |
+| -1.5 | 11.36 | 0.85 | 13.21 | 1.31 |
+| 0 | 10.94 | 1.27 | 12.63 | 1.90 |
+| 1.5 | 10.35 | 1.86 | 11.89 | 2.63 |
+| 3 | 9.56 | 2.66 | 10.98 | 3.55 |
+| 4.5 | 8.57 | 3.64 | 9.89 | 4.63 |
+| 6 | 7.47 | 4.75 | 8.71 | 5.82 |
 
-- tt: small-signal gain 12.16 dB; 1 dB compression input -1.0 dBm
-- ff_cold: small-signal gain 14.43 dB; 1 dB compression input -2.5 dBm
+Low gain:
+
+| available input power (dBm) | tt gain (dB) | tt compression (dB) | ff_cold gain (dB) | ff_cold compression (dB) |
+|---|---|---|---|---|
+| -20 | 0.49 | 0.01 | 2.33 | 0.01 |
+| -15 | 0.47 | 0.03 | 2.30 | 0.04 |
+| -10 | 0.40 | 0.10 | 2.20 | 0.14 |
+| -6 | 0.23 | 0.27 | 1.97 | 0.37 |
+| -3 | -0.03 | 0.53 | 1.61 | 0.73 |
+| -1.5 | -0.22 | 0.72 | 1.27 | 1.07 |
+| 0 | -0.54 | 1.04 | 0.83 | 1.51 |
+| 1.5 | -0.95 | 1.45 | 0.32 | 2.02 |
+| 3 | -1.42 | 1.92 | -0.19 | 2.54 |
+| 4.5 | -1.91 | 2.41 | -0.70 | 3.04 |
+| 6 | -2.39 | 2.89 | -1.19 | 3.54 |
+
+1 dB compression points, each interpolated linearly between the two drive levels about it; the sweep
+ends at 6 dBm and is not extrapolated, so a corner still under 1 dB there is marked not reached.
+Output P1dB is input P1dB plus the gain at that drive.
+
+| mode | corner | small-signal gain (dB) | input P1dB (dBm) | gain at P1dB (dB) | output P1dB (dBm) |
+|---|---|---|---|---|---|
+| high gain | tt | 12.21 | -1.0 | 11.21 | 10.2 |
+| high gain | ff_cold | 14.52 | -2.6 | 13.52 | 10.9 |
+| low gain | tt | 0.50 | -0.2 | -0.50 | -0.7 |
+| low gain | ff_cold | 2.34 | -1.8 | 1.34 | -0.5 |
+
+- high gain: least input P1dB -2.6 dBm at ff_cold, least output P1dB 10.2 dBm at tt
+- low gain: least input P1dB -1.8 dBm at ff_cold, least output P1dB -0.7 dBm at tt
 
 ## Touchstone files
 
 towba_amp's two-port at each corner, 50 ohm, real and imaginary:
 
-- [towba_tt.s2p](../doc/towba_tt.s2p): on in high gain, GLO low, 1.15 mA into IREF, tt, 10 MHz to 23.7137 GHz
-- [towba_ss_hot.s2p](../doc/towba_ss_hot.s2p): on in high gain, GLO low, 1.15 mA into IREF, ss_hot, 10 MHz to 23.7137 GHz
-- [towba_ss_cold.s2p](../doc/towba_ss_cold.s2p): on in high gain, GLO low, 1.15 mA into IREF, ss_cold, 10 MHz to 23.7137 GHz
-- [towba_ff_cold.s2p](../doc/towba_ff_cold.s2p): on in high gain, GLO low, 1.15 mA into IREF, ff_cold, 10 MHz to 23.7137 GHz
-- [towba_lg_tt.s2p](../doc/towba_lg_tt.s2p): on in low gain, GLO high, 1.15 mA into IREF, tt, 10 MHz to 23.7137 GHz
-- [towba_lg_ss_hot.s2p](../doc/towba_lg_ss_hot.s2p): on in low gain, GLO high, 1.15 mA into IREF, ss_hot, 10 MHz to 23.7137 GHz
-- [towba_lg_ss_cold.s2p](../doc/towba_lg_ss_cold.s2p): on in low gain, GLO high, 1.15 mA into IREF, ss_cold, 10 MHz to 23.7137 GHz
-- [towba_lg_ff_cold.s2p](../doc/towba_lg_ff_cold.s2p): on in low gain, GLO high, 1.15 mA into IREF, ff_cold, 10 MHz to 23.7137 GHz
+- [towba_tt.s2p](../doc/towba_tt.s2p): on in high gain, GLO low, 1.15 mA into IREF, tt, 10 MHz to 23.7137 GHz, with noise parameters at 8 frequencies from 100 MHz to 3 GHz
+- [towba_ss_hot.s2p](../doc/towba_ss_hot.s2p): on in high gain, GLO low, 1.15 mA into IREF, ss_hot, 10 MHz to 23.7137 GHz, with noise parameters at 8 frequencies from 100 MHz to 3 GHz
+- [towba_ss_cold.s2p](../doc/towba_ss_cold.s2p): on in high gain, GLO low, 1.15 mA into IREF, ss_cold, 10 MHz to 23.7137 GHz, with noise parameters at 8 frequencies from 100 MHz to 3 GHz
+- [towba_ff_cold.s2p](../doc/towba_ff_cold.s2p): on in high gain, GLO low, 1.15 mA into IREF, ff_cold, 10 MHz to 23.7137 GHz, with noise parameters at 8 frequencies from 100 MHz to 3 GHz
+- [towba_lg_tt.s2p](../doc/towba_lg_tt.s2p): on in low gain, GLO high, 1.15 mA into IREF, tt, 10 MHz to 23.7137 GHz, with noise parameters at 8 frequencies from 100 MHz to 3 GHz
+- [towba_lg_ss_hot.s2p](../doc/towba_lg_ss_hot.s2p): on in low gain, GLO high, 1.15 mA into IREF, ss_hot, 10 MHz to 23.7137 GHz, with noise parameters at 8 frequencies from 100 MHz to 3 GHz
+- [towba_lg_ss_cold.s2p](../doc/towba_lg_ss_cold.s2p): on in low gain, GLO high, 1.15 mA into IREF, ss_cold, 10 MHz to 23.7137 GHz, with noise parameters at 8 frequencies from 100 MHz to 3 GHz
+- [towba_lg_ff_cold.s2p](../doc/towba_lg_ff_cold.s2p): on in low gain, GLO high, 1.15 mA into IREF, ff_cold, 10 MHz to 23.7137 GHz, with noise parameters at 8 frequencies from 100 MHz to 3 GHz
 - [towba_off_tt.s2p](../doc/towba_off_tt.s2p): power-down, EN low and no current into IREF, tt, 10 MHz to 23.7137 GHz
 - [towba_off_ss_hot.s2p](../doc/towba_off_ss_hot.s2p): power-down, EN low and no current into IREF, ss_hot, 10 MHz to 23.7137 GHz
 - [towba_off_ss_cold.s2p](../doc/towba_off_ss_cold.s2p): power-down, EN low and no current into IREF, ss_cold, 10 MHz to 23.7137 GHz
