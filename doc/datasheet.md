@@ -204,11 +204,13 @@ at ff_cold).
 
 ## Curves
 
-All from the extracted core, made by `make datasheet` (table in datasheet/curves.md) on commit 00af606,
-the circuits of run B. The same run writes towba_amp's S-parameters at each locked corner, 10 MHz to 23.7 GHz, as
-Touchstone files beside this one, on in high gain (towba_tt.s2p, towba_ss_hot.s2p, towba_ss_cold.s2p,
-towba_ff_cold.s2p), on in low gain (towba_lg_tt.s2p and so on) and in power-down (towba_off_tt.s2p and so
-on); each file's comment lines say what it holds.
+All from the extracted core, made by `make datasheet` on commit 76f3938 (table in datasheet/curves.md),
+whose cell draws the cascode and steering device in 5 um fingers, after run B. The same run writes
+towba_amp's S-parameters at each locked corner, 10 MHz to 23.7 GHz, as Touchstone files beside this one,
+on in high gain (towba_tt.s2p, towba_ss_hot.s2p, towba_ss_cold.s2p, towba_ff_cold.s2p), on in low gain
+(towba_lg_tt.s2p and so on) and in power-down (towba_off_tt.s2p and so on). The high- and low-gain files
+carry the noise parameters of the noise_params bench at its eight frequencies after their S-parameters;
+each file's comment lines say what it holds.
 
 ![S-parameters](towba_sparameters.png)
 
@@ -217,37 +219,39 @@ on); each file's comment lines say what it holds.
 ![Noise figure](towba_noise_figure.png)
 
 The noise figure is estimated from .noise and referred to a 290 K source at every corner. It is highest
-at the bottom of the band (7.0 dB at 0.1 GHz at ss_hot), where the gate terminations' noise is least
+at the bottom of the band (7.1 dB at 0.1 GHz at ss_hot), where the gate terminations' noise is least
 filtered; the specification bounds it at 1 GHz.
 
 ![Gain against drive at 2 GHz](towba_gain_drive.png)
 
-Compression reaches 1 dB at about -1.0 dBm available input at tt and -2.5 dBm at ff_cold.
+The drive sweep runs from -20 to +6 dBm available in both gain modes at tt and at ff_cold, the locked
+corner most compressed at -3 dBm in either mode, with one transient of the compression bench's method a
+level. Compression reaches 1 dB at -1.0 dBm available at tt and -2.6 dBm at ff_cold in high gain, and at
+-0.2 and -1.8 dBm in low gain; Linearity has the output points.
 
 ## Noise parameters
 
-At tt on the extracted core, from `signoff sim datasheet/towba_datasheet.toml noise_params --corner tt
---samples 0 -j 2`, run on 2026-12-23 on the bench, fit and circuits of commit 7fc60e4. NFmin is referred
-to a 290 K source, Gamma_opt to 50 ohm.
+At tt on the extracted core, from the noise_params bench of `make datasheet` on commit 76f3938, which ran
+it at every locked corner in both modes. NFmin is referred to a 290 K source, Gamma_opt to 50 ohm.
 
 | frequency (GHz) | NFmin (dB) | Gamma_opt | Rn (ohm) | low gain: NFmin (dB) | Gamma_opt | Rn (ohm) |
 |---|---|---|---|---|---|---|
-| 0.1 | 6.01 | 0.222 at 149.7 deg | 33.1 | 12.80 | 0.169 at 86.2 deg | 258.3 |
-| 0.2 | 5.31 | 0.275 at 170.8 deg | 22.5 | 11.75 | 0.095 at 114.5 deg | 175.3 |
-| 0.5 | 4.55 | 0.338 at -177.2 deg | 15.6 | 10.54 | 0.080 at 155.9 deg | 122.0 |
-| 1 | 4.19 | 0.370 at -169.1 deg | 13.4 | 10.21 | 0.084 at 171.2 deg | 110.3 |
-| 1.5 | 4.04 | 0.381 at -162.3 deg | 13.2 | 10.13 | 0.088 at 177.3 deg | 107.5 |
-| 2 | 3.95 | 0.386 at -155.9 deg | 13.8 | 10.12 | 0.091 at -178.4 deg | 106.4 |
-| 2.5 | 3.90 | 0.386 at -149.6 deg | 14.8 | 10.12 | 0.094 at -174.6 deg | 105.9 |
-| 3 | 3.86 | 0.383 at -143.5 deg | 16.2 | 10.13 | 0.097 at -170.8 deg | 105.8 |
+| 0.1 | 6.01 | 0.222 at 149.7 deg | 33.1 | 12.65 | 0.168 at 86.8 deg | 248.4 |
+| 0.2 | 5.31 | 0.275 at 170.8 deg | 22.5 | 11.54 | 0.096 at 116.5 deg | 165.8 |
+| 0.5 | 4.55 | 0.339 at -177.2 deg | 15.6 | 10.25 | 0.085 at 158.3 deg | 112.6 |
+| 1 | 4.18 | 0.370 at -169.1 deg | 13.4 | 9.89 | 0.091 at 173.2 deg | 100.9 |
+| 1.5 | 4.03 | 0.382 at -162.3 deg | 13.2 | 9.81 | 0.094 at 179.3 deg | 98.2 |
+| 2 | 3.94 | 0.387 at -155.9 deg | 13.8 | 9.78 | 0.097 at -176.3 deg | 97.1 |
+| 2.5 | 3.88 | 0.387 at -149.6 deg | 14.8 | 9.78 | 0.100 at -172.3 deg | 96.7 |
+| 3 | 3.83 | 0.385 at -143.3 deg | 16.1 | 9.79 | 0.103 at -168.4 deg | 96.7 |
 
-Each frequency's fit has rank 4, a condition number of 20.9 and a largest residual of 1.6e-10 dB or less.
-The bench's own 50-ohm source reads 4.742 dB at 1 GHz in high gain and 10.238 dB in low gain, against
-the noise bench's 4.74 and 10.24 dB in run B. In high gain the optimum source lies below 50 ohm (about
-23 ohm at 1 GHz), so a 50-ohm source costs 0.56 dB at 1 GHz; in low gain it sits near 50 ohm and Rn is
-eight times higher. `make datasheet` writes these parameters, at every corner, into the high- and
-low-gain Touchstone files after their S-parameters; the files now in doc/ were written before the bench
-and hold none.
+Each frequency's fit has rank 4, a condition number of 20.9 and a largest residual of 1.8e-10 dB or less.
+The bench's own 50-ohm source reads 4.739 dB at 1 GHz in high gain, as the same run's noise bench does,
+and 9.926 dB in low gain, where run B's noise bench read 10.24 dB on the circuits before the 5 um fingers.
+In high gain the optimum source lies below 50 ohm (about 23 ohm at 1 GHz), so a 50-ohm source costs
+0.56 dB at 1 GHz; in low gain it sits near 50 ohm (about 42 ohm) and Rn is 7.5 times higher. The same run
+writes these parameters, at every corner, into the high- and low-gain Touchstone files after their
+S-parameters.
 
 ## Behavioural model
 
@@ -286,10 +290,40 @@ and are not fitted in low gain. From run B's model bench, on the extracted core:
 
 ## Linearity
 
-The two-tone OIP3 is recorded on the model across the band at each corner (`make oip3`, doc/oip3.md),
-two tones 10 MHz apart at -25 dBm available each. It lies between 19.5 dBm (ss_hot, 0.1 GHz) and
-22.3 dBm (ff_cold), nearly flat across the band. One transistor run at 1 GHz at tt on the extracted core
-reads 21.5 dBm against the model's 21.3 dBm (made by `make datasheet` on commit 00af606).
+None of these figures is gated. The 1 dB compression points at 2 GHz come from the drive sweep of
+`make datasheet` on commit 76f3938, on the extracted core (see Curves). Each is interpolated linearly
+between the two levels about it, 1.5 dB apart, and every one lies inside the sweep; output P1dB is input
+P1dB plus the gain at that drive, 1 dB under the small-signal gain.
+
+| mode | corner | small-signal gain at 2 GHz (dB) | input P1dB (dBm) | output P1dB (dBm) |
+|---|---|---|---|---|
+| high gain | tt | 12.21 | -1.0 | 10.2 |
+| high gain | ff_cold | 14.52 | -2.6 | 10.9 |
+| low gain | tt | 0.50 | -0.2 | -0.7 |
+| low gain | ff_cold | 2.34 | -1.8 | -0.5 |
+
+The least input P1dB in each mode is ff_cold's, and the least output P1dB tt's. The two modes compress
+nearly alike at the input, low gain about 0.8 dB later at either corner; the common-source devices and
+the gate line are the same in both.
+
+The two-tone intercepts at 1 GHz, tones at 995 and 1005 MHz and -25 dBm available each, come from
+`make oip3` on commit 76f3938 (doc/oip3.md): the transistors are towba_amp with the extracted core at
+tt, one 240 ns transient a level; the model is fitted to the same extraction. The gain is the weaker
+tone's output power less its available power in the same run, and IIP3 = OIP3 less that gain.
+
+| tt, 1 GHz | gain (dB) | OIP3 (dBm) | IIP3 (dBm) |
+|---|---|---|---|
+| high gain, transistors (extracted layout) | 12.42 | 21.55 | 9.14 |
+| high gain, model | 12.49 | 21.32 | 8.84 |
+| low gain, transistors (extracted layout) | 0.53 | 11.27 | 10.74 |
+| low gain, model | 0.48 | 10.74 | 10.25 |
+
+On the transistors, -25 and -20 dBm a tone read OIP3 within 0.07 dB of each other in high gain and
+0.13 dB in low gain. The model's OIP3 lies 0.23 dB under the transistors' in high gain and 0.53 dB under
+in low gain, where its current limit and knee are the high-gain fit's scaled by the drain line's share,
+not fitted in low gain. Across the band the model's high-gain OIP3 lies between 19.7 dBm (ss_hot,
+0.1 GHz) and 22.4 dBm (ff_cold, 0.5 GHz), nearly flat; its low-gain OIP3 at 1 GHz lies between 9.0 dBm
+(ss_hot) and 12.3 dBm (ff_cold), an IIP3 of 9.3 to 10.6 dBm. The transistors were run at tt alone.
 
 ![OIP3 against frequency](towba_oip3.png)
 
