@@ -80,20 +80,20 @@ above VDD (tt, schematic).
 | parameter | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | supply current in power-down, 20 us after EN falls (nA) | <= 10,000 | 2.0 | 3.6 | 1.8 | 1.9 (4.6 at 85 C) |
-| S21 in power-down, greatest 0.1-3 GHz (dB) | <= -20 | -59.3 | -61.7 | -59.5 | -57.8 |
+| S21 in power-down, greatest 0.1-3 GHz (dB) | <= -20 | -58.6 | -60.8 | -58.8 | -57.1 |
 | S11 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -14.22 | -12.81 | -14.77 | -14.72 |
-| S22 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -15.48 | -15.70 | -14.61 | -14.49 |
+| S22 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -15.51 | -15.73 | -14.63 | -14.51 |
 | enable time, EN rising to a 100 MHz tone within 1 dB of its on-state gain (us) | <= 2 | 1.35 | 1.30 | 1.48 | 1.39 |
-| greatest device voltage across EN rising, falling at -3 dBm (V) | <= 1.95 |  |  |  | 1.913, 1.916 |
+| greatest device voltage across EN rising, falling at -3 dBm (V) | <= 1.95 |  |  |  | 1.912, 1.916 |
 
-The figures come from run D (see Results), on the extracted core. The off current is read at the end of
+The figures come from run E (see Results), on the extracted core. The off current is read at the end of
 a 20 us transient after EN falls, at every locked corner and at ff, 85 C, 1.89 V with high resistors. The
 enable time runs from EN rising through half its swing, with the reference following it, to the end of
 the last 10 ns period whose gain lies more than 1 dB from the on state's, which an ac analysis at the
 on-state operating point of the same deck gives. The disable takes about 0.5 us, over which the cells'
 current falls. The mode-change transients run at ff_cold with the -3 dBm, 2 GHz drive on, one run an
 edge: the rise starts in power-down, raises EN at 10 ns and ends at 1.5 us; the fall starts in the on
-state, lowers EN at 150 ns and ends 150 ns later. The greatest voltage as EN rises, 1.913 V, is the
+state, lowers EN at 150 ns and ends 150 ns later. The greatest voltage as EN rises, 1.912 V, is the
 cascode's drain-source of cells 3 and 6 as the cells come on; as EN falls, 1.916 V, it lies across the
 inverter's pfet as its output dips below ground. In power-down the steering gates are held at ground as well.
 
@@ -106,63 +106,63 @@ otherwise. At one current density the two devices share MID's signal current by 
 devices take about seven tenths of it from the drain line (the model's fitted share of the drain line is
 0.304 to 0.310). The common-source devices and the input match stay as they are; the supply current is
 38.4 mA in low gain against 36.3 mA in high gain (tt, operating point), 69.2 mW against the
-specification's 70 mW, which no row holds in low gain yet (signoff/pending). The figures are run D's (see
+specification's 70 mW, which no row holds in low gain yet (signoff/pending). The figures are run E's (see
 Results), on the extracted core with GLO at 1.8 V; the GLO transients run at ff_cold with the -3 dBm,
 2 GHz drive on, one run for each edge.
 
 | parameter | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 1 GHz, high gain (dB) |  | 12.43 | 9.84 | 13.83 | 14.83 |
-| S21 at 1 GHz, low gain (dB) |  | 0.54 | -1.62 | 1.77 | 2.44 |
+| S21 at 1 GHz, high gain (dB) |  | 12.42 | 9.83 | 13.83 | 14.82 |
+| S21 at 1 GHz, low gain (dB) |  | 0.53 | -1.63 | 1.76 | 2.43 |
 | gain step at 1 GHz, high less low (dB) | 10 to 14 | 11.89 | 11.46 | 12.07 | 12.39 |
-| S21 ripple in low gain, greatest less least 0.1-3 GHz (dB) | <= 2 | 0.69 | 0.89 | 0.71 | 0.68 |
+| S21 ripple in low gain, greatest less least 0.1-3 GHz (dB) | <= 2 | 0.71 | 0.89 | 0.74 | 0.70 |
 | S11 in low gain, greatest 0.1-3 GHz (dB) | <= -8 | -14.11 | -12.88 | -14.56 | -14.50 |
-| S22 in low gain, greatest 0.1-3 GHz (dB) | <= -8 | -13.28 | -13.03 | -14.34 | -12.74 |
-| Rollett mu in low gain, least 10 MHz-20 GHz | > 1 | 1.219 | 1.222 | 1.208 | 1.225 |
-| cell 3's least output conductance to 20 GHz, low gain (mS) | > 0 | 1.655 | 1.275 | 1.617 | 2.185 |
-| odd-mode kick in low gain, late over early amplitude | <= 0.01 | 3.9e-08 | 2.0e-08 | 5.5e-08 | 6.3e-08 |
-| compression in low gain at 2 GHz, -3 dBm available (dB) | <= 1 | 0.53 | 0.37 | 0.60 | 0.73 |
+| S22 in low gain, greatest 0.1-3 GHz (dB) | <= -8 | -13.28 | -13.03 | -14.34 | -12.73 |
+| Rollett mu in low gain, least 10 MHz-20 GHz | > 1 | 1.220 | 1.222 | 1.208 | 1.225 |
+| cell 3's least output conductance to 20 GHz, low gain (mS) | > 0 | 1.661 | 1.280 | 1.623 | 2.192 |
+| odd-mode kick in low gain, late over early amplitude | <= 0.01 | 4.0e-08 | 2.1e-08 | 5.6e-08 | 6.6e-08 |
+| compression in low gain at 2 GHz, -3 dBm available (dB) | <= 1 | 0.52 | 0.37 | 0.60 | 0.73 |
 | noise figure at 1 GHz in low gain (dB) | recorded | 9.93 | 12.24 | 8.37 | 7.50 |
-| greatest device voltage across GLO falling, rising (V) | <= 1.95 |  |  |  | 1.932, 1.922 |
+| greatest device voltage across GLO falling, rising (V) | <= 1.95 |  |  |  | 1.932, 1.926 |
 | drain-line current's 10-90 % ramp, GLO falling, rising (ns) | >= 50 |  |  |  | 114, 288 |
-| GLO switching time, edge to 90 % of the drain-line current's change, falling, rising (ns) |  |  |  |  | 136, 510 |
+| GLO switching time, edge to 90 % of the drain-line current's change, falling, rising (ns) |  |  |  |  | 136, 509 |
 
 The noise figure rises in low gain because the gate line's terminations and the common-source devices
 are unchanged while the gain falls by 12 dB. The switching time is set on purpose: the drain line's DC
 current changes by about 26 mA (38 to 12 mA at ff_cold with the drive on), and over 100 ns or more the
 choke's kick stays small. The greatest voltage of a GLO edge is the steering switch's gate-source as its
 drive HOLD dips below ground when GLO falls (1.932 V); as GLO rises it is the pull-down's gate-drain
-(1.922 V). The steering devices' own peaks are in Device voltages.
+(1.926 V). The steering devices' own peaks are in Device voltages.
 
 ## Results
 
-The table comes from run D, `.ci/run` on a clean clone of commit 6fa27ca on 2026-12-23, whose circuits,
-layout and benches are those of the commit that carries it: the drawn core extracted by Magic with
-capacitance only, in the external parts, at the four locked corners. The corners are tt (1.8 V, 27 C),
-ss_hot (ss, 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and ff_cold
-(ff, 1.89 V, -40 C, high).
+The table comes from run E, `.ci/run` on a clean clone of commit RUNE_COMMIT on 2026-12-23, whose
+circuits, layout and benches are those of the commit that carries it: the drawn core extracted by Magic
+with capacitance only, in the external parts, at the four locked corners. The corners are tt (1.8 V,
+27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and
+ff_cold (ff, 1.89 V, -40 C, high).
 
 | parameter | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21, least 0.1-3 GHz (dB) | >= 8 | 11.90 | 9.62 | 13.09 | 14.07 |
+| S21, least 0.1-3 GHz (dB) | >= 8 | 11.86 | 9.59 | 13.05 | 14.03 |
 | S11, greatest 0.1-3 GHz (dB) | <= -8 | -14.06 | -12.83 | -14.51 | -14.44 |
-| S22, greatest 0.1-3 GHz (dB) | <= -8 | -15.98 | -15.76 | -15.32 | -15.55 |
+| S22, greatest 0.1-3 GHz (dB) | <= -8 | -16.01 | -15.79 | -15.35 | -15.58 |
 | Rollett mu, least 10 MHz-20 GHz | > 1 | 1.170 | 1.185 | 1.157 | 1.159 |
 | noise figure at 1 GHz, from .noise (dB) | <= 8 | 4.74 | 5.95 | 3.75 | 3.61 |
 | compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.58 | 0.41 | 0.74 | 0.88 |
 | total power (mW) | <= 70 at tt | 65.34 |  |  |  |
-| least tone gain in a transient, 0.1, 1 and 3 GHz (dB) | >= 8 | 11.89 | 9.62 | 13.08 | 14.06 |
-| odd-mode kick, late over early amplitude | <= 0.01 | 1.9e-10 | 1.1e-10 | 2.3e-10 | 2.8e-10 |
-| cell 3's least output conductance to 20 GHz (mS) | > 0 | 0.162 | 0.123 | 0.143 | 0.232 |
+| least tone gain in a transient, 0.1, 1 and 3 GHz (dB) | >= 8 | 11.86 | 9.58 | 13.04 | 14.02 |
+| odd-mode kick, late over early amplitude | <= 0.01 | 2.3e-10 | 1.2e-10 | 2.3e-10 | 3.0e-10 |
+| cell 3's least output conductance to 20 GHz (mS) | > 0 | 0.163 | 0.124 | 0.143 | 0.233 |
 | gate termination (ohm) | recorded | 100.4 | 88.0 | 111.2 | 112.1 |
 
-In 20 fixed-seed mismatch samples at tt the least S21 is 11.80 dB, its sigma at 1 GHz 0.065 dB and the
-greatest power 67.6 mW. Compression in 20 samples is at most 0.96 dB at ff_cold with a 1.71 V supply
-(run D). The records made outside CI are listed under Records.
+In 20 fixed-seed mismatch samples at tt the least S21 is 11.77 dB, its sigma at 1 GHz 0.050 dB and the
+greatest power 67.1 mW. Compression in 20 samples is at most 0.95 dB at ff_cold with a 1.71 V supply
+(run E). The records made outside CI are listed under Records.
 
 Stretch rows: the noise figure at 1 GHz at tt is 4.74 dB against 6 dB (met). S21 at 3 GHz against a
 conventional six-cell distributed amplifier of the same cells, bias, decoupling and inductor Q is
--0.07 dB against the +0.5 dB stretch (missed); the reference is a schematic whose wire loads are the
+-0.10 dB against the +0.5 dB stretch (missed); the reference is a schematic whose wire loads are the
 drawn core's tap wiring. With equal cells, tap capacitance and inductor Q, the loss per section doubles
 at 100 ohm while the waves cross half as many sections, so both amplifiers lose the same.
 
@@ -172,23 +172,23 @@ The kit's documented range for its 1.8 V NMOS and PMOS devices (SkyWater PDK doc
 Details") is 1.95 V for the drain-source and gate-source voltages, with the body from +0.3 V to -1.95 V
 against the source; the gate-drain voltage is held to the same 1.95 V. Every MOS device of the core stays
 within it at the specification's -3 dBm drive at 2 GHz. Peaks over the whole 22 ns compression transient
-from node voltages of the extracted core, run D, cells 3 and 6 (beside the output):
+from node voltages of the extracted core, run E, cells 3 and 6 (beside the output):
 
 | device and voltage (V) | tt | ss_hot | ss_cold | ff_cold | ss_cold at 1.89 V |
 |---|---|---|---|---|---|
-| common-gate, drain-source | 1.676 | 1.531 | 1.788 | 1.828 | 1.876 |
-| common-gate, drain-gate (cell 3) | 1.028 | 0.819 | 1.067 | 1.246 | 1.154 |
-| common-source, drain-source | 0.862 | 0.760 | 0.758 | 0.967 | 0.863 |
+| common-gate, drain-source | 1.675 | 1.530 | 1.787 | 1.827 | 1.875 |
+| common-gate, drain-gate (cell 3) | 1.027 | 0.818 | 1.066 | 1.244 | 1.153 |
+| common-source, drain-source | 0.862 | 0.760 | 0.758 | 0.967 | 0.864 |
 | common-source, gate-source | 1.227 | 1.262 | 1.297 | 1.192 | 1.291 |
 | steering device, off: drain-source or drain-gate (cell 3) | 1.809 | 1.718 | 1.719 | 1.902 | 1.899 |
-| drain tap DL1, peak | 2.538 | 2.291 | 2.546 | 2.795 | 2.739 |
+| drain tap DL1, peak | 2.537 | 2.290 | 2.545 | 2.794 | 2.738 |
 | low gain: common-gate, drain-source | 1.136 | 1.083 | 1.182 | 1.191 |  |
 | low gain: steering device, drain-source or drain-gate (cell 3) | 1.079 | 1.048 | 1.099 | 1.110 |  |
 | low gain: common-source, drain-source | 0.867 | 0.791 | 0.754 | 0.942 |  |
 | low gain: drain tap DL1, peak | 2.002 | 1.873 | 1.935 | 2.131 |  |
 
 The steering device's peak in high gain is its drain-gate voltage, VDD over a grounded gate, plus the
-supply's ripple. In 20 mismatch samples at ff_cold the common-gate device's peak is 1.80 to 1.85 V. The common-gate
+supply's ripple. In 20 mismatch samples at ff_cold the common-gate device's peak is 1.81 to 1.84 V. The common-gate
 device's source is MID, at most 1.0 V, so its body-source voltage stays within -1.0 V; the common-source
 device's source and body are both ground. The bias devices carry DC alone in the on state (the replica
 and its cascode under 1.1 V, the divider's cut pfet about 0.01 V from drain to source), and across EN
@@ -205,8 +205,8 @@ at ff_cold).
 
 ## Curves
 
-All from the extracted core, made by `make datasheet` on commit 76f3938 (table in datasheet/curves.md),
-whose cell draws the cascode and steering device in 5 um fingers, after run B. The same run writes
+All from the extracted core, made by `make datasheet` on commit cd15e4b (table in datasheet/curves.md),
+whose circuits and layout are run E's. The same run writes
 towba_amp's S-parameters at each locked corner, 10 MHz to 23.7 GHz, as Touchstone files beside this one,
 on in high gain (towba_tt.s2p, towba_ss_hot.s2p, towba_ss_cold.s2p, towba_ff_cold.s2p), on in low gain
 (towba_lg_tt.s2p and so on) and in power-down (towba_off_tt.s2p and so on). The high- and low-gain files
@@ -232,8 +232,8 @@ level. Compression reaches 1 dB at -1.0 dBm available at tt and -2.6 dBm at ff_c
 
 ## Noise parameters
 
-At tt on the extracted core, from the noise_params bench of `make datasheet` on commit 76f3938, which ran
-it at every locked corner in both modes. NFmin is referred to a 290 K source, Gamma_opt to 50 ohm.
+At tt on the extracted core, from the noise_params bench of `make datasheet` on commit cd15e4b (run E's
+circuits), which ran it at every locked corner in both modes. NFmin is referred to a 290 K source, Gamma_opt to 50 ohm.
 
 | frequency (GHz) | NFmin (dB) | Gamma_opt | Rn (ohm) | low gain: NFmin (dB) | Gamma_opt | Rn (ohm) |
 |---|---|---|---|---|---|---|
@@ -248,7 +248,8 @@ it at every locked corner in both modes. NFmin is referred to a 290 K source, Ga
 
 Each frequency's fit has rank 4, a condition number of 20.9 and a largest residual of 1.8e-10 dB or less.
 The bench's own 50-ohm source reads 4.739 dB at 1 GHz in high gain, as the same run's noise bench does,
-and 9.926 dB in low gain, where run B's noise bench read 10.24 dB on the circuits before the 5 um fingers.
+and 9.926 dB in low gain, as run E's noise bench does; run B's read 10.24 dB on the circuits before the 5
+um fingers.
 In high gain the optimum source lies below 50 ohm (about 23 ohm at 1 GHz), so a 50-ohm source costs
 0.56 dB at 1 GHz; in low gain it sits near 50 ohm (about 42 ohm) and Rn is 7.5 times higher. The same run
 writes these parameters, at every corner, into the high- and low-gain Touchstone files after their
@@ -265,66 +266,66 @@ model bench at each corner:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| S21 at 1 GHz, model (dB) | 12.50 | 9.91 | 13.90 | 14.90 |
-| S21 at 1 GHz, transistors (dB) | 12.43 | 9.84 | 13.83 | 14.83 |
-| model error, limit 0.5 dB (dB) | 0.070 | 0.075 | 0.063 | 0.071 |
-| compression at 2 GHz, -3 dBm available, model (dB) | 0.54 | 0.42 | 0.67 | 0.77 |
+| S21 at 1 GHz, model (dB) | 12.49 | 9.91 | 13.89 | 14.90 |
+| S21 at 1 GHz, transistors (dB) | 12.42 | 9.83 | 13.83 | 14.82 |
+| model error, limit 0.5 dB (dB) | 0.070 | 0.076 | 0.064 | 0.072 |
+| compression at 2 GHz, -3 dBm available, model (dB) | 0.54 | 0.42 | 0.67 | 0.76 |
 | compression at 2 GHz, -3 dBm available, transistors (dB) | 0.58 | 0.41 | 0.74 | 0.88 |
 | OIP3 at 1 GHz, model (dBm) | 21.4 | 19.9 | 21.8 | 22.4 |
 
 The model compresses 0.07 and 0.11 dB less than the transistors at ss_cold and ff_cold, where the real
-cell's drain second harmonic exceeds what its symmetric limit gives. The figures are run D's model bench.
+cell's drain second harmonic exceeds what its symmetric limit gives. The figures are run E's model bench.
 
 The gain mode is the model's parameter share, the drain line's share of each cell's current: 1 in high
 gain, and in low gain the ratio of cell 3's transconductance into its drain tap with GLO high to that with
 GLO low, from the same block simulation. The low-gain card also takes the taps' capacitances and output
 conductance from that run, since the steering device loosens the cascode's hold on the drain tap (its
 conductance rises about tenfold). Its current limit and knee are the high-gain fit's, scaled by the share,
-and are not fitted in low gain. From run D's model bench, on the extracted core:
+and are not fitted in low gain. From run E's model bench, on the extracted core:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | drain line's share in low gain | 0.308 | 0.310 | 0.304 | 0.309 |
-| S21 at 1 GHz in low gain, model (dB) | 0.49 | -1.64 | 1.71 | 2.36 |
-| S21 at 1 GHz in low gain, transistors (dB) | 0.54 | -1.62 | 1.77 | 2.44 |
-| model error in low gain, limit 0.5 dB (dB) | 0.050 | 0.020 | 0.051 | 0.081 |
+| S21 at 1 GHz in low gain, model (dB) | 0.48 | -1.65 | 1.70 | 2.35 |
+| S21 at 1 GHz in low gain, transistors (dB) | 0.53 | -1.63 | 1.76 | 2.43 |
+| model error in low gain, limit 0.5 dB (dB) | 0.051 | 0.022 | 0.053 | 0.082 |
 
 ## Linearity
 
 None of these figures is gated. The 1 dB compression points at 2 GHz come from the drive sweep of
-`make datasheet` on commit 76f3938, on the extracted core (see Curves). Each is interpolated linearly
+`make datasheet` on commit cd15e4b, on the extracted core of run E (see Curves). Each is interpolated linearly
 between the two levels about it, 1.5 dB apart, and every one lies inside the sweep; output P1dB is input
 P1dB plus the gain at that drive, 1 dB under the small-signal gain.
 
 | mode | corner | small-signal gain at 2 GHz (dB) | input P1dB (dBm) | output P1dB (dBm) |
 |---|---|---|---|---|
-| high gain | tt | 12.21 | -1.0 | 10.2 |
-| high gain | ff_cold | 14.52 | -2.6 | 10.9 |
-| low gain | tt | 0.50 | -0.2 | -0.7 |
-| low gain | ff_cold | 2.34 | -1.8 | -0.5 |
+| high gain | tt | 12.19 | -1.0 | 10.2 |
+| high gain | ff_cold | 14.50 | -2.6 | 10.9 |
+| low gain | tt | 0.49 | -0.2 | -0.7 |
+| low gain | ff_cold | 2.33 | -1.8 | -0.5 |
 
 The least input P1dB in each mode is ff_cold's, and the least output P1dB tt's. The two modes compress
 nearly alike at the input, low gain about 0.8 dB later at either corner; the common-source devices and
 the gate line are the same in both.
 
 The two-tone intercepts at 1 GHz, tones at 995 and 1005 MHz and -25 dBm available each, come from
-`make oip3` on commit 76f3938 (doc/oip3.md): the transistors are towba_amp with the extracted core at
+`make oip3` on commit cd15e4b (doc/oip3.md): the transistors are towba_amp with the extracted core at
 tt, one 240 ns transient a level; the model is fitted to the same extraction. The gain is the weaker
 tone's output power less its available power in the same run, and IIP3 = OIP3 less that gain.
 
 | tt, 1 GHz | gain (dB) | OIP3 (dBm) | IIP3 (dBm) |
 |---|---|---|---|
-| high gain, transistors (extracted layout) | 12.42 | 21.55 | 9.14 |
-| high gain, model | 12.49 | 21.32 | 8.84 |
-| low gain, transistors (extracted layout) | 0.53 | 11.27 | 10.74 |
-| low gain, model | 0.48 | 10.74 | 10.25 |
+| high gain, transistors (extracted layout) | 12.41 | 21.53 | 9.12 |
+| high gain, model | 12.48 | 21.33 | 8.85 |
+| low gain, transistors (extracted layout) | 0.52 | 11.26 | 10.74 |
+| low gain, model | 0.47 | 10.74 | 10.27 |
 
-On the transistors, -25 and -20 dBm a tone read OIP3 within 0.07 dB of each other in high gain and
-0.13 dB in low gain. The model's OIP3 lies 0.23 dB under the transistors' in high gain and 0.53 dB under
+On the transistors, -25 and -20 dBm a tone read OIP3 within 0.06 dB of each other in high gain and
+0.13 dB in low gain. The model's OIP3 lies 0.21 dB under the transistors' in high gain and 0.52 dB under
 in low gain, where its current limit and knee are the high-gain fit's scaled by the drain line's share,
-not fitted in low gain. Across the band the model's high-gain OIP3 lies between 19.7 dBm (ss_hot,
-0.1 GHz) and 22.4 dBm (ff_cold, 0.5 GHz), nearly flat; its low-gain OIP3 at 1 GHz lies between 9.0 dBm
-(ss_hot) and 12.3 dBm (ff_cold), an IIP3 of 9.3 to 10.6 dBm. The transistors were run at tt alone.
+not fitted in low gain. Across the band the model's high-gain OIP3 lies between 19.6 dBm (ss_hot,
+0.1 GHz) and 22.3 dBm (ff_cold, 0.5 and 1 GHz), nearly flat; its low-gain OIP3 at 1 GHz lies between
+9.0 dBm (ss_hot) and 12.3 dBm (ff_cold), an IIP3 of 9.3 to 10.7 dBm. The transistors were run at tt alone.
 
 ![OIP3 against frequency](towba_oip3.png)
 
@@ -349,52 +350,40 @@ into DL1 from its two line sections, and steering_sum_ma, the current into the c
 drain terminations' share; the core joins every cell's VDD on one strap, so cell 3's steering current is
 that sum scaled by its share of the six drains. `--cell-ma` and `--steering-ma` give them by hand.
 
-The drawn core does not meet these limits, and no row holds them yet (signoff/pending). On the GDS of
-commit 6fa27ca with the currents of run D's compression runs at ff_cold (6.63 mA into cell 3's drain in
-high gain; 1.84 mA of drain and 5.32 mA of steering current in low gain) and 1.15 mA of reference:
-
-| section | limit (mA) | current (mA) | ratio |
-|---|---|---|---|
-| cell 3 drain: 4-cut via row under the VCAS and VST bands | 1.16 | 6.63 | 0.175 |
-| steering VDD, low gain: 4-cut via row under the bands | 1.16 | 5.32 | 0.218 |
-| cell 3 cascode source pads under the drain column's gap: via | 0.58 | 1.66 | 0.35 |
-| bias IREF and X: single via2 cuts | 0.48 | 1.15 | 0.417 |
-| cell 3 drain: 1.5 um met1 and met2 column | 4.2 | 6.63 | 0.634 |
-| cell 3 MID: 0.45 um met2 source buses of the upper row | 1.26 | 1.66 | 0.76 |
-| cell 3 drain: 0.45 um met2 bus of the lower row | 1.3 | 1.66 | 0.786 |
-| cell 3 drain: 18 vias under pin D | 5.22 | 6.63 | 0.787 |
-| steering VDD, low gain: 1.5 um column and its met1 | 4.2 | 5.32 | 0.789 |
-| bias IREF: two via3 cuts to its spine | 0.96 | 1.15 | 0.835 |
-| cell 3 cascode drain pads: one via a strip | 0.29 | 0.331 | 0.875 |
-
-At tt the least ratio is 0.185 at the same via row. The ground paths, the common-source pads and the VDD
-strap pass. The 5 um fingers raised each cascode strip's current to two fingers' 0.33 mA, which its
-single pad via no longer carries.
+Every section meets its limit. The compression bench's post step prints the least ratio, which rows
+current_density, lg_current_density and current_density_mismatch hold at 1 or more at every corner, in
+low gain and in 20 samples at ff_cold. Run E reads 1.13 everywhere, at the bias's 0.47 um met2 tracks on
+X and IREF, which carry the whole reference; the cell's own least is 1.18, MID's met2 up the cascode
+half. doc/current-density.md (`make density-record`) lists every section's limit, current and ratio at
+ff_cold in both modes, with each li1 strip's current and licon count. Before the repair of run E's
+drawing the least ratio was 0.175, at a row of 4 vias where the drain column stepped from met2 to met1
+(doc/design-notes.md).
 
 ## Records
 
-Made outside CI, each by its make target on the extracted core; none has yet been made again on the
-circuits of run D (signoff/pending):
+Made outside CI, each by its make target on the extracted core:
 
 | record | target | circuits it was made on |
 |---|---|---|
-| doc/crossings.md, each block's shortest bench at the six corner crossings | `make crossings` | commit 6e21141: the VCAS divider, before the power-down and steering devices |
-| doc/mismatch-record.md, compression in 20 samples at ss_cold and ff_cold | `make mismatch-record` | commit 6e21141 |
-| doc/rc-record.md, wire and contact resistance against capacitance only | `make rc-record` | the bias that took VCAS from the reference alone |
-| doc/oip3.md, the model's two-tone OIP3 and one transistor run | `make oip3` | commit 00af606, 2 um cascode and steering fingers |
-| Touchstone files and curves | `make datasheet` | commit 00af606 |
+| doc/crossings.md, each block's shortest bench at the six corner crossings | `make crossings` | commit 6e21141: the VCAS divider, before the power-down and steering devices (signoff/pending) |
+| doc/mismatch-record.md, compression in 20 samples at ss_cold and ff_cold | `make mismatch-record` | commit 6e21141 (signoff/pending) |
+| doc/rc-record.md, wire and contact resistance against capacitance only | `make rc-record` | the bias that took VCAS from the reference alone (signoff/pending) |
+| doc/current-density.md, every DC section's limit, current and ratio at ff_cold | `make density-record` | commit cd15e4b, run E's |
+| doc/oip3.md, the model's two-tone OIP3 and the transistor runs in both modes | `make oip3` | commit cd15e4b, run E's |
+| Touchstone files with their noise parameters, and the curves | `make datasheet` | commit cd15e4b, run E's |
 
-The conventional reference's wire loads (28 fF a gate tap, 30 fF a drain tap, 7 fF a line end) were
-measured on the drawn core before its steering half was drawn.
+The conventional reference's wire loads (28 fF a gate tap, 31 fF a drain tap, 7 fF a line end) are the
+extracted wiring capacitance on GL1, DL1 and GTL of run E's drawing.
 
 ## Cost of verification
 
-`.ci/run` took 1374 s on 8 cores for run D, and the simulations of its two `signoff run`s summed to
-145.3 minutes (`python -m towba.cost`, from the run folders, which CI prints); spread over two cores
-that sum comes to about 75 minutes of CI's 120, an estimate that no 2-core run has checked. The extracted core holds 1,399 devices, one a finger, since the cascode
-and the steering device are drawn in 5 um fingers (40 and 100 a cell). The longest run is the EN rise at
-ff_cold, 1.5 us at 30 ps steps, 854 s; 30 ps reads the EN transient's peaks within 2 mV of a 2 ps step,
-and the compression bench's 4 ps step within 20 uV of 2 ps on 6 ns at tt (doc/design-notes.md).
+`.ci/run` took RUNE_TIME s on 8 cores for run E, and the simulations of its two `signoff run`s summed to
+RUNE_SUM minutes (`python -m towba.cost`, from the run folders, which CI prints); spread over two cores
+that sum comes to about RUNE_HALF minutes of CI's 120, an estimate that no 2-core run has checked. The
+extracted core holds 1,399 devices, one a finger, since the cascode and the steering device are drawn in
+5 um fingers (40 and 100 a cell). The longest run is the EN rise at ff_cold, 1.5 us at 30 ps steps,
+RUNE_LONG s; 30 ps reads the EN transient's peaks within 2 mV of a 2 ps step, and the compression bench's
+4 ps step within 20 uV of 2 ps on 6 ns at tt (doc/design-notes.md).
 
 The wider finger's gate poly adds to the cascode gate's damping, which the kit's models (rgatemod = 0)
 and the capacitance-only extraction never show: with both gate bars contacted, R_sheet W / (12 L n) is
@@ -417,8 +406,9 @@ half, each under its gate's own 2 pF MIM.
 - The common-gate devices' drain-to-body junctions and the drain terminations' resistor bodies see VDD
   plus the drain swing (2.79 V at ff_cold); they lie outside the kit's MOS range, as Device voltages
   says. No lifetime or reliability check was run.
-- The noise figure is an estimate from .noise of the extracted core, as the specification allows. The
-  noise parameters were run at tt alone, and the Touchstone files hold no noise block yet.
+- The noise figure and the noise parameters are estimates from .noise of the extracted core, as the
+  specification allows; the noise parameters are fitted only inside 0.1-3 GHz.
+- The two-tone transistor runs are at tt alone; the other corners' IP3 is the model's.
 - The cascode-gate damping resistor's contacts and the gate poly of the wide fingers (11.2 of its 13.4
   ohm) are stated in the schematic's r parameter; Magic writes no r, so capacitance-only runs simulate
   its 2.2 ohm body. Stability at the full value is shown by a scratch run (Cost of verification).
@@ -428,5 +418,4 @@ half, each under its gate's own 2 pF MIM.
   resistance. The stability and compression rows recorded with resistance extracted still held.
 - The GLO transients and the EN transients run at ff_cold alone, the corner of the widest swing and
   the highest supply.
-- The drawn core's DC paths exceed the kit's current-density limits (Current density).
 - Everything open is listed in signoff/pending.
