@@ -241,7 +241,7 @@ def draw(layout, labelled=False):
     # gate: met4 pin on the south edge, down to met1 below the ground band
     c.via_stack("met1", "met4", XC - 1.5, 0.4, XC + 1.5, 1.2)
     pins["G"] = [("met4", c.rect("met4", XC - 1.5, 0.0, XC + 1.5, 1.2))]
-    column = (XC - 0.75, XC + 0.75)
+    gate_column = (XC - 0.75, XC + 0.75)
 
     # ground: met2 band and met5 strap joined by stacks
     band = c.rect("met2", 0, 1.5, W, 4.5)
@@ -266,7 +266,7 @@ def draw(layout, labelled=False):
         gate_line(c, ring_cs[0], ring_cs[1], yb)
     c.rect("met1", ring_cs[0], y0c - 0.65, ring_cs[0] + 0.4, y0c + FINGER + 0.65)
     c.rect("met1", ring_cs[1] - 0.4, y0c - 0.65, ring_cs[1], y0c + FINGER + 0.65)
-    c.rect("met1", column[0], 0.4, column[1], y0c - 0.3)
+    c.rect("met1", gate_column[0], 0.4, gate_column[1], y0c - 0.3)
     column = (XC - COLUMN, XC + COLUMN)
 
     # ground: the band, fingers between the islands, the source half of the CS; under the steering half the
@@ -276,7 +276,7 @@ def draw(layout, labelled=False):
     insert(c, "met2", ground - islands.sized(300))
 
     # cascode: two rows of 20 sharing the middle gate bar, drains facing it and sources the outer bars, so that
-    # no drain metal runs beside mid metal but a row's two buses, 1.1 apart
+    # no drain metal runs beside mid metal but a row's two buses, 3.5 apart
     half = CG_FINGERS // 2
     x0a = XC - (half * PITCH + SD) / 2
     y0a = y0c + 4.3
