@@ -117,10 +117,11 @@ The S-parameters at typical, written as Touchstone to `build/towba_tt.s2p` with 
     make sparameters
 
 `make datasheet` writes towba_amp's two-port at each locked corner and mode, from the extracted core, as
-Touchstone files in `doc/`; `make lef` writes the LEF abstract `lef/towba_core.lef`, which signoff holds
-to the layout and to a fresh build. The check that CI runs (unit tests, the core drawn by its script and
-its LEF, `signoff run` on both configurations side by side, the summed simulation time of their run
-folders, and the pending list):
+Touchstone files in `doc/` with the noise parameters in the on-state files; `make oip3` and `make
+density-record` write doc/oip3.md and doc/current-density.md; `make lef` writes the LEF abstract
+`lef/towba_core.lef`, which signoff holds to the layout and to a fresh build. The check that CI runs (unit
+tests, the core drawn by its script and its LEF, `signoff run` on both configurations side by side, the
+summed simulation time of their run folders, and the pending list):
 
     make check
 
@@ -162,7 +163,7 @@ and `doc/towba_cell_layout.png`.
 |---|---|---|
 | sp | `benches/sp.spice` | s21_min_db s11_max_db s22_max_db mu_min s21_1g_db s21_ripple_db, and the operating point with op_power_mw |
 | noise | `benches/noise.spice` | nf_1g_db |
-| compression | `benches/compression.spice` | comp_db, the drain drift, the least CS and CG drain-source voltages of cell 3, and over the whole run cg_vds_peak (cells 3 and 6) with the CS drain-source and gate-source peaks, the CG drain-gate peak and st_peak_v, the peak of cell 3's steering device; cell3_drain_ma, drain_sum_ma and steering_sum_ma, mean currents over the compression window |
+| compression | `benches/compression.spice` | comp_db, the drain drift, the least CS and CG drain-source voltages of cell 3, and over the whole run cg_vds_peak (cells 3 and 6) with the CS drain-source and gate-source peaks, the CG drain-gate peak and st_peak_v, the peak of cell 3's steering device; cell3_drain_ma, drain_sum_ma and steering_sum_ma, mean currents over the compression window, and from its post step density_ratio_min, the least ratio of the kit's current-density limit to those currents over the drawn core's DC paths |
 | function | `benches/function.spice` | gain_db power_mw |
 | reference | `benches/reference.spice` | s21_3g_gain_db |
 | antiphase | `benches/antiphase.spice` | antiphase_ring_ratio |
