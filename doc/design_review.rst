@@ -12,7 +12,7 @@ the cost of verification, gave N1 to N5, and the review of the modes that led to
 Each case below held for the plan; the fix is
 what the design now does, and the last column names the test or run that covers it, with its figure.
 
-Run E is ``.ci/run`` on a clean clone of commit RUNE_COMMIT (2026-12-23): ``signoff run`` on
+Run E is ``.ci/run`` on a clean clone of commit 2c80376 (2026-12-23): ``signoff run`` on
 ``signoff/towba.toml``, the drawn core with 5 um cascode and steering fingers and its DC paths within the
 kit's current-density limits, extracted with capacitance only at the four locked corners (tt, ss_hot,
 ss_cold, ff_cold) with the model fitted to it at each corner, and on ``signoff/towba_core.toml`` (drc,
@@ -179,8 +179,8 @@ Unit tests are those of ``tests/``, run by ``make test``.
        the supply spread comes from the sp bench's samples; only the binding crossing is sampled in CI,
        the cold corners by ``make mismatch-record``; faults aimed at the op-point termination bench and
        lvs.
-     - CI time printed at the end of ``.ci/run``: RUNE_TIME s on 8 cores for run E, within the 30-minute
-       aim; its simulations summed to RUNE_SUM minutes over both configurations, printed by CI
+     - CI time printed at the end of ``.ci/run``: 1016 s on 8 cores for run E, within the 30-minute
+       aim; its simulations summed to 105.0 minutes over both configurations, printed by CI
        (``python -m towba.cost``), against 180. Run B took 2788 s with 2,659 extracted devices, the
        steering device's 250 fingers of 2 um among them, and the EN transient alone 1,812 s. The cascode
        and steering device in 5 um fingers bring the core to 1,399 devices; each EN edge runs on its own

@@ -41,7 +41,7 @@ L = 1.2 nH with Q = 10 at 2 GHz
 The figures come from the drawn core (`layout/towba_core.py`), extracted by Magic with capacitance only,
 in the benches' line inductors, choke and DC blocks; the model rows come from the Verilog-A model
 (`model/towba.va`) fitted to that extraction at each corner. They were made by run E: `.ci/run` on a clean
-clone of commit RUNE_COMMIT on 2026-12-23, whose circuits, layout and benches are those of the commit that
+clone of commit 2c80376 on 2026-12-23, whose circuits, layout and benches are those of the commit that
 carries this table. Low-gain rows hold GLO at 1.8 V. The four corners are locked: tt (1.8 V, 27 C), ss_hot
 (ss, 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and ff_cold (ff,
 1.89 V, -40 C, high).
@@ -104,9 +104,9 @@ falls to 7.56 dB at ss_hot; the divider's cut left out, 16.7 to 20.6 uA in power
 device at the cascode's width, a 7.26 to 8.23 dB step; the drain's via row drawn as one row of cuts,
 a current-density ratio of 0.39). `signoff/towba_core.toml` finds zero DRC errors (Magic's full rules and
 the kit's KLayout deck), an LVS match, each termination within 85-120 ohm and the LEF abstract true to
-the layout, and catches both of its faults. Only stretch rows miss. Run E took RUNE_TIME s on 8 cores, and
-its simulations summed to RUNE_SUM minutes over both configurations (the longest, the EN rise at
-ff_cold, RUNE_LONG s). The datasheet says what each project row holds, which records were made outside CI
+the layout, and catches both of its faults. Only stretch rows miss. Run E took 1016 s on 8 cores, and
+its simulations summed to 105.0 minutes over both configurations (the longest, the EN rise at
+ff_cold, 546 s). The datasheet says what each project row holds, which records were made outside CI
 and on which circuits, how each view was made, and what is not signed off; everything not yet built or
 met is listed in `signoff/pending`, which CI prints.
 

@@ -136,7 +136,7 @@ drive HOLD dips below ground when GLO falls (1.932 V); as GLO rises it is the pu
 
 ## Results
 
-The table comes from run E, `.ci/run` on a clean clone of commit RUNE_COMMIT on 2026-12-23, whose
+The table comes from run E, `.ci/run` on a clean clone of commit 2c80376 on 2026-12-23, whose
 circuits, layout and benches are those of the commit that carries it: the drawn core extracted by Magic
 with capacitance only, in the external parts, at the four locked corners. The corners are tt (1.8 V,
 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and
@@ -377,12 +377,12 @@ extracted wiring capacitance on GL1, DL1 and GTL of run E's drawing.
 
 ## Cost of verification
 
-`.ci/run` took RUNE_TIME s on 8 cores for run E, and the simulations of its two `signoff run`s summed to
-RUNE_SUM minutes (`python -m towba.cost`, from the run folders, which CI prints); spread over two cores
-that sum comes to about RUNE_HALF minutes of CI's 120, an estimate that no 2-core run has checked. The
+`.ci/run` took 1016 s on 8 cores for run E, and the simulations of its two `signoff run`s summed to
+105.0 minutes (`python -m towba.cost`, from the run folders, which CI prints); spread over two cores
+that sum comes to about 53 minutes of CI's 120, an estimate that no 2-core run has checked. The
 extracted core holds 1,399 devices, one a finger, since the cascode and the steering device are drawn in
 5 um fingers (40 and 100 a cell). The longest run is the EN rise at ff_cold, 1.5 us at 30 ps steps,
-RUNE_LONG s; 30 ps reads the EN transient's peaks within 2 mV of a 2 ps step, and the compression bench's
+546 s; 30 ps reads the EN transient's peaks within 2 mV of a 2 ps step, and the compression bench's
 4 ps step within 20 uV of 2 ps on 6 ns at tt (doc/design-notes.md).
 
 The wider finger's gate poly adds to the cascode gate's damping, which the kit's models (rgatemod = 0)

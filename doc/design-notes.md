@@ -520,6 +520,8 @@ stay 3.5 um apart within a row. The least ratio is now 1.13 at ff_cold in both m
 met2 tracks on X and IREF), the cell's own least 1.18 (MID up the cascode half), and every row still held
 at ff_cold and ss_hot (`signoff sim`, both modes). The drain tap's wiring capacitance, summed over the
 extracted wiring capacitors on DL1, rose from 25.0 to 31.2 fF; S21 at ss_hot fell from 9.62 to 9.59 dB.
+`.ci/run` on a clean clone of commit 2c80376 (run E) then held every row, the three current-density rows
+at 1.13 among them, in 1016 s, with 105.0 minutes of simulation summed.
 
 The check itself first failed on the mended cell ("the metal breaks"): the via row it looks for under
 the bands is bounded by the pin's stack, and the taller stack's vias reach below its via3 cuts, so the
