@@ -40,8 +40,9 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - Headroom budgeted at the high-gain corners; low-vt cascode 2.5 times the CS width; VCAS set from
        the reference current above the replica; fixed reference chosen by simulation.
      - Compression bench at every corner (run E): 0.41 to 0.88 dB, worst at ff_cold; least CS drain
-       0.420 V (ss_cold) and least CG drain-source 0.178 V (ff_cold) over the window. Crossings: every
-       row met at all six crossings (doc/crossings.md).
+       0.420 V (ss_cold) and least CG drain-source 0.178 V (ff_cold) over the window. Crossings (``make
+       crossings`` on run E's circuits): every row met at all six crossings in both modes, compression
+       at most 0.93 dB (ff, -40 C, 1.71 V).
    * - R2
      - The S21 budget at ss_hot left out the low terminations on the gate line and the cascodes' drain
        loading, so 23 mS a cell gave about 8.4 dB, not 9.
@@ -221,8 +222,8 @@ Unit tests are those of ``tests/``, run by ``make test``.
        replica's cascode on the same VCAS, so MID rises with the supply; four attempts are recorded in
        doc/design-notes.md.
      - Row cascode_peak at every corner (run E): 1.530 to 1.827 V, worst at ff_cold; row
-       cascode_peak_crossing at ss_cold on 1.89 V: 1.875 V; doc/crossings.md, made before the steering
-       devices: at most 1.839 V.
+       cascode_peak_crossing at ss_cold on 1.89 V: 1.875 V; doc/crossings.md (``make crossings`` on run
+       E's circuits): at most 1.808 V, at ss, -40 C, 1.89 V with typical passives.
    * - M4
      - The cascode-peak row held only the nominal sample: samples spread about +/-20 mV, so a nominal
        1.93 V would pass while one sample sat at 1.95 V; only cell 3's side was probed.
