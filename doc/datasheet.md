@@ -394,11 +394,23 @@ of it but the body. Antiphase and cell stability at ff_cold, both modes, on a co
 netlist with that r added, read as with the body alone (3.1e-10 and 0.232 mS in high gain), and did not
 move with 30 ohm in its place, which bounds the damping budget shown stable.
 
-## Area
+## Layout and area
 
-The drawn core's bounding box is 942 um x 215 um (202,947 um2), most of it the 140 pF of MIM decoupling
-in four banks at the ends of the cell row. The cell is 67 um x 42.8 um: the cascode half and the steering
-half, each under its gate's own 2 pF MIM.
+The drawn core (`make layout`) places one drawn cell six times in a row, each gate tap on the row's south
+edge facing its own drain tap on the north edge, with the bias between the halves, the terminations at
+the row's ends with a dummy strip each side, the VB and VDD decoupling in four 100 um MIM banks at the
+ends and the VCAS decoupling above the bias. A met5 ground plane covers the core, and every ground (cell
+sources, replica source, MIM top plates, tap rings) stacks up to it in place. EN, GLO and IREF leave on
+met4 at the south edge. The cell is drawn in two halves of one MIM's width: the cascode half, with the
+common-source device's 40 fingers of 2 um under the cascode's two rows of 20 fingers of 5 um, and the
+steering half, with the steering device's two rows of 50 fingers of 5 um, its sources joined to MID on
+met2 at both source levels and its drains up a 3 um column to a met3 VDD pin that the core takes to its
+strap. The VCAS and VST bands run along the cell's top and are bridged over the bias on met4. VB, VCAS,
+VST, the MID of cells 1, 3 and 6, the cascode gates of cells 3 and 6, every cell's steering gate and the
+bias's OFF, DIVIDER and HOLD are labelled in the top cell for the benches' probes.
+
+The drawn core's bounding box is 943 um x 215 um (203,292 um2, run E), most of it the 140 pF of MIM decoupling
+in four banks at the ends of the cell row. The cell is 67 um x 42.8 um.
 
 ![Drawn core](towba_core_layout.png)
 
