@@ -97,8 +97,8 @@ mismatch-record: venv layout model
 	signoff sim $(CONFIG) compression --corner ss_cold --samples 20 -j $(JOBS) --out build/records/mismatch_ss_cold
 	signoff sim $(CONFIG) compression --corner ff_cold --at vdd=1.89 --samples 20 -j $(JOBS) --out build/records/mismatch_ff_cold
 	$(PYTHON) -m towba.record doc/mismatch-record.md --title "Compression in mismatch at the cold corners" --largest \
-	  --text "Written by make mismatch-record: the compression bench on the extracted core, once at each corner (compression_2g) and in 20 fixed-seed mismatch samples at the corner's own supply (compression_crossing_mismatch, whose row in CI holds 1.71 V at ff_cold), in dB." \
-	  --rows compression_2g compression_crossing_mismatch \
+	  --text "Written by make mismatch-record: the compression bench on the extracted core, once at each corner (compression_2g, and lg_compression with GLO high) and in 20 fixed-seed mismatch samples at the corner's own supply (compression_crossing_mismatch, whose row in CI holds 1.71 V at ff_cold), in dB." \
+	  --rows compression_2g lg_compression compression_crossing_mismatch \
 	  --run ss_cold=build/records/mismatch_ss_cold --run ff_cold=build/records/mismatch_ff_cold
 
 # the extracted core with wire resistance against capacitance only, outside CI; the table is doc/rc-record.md

@@ -128,8 +128,8 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - serious
      - The bias repair of B1, which took MID's spread from 35 mV to about 3 mV.
      - Row compression_crossing_mismatch (run E): worst of 20 samples 0.952 dB at ff_cold and 1.71 V.
-       doc/mismatch-record.md, made before the steering devices: worst of 20 samples 0.748 dB at
-       ss_cold and 0.859 dB at ff_cold.
+       doc/mismatch-record.md (``make mismatch-record`` on run E's circuits): worst of 20 samples
+       0.766 dB at ss_cold and 0.905 dB at ff_cold on 1.89 V.
    * - L1
      - The benches were written for the hierarchical schematic: device probes and subcircuit node names
        vanish in the flat extracted core, the cell bench stayed a schematic, and the reference would
@@ -160,7 +160,8 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - Drawn as two 8.75 x 0.8 um halves with 100 contacts an end: 2.2 ohm of body and 5.9 ohm of
        contacts, 8.1 ohm by resistance extraction; the schematic states the contacts in r, which the
        kit's model drops, so capacitance-only runs see 2.2 ohm.
-     - doc/rc-record.md (``make rc-record``), resistance extracted: antiphase ratio 2.2e-4 at ss_cold and
+     - doc/rc-record.md (``make rc-record``, made on the bias before the VCAS divider and with 2 um
+       fingers, not made again: signoff/pending), resistance extracted: antiphase ratio 2.2e-4 at ss_cold and
        ff_cold (1.5e-9 and 1.3e-9 with capacitance only), cell conductance 0.140 and 0.275 mS, mu 1.156
        and 1.160, all within their rows.
    * - L4

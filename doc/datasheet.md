@@ -158,8 +158,8 @@ ff_cold (ff, 1.89 V, -40 C, high).
 
 In 20 fixed-seed mismatch samples at tt the least S21 is 11.77 dB, its sigma at 1 GHz 0.050 dB and the
 greatest power 67.1 mW. Compression in 20 samples is at most 0.95 dB at ff_cold with a 1.71 V supply
-(run E). Every row, in both modes, also held at the six corner crossings of doc/crossings.md, made on
-the same circuits. The records made outside CI are listed under Records.
+(run E), and 0.77 dB at ss_cold and 0.91 dB at ff_cold on 1.89 V (doc/mismatch-record.md). Every row,
+in both modes, also held at the six corner crossings of doc/crossings.md, made on the same circuits. The records made outside CI are listed under Records.
 
 Stretch rows: the noise figure at 1 GHz at tt is 4.74 dB against 6 dB (met). S21 at 3 GHz against a
 conventional six-cell distributed amplifier of the same cells, bias, decoupling and inductor Q is
@@ -367,7 +367,7 @@ Made outside CI, each by its make target on the extracted core:
 | record | target | circuits it was made on |
 |---|---|---|
 | doc/crossings.md, each block's shortest bench at the six corner crossings, both modes | `make crossings` | commit 99a241d, run E's |
-| doc/mismatch-record.md, compression in 20 samples at ss_cold and ff_cold | `make mismatch-record` | commit 6e21141 (signoff/pending) |
+| doc/mismatch-record.md, compression in 20 samples at ss_cold and ff_cold on their own supplies | `make mismatch-record` | commit 99a241d, run E's |
 | doc/rc-record.md, wire and contact resistance against capacitance only | `make rc-record` | the bias that took VCAS from the reference alone (signoff/pending) |
 | doc/current-density.md, every DC section's limit, current and ratio at ff_cold | `make density-record` | commit cd15e4b, run E's |
 | doc/oip3.md, the model's two-tone OIP3 and the transistor runs in both modes | `make oip3` | commit cd15e4b, run E's |
