@@ -158,8 +158,8 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - The cascode gate's 8-ohm damping is about 38 ohm in silicon once its poly contacts count.
      - serious
      - Drawn as two 8.75 x 0.8 um halves with 100 contacts an end: 2.2 ohm of body and 5.9 ohm of
-       contacts, 8.1 ohm by resistance extraction; the schematic states the contacts in r, which the
-       kit's model drops, so capacitance-only runs see 2.2 ohm.
+       contacts, 8.1 ohm by resistance extraction; the schematic states the contacts in r, which
+       Magic's extraction does not write, so capacitance-only runs see 2.2 ohm.
      - doc/rc-record.md (``make rc-record``, made on the bias before the VCAS divider and with 2 um
        fingers, not made again: signoff/pending), resistance extracted: antiphase ratio 2.2e-4 at ss_cold and
        ff_cold (1.5e-9 and 1.3e-9 with capacitance only), cell conductance 0.140 and 0.275 mS, mu 1.156

@@ -162,6 +162,12 @@ declares r, yet ngspice leaves it out, so every capacitance-only run simulates t
 Only the resistance record (`make rc-record`) sees the 8.1 ohm in silicon; the row the contacts would move
 is antiphase_ring, and doc/rc-record.md holds it with resistance extracted.
 
+A later scratch check with the kit's combined models, as signoff loads them, did not bear this out: two
+8.75 x 0.8 um halves in parallel, one with r = 22.4, read 3.81 ohm, against 3.78 ohm with r counted and
+2.2 ohm without it, since the model's r_tot adds r to the body. The schematic's r therefore reaches
+schematic runs; capacitance-only runs of the extracted core still see the body alone, because Magic
+writes no r.
+
 ## Odd mode at 23 GHz and negative cell conductance on the first drawn core
 
 On the first drawn core the antiphase kick grew instead of decaying (late over early 3.7 at ss_hot, 8.6
