@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from towba.errors import MeasurementError, Parser
+from towba.errors import MeasurementError, Parser, refused
 
 # a simulation's folder as signoff leaves it under spec/: the command line it started with, and the log
 # that the simulator or command wrote until it ended
@@ -48,8 +48,7 @@ def main(argv=None):
         for line in summary(arguments.roots):
             print(line)
     except (MeasurementError, OSError) as error:
-        print("error:", " ".join(str(error).split()), file=sys.stderr)
-        return 2
+        return refused(error)
     return 0
 
 

@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from towba.errors import MeasurementError
+from towba.errors import MeasurementError, refused
 
 
 
@@ -178,8 +178,7 @@ def main(argv=None):
             return 0
         text = markdown(*gather(arguments.config, arguments.runs), arguments.command)
     except MeasurementError as error:
-        print("error:", " ".join(str(error).split()), file=sys.stderr)
-        return 2
+        return refused(error)
     Path(arguments.output).write_text(text)
     return 0
 

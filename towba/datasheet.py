@@ -11,7 +11,7 @@ import numpy as np
 
 from towba import noise, noiseparams, sparams, touchstone
 from towba.crossings import corner_table, records
-from towba.errors import MeasurementError
+from towba.errors import MeasurementError, refused
 
 VIEW = "extracted layout"
 # what each view is, as the Touchstone files and the table say, and how signoff's values.csv names its netlist
@@ -612,8 +612,7 @@ def main(argv=None):
             arguments.command, arguments.view,
         )
     except (MeasurementError, OSError) as error:
-        print("error:", " ".join(str(error).split()), file=sys.stderr)
-        return 2
+        return refused(error)
     return 0
 
 

@@ -13,14 +13,19 @@ class Parser(argparse.ArgumentParser):
         raise MeasurementError(message)
 
 
+def refused(error):
+    """Print why a measurement was refused, on one line of stderr, and return the exit code 2."""
+    print("error:", " ".join(str(error).split()), file=sys.stderr)
+    return 2
+
+
 def report(work):
     """Print the figures that work() returns as "name = value" lines and return 0, or print its error
     on one line of stderr and return 2, so that no figure stands beside a failure."""
     try:
         figures = work()
     except (MeasurementError, OSError) as error:
-        print("error:", " ".join(str(error).split()), file=sys.stderr)
-        return 2
+        return refused(error)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from towba.crossings import figure, values
-from towba.errors import MeasurementError
+from towba.errors import MeasurementError, refused
 
 
 def table(runs, rows, largest=False):
@@ -48,8 +48,7 @@ def main(argv=None):
             lines += [arguments.text, ""]
         lines += table(runs, arguments.rows, arguments.largest)
     except MeasurementError as error:
-        print("error:", " ".join(str(error).split()), file=sys.stderr)
-        return 2
+        return refused(error)
     Path(arguments.output).write_text("\n".join(lines) + "\n")
     return 0
 
