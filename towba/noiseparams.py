@@ -52,7 +52,7 @@ class NoiseParameters:
     @property
     def y_opt(self):
         """The optimum source admittance in S."""
-        return (1 - self.gamma_opt) / (1 + self.gamma_opt) / REFERENCE
+        return complex(admittance(self.gamma_opt))
 
 
 def gamma(admittance):
@@ -139,11 +139,10 @@ def fit(source_admittance, factor, frequency=0.0):
             "a linear two-port fits exactly, so the bench is in error"
         )
 
-    y_opt = complex(g_opt, b_opt)
     return NoiseParameters(
         frequency=float(frequency),
         nfmin_db=10 * math.log10(fmin),
-        gamma_opt=(1 - y_opt) / (1 + y_opt),
+        gamma_opt=complex(gamma(complex(g_opt, b_opt) / REFERENCE)),
         rn_ohm=float(rn * REFERENCE),
         rank=rank,
         condition=condition,
