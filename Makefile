@@ -160,6 +160,6 @@ density-record: venv layout model
 	  echo "Written by make density-record: python -m towba.density on build/layout/towba_core.gds with the mean currents"; \
 	  echo "of the compression bench at ff_cold, extracted core, at the specification's drive."; echo; \
 	  echo "## High gain"; echo; $(PYTHON) -m towba.density build/layout/towba_core.gds --run $(DENSITY_RUN)/ff_cold --iref-ma 1.15; echo; \
-	  echo "## Low gain"; echo; $(PYTHON) -m towba.density build/layout/towba_core.gds --run $(DENSITY_RUN)/ff_cold_glo_1.8 --iref-ma 1.15; \
+	  echo "## Low gain"; echo; $(PYTHON) -m towba.density build/layout/towba_core.gds --run $(DENSITY_RUN)/ff_cold_glo_1 --iref-ma 1.15; \
 	} > build/records/current-density.md
 	cp build/records/current-density.md doc/current-density.md

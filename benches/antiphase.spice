@@ -6,9 +6,9 @@ TOWBA antiphase kick: left and right halves driven against each other
 
 VDD vdd 0 {vdd}
 
-* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+* GLO at a share of the supply, as EN is driven: high gain at 0, low gain when a run sets glo to 1
 .param glo=0
-VGLO glo 0 {glo}
+VGLO glo 0 {glo*vdd}
 IREF vdd iref dc 1.15m
 
 XCORE iref vdd glo gtl gl3 gl2 gl1 gr1 gr2 gr3 gtr dtl dl3 dl2 dl1 dr1 dr2 dr3 dtr vdd 0 towba_core

@@ -6,9 +6,9 @@ TOWBA gain cell 3 in the core: output conductance at its drain tap, 100 MHz to 2
 
 VDD vdd 0 {vdd}
 
-* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+* GLO at a share of the supply, as EN is driven: high gain at 0, low gain when a run sets glo to 1
 .param glo=0
-VGLO glo 0 {glo}
+VGLO glo 0 {glo*vdd}
 IREF vdd iref dc 1.15m
 XCORE iref vdd glo gtl gtl gr gr gr gr gr gr vdd vdd vdd d vdd vdd vdd vdd vdd 0 towba_core
 

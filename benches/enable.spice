@@ -5,9 +5,9 @@ TOWBA enable time: a 100 MHz tone's gain after EN rises from power-down
 
 VDD vdd 0 {vdd}
 
-* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+* GLO at a share of the supply, as EN is driven: high gain at 0, low gain when a run sets glo to 1
 .param glo=0
-VGLO glo 0 {glo}
+VGLO glo 0 {glo*vdd}
 
 * EN and the reference are on at the operating point of the ac analysis, which takes dc values, and off
 * at the start of the transient: EN rises at 20 ns through 1 kohm with a 1 ns edge, the reference over 10 ns

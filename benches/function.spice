@@ -5,9 +5,9 @@ TOWBA whole amplifier in a transient, tones at 0.1, 1 and 3 GHz together
 
 VDD vdd 0 {vdd}
 
-* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+* GLO at a share of the supply, as EN is driven: high gain at 0, low gain when a run sets glo to 1
 .param glo=0
-VGLO glo 0 {glo}
+VGLO glo 0 {glo*vdd}
 IREF vdd iref dc 1.15m
 
 XDUT in out iref vdd glo vdd 0 towba_amp

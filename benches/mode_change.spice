@@ -5,9 +5,9 @@ TOWBA mode changes at full drive: EN rising or falling with -3 dBm at 2 GHz on
 
 VDD vdd 0 {vdd}
 
-* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+* GLO at a share of the supply, as EN is driven: high gain at 0, low gain when a run sets glo to 1
 .param glo=0
-VGLO glo 0 {glo}
+VGLO glo 0 {glo*vdd}
 
 * EN from a state: rise=1 starts in power-down and raises EN at 10 ns, rise=0 starts on and lowers it at
 * 150 ns, after 17 choke time constants at full drive; 1 ns edges through 1 kohm, the reference following

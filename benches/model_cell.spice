@@ -5,12 +5,12 @@ TOWBA model fit: cell 3 in the core, its taps' admittances at 1 GHz and its step
 
 VDD vdd 0 {vdd}
 
-* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+* GLO at a share of the supply, as EN is driven: high gain at 0, low gain when a run sets glo to 1
 .param glo=0
 * steps=0 leaves out the stepped drive: the low-gain card takes its limits from the high-gain fit
 .param steps=1
 .csparam stepped={steps}
-VGLO glo 0 {glo}
+VGLO glo 0 {glo*vdd}
 IREF vdd iref dc 1.15m
 
 * cell 3 drives DL1 from GL3; every other tap is held at its DC level, which is AC ground

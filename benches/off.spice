@@ -8,9 +8,9 @@ TOWBA supply current in power-down, at the end of a transient after EN falls
 
 VDD vdd 0 {vdd}
 
-* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+* GLO at a share of the supply, as EN is driven: high gain at 0, low gain when a run sets glo to 1
 .param glo=0
-VGLO glo 0 {glo}
+VGLO glo 0 {glo*vdd}
 
 * EN falls at 20 ns through 1 kohm with a 1 ns edge; the reference follows it over 10 ns
 VEN ensrc 0 pwl(0 {vdd} 20n {vdd} 21n 0)

@@ -6,9 +6,9 @@ TOWBA S-parameters in power-down, 10 MHz to 20 GHz
 * EN held low through 1 kohm, and the reference off with it
 VDD vdd 0 {vdd}
 
-* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+* GLO at a share of the supply, as EN is driven: high gain at 0, low gain when a run sets glo to 1
 .param glo=0
-VGLO glo 0 {glo}
+VGLO glo 0 {glo*vdd}
 VEN ensrc 0 0
 REN ensrc en 1k
 IREF vdd iref 0

@@ -8,9 +8,9 @@ TOWBA against the conventional six-cell reference, S21 at 3 GHz
 
 VDD vdd 0 {vdd}
 
-* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+* GLO at a share of the supply, as EN is driven: high gain at 0, low gain when a run sets glo to 1
 .param glo=0
-VGLO glo 0 {glo}
+VGLO glo 0 {glo*vdd}
 IREFT vdd ireft dc 1.15m
 IREFC vdd irefc dc 1.15m
 

@@ -6,9 +6,9 @@ TOWBA line terminations in the core, DC resistance
 
 VDD vdd 0 {vdd}
 
-* GLO: high gain at 0, low gain when a run sets glo to 1.8 V
+* GLO at a share of the supply, as EN is driven: high gain at 0, low gain when a run sets glo to 1
 .param glo=0
-VGLO glo 0 {glo}
+VGLO glo 0 {glo*vdd}
 IREF vdd iref dc 1.15m
 XCORE iref vdd glo gtl gtl gtl gtl gtr gtr gtr gtr dtl vdd vdd vdd vdd vdd vdd dtr vdd 0 towba_core
 

@@ -45,13 +45,13 @@ at = {pavail_dbm = [-20, -10, -3, 0]}
 name = "drive_gain_lg"
 figure = "drive.gain_ls_db"
 corners = ["tt", "ff_cold"]
-at = {glo = 1.8, pavail_dbm = [-20, -10, -3, 0]}
+at = {glo = 1, pavail_dbm = [-20, -10, -3, 0]}
 
 [[spec]]
 name = "drive_compression_lg"
 figure = "drive.comp_db"
 corners = ["tt", "ff_cold"]
-at = {glo = 1.8, pavail_dbm = [-20, -10, -3, 0]}
+at = {glo = 1, pavail_dbm = [-20, -10, -3, 0]}
 """
 # compression at the levels: 1 dB is crossed halfway from -3 to 0 dBm at tt, never at ff_cold
 COMPRESSION = {"tt": (0.0, 0.2, 0.6, 1.4), "ff_cold": (0.0, 0.1, 0.3, 0.5)}
@@ -97,8 +97,8 @@ def project(tmp_path):
         # low gain: S21 1, 0 dB, and S22 0.2, -13.98 dB
         low = s.copy()
         low[:, 1, 0], low[:, 1, 1] = 1, 0.2
-        (run / "sp" / f"{corner}_glo_1.8").mkdir(parents=True)
-        touchstone.write(run / "sp" / f"{corner}_glo_1.8" / "towba.s2p", frequency, low)
+        (run / "sp" / f"{corner}_glo_1").mkdir(parents=True)
+        touchstone.write(run / "sp" / f"{corner}_glo_1" / "towba.s2p", frequency, low)
         # power-down: S21 0.04, -28 dB
         (run / "off_sp" / corner).mkdir(parents=True)
         touchstone.write(run / "off_sp" / corner / "towba.s2p", frequency, s / 100)
@@ -107,13 +107,13 @@ def project(tmp_path):
         noise_table(run / "noise" / corner / "noise.txt", [1e9], source)
         # noise parameters: the pad in high gain, and twice its input noise in low gain
         noise_parameter_table(run / "noise_params" / corner / "noise_params.txt")
-        noise_parameter_table(run / "noise_params" / f"{corner}_glo_1.8" / "noise_params.txt", 2.0)
+        noise_parameter_table(run / "noise_params" / f"{corner}_glo_1" / "noise_params.txt", 2.0)
         for level, compression in zip(LEVELS, COMPRESSION[corner]):
             where = f"{corner} pavail_dbm={float(level)}"
             records.append(f"drive_gain,{where},{SMALL_SIGNAL[corner] - compression},dB,configured")
             records.append(f"drive_compression,{where},{compression},dB,configured")
         for level, compression in zip(LEVELS, COMPRESSION_LOW[corner]):
-            where = f"{corner} glo=1.8 pavail_dbm={float(level)}"
+            where = f"{corner} glo=1 pavail_dbm={float(level)}"
             records.append(f"drive_gain_lg,{where},{SMALL_SIGNAL_LOW[corner] - compression},dB,configured")
             records.append(f"drive_compression_lg,{where},{compression},dB,configured")
     (run / "values.csv").write_text("\n".join(records) + "\n")
@@ -170,7 +170,7 @@ def test_title_names_view_and_corners():
 
 
 def test_run_file_of_a_setting():
-    assert datasheet.run_file("run", "sp", "tt", "towba.s2p", {"glo": 1.8}).parts[-2] == "tt_glo_1.8"
+    assert datasheet.run_file("run", "sp", "tt", "towba.s2p", {"glo": 1}).parts[-2] == "tt_glo_1"
     assert datasheet.run_file("run", "sp", "tt", "towba.s2p").parts[-2] == "tt"
 
 
@@ -200,7 +200,7 @@ def nan_noise(project):
 
 
 def drop_low_gain_noise_parameters(project):
-    (project / "run" / "spec" / "noise_params" / "ff_cold_glo_1.8" / "noise_params.txt").unlink()
+    (project / "run" / "spec" / "noise_params" / "ff_cold_glo_1" / "noise_params.txt").unlink()
 
 
 def ring_noise_parameters(project):
@@ -208,7 +208,7 @@ def ring_noise_parameters(project):
 
 
 def bench_error_noise_parameters(project):
-    path = project / "run" / "spec" / "noise_params" / "tt_glo_1.8" / "noise_params.txt"
+    path = project / "run" / "spec" / "noise_params" / "tt_glo_1" / "noise_params.txt"
     shutil.copy(CASES / "noise_params_bench_error.txt", path)
 
 
@@ -252,9 +252,9 @@ def other_corners(project):
         edit_values("drive_gain,tt pavail_dbm=-20.0,", "drive_gain,tt pavail_dbm=-3,"),
         edit_values("0.0,dB,configured", "0.0,dB,schematic"),
         # a low-gain row run in high gain, and a high-gain row run in low gain
-        edit_values("drive_gain_lg,tt glo=1.8 pavail_dbm=-3.0", "drive_gain_lg,tt pavail_dbm=-3.0"),
-        edit_values("drive_compression,ff_cold pavail_dbm=0.0", "drive_compression,ff_cold glo=1.8 pavail_dbm=0.0"),
-        edit_values("drive_compression_lg,ff_cold glo=1.8 pavail_dbm=0.0,", "drive_compression_lg,ff_cold glo=1.8,"),
+        edit_values("drive_gain_lg,tt glo=1 pavail_dbm=-3.0", "drive_gain_lg,tt pavail_dbm=-3.0"),
+        edit_values("drive_compression,ff_cold pavail_dbm=0.0", "drive_compression,ff_cold glo=1 pavail_dbm=0.0"),
+        edit_values("drive_compression_lg,ff_cold glo=1 pavail_dbm=0.0,", "drive_compression_lg,ff_cold glo=1,"),
         edit_values("row,where,value,unit,netlist", "row,value,unit"),
         other_corners,
     ],
@@ -277,15 +277,15 @@ def test_missing_run(project):
     "old, new, message",
     [
         ('name = "drive_gain_lg"', 'name = "drive_gain_low"', "no row drive_gain_lg"),
-        ("at = {glo = 1.8, pavail_dbm = [-20, -10, -3, 0]}\n\n", "at = {pavail_dbm = [-20, -10, -3, 0]}\n\n",
-         "drive_gain_lg is set to the bench's own settings, not glo = 1.8 for low gain"),
+        ("at = {glo = 1, pavail_dbm = [-20, -10, -3, 0]}\n\n", "at = {pavail_dbm = [-20, -10, -3, 0]}\n\n",
+         "drive_gain_lg is set to the bench's own settings, not glo = 1 for low gain"),
         ("at = {pavail_dbm = [-20, -10, -3, 0]}\n\n[[spec]]\nname = \"drive_compression\"",
          "at = {glo = 0, pavail_dbm = [-20, -10, -3, 0]}\n\n[[spec]]\nname = \"drive_compression\"",
          "drive_gain is set to glo = 0, not the bench's own settings for high gain"),
-        ("glo = 1.8, pavail_dbm = [-20, -10, -3, 0]}\n\n[[spec]]\nname = \"drive_compression_lg\"",
-         "glo = 1.8, pavail_dbm = [-20, -10, -3, 3]}\n\n[[spec]]\nname = \"drive_compression_lg\"",
+        ("glo = 1, pavail_dbm = [-20, -10, -3, 0]}\n\n[[spec]]\nname = \"drive_compression_lg\"",
+         "glo = 1, pavail_dbm = [-20, -10, -3, 3]}\n\n[[spec]]\nname = \"drive_compression_lg\"",
          "rows drive_gain and drive_gain_lg differ"),
-        ("glo = 1.8, pavail_dbm", "glo = [0, 1.8], pavail_dbm", "is not one number"),
+        ("glo = 1, pavail_dbm", "glo = [0, 1], pavail_dbm", "is not one number"),
     ],
 )
 def test_drive_plan_refuses(project, capsys, old, new, message):
@@ -299,8 +299,8 @@ def test_drive_plan_refuses(project, capsys, old, new, message):
 
 
 def test_place():
-    assert datasheet.place("tt glo=1.8 pavail_dbm=-3.0") == ("tt", -3.0, {"glo": 1.8})
-    assert datasheet.place("ff_cold pavail_dbm=0.0 glo=1.8") == ("ff_cold", 0.0, {"glo": 1.8})
+    assert datasheet.place("tt glo=1 pavail_dbm=-3.0") == ("tt", -3.0, {"glo": 1})
+    assert datasheet.place("ff_cold pavail_dbm=0.0 glo=1") == ("ff_cold", 0.0, {"glo": 1})
     assert datasheet.place("tt") == ("tt", None, {})
     with pytest.raises(MeasurementError, match="not a number"):
         datasheet.place("tt pavail_dbm=high")
@@ -389,7 +389,7 @@ def test_touchstone_modes(project):
 
 
 def test_missing_low_gain_run_refuses(project):
-    (project / "run" / "spec" / "sp" / "ff_cold_glo_1.8" / "towba.s2p").unlink()
+    (project / "run" / "spec" / "sp" / "ff_cold_glo_1" / "towba.s2p").unlink()
     assert generate(project) == 2
     assert not (project / "doc").exists()
 

@@ -277,4 +277,4 @@ def test_deck_sets_the_mode_after_the_corner(tmp_path):
     bench = tmp_path / "bench.spice"
     bench.write_text("TOWBA bench\n.param glo=0\nVGLO glo 0 {glo}\n")
     lines = model.deck(bench, header, tmp_path / "cells.spice", model.LOW_GAIN).splitlines()
-    assert lines[-2:] == [".param glo=0", ".param glo=1.8"]
+    assert lines[-2:] == [".param glo=0", ".param glo=1"]

@@ -165,8 +165,8 @@ def project(tmp_path):
         records.append(f"oip3_transistor_1g,tt pavail_dbm={level},{intercept},dBm,configured")
         records.append(f"oip3_transistor_pout_1g,tt pavail_dbm={level},{pout},dBm,configured")
     for level, (intercept, pout) in TRANSISTOR_LOW.items():
-        records.append(f"oip3_transistor_1g_lg,tt glo=1.8 pavail_dbm={level},{intercept},dBm,configured")
-        records.append(f"oip3_transistor_pout_1g_lg,tt glo=1.8 pavail_dbm={level},{pout},dBm,configured")
+        records.append(f"oip3_transistor_1g_lg,tt glo=1 pavail_dbm={level},{intercept},dBm,configured")
+        records.append(f"oip3_transistor_pout_1g_lg,tt glo=1 pavail_dbm={level},{pout},dBm,configured")
     (tmp_path / "run" / "spec").mkdir(parents=True)
     (tmp_path / "run" / "spec" / "values.csv").write_text("\n".join(records) + "\n")
     return tmp_path
@@ -246,13 +246,13 @@ def test_model_far_in_low_gain_is_said(project):
         ("dBm,configured", "dBm,schematic", "not the extracted layout"),
         ("oip3_model_lg_1g,ss_hot", "oip3_model_lg_2g,ss_hot", "no oip3_model_lg_1g at ss_hot"),
         ("oip3_model_gain_1g,tt", "oip3_model_gainx_1g,tt", "no oip3_model_gain_1g at tt"),
-        ("oip3_transistor_1g_lg,tt glo=1.8 pavail_dbm=-25", "oip3_transistor_1g_lg,tt pavail_dbm=-25",
-         "not run at glo = 1.8"),
-        ("oip3_transistor_1g,tt pavail_dbm=-25", "oip3_transistor_1g,tt glo=1.8 pavail_dbm=-25",
+        ("oip3_transistor_1g_lg,tt glo=1 pavail_dbm=-25", "oip3_transistor_1g_lg,tt pavail_dbm=-25",
+         "not run at glo = 1"),
+        ("oip3_transistor_1g,tt pavail_dbm=-25", "oip3_transistor_1g,tt glo=1 pavail_dbm=-25",
          "not run at the bench's own settings"),
-        ("oip3_transistor_pout_1g_lg,tt glo=1.8 pavail_dbm=-20", "oip3_transistor_pout_1g_lg,tt glo=1.8 pavail_dbm=-25",
+        ("oip3_transistor_pout_1g_lg,tt glo=1 pavail_dbm=-20", "oip3_transistor_pout_1g_lg,tt glo=1 pavail_dbm=-25",
          "appears twice"),
-        ("tt glo=1.8 pavail_dbm=-20,9.3", "tt glo=1.8 pavail_dbm=-20,10.0", "3 dB a dB"),
+        ("tt glo=1 pavail_dbm=-20,9.3", "tt glo=1 pavail_dbm=-20,10.0", "3 dB a dB"),
     ],
 )
 def test_spoilt_record_fails(project, capsys, old, new, message):

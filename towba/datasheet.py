@@ -29,8 +29,8 @@ SMALL_SIGNAL_SPREAD_DB = 0.01
 CORNER_KEYS = ("process", "vdd", "temp", "res", "cap")
 COLOURS = ("black", "tab:red", "tab:blue", "tab:green", "tab:purple", "tab:orange")
 # bench, its settings beside the corner, file prefix, mode: towba_amp's two-port at each corner as
-# PREFIX_CORNER.s2p; the low-gain runs are those of the rows that carry at = {glo = 1.8}
-LOW_GAIN = {"glo": 1.8}
+# PREFIX_CORNER.s2p; the low-gain runs are those of the rows that carry at = {glo = 1}
+LOW_GAIN = {"glo": 1}
 # gain mode, its gain and compression rows of the drive bench, its settings beside the drive level,
 # and its marker and line style in the curve
 DRIVE_MODES = (
@@ -152,7 +152,7 @@ def values(run, view=VIEW):
 
 
 def place(where):
-    """Corner, drive level and the other settings of a place such as 'tt glo=1.8 pavail_dbm=-3.0'."""
+    """Corner, drive level and the other settings of a place such as 'tt glo=1 pavail_dbm=-3.0'."""
     corner, *words = where.split()
     level, settings = None, {}
     for word in words:
@@ -173,8 +173,9 @@ def place(where):
 
 
 def run_file(run, bench, corner, name, settings=None):
-    """A file of one run: signoff names its folder CORNER, or CORNER_NAME_VALUE for each setting."""
-    folder = corner + "".join(f"_{key}_{float(value)}" for key, value in (settings or {}).items())
+    """A file of one run: signoff names its folder CORNER, or CORNER_NAME_VALUE for each setting, the value
+    as the configuration writes it (glo = 1 gives tt_glo_1)."""
+    folder = corner + "".join(f"_{key}_{value}" for key, value in (settings or {}).items())
     return Path(run) / "spec" / bench / folder / name
 
 

@@ -29,7 +29,7 @@ THIRD_ORDER_DB = 0.5
 FLOOR = 1e-5
 # GLO as signoff's low-gain rows set it; both modes are set explicitly, whatever the run's own glo
 HIGH_GAIN = {"glo": 0}
-LOW_GAIN = {"glo": 1.8}
+LOW_GAIN = {"glo": 1}
 LOW_GAIN_FOLDER = "low_gain"
 # cell 3 in low gain without its stepped drive: the low-gain card scales the high-gain limits by the share
 LOW_GAIN_CELL = {**LOW_GAIN, "steps": 0}

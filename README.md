@@ -42,7 +42,7 @@ The figures come from the drawn core (`layout/towba_core.py`), extracted by Magi
 in the benches' line inductors, choke and DC blocks; the model rows come from the Verilog-A model
 (`model/towba.va`) fitted to that extraction at each corner. They were made by run E: `.ci/run` on a clean
 clone of commit 2c80376 on 2026-12-23, whose circuits, layout and benches are those of the commit that
-carries this table. Low-gain rows hold GLO at 1.8 V. The four corners are locked: tt (1.8 V, 27 C), ss_hot
+carries this table. Low-gain rows hold GLO at the supply. The four corners are locked: tt (1.8 V, 27 C), ss_hot
 (ss, 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and ff_cold (ff,
 1.89 V, -40 C, high).
 
@@ -179,7 +179,7 @@ and `doc/towba_cell_layout.png`.
 
 Every bench prints the operating point it starts from, and its post step fails where ngspice reached that
 operating point only through its transient fallback. Benches tie EN to VDD on their instance line, but
-for the power-down benches, and hold GLO at the parameter glo, 0 V unless a row's `at = {glo = 1.8}`
-runs them in low gain. The planted faults are patches in `tests/faults/`. Design history is in
+for the power-down benches, and hold GLO at the parameter glo times the supply: 0 unless a row's `at = {glo = 1}` runs them in low gain,
+with GLO at the supply. The planted faults are patches in `tests/faults/`. Design history is in
 `doc/design-notes.md`; the design review and the run that shows each finding mended are in
 `doc/design_review.rst`.

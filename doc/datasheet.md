@@ -107,7 +107,7 @@ devices take about seven tenths of it from the drain line (the model's fitted sh
 0.304 to 0.310). The common-source devices and the input match stay as they are; the supply current is
 38.4 mA in low gain against 36.3 mA in high gain (tt, operating point), 69.2 mW against the
 specification's 70 mW, which no row holds in low gain yet (signoff/pending). The figures are run E's (see
-Results), on the extracted core with GLO at 1.8 V; the GLO transients run at ff_cold with the -3 dBm,
+Results), on the extracted core with GLO at the supply; the GLO transients run at ff_cold with the -3 dBm,
 2 GHz drive on, one run for each edge.
 
 | parameter | limit | tt | ss_hot | ss_cold | ff_cold |
