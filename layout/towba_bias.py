@@ -4,38 +4,43 @@ import klayout.db as db
 
 from sky130 import Canvas, standalone, tap_ring
 
-# replica XMR (R): the cells' 2 um finger; its cascode XMRC (C): low-vt 2 um fingers
+# replica XMR (R): the cells' 2 um finger; its cascode XMRC (C) and steering device XMRS (M): low-vt 2 um fingers
 # power-down: the inverter XMIN (I) and XMIP (P), the pull-down XMPR (D) and the divider's cut XMS (S)
 R_FINGERS = 8
 C_FINGERS = 28
+M_FINGERS = 70
 S_FINGERS = 40
-T_FINGERS = 10
-U_FINGERS = 20
-V_FINGERS = 20
+V_FINGERS = 40
 N_W = 2.0
-DEVICES = {"R": ("X", "IREF", "VSS"), "C": ("IREF", "VCAS", "X"),    # drain, gate, source
+DEVICES = {"R": ("X", "IREF", "VSS"), "C": ("IREF", "VCAS", "X"), "M": ("IREF", "VST", "X"),  # drain, gate, source
            "I": ("OFF", "EN", "VSS"), "D": ("IREF", "OFF", "VSS"),
            "S": ("DIVIDER", "OFF", "VDD"), "P": ("OFF", "EN", "VDD"),
            # steering gate: the NAND XGN1, XGN2 (A, B), XGP1, XGP2 (G, E); the inverter XSN, XSP (N, Q); the
-           # transmission gate XSI, XSIP (T, U); the cut XSS (V) and the pull-down XPD (Z)
+           # follower's pair XOP1, XOP2 (1, 2), mirror XOP3, XOP4 (3, 4), tail switch XOS (O) and upper cut XOC (V);
+           # the pull-down XPD (Z)
            "A": ("HOLD", "GLO", "GS"), "B": ("GS", "EN", "VSS"), "G": ("HOLD", "GLO", "VDD"),
            "E": ("HOLD", "EN", "VDD"), "N": ("STEER", "HOLD", "VSS"), "Q": ("STEER", "HOLD", "VDD"),
-           "T": ("IREF", "STEER", "STI"), "U": ("IREF", "HOLD", "STI"), "V": ("DIVST", "HOLD", "VDD"),
+           "1": ("D1", "VCAS", "TAIL"), "2": ("VST", "VST", "TAIL"), "3": ("D1", "D1", "VDDO"),
+           "4": ("VST", "D1", "VDDO"), "O": ("TSW", "STEER", "VSS"), "V": ("VDDO", "HOLD", "VDD"),
            "Z": ("VST", "HOLD", "VSS")}
 # bottom to top: kind, gate length, islands and, if not N_W, the finger's width; a row may hold several islands
-ROWS = [("n", 0.15, ["R" * R_FINGERS]), ("lvt", 0.15, ["C" * C_FINGERS, "T" * T_FINGERS]),
-        ("n", 1.0, ["I", "D", "B"]), ("n", 1.0, ["A", "N"]), ("n", 6.0, ["Z"], 1.0),
+# XMRS over three rows, 14 beside XMRC and 28 in each of two more, and the follower's pair over two; a p-tap
+# strip on VSS above the replica's rows, so that no n diffusion in the middle of the bias lies 15 um or more
+# from a p-tap (LU.2)
+ROWS = [("n", 0.15, ["R" * R_FINGERS]), ("lvt", 0.15, ["C" * C_FINGERS + "M" * 14]),
+        ("lvt", 0.15, ["M" * 28]), ("lvt", 0.15, ["M" * (M_FINGERS - 42)]), ("ptap",),
+        ("n", 1.0, ["I", "D", "B"]), ("n", 1.0, ["A", "N"]), ("n", 1.0, ["1" * 5 + "2" * 4]),
+        ("n", 1.0, ["1" * 4 + "2" * 4]), ("n", 1.0, ["OO"]),
+        ("n", 6.0, ["Z"], 1.0),
         ("p", 0.35, ["S" * S_FINGERS, "P"]), ("p", 0.35, ["V" * V_FINGERS, "Q"]), ("p", 0.35, ["GE"]),
-        ("plvt", 0.35, ["U" * U_FINGERS])]
+        ("plvt", 1.0, ["3" * 8 + "4" * 8], 4.0)]
 # res_high_po banks, bottom to top: kit width, dummy strips each side, and the resistors in series along the
 # bank as segment length, segments and ends; the strips of a bank are joined at alternate ends
 # XRA and XRB in near-equal strips, so that their ratio rests on counts
 BANKS = [(5.73, 0, [(0.8, 1, ("IREF", "VB"))]),             # XRVB
          (0.35, 1, [(8.5, 6, ("IREF", "VCAS")),             # XRA, 51 um
                     (8.425, 4, ("VCAS", "DIVIDER"))]),      # XRB, 33.7 um
-         *[(0.35, 1, [(8.5, 6, ("STI", "VST")),             # XRA2A-D, each as XRA
-                      (8.425, 4, ("VST", "DIVST"))])]       # XRB2A-D, each as XRB
-           * 4]
+         (0.35, 1, [(2.35, 2, ("TAIL", "TSW"))])]           # XRT, 4.7 um
 # met3 spines, left to right after the inner nets; VCAS last, so that its met2 band to the right-hand cells
 # crosses no other net's track
 PINS = ["IREF", "GLO", "EN", "DIVIDER", "VB", "VDD", "VST", "VCAS"]
@@ -54,6 +59,7 @@ CLEAR = 1.0         # ring to its contents
 WELL = 0.5          # nwell past the pfet diff and its tap
 TAP_GAP = 0.4       # top gate bar to the n-tap
 TAP_H = 0.6
+PTAP_W = 20.0      # the p-tap strip's least length
 SPINE_W, SPINE_GAP = 0.6, 0.6
 # the reference's 1.15 mA crosses from each track to its spine through three via2 cuts, 1.44 mA
 WIDE_SPINES = {"IREF": 1.4, "X": 1.4}
@@ -227,6 +233,16 @@ def bank(c, x, y, width, dummies, resistors):
     return tracks, dummy_heads, right, top
 
 
+def sub_tap(c, x1, x2, y):
+    """A p-tap strip on its metal, from x1 to x2 above y; returns the met1."""
+    c.rect("tap", x1, y, x2, y + TAP_H)
+    c.rect("psdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + TAP_H + 0.125)
+    c.rect("li", x1, y, x2, y + TAP_H)
+    c.cuts("licon", x1 + 0.12, y + 0.12, x2 - 0.12, y + TAP_H - 0.12)
+    c.cuts("mcon", x1 + 0.06, y + 0.06, x2 - 0.06, y + TAP_H - 0.06)
+    return c.rect("met1", x1, y, x2, y + TAP_H)
+
+
 def well_tap(c, x1, x2, y):
     """An n-tap strip on its metal, from x1 to x2 above y; returns the met1."""
     c.rect("tap", x1, y, x2, y + TAP_H)
@@ -244,7 +260,14 @@ def draw(layout, labelled=False):
     VSS on met2 along the bottom edge."""
     c = Canvas(layout, "towba_bias")
     tracks, dummies, y, width, well = [], [], BAR[1], 0.0, None
-    for k, (kind, l, islands, *finger) in enumerate(ROWS):
+    for k, (kind, *spec) in enumerate(ROWS):
+        if kind == "ptap":
+            tap = sub_tap(c, 0.0, max(width, PTAP_W), y - BAR[1] + TAP_GAP)
+            c.cuts("via", tap.left + 0.1, tap.bottom + 0.085, tap.right - 0.1, tap.top - 0.085)
+            tracks.append(("VSS", tap.bottom, tap.top, tap.left))
+            y = tap.top + TAP_GAP + BAR[1] + ROW_GAP
+            continue
+        l, islands, *finger = spec
         w = finger[0] if finger else N_W
         # the replica's sources go straight down to the ring, under the VSS pin
         found, right = row(c, 0.0, y, w, l, islands, kind, ("VSS", -CLEAR - RING / 2) if k == 0 else None)

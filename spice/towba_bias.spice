@@ -18,6 +18,13 @@ XMR X IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8
 XMRC IREF VCAS X VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 nf=28
 + ad=8.12 as=8.7 pd=64.12 ps=68.7
 
+* replica's steering device: low-vt, 70 fingers, 2.5 times XMRC as each cell's 100 steering fingers are 2.5 times
+* its 40 cascode fingers, gate on VST. In low gain the steering devices lift the cells' MID (81 mV on the
+* extracted core) and with it their drain current through the CS devices' output conductance; XMRS lifts X as
+* much, so the replica mirrors the cells in both modes: without it low gain drew 1.1 mA more than high gain
+XMRS IREF VST X VSS sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=70
++ ad=20.3 as=20.88 pd=160.3 ps=164.88
+
 * VCAS = 0.4 VB + 0.6 VDD, so MID rises with the supply
 * the drain line sits at VDD, so the cascode's peak drain-source falls by what MID gains: at ff_cold it read
 * 2.02 V with VCAS at VB + 0.26 V, and the trough margin at 1.71 V allowed no more than this share
@@ -58,38 +65,44 @@ XGP1 HOLD GLO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1
 + ad=0.6 as=0.6 pd=4.6 ps=4.6
 XGP2 HOLD EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1
 + ad=0.6 as=0.6 pd=4.6 ps=4.6
-
-* steering gate VST: a second divider, drawn as XRA and XRB, between the same IREF node and the supply
-* with both ends switched, so VST sits at VCAS to a few mV at every corner and follows VDD as VCAS does.
-* A switch from VCAS itself would share the cells' 12 pF of cascode decoupling with the six steering gates'
-* 14 pF: VCAS would fall by half and recover in about a microsecond through the divider.
-* The gates charge through the divider's 4.4 kohm, tau about 60 ns; the drain-line current then changes over
-* 255 ns (10-90 %) as GLO rises and 103 ns as it falls (glo_change, schematic, ff_cold).
+* STEER: HOLD inverted, high while the follower below is to run
 XSN STEER HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 + ad=0.6 as=0.6 pd=4.6 ps=4.6
 XSP STEER HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1
 + ad=0.6 as=0.6 pd=4.6 ps=4.6
-* lower end: a transmission gate, both halves low-vt, since IREF sits 1 V up: a plain nfet's body effect
-* left it off at ss_cold, with VST 0.26 V above VCAS; the divider's 44 uA must cross it in a few mV
-XSI IREF STEER STI VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=10
-+ ad=3 as=3.6 pd=23 ps=27.6
-XSIP IREF HOLD STI VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=20
-+ ad=6 as=6.6 pd=46 ps=50.6
-* four strips each of XRA and XRB in parallel: the same ratio, and a quarter of the time constant, so that
-* the gain settles within a microsecond; a single pair took 2 us
-XRA2A STI VST VSS sky130_fd_pr__res_high_po_0p35 l=51
-XRA2B STI VST VSS sky130_fd_pr__res_high_po_0p35 l=51
-XRA2C STI VST VSS sky130_fd_pr__res_high_po_0p35 l=51
-XRA2D STI VST VSS sky130_fd_pr__res_high_po_0p35 l=51
-XRB2A VST DIVST VSS sky130_fd_pr__res_high_po_0p35 l=33.7
-XRB2B VST DIVST VSS sky130_fd_pr__res_high_po_0p35 l=33.7
-XRB2C VST DIVST VSS sky130_fd_pr__res_high_po_0p35 l=33.7
-XRB2D VST DIVST VSS sky130_fd_pr__res_high_po_0p35 l=33.7
-* upper end: half the cut's width, about 200 ohm, 3 % of the four XRB2 strips
-XSS DIVST HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=20
-+ ad=6 as=6.6 pd=46 ps=50.6
 
-* pull-down, weak: the steering current dies in VST's first 0.3 V of fall, which at l = 2 took 43 ns
+* steering gate VST: a follower of VCAS, a five-device amplifier on while STEER is high, so that VST sits at VCAS
+* to a few mV at every corner and follows it as it moves. A divider of its own, as XRA over XRB, held VST at
+* VCAS's level but not at its pace: VCAS settles through the divider and its 22 pF in about 0.6 us at ss_cold,
+* the divider's VST in 60 ns, and an enable straight into low gain ran past 2.9 us while the two met (E3).
+* Returned into IREF, that divider's 44 uA was also mirrored thirty-fold into the cells (E2); the follower's
+* tail returns to VSS.
+* input pair, 1 um long for gain and matching (VST's sigma 1.8 mV over 12 samples, schematic, tt); the VCAS side
+* has nine fingers to the feedback side's eight, which cancels the offset the mirror's unequal drain voltages
+* set (VST within -6.4 to +0.9 mV of VCAS over the four corners, against -12 to -5 mV with eight a side)
+XOP1 D1 VCAS TAIL VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=9
++ ad=2.61 as=2.9 pd=21.48 ps=23.8
+XOP2 VST VST TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8
++ ad=2.32 as=2.61 pd=18.32 ps=21.48
+* mirror, low-vt and wide, since VST sits within 0.27 V of VDD at ss_cold, 1.71 V
+XOP3 D1 D1 VDDO VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8
++ ad=4.64 as=5.8 pd=36.32 ps=45.4
+XOP4 VST D1 VDDO VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8
++ ad=4.64 as=5.8 pd=36.32 ps=45.4
+* tail: about 5 kohm from VCAS less a vgs, about 100 uA, so that VST slews at 7 V/us and keeps up with VCAS
+* from the first 0.4 us of an enable; at 20 kohm VST sat 0.76 V under VCAS 1 us after EN, and the enable took
+* 2.26 us (ss_cold, schematic)
+XRT TAIL TSW VSS sky130_fd_pr__res_high_po_0p35 l=4.7
+XOS TSW STEER VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+* upper cut: the mirror's supply, 40 fingers as XMS, about 100 ohm, 10 mV at the tail's current. Its gate is
+* also HOLD's load: GLO's 1 ns edge kicks HOLD through the NAND's gate-drain capacitance, and with only the
+* inverter and the pull-down on HOLD the kick took XSP's gate-source to 1.99 V (GLO falling, ff_cold, extracted)
+XOC VDDO HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=40
++ ad=12 as=12.6 pd=92 ps=96.6
+
+* pull-down, weak, alone once the follower's tail is cut: the steering current dies in VST's first 0.3 V of
+* fall, which at l = 2 took 43 ns
 XPD VST HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1
 + ad=0.3 as=0.3 pd=2.6 ps=2.6
 

@@ -100,13 +100,14 @@ inverter's pfet as its output dips below ground. In power-down the steering gate
 ## Gain modes
 
 GLO high turns each cell's steering device on: a low-vt device of 2.5 times the cascode's width (100 of
-its 5 um fingers), its drain on VDD and its source on MID. Its gate is VST, which the bias takes from a
-switched copy of the VCAS divider, within 1.7 mV of VCAS while GLO and EN are both high, and pulls to VSS
-otherwise. At one current density the two devices share MID's signal current by width, so the steering
-devices take about seven tenths of it from the drain line (the model's fitted share of the drain line is
-0.304 to 0.310). The common-source devices and the input match stay as they are; the supply current is
-38.4 mA in low gain against 36.3 mA in high gain (tt, operating point), 69.2 mW against the
-specification's 70 mW, which no row holds in low gain yet (signoff/pending). The figures are run E's (see
+its 5 um fingers), its drain on VDD and its source on MID. Its gate is VST, which a five-device follower
+of VCAS in the bias drives while GLO and EN are both high (within -6.9 to +0.7 mV of VCAS over the four
+corners, schematic), and a weak pull-down holds at VSS otherwise; the follower's tail returns to VSS,
+not to the reference pin. At one current density the two devices share MID's signal current by width,
+so the steering devices take about seven tenths of it from the drain line. The common-source devices and
+the input match stay as they are. The replica carries a steering device of its own on VST, so that the
+cells' current does not rise with MID in low gain: the supply draws SUPPLY_LG in low gain against
+SUPPLY_HG in high gain (tt, operating point). The figures are run E's (see
 Results), on the extracted core with GLO at the supply; the GLO transients run at ff_cold with the -3 dBm,
 2 GHz drive on, one run for each edge.
 

@@ -543,3 +543,68 @@ Cause: the bias's wider IREF and X spines moved every spine to their right and w
 
 Fix: `make lef`; the rebuilt and lef checks then passed (`signoff run signoff/towba_core.toml --only
 lef,rebuilt`).
+
+## Low gain drawing more than high gain (E2)
+
+With GLO high the extracted core drew 38.4 mA against 36.3 mA in high gain (sp bench, tt, run E): 69.2 mW
+against the specification's 70 mW, and 20 samples reached 71.4 mW on the 2 um core.
+
+Cause: two. The VST divider returned its 44 uA into the IREF node, so the replica carried it and the
+cells mirrored it about thirty-fold (about 1.3 mA). And the steering devices, beside the cascodes on MID,
+lift MID by about 80 mV in low gain, which the CS devices' output conductance turns into about 1 mA more;
+the replica's X did not move with it.
+
+First attempt: a foot of its own for the divider, a copy of the replica that sinks the divider's current
+at IREF's level. At 44 uA the copy is a 0.55 um device, whose mismatch gave VST a sigma of 14 mV (12 samples,
+schematic, tt) and the low-gain step up to 15.1 dB in one sample. A full 2 um finger at 145 uA brought the
+sigma to 3.5 mV, but VST still settled at the divider's pace, not VCAS's (next note).
+
+Fix: VST from a follower of VCAS whose tail returns to VSS (next note), and a steering device in the
+replica: XMRS, 70 low-vt fingers on VST beside XMRC's 28, the cells' own 2.5 to 1, so that X rises with
+the cells' MID. On the schematic at tt low gain then draws 36.57 mA against 36.32 mA (was 38.56 mA); on
+the extracted core (`signoff sim` sp at tt, scratch run on this drawing) 65.76 mW against 65.33 mW, and
+68.94 mW at most in 20 samples. Rows lg_power and lg_power_mismatch hold it.
+
+## Enabling straight into low gain in 3 us (E3)
+
+With GLO high before EN rises, the 100 MHz gain came within 1 dB of its on-state figure only after
+2.91 us at ss_cold and 2.46 us at tt (enable bench, schematic, the divider bias).
+
+Cause: the split between each cascode and its steering device follows VST - VCAS, about 0.06 dB a mV.
+VCAS settles through its divider's 26 kohm and its 22 pF (the cells' 12 pF and the core's 10 pF), a time
+constant of 0.6 us at ss_cold, while the VST divider, with its 4.4 kohm and 14 pF, settled in 60 ns; VST
+ran ahead of VCAS through the whole rise of the reference and its tail.
+
+Fix: VST from a five-device follower of VCAS (XOP1-XOP4, nine input fingers on the VCAS side to eight
+on the feedback side, which cancels the systematic offset of the mirror's unequal drain voltages: VST
+within -6.9 to +0.7 mV of VCAS over the four corners, schematic). Its tail is a 5 kohm resistor below
+VCAS's source, about 100 uA: with 20 kohm VST sat 0.76 V under VCAS 1 us after EN and the enable took
+2.26 us. A 2 kohm resistor between the follower and the gates, kept to soften GLO's ramp, left VST 30 mV
+behind VCAS through the rise at ff_cold (1.97 us schematic, 2.07 us extracted) and went. The follower
+drives the 14 pF of gates itself; the enable into low gain then took 1.04 to 1.17 us on the schematic
+and 1.26 and 1.37 us at ff_cold and ss_cold on the extracted core (scratch runs). GLO's line current still
+ramps over 96 ns rising and 117 ns falling (ff_cold, extracted). Row lg_enable_time holds it at every
+corner.
+
+## HOLD kicked past the supply by GLO's edge
+
+With the divider's switches gone, GLO falling at full drive took XSP's gate-source to 1.988 V (glo_change,
+ff_cold, extracted), over the 1.95 V budget.
+
+Cause: GLO's 1 ns edge couples through the NAND's gate-drain capacitance into HOLD, which then dips below
+ground before the NAND pulls it up. The divider's two switches had been 28 um2 of pfet gate on HOLD; with
+only the inverter and the pull-down left, the same charge moved HOLD about twice as far.
+
+Fix: the follower's supply cut XOC, 40 pfet fingers of 2 um (as the divider's cut), on HOLD: it cuts the
+mirror in high gain, and its gate holds HOLD as before. The peak returned to 1.932 V falling and 1.918 V
+rising.
+
+## Latch-up spacing in the widened bias
+
+The bias with the replica's steering device and the follower failed LU.2 (n diffusion 15 um or more from
+a p-tap) at rows in its middle: a 63-finger low-vt row and the 17-finger input pair reached the middle
+of the ring, over 15 um from either side.
+
+Fix: XMRS over three rows (14 fingers beside XMRC, then 28 and 28), the pair over two rows, and a p-tap
+strip on VSS above the replica's rows. DRC and LVS then passed (`signoff run signoff/towba_core.toml
+--only drc,lvs`).
