@@ -31,12 +31,12 @@ compression bench's transient.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| S21 at 0.1 GHz (dB) | 1.15 | -0.74 | 2.20 | 2.88 |
-| S21 at 1 GHz (dB) | 0.53 | -1.63 | 1.76 | 2.43 |
-| S21 at 3 GHz (dB) | 0.44 | -1.47 | 1.46 | 2.17 |
-| S21, least 0.1-3 GHz (dB) | 0.44 | -1.63 | 1.47 | 2.18 |
-| S11, greatest 0.1-3 GHz (dB) | -14.11 | -12.88 | -14.56 | -14.50 |
-| S22, greatest 0.1-3 GHz (dB) | -13.28 | -13.03 | -14.34 | -12.74 |
+| S21 at 0.1 GHz (dB) | 1.06 | -0.50 | 2.62 | 2.63 |
+| S21 at 1 GHz (dB) | 0.48 | -1.34 | 2.20 | 2.21 |
+| S21 at 3 GHz (dB) | 0.38 | -1.19 | 1.90 | 1.95 |
+| S21, least 0.1-3 GHz (dB) | 0.38 | -1.34 | 1.90 | 1.95 |
+| S11, greatest 0.1-3 GHz (dB) | -14.10 | -12.87 | -14.56 | -14.50 |
+| S22, greatest 0.1-3 GHz (dB) | -13.44 | -13.07 | -14.30 | -13.03 |
 
 ## Noise figure, referred to 290 K
 
@@ -74,17 +74,17 @@ Low gain:
 
 | available input power (dBm) | tt gain (dB) | tt compression (dB) | ff_cold gain (dB) | ff_cold compression (dB) |
 |---|---|---|---|---|
-| -20 | 0.48 | 0.01 | 2.31 | 0.01 |
-| -15 | 0.46 | 0.03 | 2.29 | 0.04 |
-| -10 | 0.39 | 0.10 | 2.19 | 0.14 |
-| -6 | 0.22 | 0.27 | 1.97 | 0.36 |
-| -3 | -0.03 | 0.52 | 1.60 | 0.73 |
-| -1.5 | -0.23 | 0.72 | 1.25 | 1.07 |
-| 0 | -0.55 | 1.04 | 0.81 | 1.52 |
-| 1.5 | -0.96 | 1.45 | 0.31 | 2.02 |
-| 3 | -1.43 | 1.92 | -0.21 | 2.54 |
-| 4.5 | -1.92 | 2.41 | -0.72 | 3.04 |
-| 6 | -2.40 | 2.89 | -1.21 | 3.54 |
+| -20 | 0.43 | 0.01 | 2.09 | 0.01 |
+| -15 | 0.41 | 0.03 | 2.06 | 0.04 |
+| -10 | 0.33 | 0.10 | 1.97 | 0.13 |
+| -6 | 0.16 | 0.27 | 1.73 | 0.37 |
+| -3 | -0.11 | 0.55 | 1.31 | 0.80 |
+| -1.5 | -0.34 | 0.78 | 0.95 | 1.15 |
+| 0 | -0.68 | 1.11 | 0.51 | 1.59 |
+| 1.5 | -1.09 | 1.53 | 0.03 | 2.08 |
+| 3 | -1.55 | 1.99 | -0.47 | 2.58 |
+| 4.5 | -2.03 | 2.47 | -0.96 | 3.06 |
+| 6 | -2.50 | 2.94 | -1.43 | 3.53 |
 
 1 dB compression points, each interpolated linearly between the two drive levels about it; the sweep
 ends at 6 dBm and is not extrapolated, so a corner still under 1 dB there is marked not reached.
@@ -94,11 +94,11 @@ Output P1dB is input P1dB plus the gain at that drive.
 |---|---|---|---|---|---|
 | high gain | tt | 12.19 | -1.0 | 11.19 | 10.2 |
 | high gain | ff_cold | 14.50 | -2.6 | 13.50 | 10.9 |
-| low gain | tt | 0.49 | -0.2 | -0.51 | -0.7 |
-| low gain | ff_cold | 2.33 | -1.8 | 1.33 | -0.5 |
+| low gain | tt | 0.44 | -0.5 | -0.56 | -1.1 |
+| low gain | ff_cold | 2.10 | -2.1 | 1.10 | -1.0 |
 
 - high gain: least input P1dB -2.6 dBm at ff_cold, least output P1dB 10.2 dBm at tt
-- low gain: least input P1dB -1.8 dBm at ff_cold, least output P1dB -0.7 dBm at tt
+- low gain: least input P1dB -2.1 dBm at ff_cold, least output P1dB -1.1 dBm at tt
 
 ## Touchstone files
 

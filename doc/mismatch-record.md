@@ -4,6 +4,6 @@ Written by make mismatch-record: the compression bench on the extracted core, on
 
 | row | ss_cold | ff_cold |
 |---|---|---|
-| compression_2g | 0.7413 | 0.8758 |
-| lg_compression | 0.5958 | 0.7283 |
-| compression_crossing_mismatch | 0.766 (largest of 20) | 0.9052 (largest of 20) |
+| compression_2g | 0.7414 | 0.8759 |
+| lg_compression | 0.6124 | 0.793 |
+| compression_crossing_mismatch | 0.7651 (largest of 20) | 0.9016 (largest of 20) |

@@ -24,40 +24,40 @@ High gain:
 
 | centre (GHz) | tt (dBm) | ss_hot (dBm) | ss_cold (dBm) | ff_cold (dBm) |
 |---|---|---|---|---|
-| 0.1 | 21.09 | 19.63 | 21.54 | 22.06 |
-| 0.2 | 21.22 | 19.72 | 21.72 | 22.25 |
-| 0.5 | 21.31 | 19.81 | 21.79 | 22.34 |
-| 1 | 21.33 | 19.86 | 21.78 | 22.34 |
-| 1.5 | 21.32 | 19.90 | 21.75 | 22.30 |
-| 2 | 21.33 | 19.92 | 21.75 | 22.27 |
+| 0.1 | 21.09 | 19.61 | 21.59 | 22.07 |
+| 0.2 | 21.21 | 19.72 | 21.73 | 22.24 |
+| 0.5 | 21.30 | 19.80 | 21.79 | 22.34 |
+| 1 | 21.33 | 19.86 | 21.77 | 22.34 |
+| 1.5 | 21.32 | 19.89 | 21.75 | 22.31 |
+| 2 | 21.33 | 19.93 | 21.74 | 22.27 |
 | 2.5 | 21.30 | 19.95 | 21.68 | 22.24 |
-| 3 | 21.28 | 19.97 | 21.60 | 22.18 |
+| 3 | 21.27 | 19.97 | 21.60 | 22.17 |
 
 Both modes at 1 GHz, at the lower level:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| high gain, OIP3 (dBm) | 21.33 | 19.86 | 21.78 | 22.34 |
+| high gain, OIP3 (dBm) | 21.33 | 19.86 | 21.77 | 22.34 |
 | high gain, gain (dB) | 12.48 | 9.90 | 13.88 | 14.88 |
 | high gain, IIP3 (dBm) | 8.85 | 9.96 | 7.90 | 7.46 |
-| low gain, OIP3 (dBm) | 10.74 | 8.99 | 10.99 | 12.29 |
-| low gain, gain (dB) | 0.47 | -1.66 | 1.69 | 2.34 |
-| low gain, IIP3 (dBm) | 10.27 | 10.65 | 9.30 | 9.95 |
+| low gain, OIP3 (dBm) | 10.61 | 9.31 | 11.45 | 11.95 |
+| low gain, gain (dB) | 0.42 | -1.36 | 2.14 | 2.11 |
+| low gain, IIP3 (dBm) | 10.19 | 10.67 | 9.30 | 9.84 |
 
 ## Transistors against the model
 
 | tt, 1 GHz | OIP3 (dBm) | output power a tone (dBm) | gain (dB) | IIP3 (dBm) |
 |---|---|---|---|---|
 | high gain, transistors, -25 dBm a tone | 21.53 | -12.59 | 12.41 | 9.12 |
-| high gain, transistors, -20 dBm a tone | 21.47 | -7.61 | 12.39 | 9.09 |
+| high gain, transistors, -20 dBm a tone | 21.48 | -7.61 | 12.39 | 9.09 |
 | high gain, model, -25 dBm a tone | 21.33 | -12.52 | 12.48 | 8.85 |
-| high gain, transistors less model | +0.21 | | -0.07 | +0.28 |
-| low gain, transistors, -25 dBm a tone | 11.26 | -24.48 | 0.52 | 10.74 |
-| low gain, transistors, -20 dBm a tone | 11.13 | -19.49 | 0.51 | 10.63 |
-| low gain, model, -25 dBm a tone | 10.74 | -24.53 | 0.47 | 10.27 |
-| low gain, transistors less model | +0.52 | | +0.05 | +0.47 |
+| high gain, transistors less model | +0.19 | | -0.07 | +0.27 |
+| low gain, transistors, -25 dBm a tone | 10.59 | -24.53 | 0.47 | 10.13 |
+| low gain, transistors, -20 dBm a tone | 10.46 | -19.55 | 0.45 | 10.01 |
+| low gain, model, -25 dBm a tone | 10.61 | -24.58 | 0.42 | 10.19 |
+| low gain, transistors less model | -0.02 | | +0.05 | -0.06 |
 
-In high gain the model's OIP3 at 1 GHz lies within 1 dB of the transistors' (+0.21 dB).
-In low gain the model's OIP3 at 1 GHz lies within 1 dB of the transistors' (+0.52 dB).
-In high gain the two levels read OIP3 within 0.06 dB of each other on the transistors, and on the model within 0.06 dB at every centre (a run fails beyond 0.5 dB): tt 0.05 dB, ss_hot 0.06 dB, ss_cold 0.06 dB, ff_cold 0.06 dB.
-In low gain the two levels read OIP3 within 0.13 dB of each other on the transistors, and on the model within 0.25 dB at 1 GHz (a run fails beyond 0.5 dB): tt 0.14 dB, ss_hot 0.05 dB, ss_cold 0.14 dB, ff_cold 0.25 dB.
+In high gain the model's OIP3 at 1 GHz lies within 1 dB of the transistors' (+0.19 dB).
+In low gain the model's OIP3 at 1 GHz lies within 1 dB of the transistors' (-0.02 dB).
+In high gain the two levels read OIP3 within 0.05 dB of each other on the transistors, and on the model within 0.06 dB at every centre (a run fails beyond 0.5 dB): tt 0.06 dB, ss_hot 0.06 dB, ss_cold 0.03 dB, ff_cold 0.05 dB.
+In low gain the two levels read OIP3 within 0.13 dB of each other on the transistors, and on the model within 0.23 dB at 1 GHz (a run fails beyond 0.5 dB): tt 0.12 dB, ss_hot 0.03 dB, ss_cold 0.15 dB, ff_cold 0.23 dB.
