@@ -49,24 +49,55 @@ let vinc = v(src)/2
 let cg3_vds = v(xdut.dl1) - v(xdut.xcore.xc3_mid)
 let cg6_vds = v(xdut.dr1) - v(xdut.xcore.xc6_mid)
 let cg3_vdg = v(xdut.dl1) - v(xdut.xcore.xc3_cg)
-let cg_vds = (cg3_vds + cg6_vds)/2 + abs(cg3_vds - cg6_vds)/2
 meas tran cs_vds_min min v(xdut.xcore.xc3_mid) from=14n to=22n
 meas tran cg_vds_min min cg3_vds from=14n to=22n
 meas tran drain_min min v(xdut.dl1) from=14n to=22n
 meas tran drain_max max v(xdut.dl1) from=14n to=22n
-meas tran cg_vds_peak max cg_vds
-meas tran cg3_vds_peak max cg3_vds
-meas tran cg6_vds_peak max cg6_vds
-meas tran cg3_vdg_peak max cg3_vdg
-meas tran cs3_vds_peak max v(xdut.xcore.xc3_mid)
-meas tran cs6_vds_peak max v(xdut.xcore.xc6_mid)
-meas tran cs3_vgs_peak max v(xdut.gl3)
-meas tran cs6_vgs_peak max v(xdut.gr3)
+let cs3_vds = v(xdut.xcore.xc3_mid)
+let cs6_vds = v(xdut.xcore.xc6_mid)
+let cs3_vgs = v(xdut.gl3)
+let cs6_vgs = v(xdut.gr3)
 * the steering device of cell 3: drain on VDD, source on MID, gate at VST or VSS
 let st3_vds = v(vdd) - v(xdut.xcore.xc3_mid)
 let st3_vgd = v(vdd) - v(xdut.xcore.xc3_sg)
-let st_peak = (st3_vds + st3_vgd)/2 + abs(st3_vds - st3_vgd)/2
-meas tran st_peak_v max st_peak
+set peaks = ( cg3_vds cg6_vds cg3_vdg cs3_vds cs6_vds cs3_vgs cs6_vgs st3_vds st3_vgd )
+* each peak is the vertex of the parabola through the greatest sample and its two neighbours, at their own
+* time points; a probe whose greatest sample ends the record keeps that sample
+foreach probe $peaks
+  let p = $probe
+  let n = length(p)
+  let k = vecmax((p eq vecmax(p))*vector(n))
+  let peak = p[k]
+  let tpeak = time[k]
+  if k > 0
+    if k < n - 1
+      let h0 = time[k] - time[k-1]
+      let h1 = time[k+1] - time[k]
+      let d0 = (p[k] - p[k-1])/h0
+      let d1 = (p[k+1] - p[k])/h1
+      let curve = (d1 - d0)/(h0 + h1)
+      let slope = (d0*h1 + d1*h0)/(h0 + h1)
+      if curve < 0
+        let peak = p[k] - slope*slope/(4*curve)
+        let tpeak = time[k] - slope/(2*curve)
+      end
+    end
+  end
+  let {$probe}_peak = peak
+  let {$probe}_sample = p[k]
+  let {$probe}_at = tpeak
+  print {$probe}_peak
+end
+* the rows' figures: the greater cascode, and the steering device's greater voltage
+let cg_vds_peak = cg3_vds_peak
+if cg6_vds_peak > cg_vds_peak
+  let cg_vds_peak = cg6_vds_peak
+end
+let st_peak_v = st3_vds_peak
+if st3_vgd_peak > st_peak_v
+  let st_peak_v = st3_vgd_peak
+end
+print cg_vds_peak st_peak_v
 * mean currents over the window for the current-density check, from bench-level inductors: cell 3's drain
 * is the current into DL1 from its two line sections; the core joins every cell's VDD and the bias's on one
 * strap, so only the six steering devices' sum can be had, as the core's VDD pin (supply less choke and the

@@ -65,15 +65,53 @@ let pulldown_vgd = abs(v(xdut.xcore.xbias_hold) - v(xdut.xcore.vst))
 
 set peaks = ( cg3_vds cg6_vds cg3_vgd cg6_vgd cg3_vgs cg6_vgs cs3_vds cs6_vds cs3_vgs cs6_vgs cs3_vgd cs6_vgd )
 set peaks = ( $peaks st3_vds st6_vds st3_vgs st6_vgs st3_vgd st6_vgd switch_vgs pulldown_vds pulldown_vgd )
-let device_peak_v = 0
+* each peak is the vertex of the parabola through the greatest sample and its two neighbours, at their own
+* time points; a probe whose greatest sample ends the record keeps that sample
 foreach probe $peaks
-  meas tran {$probe}_peak max $probe
+  let p = $probe
+  let n = length(p)
+  let k = vecmax((p eq vecmax(p))*vector(n))
+  let peak = p[k]
+  let tpeak = time[k]
+  if k > 0
+    if k < n - 1
+      let h0 = time[k] - time[k-1]
+      let h1 = time[k+1] - time[k]
+      let d0 = (p[k] - p[k-1])/h0
+      let d1 = (p[k+1] - p[k])/h1
+      let curve = (d1 - d0)/(h0 + h1)
+      let slope = (d0*h1 + d1*h0)/(h0 + h1)
+      if curve < 0
+        let peak = p[k] - slope*slope/(4*curve)
+        let tpeak = time[k] - slope/(2*curve)
+      end
+    end
+  end
+  let {$probe}_peak = peak
+  let {$probe}_sample = p[k]
+  let {$probe}_at = tpeak
+  print {$probe}_peak
+end
+* the device peak is the greatest vertex, with the greatest sample and the vertex's time beside it. A 30 ps
+* step's samples can lie 26 mV under a 2 GHz top with its second harmonic, the vertex a tenth of that. The
+* step itself moves the 2 GHz peaks, as 4 ps time points over the worst peak's 20 ns show (up to 1.1 mV),
+* and more over a whole edge: from 30 to 15 ps by up to 2.7 mV, each halving a fifth to two fifths of the
+* last, under 4 mV at a zero step (doc/peak-and-step-record.md); 4 mV is added to the row's figure
+let device_peak_v = 0
+let device_peak_sample_v = 0
+foreach probe $peaks
   let peak = {$probe}_peak
+  let sample = {$probe}_sample
+  if sample > device_peak_sample_v
+    let device_peak_sample_v = sample
+  end
   if peak > device_peak_v
     let device_peak_v = peak
+    let device_peak_ns = {$probe}_at*1e9
   end
 end
-print device_peak_v
+let device_peak_v = device_peak_v + 4m
+print device_peak_v device_peak_sample_v device_peak_ns
 
 * the drain line's current under the drive, 10 to 90 % of its change from its level before the edge
 * to its level with the drive in the end state, held for the last 100 ns of a run that settles
