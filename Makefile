@@ -108,15 +108,19 @@ RC_CONFIG := records/towba_rc.toml
 RC_BENCHES := sp compression antiphase cell
 RC_RUNS := c_ss_cold c_ff_cold rc_ss_cold rc_ff_cold
 
+# --corner runs the typical-only power rows at a cold corner too, where ff_cold's low-gain power may read
+# over 70 mW and signoff exits 1; each run's rows are judged by the record, which refuses a missing one
 build/records/%/.done: build/layout/towba_core.gds build/model/towba.osdi
 	signoff sim $(RC_CONFIG) $(RC_BENCHES) --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) \
-	  -D parasitics=$(firstword $(subst _, ,$*)) --samples 0 -j $(JOBS) --out build/records/$*
+	  -D parasitics=$(firstword $(subst _, ,$*)) --samples 0 -j $(JOBS) --out build/records/$* \
+	  || { status=$$?; test $$status -eq 1 && test -s build/records/$*/spec/values.csv; }
 	touch $@
 
 rc-record: venv $(RC_RUNS:%=build/records/%/.done)
 	$(PYTHON) -m towba.record doc/rc-record.md --title "Resistance extraction against capacitance only" \
 	  --text "Written by make rc-record: the extracted core, once with capacitance only (C) and once with wire and contact resistance as well (RC), at the two cold corners." \
 	  --rows s21_min s11_max s22_max mu_min compression_2g antiphase_ring cell_stability \
+	    lg_s11 lg_s22 lg_mu lg_compression lg_antiphase_ring lg_cell_stability \
 	  --run "ss_cold C=build/records/c_ss_cold" --run "ss_cold RC=build/records/rc_ss_cold" \
 	  --run "ff_cold C=build/records/c_ff_cold" --run "ff_cold RC=build/records/rc_ff_cold"
 
