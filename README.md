@@ -40,8 +40,8 @@ L = 1.2 nH with Q = 10 at 2 GHz
 
 The figures come from the drawn core (`layout/towba_core.py`), extracted by Magic with capacitance only,
 in the benches' line inductors, choke and DC blocks; the model rows come from the Verilog-A model
-(`model/towba.va`) fitted to that extraction at each corner. They were made by run E: `.ci/run` on a clean
-clone of commit 2c80376 on 2026-12-23, whose circuits, layout and benches are those of the commit that
+(`model/towba.va`) fitted to that extraction at each corner. They were made by run F: `.ci/run` on a clean
+clone of commit RUNF_COMMIT on 2026-12-23, whose circuits, layout and benches are those of the commit that
 carries this table. Low-gain rows hold GLO at the supply. The four corners are locked: tt (1.8 V, 27 C), ss_hot
 (ss, 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and ff_cold (ff,
 1.89 V, -40 C, high).
@@ -57,56 +57,57 @@ carries this table. Low-gain rows hold GLO at the supply. The four corners are l
 | total power (mW) | <= 70 at tt | 65.34 |  |  |  | met |
 | least tone gain in a transient, 0.1, 1 and 3 GHz (dB) | >= 8 | 11.86 | 9.58 | 13.04 | 14.02 | met |
 | S21 in 20 mismatch samples, least (dB) | >= 8 | 11.77 |  |  |  | met |
-| power in 20 mismatch samples, greatest (mW) | <= 70 | 67.10 |  |  |  | met |
-| compression in 20 mismatch samples at ff_cold and 1.71 V, worst (dB) | <= 1 |  |  |  | 0.952 | met |
-| antiphase kick, late over early amplitude | <= 0.01 | 2.3e-10 | 1.2e-10 | 2.3e-10 | 3.0e-10 | met |
+| power in 20 mismatch samples, greatest (mW) | <= 70 | 68.19 |  |  |  | met |
+| compression in 20 mismatch samples at ff_cold and 1.71 V, worst (dB) | <= 1 |  |  |  | 0.950 | met |
+| antiphase kick, late over early amplitude | <= 0.01 | 2.0e-10 | 1.3e-10 | 2.4e-10 | 2.9e-10 | met |
 | cell 3's least output conductance to 20 GHz, at its drain tap (mS) | > 0 | 0.163 | 0.124 | 0.143 | 0.233 | met |
 | cascode's peak drain-source at full drive, cells 3 and 6 (V) | <= 1.95 | 1.675 | 1.530 | 1.787 | 1.827 | met |
 | the same at ss_cold with a 1.89 V supply (V) | <= 1.95 |  |  | 1.875 |  | met |
-| the same in 20 mismatch samples at ff_cold, greatest (V) | <= 1.95 |  |  |  | 1.841 | met |
+| the same in 20 mismatch samples at ff_cold, greatest (V) | <= 1.95 |  |  |  | 1.859 | met |
 | steering device's peak drain-source or drain-gate at full drive, off (V) | <= 1.95 | 1.809 | 1.718 | 1.719 | 1.902 | met |
-| supply current in power-down, 20 us after EN falls (uA) | <= 10 | 0.0020 | 0.0036 | 0.0018 | 0.0019 | met |
-| the same at ff, 85 C, 1.89 V (uA) | <= 10 |  |  |  | 0.0046 | met |
+| supply current in power-down, 20 us after EN falls (uA) | <= 10 | 0.0020 | 0.0034 | 0.0018 | 0.0019 | met |
+| the same at ff, 85 C, 1.89 V (uA) | <= 10 |  |  |  | 0.0042 | met |
 | S21 in power-down, greatest 0.1-3 GHz (dB) | <= -20 | -58.6 | -60.8 | -58.8 | -57.1 | met |
-| S11 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -14.22 | -12.81 | -14.77 | -14.72 | met |
+| S11 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -14.23 | -12.82 | -14.78 | -14.73 | met |
 | S22 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -15.51 | -15.73 | -14.63 | -14.51 | met |
 | enable time, EN rising to a 100 MHz tone within 1 dB of the on state (us) | <= 2 | 1.35 | 1.30 | 1.48 | 1.39 | met |
 | greatest device voltage across EN rising or falling at -3 dBm (V) | <= 1.95 |  |  |  | 1.916 | met |
-| low gain: S21 at 1 GHz, high-gain less low-gain (dB) | 10 to 14 | 11.89 | 11.46 | 12.07 | 12.39 | met |
-| low gain: S21 ripple, greatest less least 0.1-3 GHz (dB) | <= 2 | 0.71 | 0.89 | 0.74 | 0.70 | met |
-| low gain: S11, greatest 0.1-3 GHz (dB) | <= -8 | -14.11 | -12.88 | -14.56 | -14.50 | met |
-| low gain: S22, greatest 0.1-3 GHz (dB) | <= -8 | -13.28 | -13.03 | -14.34 | -12.73 | met |
-| low gain: Rollett mu, least 10 MHz-20 GHz | > 1 | 1.220 | 1.222 | 1.208 | 1.225 | met |
-| low gain: antiphase kick, late over early amplitude | <= 0.01 | 4.0e-08 | 2.1e-08 | 5.6e-08 | 6.6e-08 | met |
-| low gain: cell 3's least output conductance to 20 GHz (mS) | > 0 | 1.661 | 1.280 | 1.623 | 2.192 | met |
-| low gain: compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.52 | 0.37 | 0.60 | 0.73 | met |
-| low gain: cascode's peak drain-source at full drive (V) | <= 1.95 | 1.136 | 1.083 | 1.182 | 1.191 | met |
-| low gain: steering device's peak at full drive (V) | <= 1.95 | 1.079 | 1.048 | 1.099 | 1.110 | met |
-| low gain: noise figure at 1 GHz (dB) | recorded | 9.93 | 12.24 | 8.37 | 7.50 | recorded |
-| current density: least ratio of the kit's limit to the mean current at full drive, DC paths of cell 3 and the bias | >= 1 | 1.13 | 1.13 | 1.13 | 1.13 | met |
+| low gain: S21 at 1 GHz, high-gain less low-gain (dB) | 10 to 14 | 11.95 | 11.17 | 11.63 | 12.62 | met |
+| low gain: S21 ripple, greatest less least 0.1-3 GHz (dB) | <= 2 | 0.68 | 0.84 | 0.72 | 0.68 | met |
+| low gain: S11, greatest 0.1-3 GHz (dB) | <= -8 | -14.10 | -12.87 | -14.56 | -14.50 | met |
+| low gain: S22, greatest 0.1-3 GHz (dB) | <= -8 | -13.44 | -13.07 | -14.30 | -13.03 | met |
+| low gain: Rollett mu, least 10 MHz-20 GHz | > 1 | 1.220 | 1.224 | 1.210 | 1.224 | met |
+| low gain: antiphase kick, late over early amplitude | <= 0.01 | 3.9e-08 | 2.1e-08 | 5.7e-08 | 6.3e-08 | met |
+| low gain: cell 3's least output conductance to 20 GHz (mS) | > 0 | 1.597 | 1.265 | 1.637 | 2.069 | met |
+| low gain: compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.55 | 0.37 | 0.61 | 0.79 | met |
+| low gain: cascode's peak drain-source at full drive (V) | <= 1.95 | 1.131 | 1.090 | 1.197 | 1.178 | met |
+| low gain: steering device's peak at full drive (V) | <= 1.95 | 1.081 | 1.054 | 1.106 | 1.110 | met |
+| low gain: noise figure at 1 GHz (dB) | recorded | 9.91 | 12.01 | 8.12 | 7.58 | recorded |
+| low gain: power at the operating point (mW) | <= 70 at tt | 65.76 |  |  |  | met |
+| low gain: power in 20 mismatch samples, greatest (mW) | <= 70 | 68.65 |  |  |  | met |
+| low gain: enable time, GLO at the supply before EN rises (us) | <= 2 | 1.06 | 1.11 | 1.37 | 1.26 | met |
+| current density: least ratio of the kit's limit to the mean current at full drive, DC paths of cell 3 and the bias | >= 1 | 1.25 | 1.30 | 1.23 | 1.18 | met |
 | the same in 20 mismatch samples at ff_cold, least | >= 1 |  |  |  | 1.13 | met |
-| low gain: current density, least ratio | >= 1 | 1.13 | 1.13 | 1.13 | 1.13 | met |
+| low gain: current density, least ratio | >= 1 | 1.36 | 1.47 | 1.37 | 1.25 | met |
 | greatest device voltage across GLO rising or falling at -3 dBm (V) | <= 1.95 |  |  |  | 1.932 | met |
-| drain-line current's 10-90 % ramp as GLO falls and as it rises (ns) | >= 50 |  |  |  | 114, 288 | met |
-| S21 at 1 GHz, sigma of 20 mismatch samples (dB) | stretch | 0.050 |  |  |  | recorded |
+| drain-line current's 10-90 % ramp as GLO falls and as it rises (ns) | >= 50 |  |  |  | 117, 96 | met |
+| S21 at 1 GHz, sigma of 20 mismatch samples (dB) | stretch | 0.055 |  |  |  | recorded |
 | noise figure at 1 GHz, typical (dB) | stretch <= 6 | 4.74 |  |  |  | met |
 | S21 at 3 GHz over the conventional reference (dB) | stretch >= 0.5 | -0.105 |  |  |  | missed |
 | gate termination (ohm) | recorded | 100.4 | 88.0 | 111.2 | 112.1 | recorded |
-| core area, bounding box (um2) | reported | 203,292 |  |  |  | recorded |
+| core area, bounding box (um2) | reported | 196,153 |  |  |  | recorded |
 | model S21 at 1 GHz against the transistors (dB) | <= 0.5 | 0.070 | 0.076 | 0.064 | 0.072 | met |
 | model S21 at 1 GHz (dB) | >= 8 | 12.49 | 9.91 | 13.89 | 14.90 | met |
-| model S21 at 1 GHz in low gain against the transistors (dB) | <= 0.5 | 0.051 | 0.022 | 0.053 | 0.082 | met |
+| model S21 at 1 GHz in low gain against the transistors (dB) | <= 0.5 | 0.050 | 0.013 | 0.043 | 0.089 | met |
 | model compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.54 | 0.42 | 0.67 | 0.76 | met |
 
-Run E ends SIGNOFF PASS on both configurations. `signoff/towba.toml` meets every binding and project row
+Run F ends SIGNOFF PASS on both configurations. `signoff/towba.toml` meets every binding and project row
 at every corner and catches its four planted faults (a 30-finger common-source device, whose model S21
 falls to 7.56 dB at ss_hot; the divider's cut left out, 16.7 to 20.6 uA in power-down; the steering
-device at the cascode's width, a 7.26 to 8.23 dB step; the drain's via row drawn as one row of cuts,
+device at the cascode's width, a 7.12 to 8.39 dB step; the drain's via row drawn as one row of cuts,
 a current-density ratio of 0.39). `signoff/towba_core.toml` finds zero DRC errors (Magic's full rules and
 the kit's KLayout deck), an LVS match, each termination within 85-120 ohm and the LEF abstract true to
-the layout, and catches both of its faults. Only stretch rows miss. Run E took 1016 s on 8 cores, and
-its simulations summed to 105.0 minutes over both configurations (the longest, the EN rise at
-ff_cold, 546 s). The datasheet says what each project row holds, which records were made outside CI
+the layout, and catches both of its faults. Only stretch rows miss. RUNF_COST The datasheet says what each project row holds, which records were made outside CI
 and on which circuits, how each view was made, and what is not signed off; everything not yet built or
 met is listed in `signoff/pending`, which CI prints.
 

@@ -79,14 +79,14 @@ above VDD (tt, schematic).
 
 | parameter | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| supply current in power-down, 20 us after EN falls (nA) | <= 10,000 | 2.0 | 3.6 | 1.8 | 1.9 (4.6 at 85 C) |
+| supply current in power-down, 20 us after EN falls (nA) | <= 10,000 | 2.0 | 3.4 | 1.8 | 1.9 (4.2 at 85 C) |
 | S21 in power-down, greatest 0.1-3 GHz (dB) | <= -20 | -58.6 | -60.8 | -58.8 | -57.1 |
-| S11 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -14.22 | -12.81 | -14.77 | -14.72 |
+| S11 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -14.23 | -12.82 | -14.78 | -14.73 |
 | S22 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -15.51 | -15.73 | -14.63 | -14.51 |
 | enable time, EN rising to a 100 MHz tone within 1 dB of its on-state gain (us) | <= 2 | 1.35 | 1.30 | 1.48 | 1.39 |
-| greatest device voltage across EN rising, falling at -3 dBm (V) | <= 1.95 |  |  |  | 1.912, 1.916 |
+| greatest device voltage across EN rising, falling at -3 dBm (V) | <= 1.95 |  |  |  | 1.913, 1.916 |
 
-The figures come from run E (see Results), on the extracted core. The off current is read at the end of
+The figures come from run F (see Results), on the extracted core. The off current is read at the end of
 a 20 us transient after EN falls, at every locked corner and at ff, 85 C, 1.89 V with high resistors. The
 enable time runs from EN rising through half its swing, with the reference following it, to the end of
 the last 10 ns period whose gain lies more than 1 dB from the on state's, which an ac analysis at the
@@ -106,38 +106,43 @@ corners, schematic), and a weak pull-down holds at VSS otherwise; the follower's
 not to the reference pin. At one current density the two devices share MID's signal current by width,
 so the steering devices take about seven tenths of it from the drain line. The common-source devices and
 the input match stay as they are. The replica carries a steering device of its own on VST, so that the
-cells' current does not rise with MID in low gain: the supply draws SUPPLY_LG in low gain against
-SUPPLY_HG in high gain (tt, operating point). The figures are run E's (see
+cells' current does not rise with MID in low gain: the supply draws 36.53 mA (65.76 mW) in low gain
+against 36.30 mA (65.34 mW) in high gain (tt, operating point), and at most 68.65 mW in 20 samples at tt.
+Enabling straight into low gain, with GLO at the supply before EN rises, takes 1.06 to 1.37 us (the enable
+time's definition, under Power-down). The figures are run F's (see
 Results), on the extracted core with GLO at the supply; the GLO transients run at ff_cold with the -3 dBm,
 2 GHz drive on, one run for each edge.
 
 | parameter | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | S21 at 1 GHz, high gain (dB) |  | 12.42 | 9.83 | 13.83 | 14.82 |
-| S21 at 1 GHz, low gain (dB) |  | 0.53 | -1.63 | 1.76 | 2.43 |
-| gain step at 1 GHz, high less low (dB) | 10 to 14 | 11.89 | 11.46 | 12.07 | 12.39 |
-| S21 ripple in low gain, greatest less least 0.1-3 GHz (dB) | <= 2 | 0.71 | 0.89 | 0.74 | 0.70 |
-| S11 in low gain, greatest 0.1-3 GHz (dB) | <= -8 | -14.11 | -12.88 | -14.56 | -14.50 |
-| S22 in low gain, greatest 0.1-3 GHz (dB) | <= -8 | -13.28 | -13.03 | -14.34 | -12.73 |
-| Rollett mu in low gain, least 10 MHz-20 GHz | > 1 | 1.220 | 1.222 | 1.208 | 1.225 |
-| cell 3's least output conductance to 20 GHz, low gain (mS) | > 0 | 1.661 | 1.280 | 1.623 | 2.192 |
-| odd-mode kick in low gain, late over early amplitude | <= 0.01 | 4.0e-08 | 2.1e-08 | 5.6e-08 | 6.6e-08 |
-| compression in low gain at 2 GHz, -3 dBm available (dB) | <= 1 | 0.52 | 0.37 | 0.60 | 0.73 |
-| noise figure at 1 GHz in low gain (dB) | recorded | 9.93 | 12.24 | 8.37 | 7.50 |
-| greatest device voltage across GLO falling, rising (V) | <= 1.95 |  |  |  | 1.932, 1.926 |
-| drain-line current's 10-90 % ramp, GLO falling, rising (ns) | >= 50 |  |  |  | 114, 288 |
-| GLO switching time, edge to 90 % of the drain-line current's change, falling, rising (ns) |  |  |  |  | 136, 509 |
+| S21 at 1 GHz, low gain (dB) |  | 0.48 | -1.34 | 2.20 | 2.21 |
+| gain step at 1 GHz, high less low (dB) | 10 to 14 | 11.95 | 11.17 | 11.63 | 12.62 |
+| S21 ripple in low gain, greatest less least 0.1-3 GHz (dB) | <= 2 | 0.68 | 0.84 | 0.72 | 0.68 |
+| S11 in low gain, greatest 0.1-3 GHz (dB) | <= -8 | -14.10 | -12.87 | -14.56 | -14.50 |
+| S22 in low gain, greatest 0.1-3 GHz (dB) | <= -8 | -13.44 | -13.07 | -14.30 | -13.03 |
+| Rollett mu in low gain, least 10 MHz-20 GHz | > 1 | 1.220 | 1.224 | 1.210 | 1.224 |
+| cell 3's least output conductance to 20 GHz, low gain (mS) | > 0 | 1.597 | 1.265 | 1.637 | 2.069 |
+| odd-mode kick in low gain, late over early amplitude | <= 0.01 | 3.9e-08 | 2.1e-08 | 5.7e-08 | 6.3e-08 |
+| compression in low gain at 2 GHz, -3 dBm available (dB) | <= 1 | 0.55 | 0.37 | 0.61 | 0.79 |
+| noise figure at 1 GHz in low gain (dB) | recorded | 9.91 | 12.01 | 8.12 | 7.58 |
+| power at the operating point, low gain (mW) | <= 70 at tt | 65.76 |  |  |  |
+| enable time into low gain, GLO at the supply before EN rises (us) | <= 2 | 1.06 | 1.11 | 1.37 | 1.26 |
+| greatest device voltage across GLO falling, rising (V) | <= 1.95 |  |  |  | 1.932, 1.918 |
+| drain-line current's 10-90 % ramp, GLO falling, rising (ns) | >= 50 |  |  |  | 117, 96 |
+| GLO switching time, edge to 90 % of the drain-line current's change, falling, rising (ns) |  |  |  |  | 140, 392 |
 
 The noise figure rises in low gain because the gate line's terminations and the common-source devices
 are unchanged while the gain falls by 12 dB. The switching time is set on purpose: the drain line's DC
 current changes by about 26 mA (38 to 12 mA at ff_cold with the drive on), and over 100 ns or more the
-choke's kick stays small. The greatest voltage of a GLO edge is the steering switch's gate-source as its
-drive HOLD dips below ground when GLO falls (1.932 V); as GLO rises it is the pull-down's gate-drain
-(1.926 V). The steering devices' own peaks are in Device voltages.
+choke's kick stays small: as GLO rises the follower slews the gates at about 7 V/us, and as it falls
+the 6 um pull-down discharges them alone. The greatest voltage of a GLO edge is the gate-source of the
+pfets on HOLD (the follower's supply cut and the inverter's pfet) as HOLD dips below ground when GLO
+falls (1.932 V); as GLO rises it is the pull-down's gate-drain (1.918 V). The steering devices' own peaks are in Device voltages.
 
 ## Results
 
-The table comes from run E, `.ci/run` on a clean clone of commit 2c80376 on 2026-12-23, whose
+The table comes from run F, `.ci/run` on a clean clone of commit RUNF_COMMIT on 2026-12-23, whose
 circuits, layout and benches are those of the commit that carries it: the drawn core extracted by Magic
 with capacitance only, in the external parts, at the four locked corners. The corners are tt (1.8 V,
 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and
@@ -153,13 +158,13 @@ ff_cold (ff, 1.89 V, -40 C, high).
 | compression at 2 GHz, -3 dBm available (dB) | <= 1 | 0.58 | 0.41 | 0.74 | 0.88 |
 | total power (mW) | <= 70 at tt | 65.34 |  |  |  |
 | least tone gain in a transient, 0.1, 1 and 3 GHz (dB) | >= 8 | 11.86 | 9.58 | 13.04 | 14.02 |
-| odd-mode kick, late over early amplitude | <= 0.01 | 2.3e-10 | 1.2e-10 | 2.3e-10 | 3.0e-10 |
+| odd-mode kick, late over early amplitude | <= 0.01 | 2.0e-10 | 1.3e-10 | 2.4e-10 | 2.9e-10 |
 | cell 3's least output conductance to 20 GHz (mS) | > 0 | 0.163 | 0.124 | 0.143 | 0.233 |
 | gate termination (ohm) | recorded | 100.4 | 88.0 | 111.2 | 112.1 |
 
-In 20 fixed-seed mismatch samples at tt the least S21 is 11.77 dB, its sigma at 1 GHz 0.050 dB and the
-greatest power 67.1 mW. Compression in 20 samples is at most 0.95 dB at ff_cold with a 1.71 V supply
-(run E), and 0.77 dB at ss_cold and 0.91 dB at ff_cold on 1.89 V (doc/mismatch-record.md). Every row,
+In 20 fixed-seed mismatch samples at tt the least S21 is 11.77 dB, its sigma at 1 GHz 0.055 dB and the
+greatest power 68.2 mW (68.7 mW in low gain). Compression in 20 samples is at most 0.95 dB at ff_cold
+with a 1.71 V supply (run F), and 0.77 dB at ss_cold and 0.90 dB at ff_cold on 1.89 V (doc/mismatch-record.md). Every row,
 in both modes, also held at the six corner crossings of doc/crossings.md, made on the same circuits. The records made outside CI are listed under Records.
 
 Stretch rows: the noise figure at 1 GHz at tt is 4.74 dB against 6 dB (met). S21 at 3 GHz against a
@@ -174,7 +179,7 @@ The kit's documented range for its 1.8 V NMOS and PMOS devices (SkyWater PDK doc
 Details") is 1.95 V for the drain-source and gate-source voltages, with the body from +0.3 V to -1.95 V
 against the source; the gate-drain voltage is held to the same 1.95 V. Every MOS device of the core stays
 within it at the specification's -3 dBm drive at 2 GHz. Peaks over the whole 22 ns compression transient
-from node voltages of the extracted core, run E, cells 3 and 6 (beside the output):
+from node voltages of the extracted core, run F, cells 3 and 6 (beside the output):
 
 | device and voltage (V) | tt | ss_hot | ss_cold | ff_cold | ss_cold at 1.89 V |
 |---|---|---|---|---|---|
@@ -207,8 +212,8 @@ at ff_cold).
 
 ## Curves
 
-All from the extracted core, made by `make datasheet` on commit cd15e4b (table in datasheet/curves.md),
-whose circuits and layout are run E's. The same run writes
+All from the extracted core, made by `make datasheet` on commit 20fcf15 (table in datasheet/curves.md),
+whose circuits and layout are run F's. The same run writes
 towba_amp's S-parameters at each locked corner, 10 MHz to 23.7 GHz, as Touchstone files beside this one,
 on in high gain (towba_tt.s2p, towba_ss_hot.s2p, towba_ss_cold.s2p, towba_ff_cold.s2p), on in low gain
 (towba_lg_tt.s2p and so on) and in power-down (towba_off_tt.s2p and so on). The high- and low-gain files
@@ -230,30 +235,32 @@ filtered; the specification bounds it at 1 GHz.
 The drive sweep runs from -20 to +6 dBm available in both gain modes at tt and at ff_cold, the locked
 corner most compressed at -3 dBm in either mode, with one transient of the compression bench's method a
 level. Compression reaches 1 dB at -1.0 dBm available at tt and -2.6 dBm at ff_cold in high gain, and at
--0.2 and -1.8 dBm in low gain; Linearity has the output points.
+-0.5 and -2.1 dBm in low gain; Linearity has the output points.
 
 ## Noise parameters
 
-At tt on the extracted core, from the noise_params bench of `make datasheet` on commit cd15e4b (run E's
+At tt on the extracted core, from the noise_params bench of `make datasheet` on commit 20fcf15 (run F's
 circuits), which ran it at every locked corner in both modes. NFmin is referred to a 290 K source, Gamma_opt to 50 ohm.
 
 | frequency (GHz) | NFmin (dB) | Gamma_opt | Rn (ohm) | low gain: NFmin (dB) | Gamma_opt | Rn (ohm) |
 |---|---|---|---|---|---|---|
-| 0.1 | 6.01 | 0.222 at 149.7 deg | 33.1 | 12.65 | 0.168 at 86.8 deg | 248.4 |
-| 0.2 | 5.31 | 0.275 at 170.8 deg | 22.5 | 11.54 | 0.096 at 116.5 deg | 165.8 |
-| 0.5 | 4.55 | 0.339 at -177.2 deg | 15.6 | 10.25 | 0.085 at 158.3 deg | 112.6 |
-| 1 | 4.18 | 0.370 at -169.1 deg | 13.4 | 9.89 | 0.091 at 173.2 deg | 100.9 |
-| 1.5 | 4.03 | 0.382 at -162.3 deg | 13.2 | 9.81 | 0.094 at 179.3 deg | 98.2 |
-| 2 | 3.94 | 0.387 at -155.9 deg | 13.8 | 9.78 | 0.097 at -176.3 deg | 97.1 |
-| 2.5 | 3.88 | 0.387 at -149.6 deg | 14.8 | 9.78 | 0.100 at -172.3 deg | 96.7 |
-| 3 | 3.83 | 0.385 at -143.3 deg | 16.1 | 9.79 | 0.103 at -168.4 deg | 96.7 |
+| 0.1 | 6.01 | 0.222 at 149.7 deg | 33.1 | 13.64 | 0.174 at 83.5 deg | 318.9 |
+| 0.2 | 5.31 | 0.275 at 170.8 deg | 22.5 | 11.75 | 0.096 at 114.5 deg | 175.3 |
+| 0.5 | 4.55 | 0.339 at -177.2 deg | 15.6 | 10.26 | 0.085 at 158.1 deg | 112.8 |
+| 1 | 4.18 | 0.370 at -169.1 deg | 13.4 | 9.88 | 0.091 at 173.3 deg | 100.5 |
+| 1.5 | 4.03 | 0.382 at -162.3 deg | 13.2 | 9.79 | 0.095 at 179.4 deg | 97.7 |
+| 2 | 3.94 | 0.387 at -155.9 deg | 13.8 | 9.76 | 0.098 at -176.1 deg | 96.6 |
+| 2.5 | 3.88 | 0.387 at -149.6 deg | 14.8 | 9.76 | 0.101 at -172.1 deg | 96.1 |
+| 3 | 3.83 | 0.385 at -143.4 deg | 16.1 | 9.77 | 0.104 at -168.2 deg | 96.1 |
 
-Each frequency's fit has rank 4, a condition number of 20.9 and a largest residual of 1.8e-10 dB or less.
-The bench's own 50-ohm source reads 4.739 dB at 1 GHz in high gain, as the same run's noise bench does,
-and 9.926 dB in low gain, as run E's noise bench does; run B's read 10.24 dB on the circuits before the 5
-um fingers.
+Each frequency's fit has rank 4, a condition number of 20.9 and a largest residual of 1.6e-10 dB or less.
+The fitted parameters give a 50-ohm source 4.739 dB at 1 GHz in high gain, as the same run's noise bench
+reads, and 9.913 dB in low gain, as run F's noise bench does (row lg_noise_figure).
 In high gain the optimum source lies below 50 ohm (about 23 ohm at 1 GHz), so a 50-ohm source costs
-0.56 dB at 1 GHz; in low gain it sits near 50 ohm (about 42 ohm) and Rn is 7.5 times higher. The same run
+0.56 dB at 1 GHz; in low gain it sits near 50 ohm (about 42 ohm) and Rn is 7.5 times higher. At 0.1 GHz
+the low-gain NFmin is 1 dB above the record made with the divider bias (13.64 against 12.65 dB), and
+within 0.02 dB of it from 0.5 GHz up; the steering gate is now driven by the follower, and the cause of
+the difference at the bottom of the band was not analysed. The same run
 writes these parameters, at every corner, into the high- and low-gain Touchstone files after their
 S-parameters.
 
@@ -273,29 +280,29 @@ model bench at each corner:
 | model error, limit 0.5 dB (dB) | 0.070 | 0.076 | 0.064 | 0.072 |
 | compression at 2 GHz, -3 dBm available, model (dB) | 0.54 | 0.42 | 0.67 | 0.76 |
 | compression at 2 GHz, -3 dBm available, transistors (dB) | 0.58 | 0.41 | 0.74 | 0.88 |
-| OIP3 at 1 GHz, model (dBm) | 21.4 | 19.9 | 21.8 | 22.4 |
+| OIP3 at 1 GHz, model (dBm) | 21.3 | 19.9 | 21.8 | 22.3 |
 
 The model compresses 0.07 and 0.11 dB less than the transistors at ss_cold and ff_cold, where the real
-cell's drain second harmonic exceeds what its symmetric limit gives. The figures are run E's model bench.
+cell's drain second harmonic exceeds what its symmetric limit gives. The figures are run F's model bench.
 
 The gain mode is the model's parameter share, the drain line's share of each cell's current: 1 in high
 gain, and in low gain the ratio of cell 3's transconductance into its drain tap with GLO high to that with
 GLO low, from the same block simulation. The low-gain card also takes the taps' capacitances and output
 conductance from that run, since the steering device loosens the cascode's hold on the drain tap (its
 conductance rises about tenfold). Its current limit and knee are the high-gain fit's, scaled by the share,
-and are not fitted in low gain. From run E's model bench, on the extracted core:
+and are not fitted in low gain. From run F's model bench, on the extracted core:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| drain line's share in low gain | 0.308 | 0.310 | 0.304 | 0.309 |
-| S21 at 1 GHz in low gain, model (dB) | 0.48 | -1.65 | 1.70 | 2.35 |
-| S21 at 1 GHz in low gain, transistors (dB) | 0.53 | -1.63 | 1.76 | 2.43 |
-| model error in low gain, limit 0.5 dB (dB) | 0.051 | 0.022 | 0.053 | 0.082 |
+| drain line's share in low gain | 0.304 | 0.320 | 0.320 | 0.296 |
+| S21 at 1 GHz in low gain, model (dB) | 0.43 | -1.35 | 2.15 | 2.12 |
+| S21 at 1 GHz in low gain, transistors (dB) | 0.48 | -1.34 | 2.20 | 2.21 |
+| model error in low gain, limit 0.5 dB (dB) | 0.050 | 0.013 | 0.043 | 0.089 |
 
 ## Linearity
 
 None of these figures is gated. The 1 dB compression points at 2 GHz come from the drive sweep of
-`make datasheet` on commit cd15e4b, on the extracted core of run E (see Curves). Each is interpolated linearly
+`make datasheet` on commit 20fcf15, on the extracted core of run F's circuits (see Curves). Each is interpolated linearly
 between the two levels about it, 1.5 dB apart, and every one lies inside the sweep; output P1dB is input
 P1dB plus the gain at that drive, 1 dB under the small-signal gain.
 
@@ -303,15 +310,15 @@ P1dB plus the gain at that drive, 1 dB under the small-signal gain.
 |---|---|---|---|---|
 | high gain | tt | 12.19 | -1.0 | 10.2 |
 | high gain | ff_cold | 14.50 | -2.6 | 10.9 |
-| low gain | tt | 0.49 | -0.2 | -0.7 |
-| low gain | ff_cold | 2.33 | -1.8 | -0.5 |
+| low gain | tt | 0.44 | -0.5 | -1.1 |
+| low gain | ff_cold | 2.10 | -2.1 | -1.0 |
 
 The least input P1dB in each mode is ff_cold's, and the least output P1dB tt's. The two modes compress
-nearly alike at the input, low gain about 0.8 dB later at either corner; the common-source devices and
+nearly alike at the input, low gain about 0.5 dB later at either corner; the common-source devices and
 the gate line are the same in both.
 
 The two-tone intercepts at 1 GHz, tones at 995 and 1005 MHz and -25 dBm available each, come from
-`make oip3` on commit cd15e4b (doc/oip3.md): the transistors are towba_amp with the extracted core at
+`make oip3` on commit 20fcf15 (doc/oip3.md): the transistors are towba_amp with the extracted core at
 tt, one 240 ns transient a level; the model is fitted to the same extraction. The gain is the weaker
 tone's output power less its available power in the same run, and IIP3 = OIP3 less that gain.
 
@@ -319,15 +326,15 @@ tone's output power less its available power in the same run, and IIP3 = OIP3 le
 |---|---|---|---|
 | high gain, transistors (extracted layout) | 12.41 | 21.53 | 9.12 |
 | high gain, model | 12.48 | 21.33 | 8.85 |
-| low gain, transistors (extracted layout) | 0.52 | 11.26 | 10.74 |
-| low gain, model | 0.47 | 10.74 | 10.27 |
+| low gain, transistors (extracted layout) | 0.47 | 10.59 | 10.13 |
+| low gain, model | 0.42 | 10.61 | 10.19 |
 
-On the transistors, -25 and -20 dBm a tone read OIP3 within 0.06 dB of each other in high gain and
-0.13 dB in low gain. The model's OIP3 lies 0.21 dB under the transistors' in high gain and 0.52 dB under
+On the transistors, -25 and -20 dBm a tone read OIP3 within 0.05 dB of each other in high gain and
+0.13 dB in low gain. The model's OIP3 lies 0.20 dB under the transistors' in high gain and 0.02 dB over
 in low gain, where its current limit and knee are the high-gain fit's scaled by the drain line's share,
 not fitted in low gain. Across the band the model's high-gain OIP3 lies between 19.6 dBm (ss_hot,
 0.1 GHz) and 22.3 dBm (ff_cold, 0.5 and 1 GHz), nearly flat; its low-gain OIP3 at 1 GHz lies between
-9.0 dBm (ss_hot) and 12.3 dBm (ff_cold), an IIP3 of 9.3 to 10.7 dBm. The transistors were run at tt alone.
+9.3 dBm (ss_hot) and 12.0 dBm (ff_cold), an IIP3 of 9.3 to 10.7 dBm. The transistors were run at tt alone.
 
 ![OIP3 against frequency](towba_oip3.png)
 
@@ -354,9 +361,9 @@ that sum scaled by its share of the six drains. `--cell-ma` and `--steering-ma` 
 
 Every section meets its limit. The compression bench's post step prints the least ratio, which rows
 current_density, lg_current_density and current_density_mismatch hold at 1 or more at every corner, in
-low gain and in 20 samples at ff_cold. Run E reads 1.13 everywhere, at the bias's 0.47 um met2 tracks on
-X and IREF, which carry the whole reference; the cell's own least is 1.18, MID's met2 up the cascode
-half. doc/current-density.md (`make density-record`) lists every section's limit, current and ratio at
+low gain and in 20 samples at ff_cold. Run F reads 1.18 at ff_cold, MID's met2 up the cascode half of
+cell 3, 1.25 in low gain (MID's met2 across to the steering half) and 1.13 at least in the 20 samples;
+the bias's IREF and X tracks, which carry the whole reference, now run in four replica rows. doc/current-density.md (`make density-record`) lists every section's limit, current and ratio at
 ff_cold in both modes, with each li1 strip's current and licon count. Before the repair of run E's
 drawing the least ratio was 0.175, at a row of 4 vias where the drain column stepped from met2 to met1
 (doc/design-notes.md).
@@ -367,25 +374,27 @@ Made outside CI, each by its make target on the extracted core:
 
 | record | target | circuits it was made on |
 |---|---|---|
-| doc/crossings.md, each block's shortest bench at the six corner crossings, both modes | `make crossings` | commit 99a241d, run E's |
-| doc/mismatch-record.md, compression in 20 samples at ss_cold and ff_cold on their own supplies | `make mismatch-record` | commit 99a241d, run E's |
-| doc/rc-record.md, wire and contact resistance against capacitance only | `make rc-record` | the bias that took VCAS from the reference alone (signoff/pending) |
-| doc/current-density.md, every DC section's limit, current and ratio at ff_cold | `make density-record` | commit cd15e4b, run E's |
-| doc/oip3.md, the model's two-tone OIP3 and the transistor runs in both modes | `make oip3` | commit cd15e4b, run E's |
-| Touchstone files with their noise parameters, and the curves | `make datasheet` | commit cd15e4b, run E's |
+| doc/crossings.md, each block's shortest bench at the six corner crossings, both modes | `make crossings` | commit 20fcf15, run F's |
+| doc/mismatch-record.md, compression in 20 samples at ss_cold and ff_cold on their own supplies | `make mismatch-record` | commit 20fcf15, run F's |
+| doc/rc-record.md, wire and contact resistance against capacitance only, both modes | `make rc-record` | commit 7f95ebf, run F's |
+| doc/current-density.md, every DC section's limit, current and ratio at ff_cold | `make density-record` | commit 7f95ebf, run F's |
+| doc/oip3.md, the model's two-tone OIP3 and the transistor runs in both modes | `make oip3` | commit 20fcf15, run F's |
+| Touchstone files with their noise parameters, and the curves | `make datasheet` | commit 20fcf15, run F's |
 
-The conventional reference's wire loads (28 fF a gate tap, 31 fF a drain tap, 7 fF a line end) are the
-extracted wiring capacitance on GL1, DL1 and GTL of run E's drawing.
+The circuits and layout of commits 20fcf15 and 7f95ebf are run F's; 7f95ebf's benches read peaks by the
+parabola, which the records' rows do not use. The conventional reference's wire loads (28 fF a gate
+tap, 31 fF a drain tap, 7 fF a line end) are the extracted wiring capacitance on GL1, DL1 and GTL of run
+F's drawing, the same as run E's to 0.1 fF.
 
 ## Cost of verification
 
-`.ci/run` took 1016 s on 8 cores for run E, and the simulations of its two `signoff run`s summed to
-105.0 minutes (`python -m towba.cost`, from the run folders, which CI prints); spread over two cores
-that sum comes to about 53 minutes of CI's 120, an estimate that no 2-core run has checked. The
-extracted core holds 1,399 devices, one a finger, since the cascode and the steering device are drawn in
-5 um fingers (40 and 100 a cell). The longest run is the EN rise at ff_cold, 1.5 us at 30 ps steps,
-546 s; 30 ps reads the EN transient's peaks within 2 mV of a 2 ps step, and the compression bench's
-4 ps step within 20 uV of 2 ps on 6 ns at tt (doc/design-notes.md).
+RUNF_COSTTEXT The extracted core holds 1,458 devices, one a finger, since the cascode and the steering
+device are drawn in 5 um fingers (40 and 100 a cell); the bias's follower and the replica's steering
+device added 59. The longest run is the EN rise at ff_cold, 2.5 us at 30 ps steps, which runs past the
+drive's stress peak at 1.66 us. Peaks are read at the vertex of the parabola through the greatest sample
+and its neighbours, and the GLO and EN rows add 4 mV for the 30 ps step's own error; the compression
+bench steps 4 ps. doc/peak-and-step-record.md checks each transient's step against a finer run of one
+case, on the drawing before the follower.
 
 The wider finger's gate poly adds to the cascode gate's damping, which the kit's models (rgatemod = 0)
 and the capacitance-only extraction never show: with both gate bars contacted, R_sheet W / (12 L n) is
@@ -406,11 +415,13 @@ met4 at the south edge. The cell is drawn in two halves of one MIM's width: the 
 common-source device's 40 fingers of 2 um under the cascode's two rows of 20 fingers of 5 um, and the
 steering half, with the steering device's two rows of 50 fingers of 5 um, its sources joined to MID on
 met2 at both source levels and its drains up a 3 um column to a met3 VDD pin that the core takes to its
-strap. The VCAS and VST bands run along the cell's top and are bridged over the bias on met4. VB, VCAS,
+strap. The VCAS and VST bands run along the cell's top and are bridged over the bias on met4. The bias
+holds the replica and its cascode and steering device in four rows, the follower of VCAS in four more,
+the power-down and NAND logic, and a p-tap strip across its middle. VB, VCAS,
 VST, the MID of cells 1, 3 and 6, the cascode gates of cells 3 and 6, every cell's steering gate and the
 bias's OFF, DIVIDER and HOLD are labelled in the top cell for the benches' probes.
 
-The drawn core's bounding box is 943 um x 215 um (203,292 um2, run E), most of it the 140 pF of MIM decoupling
+The drawn core's bounding box is 946 um x 207 um (196,153 um2, run F), most of it the 140 pF of MIM decoupling
 in four banks at the ends of the cell row. The cell is 67 um x 42.8 um.
 
 ![Drawn core](towba_core_layout.png)
@@ -426,10 +437,11 @@ in four banks at the ends of the cell row. The cell is 67 um x 42.8 um.
 - The cascode-gate damping resistor's contacts and the gate poly of the wide fingers (11.2 of its 13.4
   ohm) are stated in the schematic's r parameter; Magic writes no r, so capacitance-only runs simulate
   its 2.2 ohm body. Stability at the full value is shown by a scratch run (Cost of verification).
-- With wire and contact resistance extracted as well, S21 was 0.93 dB lower at ss_cold and ff_cold and
-  0.72 dB lower at ss_hot (8.74 dB) than the capacitance-only figures, on the bias that took VCAS from the
-  reference alone (doc/rc-record.md, not made again since); the cause is each cell's own source and gate
-  resistance. The stability and compression rows recorded with resistance extracted still held.
+- With wire and contact resistance extracted as well, S21 is 1.05 and 1.06 dB lower at ss_cold and
+  ff_cold than the capacitance-only figures (doc/rc-record.md, both modes); the cause is each cell's own
+  source and gate resistance. ss_hot was not run with resistance: 9.59 dB less the same 1.06 dB would
+  leave 8.5 dB against the 8 dB limit. The stability and compression rows recorded with resistance
+  extracted still held, in both modes.
 - The GLO transients and the EN transients run at ff_cold alone, the corner of the widest swing and
   the highest supply.
 - Everything open is listed in signoff/pending.

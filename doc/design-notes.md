@@ -608,3 +608,26 @@ of the ring, over 15 um from either side.
 Fix: XMRS over three rows (14 fingers beside XMRC, then 28 and 28), the pair over two rows, and a p-tap
 strip on VSS above the replica's rows. DRC and LVS then passed (`signoff run signoff/towba_core.toml
 --only drc,lvs`).
+
+## EN-rising transient ended before its peak
+
+The peak check of the transients (doc/peak-and-step-record.md) ran the EN rise at ff_cold for 3 us: the
+cascode's drain-source was still rising at the old run's 1.5 us end and peaked at about 1.66 us,
+4.3 mV above the row's figure, while the supply still drew 34.2 mA against its settled 41.1 mA.
+
+Cause: 1.5 us had been chosen for the gain to settle within 1 dB, not for the drive's stress, which
+peaks as the cells' current reaches its last tenth.
+
+Fix: the rise runs to 2.5 us and reads its on-state supply from 2.4 us, by which time the supply is
+within 1 % and the swing 37 mV under its peak.
+
+## A 4 ps window understated the 30 ps step's error
+
+Forcing 4 ps time points over the 20 ns around each edge's worst peak moved the peaks by at most
+1.14 mV, but whole-edge runs at 15 ps moved other 2 GHz peaks by up to 2.7 mV.
+
+Cause: the 30 ps step's error builds up before the window and is carried into it; a window that starts
+from the coarse run's state cannot remove it.
+
+Fix: peaks are read at the vertex of the parabola through the greatest sample and its neighbours, and
+the GLO and EN rows add 4 mV, which a 7.5 ps run of GLO falling bounds at about 3.7 mV to a zero step.
