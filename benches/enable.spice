@@ -39,7 +39,9 @@ set wr_singlescale
 wrdata ac.txt gss
 
 * from power-down; the post step reads the gain over each period after EN rises
-tran 0.2n 3u 0 0.2n
+* 25 points a 100 MHz period and 2.5 us, a half-microsecond past the 2 us limit: 0.4 ns and 2.5 us read the
+* same enable time as 0.2 ns and 3 us, and 0.1 ns and 5 us did too (doc/peak-and-step-record.md)
+tran 0.4n 2.5u 0 0.4n
 let vinc = v(src)/2
 let supply_ua = -i(vdd)*1e6
 meas tran start_supply_ua avg supply_ua from=5n to=15n

@@ -11,14 +11,15 @@ VGLO glo 0 {glo*vdd}
 
 * EN from a state: rise=1 starts in power-down and raises EN at 10 ns, rise=0 starts on and lowers it at
 * 150 ns, after 17 choke time constants at full drive; 1 ns edges through 1 kohm, the reference following
-* over 10 ns. Each edge runs on until its stress has passed: the enable for 2.5 us, and the fall for 150 ns,
+* over 10 ns. Each edge runs on until its stress has passed: the enable for 2.0 us, and the fall for 150 ns,
 * in which the drain current falls fastest, the rest of the fall only lowering the stress. At ff_cold the
-* 2 GHz swing peaks 1.65 us after EN rises, while the supply is still 10 % under its on state, and by 2.4 us
-* the supply is within 1 % of it and the swing 37 mV under its peak (doc/peak-and-step-record.md)
+* 2 GHz swing peaks 1.65 us after EN rises, while the supply is still 10 % under its on state; from 1.9 us
+* on the supply is within 4 % of it and the swing 7 mV or more under its peak, falling (a 3 us run,
+* doc/peak-and-step-record.md). supply_on_ma is read over 1.9-2.0 us, 4 % under the settled supply
 .param rise=1
 .param edge={10n + (1 - rise)*140n}
-.csparam tstop={0.3u + rise*2.2u}
-.csparam settled_from={(1 - rise)*50n + rise*2.4u}
+.csparam tstop={0.3u + rise*1.7u}
+.csparam settled_from={(1 - rise)*50n + rise*1.9u}
 VEN ensrc 0 pwl(0 {(1 - rise)*vdd} {edge} {(1 - rise)*vdd} {edge + 1n} {rise*vdd})
 REN ensrc en 1k
 IREF vdd iref pwl(0 {(1 - rise)*1.15m} {edge} {(1 - rise)*1.15m} {edge + 10n} {rise*1.15m})

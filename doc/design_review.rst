@@ -320,7 +320,7 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - Every peak of the GLO, EN and compression transients is the vertex of the parabola through the
        greatest sample and its two neighbours at their own time points; the GLO and EN rows add 4 mV for
        the 30 ps step's own error, which whole-edge runs at 15 and 7.5 ps bound at about 3.7 mV, above
-       the 4 ps window check's 1.1 mV; the EN rise runs to 2.5 us, past its peak at 1.66 us
+       the 4 ps window check's 1.1 mV; the EN rise runs to 2.0 us, past its peak at 1.66 us
        (doc/peak-and-step-record.md).
      - tests/test_peaks.py runs the benches' own control lines on waveforms of known peak.
        doc/peak-and-step-record.md, on the drawing before the follower (commit 1850c71): 4 ps windows

@@ -390,7 +390,7 @@ F's drawing, the same as run E's to 0.1 fF.
 
 RUNF_COSTTEXT The extracted core holds 1,458 devices, one a finger, since the cascode and the steering
 device are drawn in 5 um fingers (40 and 100 a cell); the bias's follower and the replica's steering
-device added 59. The longest run is the EN rise at ff_cold, 2.5 us at 30 ps steps, which runs past the
+device added 59. The longest run is the EN rise at ff_cold, 2.0 us at 30 ps steps, which runs past the
 drive's stress peak at 1.66 us. Peaks are read at the vertex of the parabola through the greatest sample
 and its neighbours, and the GLO and EN rows add 4 mV for the 30 ps step's own error; the compression
 bench steps 4 ps. doc/peak-and-step-record.md checks each transient's step against a finer run of one

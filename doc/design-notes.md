@@ -618,8 +618,11 @@ cascode's drain-source was still rising at the old run's 1.5 us end and peaked a
 Cause: 1.5 us had been chosen for the gain to settle within 1 dB, not for the drive's stress, which
 peaks as the cells' current reaches its last tenth.
 
-Fix: the rise runs to 2.5 us and reads its on-state supply from 2.4 us, by which time the supply is
-within 1 % and the swing 37 mV under its peak.
+Fix: the rise runs past the peak. It first ran to 2.5 us, reading its on-state supply from 2.4 us; that
+took CI to 1800 s with 179.5 minutes of simulation summed (`.ci/run` on a clean clone of 1aa6ba6), at
+the edge of both budgets, so it now ends at 2.0 us, where the greatest drain-source lies 7 mV under the
+peak and falling, and the enable bench steps 0.4 ns for 2.5 us, which reads the same enable times
+(doc/peak-and-step-record.md).
 
 ## A 4 ps window understated the 30 ps step's error
 

@@ -99,11 +99,44 @@ against 1.674762, st_peak_v 1.809335 against 1.809334, the other peaks within 0.
 
 Every difference is negligible against its row's margin.
 
+## The enable and function transients' lengths
+
+On the drawing of commit 20fcf15 (with the steering gate's follower), extracted, at tt: copies of the
+enable and function runs of a `signoff run` of that tree, lengthened by hand and run with signoff's
+.spiceinit.
+
+| bench, figure | normal length | longer | normal | longer | difference |
+|---|---|---|---|---|---|
+| enable, enable_time_us | 3 us | 5 us | 1.35 us | 1.35 us | 0 |
+| enable, gain over the last 10 ns period | 3 us | 5 us | 12.8393 dB | 12.8531 dB | +0.014 dB (on state 12.8572 dB) |
+| function, gain_100mhz_db, last 10 ns | 40 ns | 60 ns | 12.8612 dB | 12.8607 dB | -0.0005 dB |
+| function, gain_1000mhz_db | 40 ns | 60 ns | 12.4230 dB | 12.4229 dB | -0.0001 dB |
+| function, gain_db (3 GHz, the least) | 40 ns | 60 ns | 11.8557 dB | 11.8556 dB | -0.0001 dB |
+| function, power_mw | 40 ns | 60 ns | 65.337 mW | 65.328 mW | -0.009 mW |
+
+The enable time does not move with the longer run, and the function bench's window after 30 ns of
+pre-roll reads the same tones as one after 50 ns.
+
+## Shorter enable and EN-rising runs, for CI's time
+
+`.ci/run` on a clean clone of commit 1aa6ba6 took 1800 s and summed 179.5 minutes of simulation, at the
+edge of both budgets; the EN rise at 2.5 us (1339 s) and the eight enable runs (25 minutes) were the
+largest additions. Copies of that run's enable folders, run by hand at 0.4 ns steps for 2.5 us:
+
+| case | 0.2 ns, 3 us | 0.4 ns, 2.5 us |
+|---|---|---|
+| tt, enable_time_us | 1.35 | 1.35 |
+| ss_cold, GLO at the supply, enable_time_us | 1.37 | 1.37 |
+
+The gain over the last period reads 12.800 and 2.569 dB against 12.839 and 2.593 dB, as the gain still
+creeps towards its on state (12.857 dB at tt) after the row's 1 dB point; no row reads it. The enable
+bench now steps 0.4 ns for 2.5 us. The EN rise now ends at 2.0 us: the 3 us run above shows its peak at
+1.66 us and the greatest drain-source 7 mV under it and falling over 1.9-2.0 us.
+
 ## Not run
 
 - The 4 ps window and the finer whole-edge runs at any corner but ff_cold, and in low gain for the EN edges
   (the mode_change row runs high gain alone).
 - The EN-rising edge's whole run at 15 ps on the 2.5 us length; its 15 ps figure above is of the 1.5 us run.
-- The enable and function benches at any corner but tt, and their lengths (3 us; 40 ns with 30 ns of
-  pre-roll) against longer runs.
+- The enable and function benches at any corner but tt; their steps on the drawing with the follower.
 - A schematic run of any of these.
