@@ -12,7 +12,7 @@ the cost of verification, gave N1 to N5, and the review of the modes that led to
 Each case below held for the plan; the fix is
 what the design now does, and the last column names the test or run that covers it, with its figure.
 
-Run F is ``.ci/run`` on a clean clone of commit RUNF_COMMIT (2026-12-23): ``signoff run`` on
+Run F is ``.ci/run`` on a clean clone of commit f12a29e (2026-12-23): ``signoff run`` on
 ``signoff/towba.toml``, the drawn core with 5 um cascode and steering fingers, its DC paths within the
 kit's current-density limits and the steering gate driven by a follower of VCAS, extracted with capacitance only at the four locked corners (tt, ss_hot,
 ss_cold, ff_cold) with the model fitted to it at each corner, and on ``signoff/towba_core.toml`` (drc,
@@ -181,11 +181,13 @@ Unit tests are those of ``tests/``, run by ``make test``.
        the supply spread comes from the sp bench's samples; only the binding crossing is sampled in CI,
        the cold corners by ``make mismatch-record``; faults aimed at the op-point termination bench and
        lvs.
-     - CI time printed at the end of ``.ci/run``: 1016 s on 8 cores for run E, within the 30-minute
-       aim; its simulations summed to 105.0 minutes over both configurations, printed by CI
-       (``python -m towba.cost``), against 180. Run B took 2788 s with 2,659 extracted devices, the
+     - CI time printed at the end of ``.ci/run``: 1623 s on 8 cores for run F, within the 30-minute
+       aim; its simulations summed to 166.3 minutes over both configurations, printed by CI
+       (``python -m towba.cost``), against 180 (run E: 1016 s and 105.0 minutes, before the low-gain
+       enable rows, the longer EN rise and the follower; a clean clone of 1aa6ba6 with a 2.5 us EN rise
+       and 0.2 ns enable steps took 1800 s and 179.5 minutes). Run B took 2788 s with 2,659 extracted devices, the
        steering device's 250 fingers of 2 um among them, and the EN transient alone 1,812 s. The cascode
-       and steering device in 5 um fingers bring the core to 1,399 devices; each EN edge runs on its own
+       and steering device in 5 um fingers bring the core to 1,399 devices (1,458 with the follower); each EN edge runs on its own
        (the rise at ff_cold is the longest run), the enable beside the long transients, and the two
        configurations side by side. Earlier cuts (doc/design-notes.md): KLU and a 4 ps compression step,
        each GLO edge only as long as it settles, the model fit at 4 ps.
@@ -208,10 +210,10 @@ Unit tests are those of ``tests/``, run by ``make test``.
        The steepest change is the reference's own 10 ns fall, 0.42 mA/ns at tt on the schematic (a 36 mA
        ramp over 90 ns). GLO's follower slews the steering gates' 14 pF at about 7 V/us, and the
        pull-down is 6 um long, so the drain-line current ramps over 90 ns or more both ways.
-     - Row mode_change_peak at ff_cold (run F), one run an edge: greatest device voltage 1.913 V as EN
-       rises (the cascodes of cells 3 and 6 as the cells come on) and 1.916 V as it falls (the inverter's
-       pfet). Rows glo_change_peak and glo_change_ramp at ff_cold (run F), one run an edge: 1.932 V as
-       GLO falls (the gate-source of the pfets on HOLD) and 1.918 V as it rises; the drain-line current's
+     - Row mode_change_peak at ff_cold (run F), one run an edge, 4 mV added for the step: 1.922 V as EN
+       rises (the cascodes of cells 3 and 6 as the cells come on) and 1.920 V as it falls (the inverter's
+       pfet). Rows glo_change_peak and glo_change_ramp at ff_cold (run F), one run an edge: 1.936 V as
+       GLO falls (the gate-source of the pfets on HOLD) and 1.922 V as it rises, 4 mV added; the drain-line current's
        10-90 % ramp 117 ns falling and 96 ns rising.
    * - V1
      - At ff_cold and the specification's -3 dBm drive the common-gate device of cell 3 saw 2.02 V from
@@ -325,7 +327,8 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - tests/test_peaks.py runs the benches' own control lines on waveforms of known peak.
        doc/peak-and-step-record.md, on the drawing before the follower (commit 1850c71): 4 ps windows
        over each edge's worst 20 ns read at most 1.14 mV over the parabola. Rows glo_change_peak and
-       mode_change_peak (run F), margin included: GLO_PEAKS
+       mode_change_peak (run F), margin included: 1.936 and 1.922 V (GLO
+       falling, rising), 1.922 and 1.920 V (EN rising, falling).
    * - N4
      - Wider cascode and steering fingers add gate resistance, which no model or extraction shows, to
        the damping.

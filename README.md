@@ -41,7 +41,7 @@ L = 1.2 nH with Q = 10 at 2 GHz
 The figures come from the drawn core (`layout/towba_core.py`), extracted by Magic with capacitance only,
 in the benches' line inductors, choke and DC blocks; the model rows come from the Verilog-A model
 (`model/towba.va`) fitted to that extraction at each corner. They were made by run F: `.ci/run` on a clean
-clone of commit RUNF_COMMIT on 2026-12-23, whose circuits, layout and benches are those of the commit that
+clone of commit f12a29e on 2026-12-23, whose circuits, layout and benches are those of the commit that
 carries this table. Low-gain rows hold GLO at the supply. The four corners are locked: tt (1.8 V, 27 C), ss_hot
 (ss, 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and ff_cold (ff,
 1.89 V, -40 C, high).
@@ -71,7 +71,7 @@ carries this table. Low-gain rows hold GLO at the supply. The four corners are l
 | S11 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -14.23 | -12.82 | -14.78 | -14.73 | met |
 | S22 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -15.51 | -15.73 | -14.63 | -14.51 | met |
 | enable time, EN rising to a 100 MHz tone within 1 dB of the on state (us) | <= 2 | 1.35 | 1.30 | 1.48 | 1.39 | met |
-| greatest device voltage across EN rising or falling at -3 dBm (V) | <= 1.95 |  |  |  | 1.916 | met |
+| greatest device voltage across EN rising or falling at -3 dBm (V) | <= 1.95 |  |  |  | 1.922 | met |
 | low gain: S21 at 1 GHz, high-gain less low-gain (dB) | 10 to 14 | 11.95 | 11.17 | 11.63 | 12.62 | met |
 | low gain: S21 ripple, greatest less least 0.1-3 GHz (dB) | <= 2 | 0.68 | 0.84 | 0.72 | 0.68 | met |
 | low gain: S11, greatest 0.1-3 GHz (dB) | <= -8 | -14.10 | -12.87 | -14.56 | -14.50 | met |
@@ -89,7 +89,7 @@ carries this table. Low-gain rows hold GLO at the supply. The four corners are l
 | current density: least ratio of the kit's limit to the mean current at full drive, DC paths of cell 3 and the bias | >= 1 | 1.25 | 1.30 | 1.23 | 1.18 | met |
 | the same in 20 mismatch samples at ff_cold, least | >= 1 |  |  |  | 1.13 | met |
 | low gain: current density, least ratio | >= 1 | 1.36 | 1.47 | 1.37 | 1.25 | met |
-| greatest device voltage across GLO rising or falling at -3 dBm (V) | <= 1.95 |  |  |  | 1.932 | met |
+| greatest device voltage across GLO rising or falling at -3 dBm (V) | <= 1.95 |  |  |  | 1.936 | met |
 | drain-line current's 10-90 % ramp as GLO falls and as it rises (ns) | >= 50 |  |  |  | 117, 96 | met |
 | S21 at 1 GHz, sigma of 20 mismatch samples (dB) | stretch | 0.055 |  |  |  | recorded |
 | noise figure at 1 GHz, typical (dB) | stretch <= 6 | 4.74 |  |  |  | met |
@@ -107,7 +107,10 @@ falls to 7.56 dB at ss_hot; the divider's cut left out, 16.7 to 20.6 uA in power
 device at the cascode's width, a 7.12 to 8.39 dB step; the drain's via row drawn as one row of cuts,
 a current-density ratio of 0.39). `signoff/towba_core.toml` finds zero DRC errors (Magic's full rules and
 the kit's KLayout deck), an LVS match, each termination within 85-120 ohm and the LEF abstract true to
-the layout, and catches both of its faults. Only stretch rows miss. RUNF_COST The datasheet says what each project row holds, which records were made outside CI
+the layout, and catches both of its faults. Only stretch rows miss. Run F took 1623 s on 8 cores, and
+its simulations summed to 166.3 minutes over both configurations (the longest, the EN rise at
+ff_cold, 1114 s). The EN and GLO rows read each peak at the vertex of the parabola through the samples
+about it and add 4 mV for the 30 ps step (doc/peak-and-step-record.md). The datasheet says what each project row holds, which records were made outside CI
 and on which circuits, how each view was made, and what is not signed off; everything not yet built or
 met is listed in `signoff/pending`, which CI prints.
 

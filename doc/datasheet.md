@@ -84,7 +84,7 @@ above VDD (tt, schematic).
 | S11 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -14.23 | -12.82 | -14.78 | -14.73 |
 | S22 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -15.51 | -15.73 | -14.63 | -14.51 |
 | enable time, EN rising to a 100 MHz tone within 1 dB of its on-state gain (us) | <= 2 | 1.35 | 1.30 | 1.48 | 1.39 |
-| greatest device voltage across EN rising, falling at -3 dBm (V) | <= 1.95 |  |  |  | 1.913, 1.916 |
+| greatest device voltage across EN rising, falling at -3 dBm (V) | <= 1.95 |  |  |  | 1.922, 1.920 |
 
 The figures come from run F (see Results), on the extracted core. The off current is read at the end of
 a 20 us transient after EN falls, at every locked corner and at ff, 85 C, 1.89 V with high resistors. The
@@ -92,9 +92,9 @@ enable time runs from EN rising through half its swing, with the reference follo
 the last 10 ns period whose gain lies more than 1 dB from the on state's, which an ac analysis at the
 on-state operating point of the same deck gives. The disable takes about 0.5 us, over which the cells'
 current falls. The mode-change transients run at ff_cold with the -3 dBm, 2 GHz drive on, one run an
-edge: the rise starts in power-down, raises EN at 10 ns and ends at 1.5 us; the fall starts in the on
-state, lowers EN at 150 ns and ends 150 ns later. The greatest voltage as EN rises, 1.912 V, is the
-cascode's drain-source of cells 3 and 6 as the cells come on; as EN falls, 1.916 V, it lies across the
+edge: the rise starts in power-down, raises EN at 10 ns and ends at 2.0 us; the fall starts in the on
+state, lowers EN at 150 ns and ends 150 ns later. The greatest voltage as EN rises, 1.922 V, is the
+cascode's drain-source of cells 3 and 6 as the cells come on; as EN falls, 1.920 V, it lies across the
 inverter's pfet as its output dips below ground. In power-down the steering gates are held at ground as well.
 
 ## Gain modes
@@ -128,7 +128,7 @@ Results), on the extracted core with GLO at the supply; the GLO transients run a
 | noise figure at 1 GHz in low gain (dB) | recorded | 9.91 | 12.01 | 8.12 | 7.58 |
 | power at the operating point, low gain (mW) | <= 70 at tt | 65.76 |  |  |  |
 | enable time into low gain, GLO at the supply before EN rises (us) | <= 2 | 1.06 | 1.11 | 1.37 | 1.26 |
-| greatest device voltage across GLO falling, rising (V) | <= 1.95 |  |  |  | 1.932, 1.918 |
+| greatest device voltage across GLO falling, rising (V) | <= 1.95 |  |  |  | 1.936, 1.922 |
 | drain-line current's 10-90 % ramp, GLO falling, rising (ns) | >= 50 |  |  |  | 117, 96 |
 | GLO switching time, edge to 90 % of the drain-line current's change, falling, rising (ns) |  |  |  |  | 140, 392 |
 
@@ -138,11 +138,12 @@ current changes by about 26 mA (38 to 12 mA at ff_cold with the drive on), and o
 choke's kick stays small: as GLO rises the follower slews the gates at about 7 V/us, and as it falls
 the 6 um pull-down discharges them alone. The greatest voltage of a GLO edge is the gate-source of the
 pfets on HOLD (the follower's supply cut and the inverter's pfet) as HOLD dips below ground when GLO
-falls (1.932 V); as GLO rises it is the pull-down's gate-drain (1.918 V). The steering devices' own peaks are in Device voltages.
+falls (1.936 V); as GLO rises it is the pull-down's gate-drain (1.922 V). Each peak is the parabola's
+vertex through the samples about it, plus 4 mV for the 30 ps step. The steering devices' own peaks are in Device voltages.
 
 ## Results
 
-The table comes from run F, `.ci/run` on a clean clone of commit RUNF_COMMIT on 2026-12-23, whose
+The table comes from run F, `.ci/run` on a clean clone of commit f12a29e on 2026-12-23, whose
 circuits, layout and benches are those of the commit that carries it: the drawn core extracted by Magic
 with capacitance only, in the external parts, at the four locked corners. The corners are tt (1.8 V,
 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and
@@ -189,19 +190,20 @@ from node voltages of the extracted core, run F, cells 3 and 6 (beside the outpu
 | common-source, gate-source | 1.227 | 1.262 | 1.297 | 1.192 | 1.291 |
 | steering device, off: drain-source or drain-gate (cell 3) | 1.809 | 1.718 | 1.719 | 1.902 | 1.899 |
 | drain tap DL1, peak | 2.537 | 2.290 | 2.545 | 2.794 | 2.738 |
-| low gain: common-gate, drain-source | 1.136 | 1.083 | 1.182 | 1.191 |  |
-| low gain: steering device, drain-source or drain-gate (cell 3) | 1.079 | 1.048 | 1.099 | 1.110 |  |
-| low gain: common-source, drain-source | 0.867 | 0.791 | 0.754 | 0.942 |  |
-| low gain: drain tap DL1, peak | 2.002 | 1.873 | 1.935 | 2.131 |  |
+| low gain: common-gate, drain-source | 1.131 | 1.090 | 1.197 | 1.178 |  |
+| low gain: steering device, drain-source or drain-gate (cell 3) | 1.081 | 1.054 | 1.106 | 1.110 |  |
+| low gain: common-source, drain-source | 0.867 | 0.788 | 0.751 | 0.943 |  |
+| low gain: drain tap DL1, peak | 1.997 | 1.878 | 1.946 | 2.119 |  |
 
 The steering device's peak in high gain is its drain-gate voltage, VDD over a grounded gate, plus the
-supply's ripple. In 20 mismatch samples at ff_cold the common-gate device's peak is 1.81 to 1.84 V. The common-gate
+supply's ripple. In 20 mismatch samples at ff_cold the common-gate device's peak is 1.81 to 1.86 V. The common-gate
 device's source is MID, at most 1.0 V, so its body-source voltage stays within -1.0 V; the common-source
 device's source and body are both ground. The bias devices carry DC alone in the on state (the replica
 and its cascode under 1.1 V, the divider's cut pfet about 0.01 V from drain to source), and across EN
 falling and rising with the drive on at ff_cold every probed device, the inverter, the cut and the
-pull-down among them, stays within 1.92 V (Power-down), and across GLO falling and rising, the steering
-devices, their switch and pull-down among them, within 1.94 V (Gain modes).
+pull-down among them, stays within 1.922 V (Power-down), and across GLO falling and rising, the steering
+devices, the follower's cut and the pull-down among them, within 1.936 V (Gain modes), each with the
+4 mV added for the step. The follower carries DC alone, within the supply.
 
 Two stresses lie outside that range and are not MOS voltages. The common-gate device's drain is the drain
 tap, whose DC level is VDD, and its body is ground, so its drain-to-body junction sees VDD plus the swing,
@@ -388,7 +390,9 @@ F's drawing, the same as run E's to 0.1 fF.
 
 ## Cost of verification
 
-RUNF_COSTTEXT The extracted core holds 1,458 devices, one a finger, since the cascode and the steering
+`.ci/run` took 1623 s on 8 cores for run F, and the simulations of its two `signoff run`s summed to
+166.3 minutes (`python -m towba.cost`, from the run folders, which CI prints); spread over two cores
+that sum comes to about 83 minutes of CI's 120, an estimate that no 2-core run has checked. The extracted core holds 1,458 devices, one a finger, since the cascode and the steering
 device are drawn in 5 um fingers (40 and 100 a cell); the bias's follower and the replica's steering
 device added 59. The longest run is the EN rise at ff_cold, 2.0 us at 30 ps steps, which runs past the
 drive's stress peak at 1.66 us. Peaks are read at the vertex of the parabola through the greatest sample
