@@ -233,20 +233,11 @@ def bank(c, x, y, width, dummies, resistors):
     return tracks, dummy_heads, right, top
 
 
-def sub_tap(c, x1, x2, y):
-    """A p-tap strip on its metal, from x1 to x2 above y; returns the met1."""
+def tap_strip(c, x1, x2, y, implant):
+    """A tap strip on its metal, from x1 to x2 above y: an n-tap in a well (implant nsdm) or a p-tap on the
+    substrate (psdm); returns the met1."""
     c.rect("tap", x1, y, x2, y + TAP_H)
-    c.rect("psdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + TAP_H + 0.125)
-    c.rect("li", x1, y, x2, y + TAP_H)
-    c.cuts("licon", x1 + 0.12, y + 0.12, x2 - 0.12, y + TAP_H - 0.12)
-    c.cuts("mcon", x1 + 0.06, y + 0.06, x2 - 0.06, y + TAP_H - 0.06)
-    return c.rect("met1", x1, y, x2, y + TAP_H)
-
-
-def well_tap(c, x1, x2, y):
-    """An n-tap strip on its metal, from x1 to x2 above y; returns the met1."""
-    c.rect("tap", x1, y, x2, y + TAP_H)
-    c.rect("nsdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + TAP_H + 0.125)
+    c.rect(implant, x1 - 0.125, y - 0.125, x2 + 0.125, y + TAP_H + 0.125)
     c.rect("li", x1, y, x2, y + TAP_H)
     c.cuts("licon", x1 + 0.12, y + 0.12, x2 - 0.12, y + TAP_H - 0.12)
     c.cuts("mcon", x1 + 0.06, y + 0.06, x2 - 0.06, y + TAP_H - 0.06)
@@ -262,7 +253,7 @@ def draw(layout, labelled=False):
     tracks, dummies, y, width, well = [], [], BAR[1], 0.0, None
     for k, (kind, *spec) in enumerate(ROWS):
         if kind == "ptap":
-            tap = sub_tap(c, 0.0, max(width, PTAP_W), y - BAR[1] + TAP_GAP)
+            tap = tap_strip(c, 0.0, max(width, PTAP_W), y - BAR[1] + TAP_GAP, "psdm")
             c.cuts("via", tap.left + 0.1, tap.bottom + 0.085, tap.right - 0.1, tap.top - 0.085)
             tracks.append(("VSS", tap.bottom, tap.top, tap.left))
             y = tap.top + TAP_GAP + BAR[1] + ROW_GAP
@@ -276,7 +267,7 @@ def draw(layout, labelled=False):
         top = y + w + BAR[1]
         if kind in ("p", "plvt"):
             tap_y = top + TAP_GAP
-            tap = well_tap(c, 0.0, right, tap_y)
+            tap = tap_strip(c, 0.0, right, tap_y, "nsdm")
             c.cuts("via", tap.left + 0.1, tap.bottom + 0.085, tap.right - 0.1, tap.top - 0.085)
             tracks.append(("VDD", tap.bottom, tap.top, tap.left))
             # one well for neighbouring rows

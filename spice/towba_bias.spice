@@ -79,7 +79,8 @@ XSP STEER HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1
 * tail returns to VSS.
 * input pair, 1 um long for gain and matching (VST's sigma 1.8 mV over 12 samples, schematic, tt); the VCAS side
 * has nine fingers to the feedback side's eight, which cancels the offset the mirror's unequal drain voltages
-* set (VST within -6.4 to +0.9 mV of VCAS over the four corners, against -12 to -5 mV with eight a side)
+* set (VST within -6.9 to +0.7 mV of VCAS over the four corners, gain_step, schematic; -12 to -5 mV with
+* eight a side)
 XOP1 D1 VCAS TAIL VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=9
 + ad=2.61 as=2.9 pd=21.48 ps=23.8
 XOP2 VST VST TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8
