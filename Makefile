@@ -18,12 +18,12 @@ venv: .venv/bin/python
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core, built from its script
-layout: build/layout/towba_core.gds
+# the drawn core, built from its script, and the bias drawn on its own for its block-level DRC and LVS
+layout: build/layout/towba_core.gds build/layout/towba_bias.gds
 
-build/layout/towba_core.gds: $(wildcard layout/*.py)
+build/layout/towba_core.gds build/layout/towba_bias.gds: build/layout/%.gds: $(wildcard layout/*.py)
 	mkdir -p build/layout
-	$(PYTHON) layout/towba_core.py $@
+	$(PYTHON) layout/$*.py $@
 
 # the core's LEF abstract, by magic from the drawn core; signoff's rebuilt check compares lef/towba_core.lef with it
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
