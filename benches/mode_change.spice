@@ -33,7 +33,7 @@ RL out 0 50
 
 .save v(vdd) v(en) v(iref) v(out) v(xdut.dm) v(xdut.dl1) v(xdut.dr1) v(xdut.gl3) v(xdut.gr3)
 + v(xdut.xcore.xc3_mid) v(xdut.xcore.xc6_mid) v(xdut.xcore.xc3_cg) v(xdut.xcore.xc6_cg)
-+ v(xdut.xcore.vb) v(xdut.xcore.vcas) v(xdut.xcore.xbias_off) v(xdut.xcore.xbias_divider) i(vdd)
++ v(xdut.xcore.vb) v(xdut.xcore.vcas) v(xdut.xcore.xbias_off) v(xdut.xcore.divider) i(vdd)
 
 .control
 op
@@ -61,9 +61,9 @@ let cs3_vgd = abs(v(xdut.xcore.xc3_mid) - v(xdut.gl3))
 let cs6_vgd = abs(v(xdut.xcore.xc6_mid) - v(xdut.gr3))
 
 * the divider's cut, the inverter, the replica's pull-down and the replica's cascode
-let cut_vds = abs(v(vdd) - v(xdut.xcore.xbias_divider))
+let cut_vds = abs(v(vdd) - v(xdut.xcore.divider))
 let cut_vgs = abs(v(vdd) - v(xdut.xcore.xbias_off))
-let cut_vgd = abs(v(xdut.xcore.xbias_off) - v(xdut.xcore.xbias_divider))
+let cut_vgd = abs(v(xdut.xcore.xbias_off) - v(xdut.xcore.divider))
 let inverter_low_vds = abs(v(xdut.xcore.xbias_off))
 let inverter_high_vds = abs(v(vdd) - v(xdut.xcore.xbias_off))
 let inverter_vgd = abs(v(en) - v(xdut.xcore.xbias_off))

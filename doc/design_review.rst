@@ -299,6 +299,11 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - Row lg_enable_time at every corner, GLO at the supply before EN rises (run F): 1.06 us tt, 1.11
        ss_hot, 1.37 ss_cold, 1.26 ff_cold; 2.91 us at ss_cold on the schematic with the divider. Every
        bench drives GLO as a share of the supply, as EN is.
+   * - H1
+     - The bias's own drawing did not match its schematic: the divider node's MIM is drawn in the core.
+     - minor
+     - XCDV in towba_core's schematic; DIVIDER a port of towba_bias.
+     - Check lvs of towba_core.toml, cell towba_bias: match (run G).
    * - N1
      - A per-net count of cuts passes the 4-cut neck and fails sound finger pads.
      - serious

@@ -137,7 +137,7 @@ def draw(layout):
     c.via_stack("met3", "met4", divider.left, divider.bottom, divider.right, divider.bottom + 1.0)
     c.rect("met4", divider.left, cap_y + span - 0.8, divider.right, divider.bottom + 1.0)
     c.via_stack("met3", "met4", divider.left, cap_y + span - 0.8, divider.right, cap_y + span - 0.2)
-    pin(c, "met3", divider, "xbias_divider")
+    pin(c, "met3", divider, "DIVIDER")
 
     # bias ground, down past the spines to a stack
     ground = moved(box_of(bias_pins, "VSS", "met2"), bias_x, bias_y)

@@ -14,7 +14,8 @@ XC5 G5 D5 VCAS VST VDD VSS towba_cell
 XC6 G6 D6 VCAS VST VDD VSS towba_cell
 
 * always on
-XBIAS IREF VDD VSS VB VCAS VST VDD VSS towba_bias
+XBIAS IREF VDD VSS VB VCAS VST DIVIDER VDD VSS towba_bias
+XCDV VSS DIVIDER sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * gate termination, 50 ohm to VB: eight 400-ohm strips
 XRG1 GT VB VSS sky130_fd_pr__res_high_po_2p85 l=2.27
@@ -36,7 +37,7 @@ XRD6 DT VDD VSS sky130_fd_pr__res_high_po_2p85 l=2.27
 XRD7 DT VDD VSS sky130_fd_pr__res_high_po_2p85 l=2.27
 XRD8 DT VDD VSS sky130_fd_pr__res_high_po_2p85 l=2.27
 
-* decoupling as in towba_core: VB 80 pF, VCAS 10 pF, VDD 40 pF
+* decoupling as in towba_core: VB 80 pF, VCAS 10 pF, VDD 40 pF, and the divider node's 0.5 pF above
 XCVB1 VSS VB sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XCVB2 VSS VB sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XCVB3 VSS VB sky130_fd_pr__cap_mim_m3_1 w=100 l=100

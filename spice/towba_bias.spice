@@ -1,6 +1,6 @@
 * towba_bias: cascode mirror, VB from the reference current and VCAS between VB and the supply
 
-.subckt towba_bias IREF EN GLO VB VCAS VST VDD VSS
+.subckt towba_bias IREF EN GLO VB VCAS VST DIVIDER VDD VSS
 
 * fixed reference: IREF is 1.15 mA at every corner, eight CS fingers' worth
 * a PTAT one (I x T / 300.15 K) gave ss_hot only 0.4 dB more S21, since the devices are velocity-saturated,
@@ -33,10 +33,9 @@ XRA IREF VCAS VSS sky130_fd_pr__res_high_po_0p35 l=51
 XRB VCAS DIVIDER VSS sky130_fd_pr__res_high_po_0p35 l=33.7
 
 * divider cut: about 100 ohm, 0.3 % of XRB; at 0.15 um it would leak 3 uA at ff and 85 C
-* the 0.5 pF holds DIVIDER when OFF falls: the cut's gate-drain capacitance alone took it 0.4 V below ground
+* DIVIDER is a port, held in power-down by the core's XCDV
 XMS DIVIDER OFF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=40
 + ad=12 as=12.6 pd=92 ps=96.6
-XCDV VSS DIVIDER sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * VB through 104 ohm: the reference charges VB's 80 pF and, through the gate terminations, the input's
 * 1 nF block in about 1 us, and the replica stops it at its own level; 1.2 kohm took 4 us

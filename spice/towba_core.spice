@@ -16,7 +16,10 @@ XC6 GR3 DR1 VCAS VST VDD VSS towba_cell
 
 * bias
 * the replica's source is drawn on the cells' own ground, so shared ground drop does not move their current
-XBIAS IREF EN GLO VB VCAS VST VDD VSS towba_bias
+XBIAS IREF EN GLO VB VCAS VST DIVIDER VDD VSS towba_bias
+* the divider node held in power-down: the cut's gate-drain capacitance alone took it 0.4 V below ground
+* as OFF falls; drawn below the VB strap, beside the bias
+XCDV VSS DIVIDER sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * gate terminations, 100 ohm to VB
 * four 400-ohm strips in parallel: the contact head makes a single 100-ohm strip too short to draw

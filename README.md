@@ -147,7 +147,7 @@ summed simulation time of their run folders, and the pending list):
 | block | schematic | layout | ports |
 |---|---|---|---|
 | towba_cell | `spice/towba_cell.spice` | `layout/towba_cell.py` | G D VCAS VST VDD VSS |
-| towba_bias | `spice/towba_bias.spice` | `layout/towba_bias.py` | IREF EN GLO VB VCAS VST VDD VSS |
+| towba_bias | `spice/towba_bias.spice` | `layout/towba_bias.py` | IREF EN GLO VB VCAS VST DIVIDER VDD VSS |
 | towba_core | `spice/towba_core.spice` | `layout/towba_core.py` (with `towba_termination.py`, `towba_decap.py`) | IREF EN GLO GTL GL3 GL2 GL1 GR1 GR2 GR3 GTR DTL DL3 DL2 DL1 DR1 DR2 DR3 DTR VDD VSS |
 | conv_core | `spice/conv_core.spice` | none (reference) | IREF GT G1 G2 G3 G4 G5 G6 D1 D2 D3 D4 D5 D6 DT VDD VSS |
 | bench parts | `benches/parts.spice` | none | line_inductor, rf_choke, dc_block |

@@ -423,7 +423,8 @@ strap. The VCAS and VST bands run along the cell's top and are bridged over the 
 holds the replica and its cascode and steering device in four rows, the follower of VCAS in four more,
 the power-down and NAND logic, and a p-tap strip across its middle. VB, VCAS,
 VST, the MID of cells 1, 3 and 6, the cascode gates of cells 3 and 6, every cell's steering gate and the
-bias's OFF, DIVIDER and HOLD are labelled in the top cell for the benches' probes.
+bias's OFF and HOLD are labelled in the top cell for the benches' probes, and so is DIVIDER, the node
+between the divider and its cut, which the core holds with a 0.5 pF MIM below the VB strap.
 
 The drawn core's bounding box is 946 um x 207 um (196,153 um2, run F), most of it the 140 pF of MIM decoupling
 in four banks at the ends of the cell row. The cell is 67 um x 42.8 um.

@@ -634,3 +634,20 @@ from the coarse run's state cannot remove it.
 
 Fix: peaks are read at the vertex of the parabola through the greatest sample and its neighbours, and
 the GLO and EN rows add 4 mV, which a 7.5 ps run of GLO falling bounds at about 3.7 mV to a zero step.
+
+## The bias's drawing and schematic not the same circuit
+
+With towba_bias added to `signoff/towba_core.toml` as a cell of its own, drawn alone by
+layout/towba_bias.py, its LVS failed (`signoff run signoff/towba_core.toml --only drc,lvs`): the
+extraction had no cap_mim_m3_1, where the schematic had XCDV (16 x 16 um, DIVIDER to VSS), and brought
+DIVIDER out as a pin that the subcircuit did not have.
+
+Cause: layout/towba_core.py draws the divider node's MIM below the VB strap, beside the bias, while the
+schematic put it inside towba_bias. The core's own LVS compares the flat core, where the capacitor sits on
+the same node either way, so it matched.
+
+Fix: XCDV moved to towba_core's schematic (and conv_core's), and DIVIDER became a port of towba_bias, as
+drawn. Both cells now match. The extracted core is the same circuit device for device, with the node named
+DIVIDER at the core's level in place of xbias_divider; no drawn shape moved, only that label. Drawing the
+capacitor inside the bias was not taken, since it would have moved the core's drawing for no change in the
+circuit.
