@@ -304,6 +304,12 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - minor
      - XCDV in towba_core's schematic; DIVIDER a port of towba_bias.
      - Check lvs of towba_core.toml, cell towba_bias: match (run G).
+   * - D1
+     - The datasheet denied the bias's feedback loops, held every device within 1.95 V across EN, and
+       left VDD's feed unstated.
+     - serious
+     - Statements corrected; the loops' stability and XGN1 after EN falls stay open.
+     - doc/datasheet.md; signoff/pending rows follower_stability and nand_series_node_voltage.
    * - N1
      - A per-net count of cuts passes the 4-cut neck and fails sound finger pads.
      - serious

@@ -71,7 +71,7 @@ carries this table. Low-gain rows hold GLO at the supply. The four corners are l
 | S11 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -14.23 | -12.82 | -14.78 | -14.73 | met |
 | S22 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -15.51 | -15.73 | -14.63 | -14.51 | met |
 | enable time, EN rising to a 100 MHz tone within 1 dB of the on state (us) | <= 2 | 1.35 | 1.30 | 1.48 | 1.39 | met |
-| greatest device voltage across EN rising or falling at -3 dBm (V) | <= 1.95 |  |  |  | 1.922 | met |
+| greatest probed device voltage across EN rising or falling at -3 dBm (V) | <= 1.95 |  |  |  | 1.922 | met |
 | low gain: S21 at 1 GHz, high-gain less low-gain (dB) | 10 to 14 | 11.95 | 11.17 | 11.63 | 12.62 | met |
 | low gain: S21 ripple, greatest less least 0.1-3 GHz (dB) | <= 2 | 0.68 | 0.84 | 0.72 | 0.68 | met |
 | low gain: S11, greatest 0.1-3 GHz (dB) | <= -8 | -14.10 | -12.87 | -14.56 | -14.50 | met |
@@ -107,8 +107,10 @@ falls to 7.56 dB at ss_hot; the divider's cut left out, 16.7 to 20.6 uA in power
 device at the cascode's width, a 7.12 to 8.39 dB step; the drain's via row drawn as one row of cuts,
 a current-density ratio of 0.39). `signoff/towba_core.toml` finds zero DRC errors (Magic's full rules and
 the kit's KLayout deck), an LVS match, each termination within 85-120 ohm and the LEF abstract true to
-the layout, and catches both of its faults. Only stretch rows miss. Run F took 1623 s on 8 cores, and
-its simulations summed to 166.3 minutes over both configurations (the longest, the EN rise at
+the layout, and catches both of its faults. Only stretch rows miss. Outside the rows, XGN1's drain-source
+exceeds the 1.95 V range in power-down after EN falls with GLO low, a case that mode_change does not
+probe, and no run shows the bias's two feedback loops stable (doc/datasheet.md). Run F took 1623 s on 8
+cores, and its simulations summed to 166.3 minutes over both configurations (the longest, the EN rise at
 ff_cold, 1114 s). The EN and GLO rows read each peak at the vertex of the parabola through the samples
 about it and add 4 mV for the 30 ps step (doc/peak-and-step-record.md). The datasheet says what each project row holds, which records were made outside CI
 and on which circuits, how each view was made, and what is not signed off; everything not yet built or

@@ -58,12 +58,14 @@ with Q = 10 at 2 GHz as a series resistance. The drain choke is 220 nH with 0.5 
 | IREF pin below VDD | at least 0.64 V at every locked corner (0.64 V at ss_cold) |
 | source and load | 50 ohm |
 | supply current | 36 mA at typical, under 10 uA in power-down |
+| supply impedance at VDD | low across 0.1-3 GHz; every figure holds VDD ideal at the core's pin, and the core's own 40 pF of VDD decoupling does not hold it behind a bond wire's inductance |
 
-No block is self-biased or wrapped in feedback: the mirror is driven by the reference current and the
-cells are open-loop, so no start-up or loop-stability run applies. The stability that does apply is
-shown at every corner: Rollett mu of the whole amplifier from 10 MHz to 20 GHz, each cell's output
-conductance at its drain tap in the core up to 20 GHz, and the odd mode between the two halves, which
-the ports cannot excite, kicked directly.
+The bias holds two feedback loops: the VST follower is a unity-gain feedback amplifier, its output VST
+being its own inverting input (XOP2's gate), and the replica's gate is fed from its cascode's drain. No
+project run shows either loop's stability. The amplifier's own stability is shown at every corner:
+Rollett mu of the whole amplifier from 10 MHz to 20 GHz, each cell's output conductance at its drain
+tap in the core up to 20 GHz, and the odd mode between the two halves, which the ports cannot excite,
+kicked directly.
 
 ## Power-down
 
@@ -84,7 +86,7 @@ above VDD (tt, schematic).
 | S11 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -14.23 | -12.82 | -14.78 | -14.73 |
 | S22 in power-down, greatest 0.1-3 GHz (dB) | <= -8 | -15.51 | -15.73 | -14.63 | -14.51 |
 | enable time, EN rising to a 100 MHz tone within 1 dB of its on-state gain (us) | <= 2 | 1.35 | 1.30 | 1.48 | 1.39 |
-| greatest device voltage across EN rising, falling at -3 dBm (V) | <= 1.95 |  |  |  | 1.922, 1.920 |
+| greatest probed device voltage across EN rising, falling at -3 dBm (V) | <= 1.95 |  |  |  | 1.922, 1.920 |
 
 The figures come from run F (see Results), on the extracted core. The off current is read at the end of
 a 20 us transient after EN falls, at every locked corner and at ff, 85 C, 1.89 V with high resistors. The
@@ -96,6 +98,9 @@ edge: the rise starts in power-down, raises EN at 10 ns and ends at 2.0 us; the 
 state, lowers EN at 150 ns and ends 150 ns later. The greatest voltage as EN rises, 1.922 V, is the
 cascode's drain-source of cells 3 and 6 as the cells come on; as EN falls, 1.920 V, it lies across the
 inverter's pfet as its output dips below ground. In power-down the steering gates are held at ground as well.
+As EN falls with GLO low, the NAND's series node is left below ground, and XGN1's drain-source then
+exceeds the 1.95 V range in power-down until leakage recharges the node. This case fails the range, and
+mode_change does not probe it.
 
 ## Gain modes
 
@@ -201,9 +206,11 @@ device's source is MID, at most 1.0 V, so its body-source voltage stays within -
 device's source and body are both ground. The bias devices carry DC alone in the on state (the replica
 and its cascode under 1.1 V, the divider's cut pfet about 0.01 V from drain to source), and across EN
 falling and rising with the drive on at ff_cold every probed device, the inverter, the cut and the
-pull-down among them, stays within 1.922 V (Power-down), and across GLO falling and rising, the steering
-devices, the follower's cut and the pull-down among them, within 1.936 V (Gain modes), each with the
-4 mV added for the step. The follower carries DC alone, within the supply.
+pull-down among them, stays within 1.922 V (Power-down), and across GLO falling and rising every probed
+device, the steering devices, the follower's cut and the pull-down among them, within 1.936 V (Gain
+modes), each with the 4 mV added for the step. The NAND's XGN1, which mode_change does not probe,
+exceeds the range in power-down after EN falls with GLO low (Power-down). The follower carries DC alone,
+within the supply.
 
 Two stresses lie outside that range and are not MOS voltages. The common-gate device's drain is the drain
 tap, whose DC level is VDD, and its body is ground, so its drain-to-body junction sees VDD plus the swing,
@@ -449,4 +456,9 @@ in four banks at the ends of the cell row. The cell is 67 um x 42.8 um.
   extracted still held, in both modes.
 - The GLO transients and the EN transients run at ff_cold alone, the corner of the widest swing and
   the highest supply.
+- As EN falls with GLO low, the NAND's series node is left below ground, and XGN1's drain-source then
+  exceeds the 1.95 V range in power-down until leakage recharges the node. This case fails the range,
+  and mode_change does not probe it.
+- The loop stability of the VST follower and of the replica is not shown by any run (Operating
+  conditions).
 - Everything open is listed in signoff/pending.
