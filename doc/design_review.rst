@@ -303,7 +303,7 @@ Unit tests are those of ``tests/``, run by ``make test``.
      - The bias's own drawing did not match its schematic: the divider node's MIM is drawn in the core.
      - minor
      - XCDV in towba_core's schematic; DIVIDER a port of towba_bias.
-     - Check lvs of towba_core.toml, cell towba_bias: match (run G).
+     - Check lvs of towba_core.toml, cell towba_bias: match (.ci/run, commit e188166).
    * - D1
      - The datasheet denied the bias's feedback loops, held every device within 1.95 V across EN, and
        left VDD's feed unstated.

@@ -41,8 +41,9 @@ L = 1.2 nH with Q = 10 at 2 GHz
 The figures come from the drawn core (`layout/towba_core.py`), extracted by Magic with capacitance only,
 in the benches' line inductors, choke and DC blocks; the model rows come from the Verilog-A model
 (`model/towba.va`) fitted to that extraction at each corner. They were made by run F: `.ci/run` on a clean
-clone of commit f12a29e on 2026-12-23, whose circuits, layout and benches are those of the commit that
-carries this table. Low-gain rows hold GLO at the supply. The four corners are locked: tt (1.8 V, 27 C), ss_hot
+clone of commit f12a29e on 2026-12-23. Run G, `.ci/run` on a clean clone of commit e188166 on 2026-12-24
+with an empty HOME, whose circuits, layout and benches are those of the commit that carries this table,
+read every figure of the table the same. Low-gain rows hold GLO at the supply. The four corners are locked: tt (1.8 V, 27 C), ss_hot
 (ss, 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and ff_cold (ff,
 1.89 V, -40 C, high).
 
@@ -111,7 +112,10 @@ the layout, and catches both of its faults. Only stretch rows miss. Outside the 
 exceeds the 1.95 V range in power-down after EN falls with GLO low, a case that mode_change does not
 probe, and no run shows the bias's two feedback loops stable (doc/datasheet.md). Run F took 1623 s on 8
 cores, and its simulations summed to 166.3 minutes over both configurations (the longest, the EN rise at
-ff_cold, 1114 s). The EN and GLO rows read each peak at the vertex of the parabola through the samples
+ff_cold, 1114 s). Run G also ends SIGNOFF PASS on both configurations, with `signoff/towba_core.toml`
+holding the bias drawn on its own (`layout/towba_bias.py`) to its schematic as well: zero DRC errors
+and an LVS match. It took 1341 s on 8 cores, with 132.4 minutes of simulation summed (the longest, the
+EN rise at ff_cold, 931 s). The EN and GLO rows read each peak at the vertex of the parabola through the samples
 about it and add 4 mV for the 30 ps step (doc/peak-and-step-record.md). The datasheet says what each project row holds, which records were made outside CI
 and on which circuits, how each view was made, and what is not signed off; everything not yet built or
 met is listed in `signoff/pending`, which CI prints.

@@ -148,9 +148,10 @@ vertex through the samples about it, plus 4 mV for the 30 ps step. The steering 
 
 ## Results
 
-The table comes from run F, `.ci/run` on a clean clone of commit f12a29e on 2026-12-23, whose
-circuits, layout and benches are those of the commit that carries it: the drawn core extracted by Magic
-with capacitance only, in the external parts, at the four locked corners. The corners are tt (1.8 V,
+The table comes from run F, `.ci/run` on a clean clone of commit f12a29e on 2026-12-23; run G,
+`.ci/run` on a clean clone of commit e188166 on 2026-12-24, whose circuits, layout and benches are those
+of the commit that carries it, read every figure of the table the same. Both ran the drawn core extracted
+by Magic with capacitance only, in the external parts, at the four locked corners. The corners are tt (1.8 V,
 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors low), ss_cold (ss, 1.71 V, -40 C, high) and
 ff_cold (ff, 1.89 V, -40 C, high).
 
